@@ -1,0 +1,218 @@
+// ---------------------------------------------------------------------------
+// runner.rs    ngspice batch runs, one folder a worker
+// ---------------------------------------------------------------------------
+
+use crate::kit::{KIT_NAME, Kit};
+use anyhow::{Context, Result, anyhow, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+
+// ---------------------------------------------------------------------------
+// Jobs and results
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+    pub results: Vec<String>,
+}
+
+impl Job {
+    pub fn new(name: impl Into<String>, deck: impl Into<String>, results: &[&str]) -> Job {
+        Job {
+            name: name.into(),
+            deck: deck.into(),
+            results: results.iter().map(|name| name.to_string()).collect(),
+        }
+    }
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Results {
+    values: BTreeMap<String, Vec<f64>>,
+}
+
+impl Results {
+    pub fn get(&self, name: &str) -> Result<f64> {
+        self.values
+            .get(name)
+            .and_then(|values| values.last().copied())
+            .ok_or_else(|| anyhow!("no result named '{name}'"))
+    }
+
+    pub fn all(&self, name: &str) -> &[f64] {
+        self.values.get(name).map(|values| values.as_slice()).unwrap_or(&[])
+    }
+
+    pub fn names(&self) -> impl Iterator<Item = &String> {
+        self.values.keys()
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Log parsing
+// ---------------------------------------------------------------------------
+
+// Reads "name = value" lines and refuses a log that shows any failure.
+pub fn parse_log(log: &str, expected: &[String]) -> Result<Results> {
+    let mut results = Results::default();
+    for (number, line) in log.lines().enumerate() {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("error") || lower.contains("failed") || lower.contains("aborted") {
+            bail!("ngspice log line {}: {}", number + 1, line.trim());
+        }
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        let is_name = !name.is_empty()
+            && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+            && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !is_name || !expected.iter().any(|wanted| wanted == name) {
+            continue;
+        }
+        let text = rest.split_whitespace().next().unwrap_or("");
+        let value: f64 = text
+            .parse()
+            .map_err(|_| anyhow!("ngspice log line {}: '{name}' is not a number ({text})", number + 1))?;
+        if !value.is_finite() {
+            bail!("ngspice log line {}: '{name}' is not finite", number + 1);
+        }
+        results.values.entry(name.to_string()).or_default().push(value);
+    }
+    for name in expected {
+        if !results.values.contains_key(name) {
+            bail!("ngspice printed no result '{name}'");
+        }
+    }
+    Ok(results)
+}
+
+// ---------------------------------------------------------------------------
+// Runner
+// ---------------------------------------------------------------------------
+
+pub struct Runner {
+    kit: Kit,
+    folder: PathBuf,
+    workers: usize,
+}
+
+pub fn default_workers() -> usize {
+    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
+}
+
+impl Runner {
+    pub fn new(kit: &Kit, folder: impl AsRef<Path>, workers: usize) -> Runner {
+        Runner { kit: kit.clone(), folder: folder.as_ref().to_path_buf(), workers: workers.max(1) }
+    }
+
+    pub fn worker_folder(&self, worker: usize) -> PathBuf {
+        self.folder.join(format!("w{worker}"))
+    }
+
+    fn prepare(&self, worker: usize) -> Result<PathBuf> {
+        let folder = self.worker_folder(worker);
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
+        }
+        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+
+        // The kit's .spiceinit is copied, not linked, so that each run sees the file of its own start.
+        std::fs::copy(self.kit.spiceinit(), folder.join(".spiceinit"))
+            .with_context(|| format!("copying .spiceinit into {}", folder.display()))?;
+        Ok(folder)
+    }
+
+    fn run_in(&self, folder: &Path, job: &Job) -> Result<Results> {
+        if !job.deck.contains("set num_threads=1") {
+            bail!("deck {} does not set num_threads=1", job.name);
+        }
+        let deck_path = folder.join(format!("{}.sp", job.name));
+        let log_path = folder.join(format!("{}.log", job.name));
+        std::fs::write(&deck_path, &job.deck)?;
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg(deck_path.file_name().unwrap())
+            .current_dir(folder)
+            .env("PDK", KIT_NAME)
+            .env("PDK_ROOT", &self.kit.pdk_root)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .context("cannot start ngspice; is it on PATH?")?;
+        let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
+        log.push_str(&String::from_utf8_lossy(&output.stderr));
+        std::fs::write(&log_path, &log)?;
+        if !output.status.success() {
+            bail!("ngspice exited with {}", output.status);
+        }
+        parse_log(&log, &job.results)
+    }
+
+    pub fn run(&self, job: &Job) -> Result<Results> {
+        Ok(self.run_all(std::slice::from_ref(job))?.remove(0))
+    }
+
+    // Runs every job; the first failure stops the others and keeps its folder.
+    pub fn run_all(&self, jobs: &[Job]) -> Result<Vec<Results>> {
+        let workers = self.workers.min(jobs.len()).max(1);
+        let next = AtomicUsize::new(0);
+        let stop = AtomicBool::new(false);
+        let done: Mutex<Vec<Option<Results>>> = Mutex::new(vec![None; jobs.len()]);
+        let failure: Mutex<Option<anyhow::Error>> = Mutex::new(None);
+        let progress = ProgressBar::new(jobs.len() as u64);
+        progress.set_style(
+            ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}").unwrap(),
+        );
+        progress.set_message(self.folder.display().to_string());
+
+        std::thread::scope(|scope| {
+            for worker in 0..workers {
+                let (next, stop, done, failure, progress) = (&next, &stop, &done, &failure, &progress);
+                scope.spawn(move || {
+                    let folder = match self.prepare(worker) {
+                        Ok(folder) => folder,
+                        Err(error) => {
+                            stop.store(true, Ordering::SeqCst);
+                            failure.lock().unwrap().get_or_insert(error);
+                            return;
+                        }
+                    };
+                    while !stop.load(Ordering::SeqCst) {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        if index >= jobs.len() {
+                            break;
+                        }
+                        match self.run_in(&folder, &jobs[index]) {
+                            Ok(results) => done.lock().unwrap()[index] = Some(results),
+                            Err(error) => {
+                                stop.store(true, Ordering::SeqCst);
+                                let error = error.context(format!(
+                                    "run {} failed; its deck and log are kept in {}",
+                                    jobs[index].name,
+                                    folder.display()
+                                ));
+                                failure.lock().unwrap().get_or_insert(error);
+                                break;
+                            }
+                        }
+                        progress.inc(1);
+                    }
+                });
+            }
+        });
+        progress.finish_and_clear();
+
+        if let Some(error) = failure.into_inner().unwrap() {
+            return Err(error);
+        }
+        done.into_inner()
+            .unwrap()
+            .into_iter()
+            .map(|results| results.ok_or_else(|| anyhow!("a run was never started")))
+            .collect()
+    }
+}

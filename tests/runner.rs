@@ -1,0 +1,84 @@
+// ---------------------------------------------------------------------------
+// runner.rs    ngspice runner refuses every failed run
+// ---------------------------------------------------------------------------
+
+use btikit::kit::{Kit, corner};
+use btikit::runner::{Job, Runner, parse_log};
+
+fn deck(measure: &str, extra: &str) -> String {
+    let corner = corner("typ_1p20V_25C").unwrap();
+    let kit = Kit::from_env().unwrap();
+    format!(
+        "runner test\n{}vin a 0 pwl(0 0 1n 0 1.1n {{vdd}})\nr1 a 0 1k\n\
+.control\nset num_threads=1\ntran 10p 2n\n{measure}\n{extra}\n.endc\n.end\n",
+        corner.deck_header(&kit)
+    )
+}
+
+fn runner(folder: &std::path::Path) -> Runner {
+    Runner::new(&Kit::from_env().unwrap(), folder, 2)
+}
+
+#[test]
+fn good_deck_gives_its_value() {
+    let folder = tempfile::tempdir().unwrap();
+    let job = Job::new("good", deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]);
+    let value = runner(folder.path()).run(&job).unwrap().get("tcross").unwrap();
+    assert!((value - 1.05e-9).abs() < 1e-12, "{value}");
+}
+
+#[test]
+fn failed_measurement_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let job = Job::new("meas", deck("meas tran tcross when v(a)=0.6 rise=2", ""), &["tcross"]);
+    let error = runner(folder.path()).run(&job).unwrap_err();
+    assert!(format!("{error:#}").contains("failed"), "{error:#}");
+    assert!(folder.path().join("w0/meas.log").is_file());
+}
+
+#[test]
+fn ngspice_error_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let job = Job::new(
+        "error",
+        deck("meas tran tcross when v(a)=0.6 rise=1", "let broken = nofunction(3)"),
+        &["tcross"],
+    );
+    assert!(runner(folder.path()).run(&job).is_err());
+}
+
+#[test]
+fn missing_result_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let job = Job::new("silent", deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross", "tother"]);
+    let error = runner(folder.path()).run(&job).unwrap_err();
+    assert!(format!("{error:#}").contains("tother"), "{error:#}");
+}
+
+#[test]
+fn deck_without_one_thread_is_refused() {
+    let folder = tempfile::tempdir().unwrap();
+    let text = deck("meas tran tcross when v(a)=0.6 rise=1", "").replace("set num_threads=1\n", "");
+    assert!(runner(folder.path()).run(&Job::new("threads", text, &["tcross"])).is_err());
+}
+
+#[test]
+fn one_failure_among_many_fails_the_batch() {
+    let folder = tempfile::tempdir().unwrap();
+    let mut jobs: Vec<Job> = (0..4)
+        .map(|index| Job::new(format!("ok{index}"), deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]))
+        .collect();
+    jobs.insert(2, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
+    assert!(runner(folder.path()).run_all(&jobs).is_err());
+}
+
+#[test]
+fn log_parsing() {
+    let names = vec!["tpd".to_string()];
+    let parsed = parse_log("tpd               =  7.445884e-11 targ=  1.1e-09\n", &names).unwrap();
+    assert_eq!(parsed.get("tpd").unwrap(), 7.445884e-11);
+    assert!(parse_log("tpd = nan\n", &names).is_err());
+    assert!(parse_log("tpd = 1e-9\nError: something\n", &names).is_err());
+    assert!(parse_log("tpd = garbled\n", &names).is_err());
+    assert!(parse_log("Doing analysis at TEMP = 25\n", &names).is_err());
+}
