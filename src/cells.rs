@@ -5,6 +5,8 @@
 use crate::kit::{Corner, Kit};
 use crate::netlist::{ShiftFile, read_kit_subckt, uniform_map, write_shifted};
 use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const CELL_DIR: &str = "cells";
@@ -61,4 +63,306 @@ pub fn write_netlists(
         written.push(path);
     }
     Ok(written)
+}
+
+// ---------------------------------------------------------------------------
+// Cell descriptions
+// ---------------------------------------------------------------------------
+
+// Side-input levels of one arc, by pin name (0 or 1).
+pub type SideState = BTreeMap<String, u8>;
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinDescription {
+    pub name: String,
+    pub direction: String,
+    pub function: Option<String>,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcDescription {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: Option<String>,
+    pub side_states: Vec<SideState>,
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellDescription {
+    pub name: String,
+    #[serde(rename = "pin")]
+    pub pins: Vec<PinDescription>,
+    #[serde(rename = "arc")]
+    pub arcs: Vec<ArcDescription>,
+}
+
+impl CellDescription {
+    pub fn read(path: &Path) -> Result<CellDescription> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let description = CellDescription::parse(&text).with_context(|| format!("in {}", path.display()))?;
+        let stem = path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+        if stem != description.name {
+            bail!("{} describes cell '{}', not '{stem}'", path.display(), description.name);
+        }
+        Ok(description)
+    }
+
+    pub fn load(folder: &Path, cell: &str) -> Result<CellDescription> {
+        CellDescription::read(&folder.join(format!("{cell}.toml")))
+    }
+
+    pub fn parse(text: &str) -> Result<CellDescription> {
+        let description: CellDescription = toml::from_str(text)?;
+        description.check()?;
+        Ok(description)
+    }
+
+    pub fn pin(&self, name: &str) -> Option<&PinDescription> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn inputs(&self) -> Vec<&PinDescription> {
+        self.pins.iter().filter(|pin| pin.direction == "input").collect()
+    }
+
+    pub fn outputs(&self) -> Vec<&PinDescription> {
+        self.pins.iter().filter(|pin| pin.direction == "output").collect()
+    }
+
+    // Level of every input for one side state, with the related pin at the given level
+    pub fn input_levels(&self, arc: &ArcDescription, state: &SideState, related_level: bool) -> BTreeMap<String, bool> {
+        let mut levels: BTreeMap<String, bool> =
+            state.iter().map(|(pin, level)| (pin.clone(), *level == 1)).collect();
+        levels.insert(arc.related_pin.clone(), related_level);
+        levels
+    }
+
+    // Output level with the given inputs, from the pin's function
+    pub fn output_level(&self, output: &str, levels: &BTreeMap<String, bool>) -> Result<bool> {
+        let pin = self.pin(output).with_context(|| format!("{}: no pin {output}", self.name))?;
+        let function = pin.function.as_deref().with_context(|| format!("{}: pin {output} has no function", self.name))?;
+        evaluate(function, levels)
+    }
+
+    fn check(&self) -> Result<()> {
+        let cell = &self.name;
+        if self.pins.is_empty() {
+            bail!("{cell}: no pins");
+        }
+        for (index, pin) in self.pins.iter().enumerate() {
+            if self.pins[..index].iter().any(|other| other.name == pin.name) {
+                bail!("{cell}: pin {} is described twice", pin.name);
+            }
+            match (pin.direction.as_str(), &pin.function) {
+                ("input", None) => {}
+                ("input", Some(_)) => bail!("{cell}: input {} has a function", pin.name),
+                ("output", Some(_)) => {}
+                ("output", None) => bail!("{cell}: output {} has no function", pin.name),
+                (other, _) => bail!("{cell}: pin {} has direction '{other}' (input or output)", pin.name),
+            }
+        }
+
+        // Functions use inputs only
+        let inputs: Vec<&str> = self.inputs().iter().map(|pin| pin.name.as_str()).collect();
+        for pin in self.outputs() {
+            let function = pin.function.as_deref().unwrap();
+            for name in expression_names(function)? {
+                if !inputs.contains(&name.as_str()) {
+                    bail!("{cell}: function of {} names '{name}', which is not an input", pin.name);
+                }
+            }
+        }
+
+        if self.arcs.is_empty() {
+            bail!("{cell}: no arcs");
+        }
+        for arc in &self.arcs {
+            self.check_arc(arc)?;
+        }
+        Ok(())
+    }
+
+    fn check_arc(&self, arc: &ArcDescription) -> Result<()> {
+        let cell = &self.name;
+        let label = format!("{cell} arc {} to {}", arc.related_pin, arc.pin);
+        if self.pin(&arc.pin).is_none_or(|pin| pin.direction != "output") {
+            bail!("{label}: {} is not an output", arc.pin);
+        }
+        if self.pin(&arc.related_pin).is_none_or(|pin| pin.direction != "input") {
+            bail!("{label}: {} is not an input", arc.related_pin);
+        }
+        if arc.timing_type != "combinational" {
+            bail!("{label}: timing_type '{}' is not characterised (combinational only)", arc.timing_type);
+        }
+        let negative = match arc.timing_sense.as_str() {
+            "negative_unate" => true,
+            "positive_unate" => false,
+            other => bail!("{label}: timing_sense '{other}' is not characterised (negative_unate or positive_unate)"),
+        };
+        if arc.side_states.is_empty() {
+            bail!("{label}: no side states");
+        }
+
+        for state in &arc.side_states {
+            // Every other input is tied
+            for input in self.inputs() {
+                let named = state.contains_key(&input.name);
+                if input.name == arc.related_pin && named {
+                    bail!("{label}: a side state sets the related pin");
+                }
+                if input.name != arc.related_pin && !named {
+                    bail!("{label}: a side state leaves input {} open", input.name);
+                }
+            }
+            for (pin, level) in state {
+                if self.pin(pin).is_none_or(|pin| pin.direction != "input") {
+                    bail!("{label}: side state names '{pin}', which is not an input");
+                }
+                if *level > 1 {
+                    bail!("{label}: side state {pin} = {level} (0 or 1)");
+                }
+            }
+
+            // The state is allowed and the output follows the sense
+            if let Some(when) = &arc.when {
+                let levels: BTreeMap<String, bool> = state.iter().map(|(pin, level)| (pin.clone(), *level == 1)).collect();
+                if !evaluate(when, &levels).with_context(|| format!("{label}: when '{when}'"))? {
+                    bail!("{label}: side state {state:?} is not allowed by when '{when}'");
+                }
+            }
+            let low = self.output_level(&arc.pin, &self.input_levels(arc, state, false))?;
+            let high = self.output_level(&arc.pin, &self.input_levels(arc, state, true))?;
+            if low == high {
+                bail!("{label}: with side state {state:?} the output does not follow {}", arc.related_pin);
+            }
+            if low != negative {
+                bail!("{label}: with side state {state:?} the function is not {}", arc.timing_sense);
+            }
+        }
+        Ok(())
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Boolean functions
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Name(String),
+    Not,
+    And,
+    Or,
+    Open,
+    Close,
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>> {
+    let mut out = Vec::new();
+    let mut chars = text.chars().peekable();
+    while let Some(&c) = chars.peek() {
+        match c {
+            ' ' => {
+                chars.next();
+            }
+            '!' => {
+                chars.next();
+                out.push(Token::Not);
+            }
+            '&' | '*' => {
+                chars.next();
+                out.push(Token::And);
+            }
+            '|' | '+' => {
+                chars.next();
+                out.push(Token::Or);
+            }
+            '(' => {
+                chars.next();
+                out.push(Token::Open);
+            }
+            ')' => {
+                chars.next();
+                out.push(Token::Close);
+            }
+            c if c.is_ascii_alphabetic() || c == '_' => {
+                let mut name = String::new();
+                while let Some(&c) = chars.peek() {
+                    if c.is_ascii_alphanumeric() || c == '_' {
+                        name.push(c);
+                        chars.next();
+                    } else {
+                        break;
+                    }
+                }
+                out.push(Token::Name(name));
+            }
+            other => bail!("character '{other}' in function '{text}'"),
+        }
+    }
+    Ok(out)
+}
+
+fn expression_names(text: &str) -> Result<Vec<String>> {
+    let names: Vec<String> = tokens(text)?
+        .into_iter()
+        .filter_map(|token| match token {
+            Token::Name(name) => Some(name),
+            _ => None,
+        })
+        .collect();
+    Ok(names)
+}
+
+// Evaluates a function with "!", "&" and "|" (also "*" and "+") and parentheses.
+pub fn evaluate(text: &str, levels: &BTreeMap<String, bool>) -> Result<bool> {
+    let tokens = tokens(text)?;
+    let mut position = 0;
+    let value = parse_or(&tokens, &mut position, levels).with_context(|| format!("function '{text}'"))?;
+    if position != tokens.len() {
+        bail!("function '{text}': unexpected {:?}", tokens[position]);
+    }
+    Ok(value)
+}
+
+fn parse_or(tokens: &[Token], position: &mut usize, levels: &BTreeMap<String, bool>) -> Result<bool> {
+    let mut value = parse_and(tokens, position, levels)?;
+    while tokens.get(*position) == Some(&Token::Or) {
+        *position += 1;
+        value |= parse_and(tokens, position, levels)?;
+    }
+    Ok(value)
+}
+
+fn parse_and(tokens: &[Token], position: &mut usize, levels: &BTreeMap<String, bool>) -> Result<bool> {
+    let mut value = parse_term(tokens, position, levels)?;
+    while tokens.get(*position) == Some(&Token::And) {
+        *position += 1;
+        value &= parse_term(tokens, position, levels)?;
+    }
+    Ok(value)
+}
+
+fn parse_term(tokens: &[Token], position: &mut usize, levels: &BTreeMap<String, bool>) -> Result<bool> {
+    let token = tokens.get(*position).cloned();
+    *position += 1;
+    match token {
+        Some(Token::Not) => Ok(!parse_term(tokens, position, levels)?),
+        Some(Token::Open) => {
+            let value = parse_or(tokens, position, levels)?;
+            if tokens.get(*position) != Some(&Token::Close) {
+                bail!("missing ')'");
+            }
+            *position += 1;
+            Ok(value)
+        }
+        Some(Token::Name(name)) => levels.get(&name).copied().with_context(|| format!("no level for '{name}'")),
+        Some(other) => bail!("unexpected {other:?}"),
+        None => bail!("ends early"),
+    }
 }

@@ -2,8 +2,16 @@
 // lib.rs    btikit crate root
 // ---------------------------------------------------------------------------
 
+pub mod audit;
 pub mod cells;
+pub mod char;
+pub mod header;
 pub mod kit;
+pub mod lef;
+pub mod liberty;
+pub mod mapping;
 pub mod model;
 pub mod netlist;
+pub mod pending;
 pub mod runner;
+pub mod vth;

@@ -3,9 +3,13 @@
 // ---------------------------------------------------------------------------
 
 use anyhow::Result;
+use btikit::audit::audit_corner;
 use btikit::cells::{CELL_DIR, described_cells, write_netlists};
+use btikit::char::{char_command, grid_check_command, grid_command};
 use btikit::kit::{Kit, corner};
 use btikit::netlist::ShiftFile;
+use btikit::runner::default_workers;
+use btikit::vth::{MODEL_DIR, REPORT_PATH, write_references};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 
@@ -29,6 +33,42 @@ enum Command {
         #[arg(long, num_args = 1..)]
         cells: Vec<String>,
     },
+    /// Extract the threshold reference of both devices at every fresh corner
+    Vth {
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+    /// Audit the shift sources of every netlist in build/<corner>/
+    Audit {
+        #[arg(long)]
+        corner: String,
+    },
+    /// Refine the shared delay and slew index and write models/index.toml
+    Grid {
+        #[arg(long, default_value = "tt_1p20V_125C")]
+        corner: String,
+        /// Check the written index at the corner and change nothing
+        #[arg(long)]
+        check: bool,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+    /// Characterise cells on the shared index and write a Liberty corner
+    Char {
+        #[arg(long)]
+        corner: String,
+        /// Cells; every description in cells/ when none is given
+        #[arg(long, num_args = 1..)]
+        cells: Vec<String>,
+        /// Library path; liberty/<corner>.lib when none is given
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
 }
 
 fn main() -> Result<()> {
@@ -43,6 +83,29 @@ fn main() -> Result<()> {
             for path in write_netlists(&kit, &corner, &cells, shifts.as_ref(), &corner.netlist_dir())? {
                 println!("{}", path.display());
             }
+        }
+        Command::Vth { jobs } => {
+            let kit = Kit::from_env()?;
+            let workers = jobs.unwrap_or_else(default_workers);
+            for path in write_references(&kit, workers, Path::new(MODEL_DIR), Path::new(REPORT_PATH))? {
+                println!("{}", path.display());
+            }
+        }
+        Command::Audit { corner: name } => {
+            let audited = audit_corner(&corner(&name)?)?;
+            println!("audited {} netlists of {name}, no finding", audited.len());
+        }
+        Command::Grid { corner: name, check, jobs } => {
+            let workers = jobs.unwrap_or_else(default_workers);
+            if check {
+                grid_check_command(&Kit::from_env()?, &corner(&name)?, workers)?;
+            } else {
+                grid_command(&Kit::from_env()?, &corner(&name)?, workers)?;
+            }
+        }
+        Command::Char { corner: name, cells, out, jobs } => {
+            let workers = jobs.unwrap_or_else(default_workers);
+            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), workers)?;
         }
     }
     Ok(())

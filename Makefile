@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# Makefile    btikit build, libraries and sign-off
+# ---------------------------------------------------------------------------
+
+JOBS    ?= $(shell nproc)
+BTIKIT  := target/release/btikit
+FRESH   := typ_1p20V_25C tt_1p20V_125C
+SAMPLE  := sg13g2_inv_1
+
+.PHONY: build test netlists sample signoff pending check libraries
+
+build:
+	cargo build --release --locked
+
+test: build
+	cargo test --release --locked
+
+netlists: build
+	for corner in $(FRESH); do $(BTIKIT) netlist --corner $$corner; done
+
+# CI sample, compared with liberty/sample/ by sign-off's rebuilt check
+sample: netlists
+	for corner in $(FRESH); do \
+	    $(BTIKIT) char --corner $$corner --cells $(SAMPLE) --out build/sample/$$corner.lib -j $(JOBS) || exit 1; \
+	done
+
+# The pending list is printed whatever the verdict.
+signoff: netlists sample
+	status=0; signoff run signoff/bti.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+check: test signoff
+
+# Full libraries and the committed sample, written from the committed index
+libraries: netlists
+	for corner in $(FRESH); do \
+	    $(BTIKIT) char --corner $$corner -j $(JOBS) || exit 1; \
+	    $(BTIKIT) char --corner $$corner --cells $(SAMPLE) --out liberty/sample/$$corner.lib -j $(JOBS) || exit 1; \
+	done

@@ -1,0 +1,350 @@
+// ---------------------------------------------------------------------------
+// deck.rs    delay and capacitance testbenches and their results
+// ---------------------------------------------------------------------------
+
+use super::{Edge, Thresholds};
+use crate::cells::{ArcDescription, CellDescription, SideState};
+use crate::kit::{Corner, Kit};
+use crate::netlist::parse_subckt;
+use crate::runner::{Job, Results};
+use anyhow::{Context, Result, bail};
+use minijinja::{Environment, Value, context};
+use std::path::{Path, PathBuf};
+
+const DELAY_TEMPLATE: &str = include_str!("../../decks/delay.sp.j2");
+const CAPACITANCE_TEMPLATE: &str = include_str!("../../decks/capacitance.sp.j2");
+
+// ---------------------------------------------------------------------------
+// Timing rules
+// ---------------------------------------------------------------------------
+
+// Start of the input ramp
+pub const FIRST_EDGE: f64 = 100e-12;
+
+// Settling allowance after a ramp. 100 kOhm times the load is more than ten
+// time constants of the weakest stack of the single-drive cells.
+pub const SETTLE_FIXED: f64 = 1e-9;
+pub const SETTLE_RESISTANCE: f64 = 100e3;
+
+// Maximum step, a tenth of a rough output 20-80 % time. 3 kOhm times the load
+// is close to the fastest edge of the described cells (sg13g2_inv_1 falling),
+// and the 8 ps floor is near that edge at 1 fF.
+pub const STEP_FLOOR: f64 = 8e-12;
+pub const STEP_INPUT_SHARE: f64 = 0.05;
+pub const STEP_RESISTANCE: f64 = 3e3;
+pub const STEP_DIVISOR: f64 = 10.0;
+
+// An output level more than this share of VDD from its rail fails the point
+pub const SETTLED_SHARE: f64 = 0.01;
+
+// The last level is read a little before the stop time, because ngspice refuses
+// a find at the very last time point when it falls short of the stop by rounding.
+pub const LAST_LEVEL_SHARE: f64 = 0.01;
+
+// Capacitance bench: input transition and the load on every output
+pub const CAPACITANCE_TRANSITION: f64 = 100e-12;
+pub const CAPACITANCE_LOAD: f64 = 10e-15;
+
+pub fn settle_window(thresholds: &Thresholds, transition: f64, load: f64) -> f64 {
+    let ramp = thresholds.ramp_time(transition, Edge::Rise).max(thresholds.ramp_time(transition, Edge::Fall));
+    ramp + SETTLE_FIXED + SETTLE_RESISTANCE * load
+}
+
+pub fn max_step(transition: f64, load: f64) -> f64 {
+    (STEP_FLOOR + STEP_INPUT_SHARE * transition + STEP_RESISTANCE * load) / STEP_DIVISOR
+}
+
+fn number(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+// ---------------------------------------------------------------------------
+// Bench of one cell
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Bench {
+    pub header: String,
+    pub vdd: f64,
+    pub netlist: PathBuf,
+    pub cell: CellDescription,
+    pub ports: Vec<String>,
+}
+
+impl Bench {
+    // The netlist is the written file of the corner, read back for its port order.
+    pub fn new(kit: &Kit, corner: &Corner, netlist: &Path, cell: &CellDescription) -> Result<Bench> {
+        let text = std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?;
+        let subckt = parse_subckt(&text, &cell.name).with_context(|| format!("in {}", netlist.display()))?;
+        let netlist = std::path::absolute(netlist)?;
+        let bench = Bench { header: corner.deck_header(kit), vdd: corner.vdd, netlist, cell: cell.clone(), ports: subckt.ports };
+        bench.connections()?;
+        for pin in &bench.cell.pins {
+            if !bench.ports.iter().any(|port| port == &pin.name) {
+                bail!("{}: pin {} is not a port of the netlist", cell.name, pin.name);
+            }
+        }
+        Ok(bench)
+    }
+
+    pub fn node(pin: &str) -> String {
+        format!("n_{}", pin.to_ascii_lowercase())
+    }
+
+    fn connections(&self) -> Result<String> {
+        let mut nodes = Vec::new();
+        for port in &self.ports {
+            let node = match port.to_ascii_uppercase().as_str() {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "0".to_string(),
+                _ if self.cell.pin(port).is_some() => Bench::node(port),
+                _ => bail!("{}: port {port} is neither a described pin nor a supply", self.cell.name),
+            };
+            nodes.push(node);
+        }
+        Ok(nodes.join(" "))
+    }
+
+    fn sides(&self, state: &SideState) -> Vec<Value> {
+        state
+            .iter()
+            .map(|(pin, level)| context! { node => Bench::node(pin), level => if *level == 1 { "{vdd}" } else { "0" } })
+            .collect()
+    }
+
+    // ---------------------------------------------------------------------------
+    // Delay and slew
+    // ---------------------------------------------------------------------------
+
+    pub fn delay_job(
+        &self,
+        name: &str,
+        arc: &ArcDescription,
+        state: &SideState,
+        thresholds: &Thresholds,
+        transition: f64,
+        loads: &[f64],
+    ) -> Result<Job> {
+        if loads.is_empty() {
+            bail!("{name}: no loads");
+        }
+        let (after_rise, after_fall) = output_edges(arc);
+        let vdd = self.vdd;
+        let delay_level = |edge: Edge| match edge {
+            Edge::Rise => thresholds.output_rise * vdd,
+            Edge::Fall => thresholds.output_fall * vdd,
+        };
+
+        // A falling output is timed from its upper threshold down to the lower one.
+        let slew_levels = |edge: Edge| {
+            let (lower, upper) = thresholds.slew_band(edge);
+            match edge {
+                Edge::Rise => (lower * vdd, upper * vdd),
+                Edge::Fall => (upper * vdd, lower * vdd),
+            }
+        };
+        let (after_rise_slew_from, after_rise_slew_to) = slew_levels(after_rise);
+        let (after_fall_slew_from, after_fall_slew_to) = slew_levels(after_fall);
+
+        let points: Vec<Value> = loads
+            .iter()
+            .map(|&load| {
+                let window = settle_window(thresholds, transition, load);
+                context! {
+                    load => number(load),
+                    step => number(max_step(transition, load)),
+                    stop => number(FIRST_EDGE + window),
+                    settled => number(FIRST_EDGE + (1.0 - LAST_LEVEL_SHARE) * window),
+                }
+            })
+            .collect();
+
+        let environment = Environment::new();
+        let deck = environment.render_str(
+            DELAY_TEMPLATE,
+            context! {
+                title => format!("{} delay {} to {}, transition {}", self.cell.name, arc.related_pin, arc.pin, number(transition)),
+                header => &self.header,
+                netlist => self.netlist.display().to_string(),
+                sides => self.sides(state),
+                vdd => number(vdd),
+                first => number(FIRST_EDGE),
+                rise_ramp => number(thresholds.ramp_time(transition, Edge::Rise)),
+                fall_ramp => number(thresholds.ramp_time(transition, Edge::Fall)),
+                points => points,
+                input => Bench::node(&arc.related_pin),
+                output => Bench::node(&arc.pin),
+                cell => &self.cell.name,
+                connections => self.connections()?,
+                input_rise => number(thresholds.input_rise * vdd),
+                input_fall => number(thresholds.input_fall * vdd),
+                after_rise => after_rise.word(),
+                after_fall => after_fall.word(),
+                after_rise_delay_level => number(delay_level(after_rise)),
+                after_fall_delay_level => number(delay_level(after_fall)),
+                after_rise_slew_from => number(after_rise_slew_from),
+                after_rise_slew_to => number(after_rise_slew_to),
+                after_fall_slew_from => number(after_fall_slew_from),
+                after_fall_slew_to => number(after_fall_slew_to),
+            },
+        )?;
+        Ok(Job::new(name, deck, &DELAY_RESULTS))
+    }
+
+    // ---------------------------------------------------------------------------
+    // Capacitance
+    // ---------------------------------------------------------------------------
+
+    // Every output carries CAPACITANCE_LOAD, and the other inputs take the first side
+    // state of the first arc from this pin.
+    pub fn capacitance_job(&self, name: &str, pin: &str, thresholds: &Thresholds) -> Result<Job> {
+        let arc = self
+            .cell
+            .arcs
+            .iter()
+            .find(|arc| arc.related_pin == pin)
+            .with_context(|| format!("{}: no arc from {pin}, so its side inputs are unknown", self.cell.name))?;
+        let window = settle_window(thresholds, CAPACITANCE_TRANSITION, CAPACITANCE_LOAD);
+        let second = FIRST_EDGE + window;
+        let stop = second + window;
+        let loads: Vec<Value> = self
+            .cell
+            .outputs()
+            .iter()
+            .map(|output| context! { node => Bench::node(&output.name), value => number(CAPACITANCE_LOAD) })
+            .collect();
+
+        let environment = Environment::new();
+        let deck = environment.render_str(
+            CAPACITANCE_TEMPLATE,
+            context! {
+                title => format!("{} capacitance of {pin}", self.cell.name),
+                header => &self.header,
+                netlist => self.netlist.display().to_string(),
+                sides => self.sides(&arc.side_states[0]),
+                input => Bench::node(pin),
+                first => number(FIRST_EDGE),
+                first_end => number(FIRST_EDGE + thresholds.ramp_time(CAPACITANCE_TRANSITION, Edge::Rise)),
+                second => number(second),
+                second_end => number(second + thresholds.ramp_time(CAPACITANCE_TRANSITION, Edge::Fall)),
+                stop => number(stop),
+                settled => number(stop - LAST_LEVEL_SHARE * window),
+                step => number(max_step(CAPACITANCE_TRANSITION, CAPACITANCE_LOAD)),
+                cell => &self.cell.name,
+                connections => self.connections()?,
+                loads => loads,
+            },
+        )?;
+        Ok(Job::new(name, deck, &CAPACITANCE_RESULTS))
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+pub const DELAY_RESULTS: [&str; 8] =
+    ["rise_start", "rise_delay", "rise_slew", "rise_end", "fall_start", "fall_delay", "fall_slew", "fall_end"];
+pub const CAPACITANCE_RESULTS: [&str; 4] = ["level_first", "level_second", "charge_rise", "charge_fall"];
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct EdgeValues {
+    pub delay: f64,
+    pub slew: f64,
+}
+
+// Delay and table slew of one point, by output edge
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PointValues {
+    pub rise: EdgeValues,
+    pub fall: EdgeValues,
+}
+
+impl PointValues {
+    pub fn edge(&self, edge: Edge) -> EdgeValues {
+        match edge {
+            Edge::Rise => self.rise,
+            Edge::Fall => self.fall,
+        }
+    }
+}
+
+// Output edges that follow a rising and a falling input
+pub fn output_edges(arc: &ArcDescription) -> (Edge, Edge) {
+    if arc.timing_sense == "positive_unate" { (Edge::Rise, Edge::Fall) } else { (Edge::Fall, Edge::Rise) }
+}
+
+fn rail(edge: Edge, vdd: f64) -> f64 {
+    match edge {
+        Edge::Rise => vdd,
+        Edge::Fall => 0.0,
+    }
+}
+
+fn check_level(what: &str, level: f64, expected: f64, vdd: f64) -> Result<()> {
+    if (level - expected).abs() > SETTLED_SHARE * vdd {
+        bail!("{what}: output at {level:.4} V, not settled at {expected:.4} V");
+    }
+    Ok(())
+}
+
+fn values_of<'a>(results: &'a Results, name: &str, count: usize) -> Result<&'a [f64]> {
+    let values = results.all(name);
+    if values.len() != count {
+        bail!("{} values of {name} for {count} loads", values.len());
+    }
+    Ok(values)
+}
+
+pub fn delay_values(
+    results: &Results,
+    arc: &ArcDescription,
+    thresholds: &Thresholds,
+    vdd: f64,
+    loads: &[f64],
+) -> Result<Vec<PointValues>> {
+    let (after_rise, after_fall) = output_edges(arc);
+    let count = loads.len();
+    let rise_start = values_of(results, "rise_start", count)?;
+    let rise_delay = values_of(results, "rise_delay", count)?;
+    let rise_slew = values_of(results, "rise_slew", count)?;
+    let rise_end = values_of(results, "rise_end", count)?;
+    let fall_start = values_of(results, "fall_start", count)?;
+    let fall_delay = values_of(results, "fall_delay", count)?;
+    let fall_slew = values_of(results, "fall_slew", count)?;
+    let fall_end = values_of(results, "fall_end", count)?;
+
+    let mut points = Vec::new();
+    for (i, load) in loads.iter().enumerate() {
+        let what = format!("load {load:e}");
+        check_level(&format!("{what}, before the input rises"), rise_start[i], rail(after_fall, vdd), vdd)?;
+        check_level(&format!("{what}, after the input rose"), rise_end[i], rail(after_rise, vdd), vdd)?;
+        check_level(&format!("{what}, before the input falls"), fall_start[i], rail(after_rise, vdd), vdd)?;
+        check_level(&format!("{what}, after the input fell"), fall_end[i], rail(after_fall, vdd), vdd)?;
+        if rise_slew[i] <= 0.0 || fall_slew[i] <= 0.0 {
+            bail!("{what}: output slew is not positive");
+        }
+        let on_rise = EdgeValues { delay: rise_delay[i], slew: thresholds.table_slew(rise_slew[i]) };
+        let on_fall = EdgeValues { delay: fall_delay[i], slew: thresholds.table_slew(fall_slew[i]) };
+        points.push(match after_rise {
+            Edge::Fall => PointValues { rise: on_fall, fall: on_rise },
+            Edge::Rise => PointValues { rise: on_rise, fall: on_fall },
+        });
+    }
+    Ok(points)
+}
+
+// Rise and fall capacitance in farads
+pub fn capacitance_values(results: &Results, vdd: f64) -> Result<(f64, f64)> {
+    check_level("input after its rise", results.get("level_first")?, vdd, vdd)?;
+    check_level("input after its fall", results.get("level_second")?, 0.0, vdd)?;
+
+    // The source current is positive from its plus node through the source, so the
+    // charge it delivers on the rising ramp is negative.
+    let rise = -results.get("charge_rise")? / vdd;
+    let fall = results.get("charge_fall")? / vdd;
+    if rise <= 0.0 || fall <= 0.0 {
+        bail!("input charge has the wrong sign: rise {rise:e} F, fall {fall:e} F");
+    }
+    Ok((rise, fall))
+}

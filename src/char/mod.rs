@@ -1,0 +1,221 @@
+// ---------------------------------------------------------------------------
+// mod.rs    delay, slew and capacitance characterisation
+// ---------------------------------------------------------------------------
+
+pub mod deck;
+pub mod grid;
+pub mod library;
+pub mod sweep;
+pub mod table;
+
+use crate::cells::{CELL_DIR, described_cells};
+use crate::header::read_header;
+use crate::kit::{Corner, Kit};
+use crate::lef::cell_area;
+use crate::liberty::write_library;
+use crate::model::Header;
+use crate::runner::Runner;
+use anyhow::{Context, Result, bail};
+use grid::{GRID_REPORT, GridIndex, INDEX_FILE, MAX_ROUNDS, refine, report, worst_checks};
+use library::{cell_models, measure_capacitances, prepare};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+use sweep::Sweep;
+
+pub const RUN_FOLDER: &str = "build/runs";
+
+// ---------------------------------------------------------------------------
+// Edges and thresholds
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn word(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+// Header thresholds as fractions of the swing
+#[derive(Clone, Debug, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub lower_rise: f64,
+    pub upper_rise: f64,
+    pub lower_fall: f64,
+    pub upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &Header) -> Result<Thresholds> {
+        let thresholds = Thresholds {
+            input_rise: header.input_threshold_pct_rise / 100.0,
+            input_fall: header.input_threshold_pct_fall / 100.0,
+            output_rise: header.output_threshold_pct_rise / 100.0,
+            output_fall: header.output_threshold_pct_fall / 100.0,
+            lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+            upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+            lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+            upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+            slew_derate: header.slew_derate_from_library,
+        };
+        let shares = [
+            thresholds.input_rise,
+            thresholds.input_fall,
+            thresholds.output_rise,
+            thresholds.output_fall,
+            thresholds.lower_rise,
+            thresholds.upper_rise,
+            thresholds.lower_fall,
+            thresholds.upper_fall,
+        ];
+        if shares.iter().any(|share| !(share.is_finite() && *share > 0.0 && *share < 1.0)) {
+            bail!("header thresholds must lie strictly between 0 and 100 %: {header:?}");
+        }
+        if thresholds.lower_rise >= thresholds.upper_rise || thresholds.lower_fall >= thresholds.upper_fall {
+            bail!("header slew thresholds: the lower one is not below the upper one");
+        }
+        if !(thresholds.slew_derate.is_finite() && thresholds.slew_derate > 0.0) {
+            bail!("header slew_derate_from_library is {}", thresholds.slew_derate);
+        }
+        Ok(thresholds)
+    }
+
+    pub fn slew_band(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.lower_rise, self.upper_rise),
+            Edge::Fall => (self.lower_fall, self.upper_fall),
+        }
+    }
+
+    // Full 0 to 100 % time of a straight input ramp whose table transition is the index
+    pub fn ramp_time(&self, transition: f64, edge: Edge) -> f64 {
+        let (lower, upper) = self.slew_band(edge);
+        transition * self.slew_derate / (upper - lower)
+    }
+
+    // Table transition from the measured time between the slew thresholds
+    pub fn table_slew(&self, measured: f64) -> f64 {
+        measured / self.slew_derate
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Commands
+// ---------------------------------------------------------------------------
+
+// Refines the shared index at one corner and writes the index file and report.
+pub fn grid_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
+    let started = Instant::now();
+    let command = format!("btikit grid --corner {}", corner.name);
+    let header = read_header(&kit.typical_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let cells = described_cells(Path::new(CELL_DIR))?;
+    let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
+    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join("grid"), workers);
+    let mut sweep = Sweep::new(benches, thresholds);
+
+    let refinement = refine(&mut sweep, &runner, GridIndex::initial(), MAX_ROUNDS)?;
+    let total = started.elapsed().as_secs_f64();
+    write_text(Path::new(GRID_REPORT), &report(&refinement, corner.name, &command, total))?;
+    if !refinement.converged {
+        let misses: Vec<String> = refinement.misses().iter().map(|check| check.describe()).collect();
+        bail!("the index did not converge in {MAX_ROUNDS} rounds; missing tables:\n{}", misses.join("\n"));
+    }
+    refinement.index.write(Path::new(INDEX_FILE), corner.name, &command)?;
+    println!(
+        "{INDEX_FILE}: {} transitions by {} loads, {} ngspice runs in {total:.1} s",
+        refinement.index.transitions.len(),
+        refinement.index.loads.len(),
+        sweep.runs
+    );
+    Ok(())
+}
+
+// Compares every midpoint of the written index at a corner, changing nothing.
+pub fn grid_check_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
+    let started = Instant::now();
+    let index = GridIndex::read(Path::new(INDEX_FILE))?;
+    let header = read_header(&kit.typical_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let cells = described_cells(Path::new(CELL_DIR))?;
+    let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
+    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("grid_check_{}", corner.name)), workers);
+    let mut sweep = Sweep::new(benches, thresholds);
+
+    let refinement = refine(&mut sweep, &runner, index, 1)?;
+    for check in worst_checks(&refinement.checks) {
+        println!("{:.2} of its limit: {}", check.ratio, check.describe());
+    }
+    println!(
+        "{} midpoints at {}, {} misses, {} ngspice runs in {:.1} s",
+        refinement.checks.len(),
+        corner.name,
+        refinement.misses().len(),
+        sweep.runs,
+        started.elapsed().as_secs_f64()
+    );
+    if !refinement.converged {
+        bail!("the index misses at {} midpoints of {}", refinement.misses().len(), corner.name);
+    }
+    Ok(())
+}
+
+// Characterises the cells on the shared index and writes the corner's library.
+pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, workers: usize) -> Result<()> {
+    let started = Instant::now();
+    let index = GridIndex::read(Path::new(INDEX_FILE))?;
+    let header = read_header(&kit.typical_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let mut generator = format!("btikit char --corner {}", corner.name);
+    if !cells.is_empty() {
+        generator.push_str(&format!(" --cells {}", cells.join(" ")));
+    }
+    if let Some(out) = out {
+        generator.push_str(&format!(" --out {}", out.display()));
+    }
+    let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
+    let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
+    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("char_{}", corner.name)), workers);
+
+    let capacitances = measure_capacitances(&benches, &thresholds, &runner)?;
+    let capacitance_runs = capacitances.len();
+    let mut sweep = Sweep::new(benches, thresholds);
+    sweep.measure(&runner, &index.transitions, &index.loads)?;
+
+    let mut areas = BTreeMap::new();
+    for cell in &cells {
+        areas.insert(cell.clone(), cell_area(&kit.stdcell_lef(), cell)?);
+    }
+    let models = cell_models(&sweep, &index, &capacitances, &areas)?;
+    let default_path = PathBuf::from("liberty").join(format!("{}.lib", corner.name));
+    let path = out.map(Path::to_path_buf).unwrap_or(default_path);
+    write_library(&path, &format!("btikit_sg13g2_{}", corner.name), &generator, corner, &header, &models)?;
+    println!(
+        "{}: {} cells, {} ngspice runs in {:.1} s",
+        path.display(),
+        models.len(),
+        sweep.runs + capacitance_runs,
+        started.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
+fn write_text(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}

@@ -1,0 +1,79 @@
+// ---------------------------------------------------------------------------
+// table.rs    interpolation, slowest state and midpoint error rule
+// ---------------------------------------------------------------------------
+
+use crate::model::Table;
+use anyhow::{Result, bail};
+
+// ---------------------------------------------------------------------------
+// Bilinear interpolation
+// ---------------------------------------------------------------------------
+
+// Lower index of the interval that holds the value; a value off the axis fails.
+fn interval(axis: &[f64], value: f64, name: &str) -> Result<usize> {
+    if axis.len() < 2 {
+        bail!("{name} has {} points, at least 2 are needed", axis.len());
+    }
+    if axis.windows(2).any(|pair| !(pair[1] > pair[0])) {
+        bail!("{name} does not ascend: {axis:?}");
+    }
+    let last = axis.len() - 1;
+    if !(value >= axis[0] && value <= axis[last]) {
+        bail!("{name} {value:e} lies outside {:e} to {:e}", axis[0], axis[last]);
+    }
+    Ok(axis.windows(2).position(|pair| value <= pair[1]).unwrap_or(last - 1))
+}
+
+pub fn bilinear(table: &Table, transition: f64, load: f64) -> Result<f64> {
+    if table.values.len() != table.index_1.len() || table.values.iter().any(|row| row.len() != table.index_2.len()) {
+        bail!("table values do not match its indices");
+    }
+    let i = interval(&table.index_1, transition, "input transition")?;
+    let j = interval(&table.index_2, load, "load")?;
+    let u = (transition - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i]);
+    let v = (load - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j]);
+    let values = &table.values;
+    Ok((1.0 - u) * (1.0 - v) * values[i][j]
+        + u * (1.0 - v) * values[i + 1][j]
+        + (1.0 - u) * v * values[i][j + 1]
+        + u * v * values[i + 1][j + 1])
+}
+
+// ---------------------------------------------------------------------------
+// Slowest side state
+// ---------------------------------------------------------------------------
+
+// Position of the greatest delay; the first one wins a tie.
+pub fn slowest(delays: &[f64]) -> Result<usize> {
+    if delays.is_empty() {
+        bail!("no side state to choose from");
+    }
+    if let Some(bad) = delays.iter().find(|delay| !delay.is_finite()) {
+        bail!("side-state delay {bad} is not finite");
+    }
+    let mut best = 0;
+    for (position, delay) in delays.iter().enumerate() {
+        if *delay > delays[best] {
+            best = position;
+        }
+    }
+    Ok(best)
+}
+
+// ---------------------------------------------------------------------------
+// Midpoint error rule
+// ---------------------------------------------------------------------------
+
+pub const RELATIVE_LIMIT: f64 = 0.025;
+pub const SMALL_VALUE: f64 = 40e-12;
+pub const ABSOLUTE_LIMIT: f64 = 1e-12;
+
+// Allowed interpolation error at a point whose simulated value is given
+pub fn error_limit(simulated: f64) -> f64 {
+    if simulated.abs() < SMALL_VALUE { ABSOLUTE_LIMIT } else { RELATIVE_LIMIT * simulated.abs() }
+}
+
+// Error as a share of its limit; above 1 fails.
+pub fn error_ratio(simulated: f64, interpolated: f64) -> f64 {
+    (interpolated - simulated).abs() / error_limit(simulated)
+}

@@ -1,0 +1,276 @@
+// ---------------------------------------------------------------------------
+// mapping.rs    Yosys mapping of a design onto a library
+// ---------------------------------------------------------------------------
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::fs::File;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::Duration;
+
+// Yosys's default ABC flow for Liberty ends in the &nf mapper, which stops
+// without output when the library has no buffer cell, as with the three ring
+// cells. The same flow is run with the classic map command in its place.
+const ABC_SCRIPT: &str =
+    "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;&get,-n;&dch,-f;&put;map";
+
+// Yosys is polled this many times, 100 ms apart, before it is stopped.
+const POLLS: u32 = 3000;
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Mapping {
+    pub library: PathBuf,
+    pub cells: BTreeMap<String, usize>,
+}
+
+impl Mapping {
+    pub fn total(&self) -> usize {
+        self.cells.values().sum()
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Mapper
+// ---------------------------------------------------------------------------
+
+pub struct Mapper {
+    pub program: PathBuf,
+    pub work: PathBuf,
+}
+
+impl Mapper {
+    pub fn new(work: &Path) -> Mapper {
+        Mapper { program: PathBuf::from("yosys"), work: work.to_path_buf() }
+    }
+
+    // Maps the design onto every library. Any library that leaves a cell of
+    // its own kind or cannot map at all fails the whole check.
+    pub fn check_all(&self, design: &Path, top: &str, libraries: &[PathBuf]) -> Result<Vec<Mapping>> {
+        if libraries.is_empty() {
+            bail!("no library to map {} onto", design.display());
+        }
+
+        let mut mappings = Vec::new();
+        let mut failures = Vec::new();
+        for (number, library) in libraries.iter().enumerate() {
+            let folder = self.work.join(format!("map{number}"));
+            let mapper = Mapper { program: self.program.clone(), work: folder };
+            match mapper.map(design, top, library) {
+                Ok(mapping) => mappings.push(mapping),
+                Err(error) => failures.push(format!("{error:#}")),
+            }
+        }
+
+        if !failures.is_empty() {
+            bail!("{} of {} libraries failed: {}", failures.len(), libraries.len(), failures.join(" ; "));
+        }
+        Ok(mappings)
+    }
+
+    pub fn map(&self, design: &Path, top: &str, library: &Path) -> Result<Mapping> {
+        let library_cells = library_cells(library)?;
+        if !design.is_file() {
+            bail!("design {} is missing", design.display());
+        }
+        std::fs::create_dir_all(&self.work)
+            .with_context(|| format!("cannot create {}", self.work.display()))?;
+
+        // Yosys script
+        let mapped = self.work.join("mapped.v");
+        let library_text = quoted_path(library)?;
+        let mut steps = vec![
+            format!("read_verilog {}", quoted_path(design)?),
+            format!("synth -flatten -top {top}"),
+        ];
+        if library_cells.sequential {
+            steps.push(format!("dfflibmap -liberty {library_text}"));
+        }
+        steps.push(format!("abc -script {ABC_SCRIPT} -liberty {library_text}"));
+        steps.push("opt_clean".to_string());
+        steps.push(format!("stat -liberty {library_text}"));
+        steps.push(format!("write_verilog -noattr -noexpr {}", quoted_path(&mapped)?));
+        let script = self.work.join("map.ys");
+        std::fs::write(&script, steps.join("\n") + "\n")
+            .with_context(|| format!("cannot write {}", script.display()))?;
+
+        // Run
+        let log = self.work.join("yosys.log");
+        self.run_yosys(&script, &log)
+            .with_context(|| format!("mapping onto {} failed, see {}", library.display(), log.display()))?;
+
+        // Mapped cells
+        let text = std::fs::read_to_string(&mapped)
+            .with_context(|| format!("yosys wrote no netlist {}", mapped.display()))?;
+        let cells = instance_types(&text)?;
+        check_cells(&cells, &library_cells.names)
+            .with_context(|| format!("mapping onto {}", library.display()))?;
+
+        Ok(Mapping { library: library.to_path_buf(), cells })
+    }
+
+    fn run_yosys(&self, script: &Path, log: &Path) -> Result<()> {
+        let output = File::create(log).with_context(|| format!("cannot write {}", log.display()))?;
+        let errors = output.try_clone()?;
+
+        // yosys-abc hangs without TERM and a writable TMPDIR
+        let mut child = Command::new(&self.program)
+            .arg("-q")
+            .arg("-l")
+            .arg(log.with_extension("full.log"))
+            .arg("-s")
+            .arg(script)
+            .env("TMPDIR", "/tmp")
+            .env("TERM", "dumb")
+            .current_dir(&self.work)
+            .stdin(Stdio::null())
+            .stdout(output)
+            .stderr(errors)
+            .spawn()
+            .with_context(|| format!("cannot start {}", self.program.display()))?;
+
+        for _ in 0..POLLS {
+            if let Some(status) = child.try_wait()? {
+                if !status.success() {
+                    let tail = last_lines(&log.with_extension("full.log"), 5);
+                    bail!("{} exited with {status}: {tail}", self.program.display());
+                }
+                return Ok(());
+            }
+            std::thread::sleep(Duration::from_millis(100));
+        }
+
+        let _ = child.kill();
+        let _ = child.wait();
+        bail!("{} did not finish within {POLLS} polls and was stopped", self.program.display());
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Library folder
+// ---------------------------------------------------------------------------
+
+// Every *.lib below the folder, sorted, and at least one
+pub fn written_libraries(folder: &Path) -> Result<Vec<PathBuf>> {
+    let mut libraries = Vec::new();
+    collect_libraries(folder, &mut libraries)
+        .with_context(|| format!("cannot list libraries under {}", folder.display()))?;
+    if libraries.is_empty() {
+        bail!("no *.lib under {}", folder.display());
+    }
+    libraries.sort();
+    Ok(libraries)
+}
+
+fn collect_libraries(folder: &Path, libraries: &mut Vec<PathBuf>) -> Result<()> {
+    for entry in std::fs::read_dir(folder)? {
+        let path = entry?.path();
+        if path.is_dir() {
+            collect_libraries(&path, libraries)?;
+        } else if path.extension().is_some_and(|extension| extension == "lib") {
+            libraries.push(path);
+        }
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Library cells
+// ---------------------------------------------------------------------------
+
+struct LibraryCells {
+    names: Vec<String>,
+    sequential: bool,
+}
+
+fn library_cells(library: &Path) -> Result<LibraryCells> {
+    let text = std::fs::read_to_string(library)
+        .with_context(|| format!("cannot read library {}", library.display()))?;
+    let group = liberty_io::read_liberty_chars(text.chars())
+        .map_err(|error| anyhow::anyhow!("{error}"))
+        .with_context(|| format!("cannot parse library {}", library.display()))?;
+
+    let cells: Vec<_> = group.find_groups_by_name("cell").collect();
+    if cells.is_empty() {
+        bail!("library {} holds no cell", library.display());
+    }
+
+    let mut names = Vec::new();
+    for cell in &cells {
+        let name = cell
+            .arguments
+            .first()
+            .and_then(|argument| argument.as_str())
+            .with_context(|| format!("a cell of {} has no name", library.display()))?;
+        names.push(name.to_string());
+    }
+    let sequential = cells
+        .iter()
+        .any(|cell| cell.groups.iter().any(|group| group.name == "ff" || group.name == "latch"));
+
+    Ok(LibraryCells { names, sequential })
+}
+
+// ---------------------------------------------------------------------------
+// Mapped netlist
+// ---------------------------------------------------------------------------
+
+// Counts instances by type in Verilog written by `write_verilog -noexpr`,
+// where every cell opens on its own line ending in "(".
+pub fn instance_types(verilog: &str) -> Result<BTreeMap<String, usize>> {
+    let mut cells = BTreeMap::new();
+    let mut modules = 0;
+    for line in verilog.lines() {
+        let trimmed = line.trim();
+        if trimmed.starts_with("module ") {
+            modules += 1;
+            continue;
+        }
+        if !line.starts_with(' ') || !trimmed.ends_with('(') {
+            continue;
+        }
+        let kind = trimmed
+            .split_whitespace()
+            .next()
+            .context("instance line without a type")?
+            .trim_start_matches('\\');
+        *cells.entry(kind.to_string()).or_insert(0) += 1;
+    }
+    if modules != 1 {
+        bail!("mapped netlist holds {modules} modules instead of one");
+    }
+    Ok(cells)
+}
+
+pub fn check_cells(cells: &BTreeMap<String, usize>, library: &[String]) -> Result<()> {
+    let foreign: Vec<_> = cells
+        .iter()
+        .filter(|(kind, _)| !library.contains(kind))
+        .map(|(kind, count)| format!("{count} x {kind}"))
+        .collect();
+    if !foreign.is_empty() {
+        bail!("cells left unmapped: {}", foreign.join(", "));
+    }
+    if cells.values().sum::<usize>() == 0 {
+        bail!("mapped netlist holds no cell");
+    }
+    Ok(())
+}
+
+fn quoted_path(path: &Path) -> Result<String> {
+    let text = path.to_str().with_context(|| format!("path {} is not UTF-8", path.display()))?;
+    if text.contains('"') || text.contains(char::is_whitespace) {
+        bail!("path '{text}' cannot be given to yosys");
+    }
+    Ok(format!("\"{text}\""))
+}
+
+fn last_lines(path: &Path, count: usize) -> String {
+    let text = std::fs::read_to_string(path).unwrap_or_default();
+    let lines: Vec<_> = text.lines().filter(|line| !line.trim().is_empty()).collect();
+    lines[lines.len().saturating_sub(count)..].join(" | ")
+}

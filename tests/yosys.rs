@@ -1,0 +1,287 @@
+// ---------------------------------------------------------------------------
+// yosys.rs    Yosys maps a design onto the written libraries
+// ---------------------------------------------------------------------------
+
+use btikit::header::read_header;
+use btikit::kit::{Kit, corner};
+use btikit::lef::cell_area;
+use btikit::liberty::write_library;
+use btikit::mapping::{Mapper, check_cells, instance_types, written_libraries};
+use btikit::model::{CellModel, PinModel, Table, TimingArc};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+const RING_CELLS: [&str; 3] = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"];
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/yosys").join(name)
+}
+
+// ---------------------------------------------------------------------------
+// Test libraries
+// ---------------------------------------------------------------------------
+
+// The table entries are made up for mapping only and stand for no simulation.
+fn table(base: f64) -> Table {
+    Table {
+        index_1: vec![0.02e-9, 0.5e-9, 2.5e-9],
+        index_2: vec![1e-15, 50e-15, 300e-15],
+        values: (0..3)
+            .map(|i| (0..3).map(|j| (base + 40.0 * i as f64 + 90.0 * j as f64) * 1e-12).collect())
+            .collect(),
+    }
+}
+
+fn arc(related_pin: &str) -> TimingArc {
+    TimingArc {
+        related_pin:     related_pin.to_string(),
+        timing_type:     "combinational".to_string(),
+        timing_sense:    "negative_unate".to_string(),
+        when:            None,
+        cell_rise:       Some(table(20.0)),
+        rise_transition: Some(table(25.0)),
+        cell_fall:       Some(table(15.0)),
+        fall_transition: Some(table(18.0)),
+    }
+}
+
+fn input(name: &str) -> PinModel {
+    PinModel {
+        name:             name.to_string(),
+        direction:        "input".to_string(),
+        function:         None,
+        rise_capacitance: Some(2.0e-15),
+        fall_capacitance: Some(2.2e-15),
+        max_capacitance:  None,
+        max_transition:   None,
+        timing:           Vec::new(),
+    }
+}
+
+fn gate(kit: &Kit, name: &str, inputs: &[&str], function: &str) -> CellModel {
+    let mut pins: Vec<PinModel> = inputs.iter().map(|pin| input(pin)).collect();
+    pins.push(PinModel {
+        name:             "Y".to_string(),
+        direction:        "output".to_string(),
+        function:         Some(function.to_string()),
+        rise_capacitance: None,
+        fall_capacitance: None,
+        max_capacitance:  None,
+        max_transition:   None,
+        timing:           inputs.iter().map(|pin| arc(pin)).collect(),
+    });
+    CellModel { name: name.to_string(), area: cell_area(&kit.stdcell_lef(), name).unwrap(), pins }
+}
+
+fn library(folder: &Path, file: &str, cells: &[&str]) -> PathBuf {
+    let kit = Kit::from_env().unwrap();
+    let header = read_header(&kit.typical_liberty()).unwrap();
+    let models: Vec<CellModel> = cells
+        .iter()
+        .map(|cell| match *cell {
+            "sg13g2_inv_1"   => gate(&kit, cell, &["A"], "!A"),
+            "sg13g2_nand2_1" => gate(&kit, cell, &["A", "B"], "!(A&B)"),
+            "sg13g2_nor2_1"  => gate(&kit, cell, &["A", "B"], "!(A|B)"),
+            _ => panic!("no test model of {cell}"),
+        })
+        .collect();
+
+    let path = folder.join(file);
+    let corner = corner("typ_1p20V_25C").unwrap();
+    write_library(&path, "btikit_sg13g2_typ_1p20V_25C", "btikit char --corner typ_1p20V_25C", &corner, &header, &models).unwrap();
+    path
+}
+
+// ---------------------------------------------------------------------------
+// Mapping with yosys
+// ---------------------------------------------------------------------------
+
+#[test]
+fn ring_library_maps_the_design() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let mapper = Mapper::new(&folder.path().join("work"));
+
+    let mapping = mapper.map(&case("parity_mux.v"), "parity_mux", &ring).unwrap();
+    assert!(mapping.total() >= 5, "{:?}", mapping.cells);
+    for kind in mapping.cells.keys() {
+        assert!(RING_CELLS.contains(&kind.as_str()), "{kind}");
+    }
+}
+
+#[test]
+fn inverter_library_cannot_map_the_design() {
+    let folder = tempfile::tempdir().unwrap();
+    let inverter = library(folder.path(), "inverter.lib", &["sg13g2_inv_1"]);
+    let mapper = Mapper::new(&folder.path().join("work"));
+
+    let error = mapper.map(&case("parity_mux.v"), "parity_mux", &inverter).unwrap_err();
+    assert!(format!("{error:#}").contains("inverter.lib"), "{error:#}");
+}
+
+#[test]
+fn flip_flop_left_over_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let mapper = Mapper::new(&folder.path().join("work"));
+
+    let error = format!("{:#}", mapper.map(&case("register.v"), "register", &ring).unwrap_err());
+    assert!(error.contains("$_DFF_P_"), "{error}");
+}
+
+#[test]
+fn one_failing_library_fails_the_check_in_either_order() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let inverter = library(folder.path(), "inverter.lib", &["sg13g2_inv_1"]);
+
+    for (run, libraries) in [[ring.clone(), inverter.clone()], [inverter.clone(), ring.clone()]].iter().enumerate() {
+        let mapper = Mapper::new(&folder.path().join(format!("work{run}")));
+        let error = format!("{:#}", mapper.check_all(&case("parity_mux.v"), "parity_mux", libraries).unwrap_err());
+        assert!(error.contains("1 of 2") && error.contains("inverter.lib"), "{error}");
+    }
+}
+
+#[test]
+fn missing_yosys_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let mut mapper = Mapper::new(&folder.path().join("work"));
+    mapper.program = PathBuf::from("/nonexistent/yosys");
+
+    let error = format!("{:#}", mapper.map(&case("parity_mux.v"), "parity_mux", &ring).unwrap_err());
+    assert!(error.contains("/nonexistent/yosys"), "{error}");
+}
+
+#[test]
+fn garbled_design_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let design = folder.path().join("garbled.v");
+    std::fs::write(&design, "module garbled (input a, output y);\n  assign y = ~ ;\nendmodule\n").unwrap();
+    let mapper = Mapper::new(&folder.path().join("work"));
+
+    let error = format!("{:#}", mapper.map(&design, "garbled", &ring).unwrap_err());
+    assert!(error.contains("exited"), "{error}");
+}
+
+#[test]
+fn missing_design_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let mapper = Mapper::new(&folder.path().join("work"));
+    assert!(mapper.map(&case("absent.v"), "absent", &ring).is_err());
+}
+
+#[test]
+fn garbled_library_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let broken = folder.path().join("broken.lib");
+    std::fs::write(&broken, "library (broken) {\n  cell (sg13g2_inv_1) {\n    area : ;\n").unwrap();
+    let mapper = Mapper::new(&folder.path().join("work"));
+    let error = format!("{:#}", mapper.map(&case("parity_mux.v"), "parity_mux", &broken).unwrap_err());
+    assert!(error.contains("broken.lib"), "{error}");
+}
+
+// ---------------------------------------------------------------------------
+// Committed libraries
+// ---------------------------------------------------------------------------
+
+// The CI sample under liberty/sample/ holds sg13g2_inv_1 alone, and ABC
+// refuses it ("Library with only 2 cell classes cannot be used"), so it is left
+// out here and stands on the pending list. Its cells equal the full corners'.
+#[test]
+fn committed_libraries_map_the_design() {
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty");
+    let libraries: Vec<PathBuf> = written_libraries(&folder)
+        .unwrap()
+        .into_iter()
+        .filter(|path| !path.parent().is_some_and(|parent| parent.ends_with("sample")))
+        .collect();
+    assert!(!libraries.is_empty());
+    let work = tempfile::tempdir().unwrap();
+
+    let mappings = Mapper::new(work.path()).check_all(&case("parity_mux.v"), "parity_mux", &libraries).unwrap();
+    assert_eq!(mappings.len(), libraries.len());
+}
+
+// ---------------------------------------------------------------------------
+// Library folder
+// ---------------------------------------------------------------------------
+
+#[test]
+fn libraries_are_found_in_subfolders() {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::create_dir_all(folder.path().join("sample")).unwrap();
+    for file in ["b.lib", "sample/a.lib", "notes.md", "sample/a.lib.old"] {
+        std::fs::write(folder.path().join(file), "").unwrap();
+    }
+    let libraries = written_libraries(folder.path()).unwrap();
+    assert_eq!(libraries, vec![folder.path().join("b.lib"), folder.path().join("sample/a.lib")]);
+}
+
+#[test]
+fn empty_or_missing_folder_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::write(folder.path().join("notes.md"), "").unwrap();
+    assert!(written_libraries(folder.path()).is_err());
+    assert!(written_libraries(&folder.path().join("absent")).is_err());
+}
+
+#[test]
+fn empty_library_list_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let mapper = Mapper::new(folder.path());
+    assert!(mapper.check_all(&case("parity_mux.v"), "parity_mux", &[]).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Netlist reading
+// ---------------------------------------------------------------------------
+
+const MAPPED: &str = "\
+module register(clock, data, stored);
+  input clock;
+  wire clock;
+  wire _0_;
+  sg13g2_inv_1 _1_ (
+    .A(data),
+    .Y(_0_)
+  );
+  sg13g2_inv_1 _2_ (
+    .A(_0_),
+    .Y(_3_)
+  );
+  \\$_DFF_P_  stored_reg /* _4_ */ (
+    .C(clock),
+    .D(_3_),
+    .Q(stored)
+  );
+endmodule
+";
+
+#[test]
+fn instances_are_counted_by_type() {
+    let cells = instance_types(MAPPED).unwrap();
+    let expected = BTreeMap::from([("$_DFF_P_".to_string(), 1), ("sg13g2_inv_1".to_string(), 2)]);
+    assert_eq!(cells, expected);
+}
+
+#[test]
+fn netlist_without_one_module_fails() {
+    assert!(instance_types("  sg13g2_inv_1 _1_ (\n").is_err());
+    assert!(instance_types(&format!("{MAPPED}{MAPPED}")).is_err());
+}
+
+#[test]
+fn foreign_or_missing_cells_fail() {
+    let library = vec!["sg13g2_inv_1".to_string()];
+    let good = BTreeMap::from([("sg13g2_inv_1".to_string(), 2)]);
+    assert!(check_cells(&good, &library).is_ok());
+
+    let foreign = BTreeMap::from([("$_XOR_".to_string(), 1), ("sg13g2_inv_1".to_string(), 2)]);
+    let error = format!("{:#}", check_cells(&foreign, &library).unwrap_err());
+    assert!(error.contains("$_XOR_") && !error.contains("sg13g2_inv_1"), "{error}");
+
+    assert!(check_cells(&BTreeMap::new(), &library).is_err());
+}

@@ -1,0 +1,57 @@
+# btikit
+
+btikit turns the frequency logs of bias-temperature-instability (BTI) ring
+oscillators into ageing derates and aged Liberty corners for IHP SG13G2
+flip-flops and latches. It is a Rust command-line kit that drives ngspice on the
+kit's own transistor netlists, and every number it writes comes from its own
+ngspice runs. The reference study is "Measurement of Bias Temperature
+Instability Dependence on Stress-voltage Using Ring Oscillators in a 65 nm Bulk
+Process".
+
+## 1 Status
+
+The first slice is built: cell netlists with gate-series threshold-shift
+sources, the threshold reference Vth0 of both device types, and Liberty for
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 at the fresh corners
+typ_1p20V_25C and tt_1p20V_125C. Everything else of the statement of work
+stands on `signoff/pending` with its reason.
+
+## 2 Requirements
+
+The tools below must be on the machine. CI checks each one and stops with its
+name when it is missing.
+
+| Tool      | Use                                                            |
+|-----------|----------------------------------------------------------------|
+| ngspice   | every simulation, with the kit's OSDI models                   |
+| IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`)         |
+| OpenSTA (`sta`) | reads the written Liberty inside sign-off                |
+| Yosys     | maps a small design with every written library                 |
+| `signoff` | the project's sign-off command                                 |
+| Rust      | cargo and rustc, with `RUSTUP_HOME=/root/.rustup` in CI        |
+
+Every ngspice run sets `PDK=ihp-sg13g2` and copies the kit's `.spiceinit` into
+its own run folder, whatever the machine's default PDK is.
+
+## 3 Commands
+
+The libraries are written from the committed index with
+
+    make libraries
+
+The tests, the CI sample library and sign-off run with
+
+    make check
+
+which is what `.ci/run` calls. The single stages are subcommands of
+`target/release/btikit` (`netlist`, `vth`, `audit`, `grid`, `char`); `--help`
+lists their options.
+
+## 4 Sign-off
+
+Sign-off is the machine's `signoff` command, configured in `signoff/bti.toml`,
+which includes the locked `signoff/bti.limits.toml`. It reads the Liberty in
+OpenSTA and Yosys, simulates the arcs again in ngspice and compares the tables
+with the kit's own. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means every failing item stands on
+`signoff/pending`, and `SIGNOFF FAIL` fails CI.
