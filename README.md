@@ -35,17 +35,25 @@ its own run folder, whatever the machine's default PDK is.
 
 ## 3 Commands
 
-The libraries are written from the committed index with
+The libraries are written from the committed index (`models/index.toml`) with
 
     make libraries
 
-The tests, the CI sample library and sign-off run with
+which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners. The index itself is refined by `btikit grid`, and the threshold reference by `btikit vth`. The tests, the CI sample library and sign-off run with
 
     make check
 
-which is what `.ci/run` calls. The single stages are subcommands of
-`target/release/btikit` (`netlist`, `vth`, `audit`, `grid`, `char`); `--help`
-lists their options.
+which is what `.ci/run` calls. The subcommands of `target/release/btikit` are given in the following table, and `--help` lists their options.
+
+| Command                          | Writes                                                        |
+|----------------------------------|---------------------------------------------------------------|
+| `btikit netlist --corner NAME`   | `build/<corner>/<cell>.sp`, shifted where the corner has a shift file |
+| `btikit audit --corner NAME`     | nothing; checks every shift source of those netlists           |
+| `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
+| `btikit grid`                    | `models/index.toml`, `reports/grid.md`                         |
+| `btikit char --corner NAME`      | `liberty/<corner>.lib`                                         |
+
+The figures of the last runs are in `reports/` (threshold reference, index refinement, sign-off figures and run cost), each naming the command that made it.
 
 ## 4 Sign-off
 

@@ -1,0 +1,29 @@
+# Sign-off figures
+
+The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` in the clean-clone CI run of section 1 of the cost report. That run ended `SIGNOFF OPEN`, with liberty open only on the rows of `signoff/pending`.
+
+## 1 Checks
+
+The verdict of each check is given in the following table.
+
+| Check     | Verdict | Items              | Note                                                          |
+|-----------|---------|--------------------|---------------------------------------------------------------|
+| liberty   | open    | 26 of 37 passed    | the 11 failing items are the five sequential cells and the aged corner, all pending |
+| logic     | pass    | 6 of 6             | three ring cells at both fresh corners                         |
+| arcs      | pass    | 90 of 90           | capacitance is compared only roughly by sign-off               |
+| reference | pass    | 1 of 1             | tt_1p20V_125C is not compared, because the kit ships no such corner |
+| rebuilt   | pass    | 2 of 2             | CI sample at both fresh corners                                |
+
+## 2 Accuracy
+
+The accuracy figures of the run are given in the following table. An arc error is the table value against sign-off's own ngspice run, as a share of the latter.
+
+| Figure                                                      | Value  | Bound |
+|-------------------------------------------------------------|--------|-------|
+| kit median error of delay and slew, typ_1p20V_25C (plain)   | 5.27 % | 25 %  |
+| worst arc error on the grid, typ_1p20V_25C                  | 0.83 % (inv_1 A→Y cell_rise) | 5 % or 2 ps |
+| worst arc error between grid points, typ_1p20V_25C          | 1.96 % (inv_1 A→Y rise_transition) | 5 % or 2 ps |
+| worst arc error on the grid, tt_1p20V_125C                  | 0.55 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
+| worst arc error between grid points, tt_1p20V_125C          | 1.70 % (nor2_1 B→Y fall_transition) | 5 % or 2 ps |
+
+The shared index was refined at tt_1p20V_125C (see the grid report). `btikit grid --corner typ_1p20V_25C --check -j 3` simulated all 7,700 midpoints of the same index at typ_1p20V_25C and found none beyond its limit, the worst at 0.76 of it.
