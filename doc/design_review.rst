@@ -5,8 +5,8 @@ btikit design review
 1 Plan review
 =============
 
-The plan was reviewed before design work against the statement of work. Each
-finding below gives the failing case, its severity, the fix taken into the plan
+The findings below come from the design review of the plan, held before any
+design work against the statement of work. Each finding gives the failing case, its severity, the fix taken into the plan
 (or the reason for none) and the test or run that covers it. A row whose part
 is not built yet says so, and its part stands on the pending list
 (``signoff/pending``) until the covering test exists.

@@ -11,8 +11,8 @@ use std::path::Path;
 // Header reader
 // ---------------------------------------------------------------------------
 
-// Only the text ahead of the first cell group is parsed, and the library group
-// is closed by hand, so nothing of any cell is read.
+// Only the text ahead of the first cell group is parsed, with a closing brace
+// appended for the library group, so nothing of any cell is read.
 pub fn read_header(path: &Path) -> Result<Header> {
     let text = std::fs::read_to_string(path)
         .with_context(|| format!("cannot read Liberty header of {}", path.display()))?;

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use btikit::cells::{CellDescription, evaluate};
-use btikit::char::deck::{Bench, capacitance_values, delay_values};
+use btikit::char::deck::{Bench, capacitance_values, delay_values, session_order};
 use btikit::char::grid::{Check, GridIndex, Place, choose_splits};
 use btikit::char::sweep::{Kind, Sweep};
 use btikit::char::table::{bilinear, error_limit, error_ratio, slowest};
@@ -339,6 +339,29 @@ fn unsettled_output_fails() {
     let unsettled = parse_log(&delay_log(0.0121), &names).unwrap();
     assert!(delay_values(&unsettled, arc, &thresholds, 1.2, &[1e-15]).is_err());
     assert!(delay_values(&settled, arc, &thresholds, 1.2, &[1e-15, 2e-15]).is_err());
+}
+
+// The session runs its loads largest first (3, 2, 1 fF, printing 30, 20 and
+// 10 ps), and the values come back in index order.
+#[test]
+fn loads_run_largest_first_and_return_in_order() {
+    assert_eq!(session_order(&[1e-15, 3e-15, 2e-15]), vec![1, 2, 0]);
+    assert_eq!(session_order(&[3e-15, 1e-15, 2e-15]), vec![0, 2, 1]);
+
+    let names: Vec<String> = btikit::char::deck::DELAY_RESULTS.iter().map(|name| name.to_string()).collect();
+    let arc = &kit_cell("sg13g2_inv_1").arcs[0];
+    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
+    let mut log = String::new();
+    for delay in [30e-12, 20e-12, 10e-12] {
+        log.push_str(&format!(
+            "rise_start = 1.2\nrise_delay = {delay}\nrise_slew = 3e-11\nrise_end = 0\n\
+             fall_start = 0\nfall_delay = {delay}\nfall_slew = 4e-11\nfall_end = 1.2\n"
+        ));
+    }
+    let results = parse_log(&log, &names).unwrap();
+    let points = delay_values(&results, arc, &thresholds, 1.2, &[1e-15, 3e-15, 2e-15]).unwrap();
+    let delays: Vec<f64> = points.iter().map(|point| point.fall.delay).collect();
+    assert_eq!(delays, vec![10e-12, 30e-12, 20e-12]);
 }
 
 #[test]

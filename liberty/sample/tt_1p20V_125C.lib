@@ -35,9 +35,9 @@ library (btikit_sg13g2_tt_1p20V_125C) {
     area : 5.4432 ;
     pin (A) {
       direction : input ;
-      capacitance : 0.003745608 ;
-      rise_capacitance : 0.003744758 ;
-      fall_capacitance : 0.003745608 ;
+      capacitance : 0.003745825 ;
+      rise_capacitance : 0.003745217 ;
+      fall_capacitance : 0.003745825 ;
     }
     pin (Y) {
       direction : output ;
@@ -50,66 +50,66 @@ library (btikit_sg13g2_tt_1p20V_125C) {
         cell_rise (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.01919732, 0.02407076, 0.02883976, 0.03854915, 0.04811042, 0.06696561, 0.1059122, 0.1448371, 0.2224366, 0.3852254, 0.5473651, 0.8722635", \
-                  "0.02625835, 0.03256027, 0.03743435, 0.04708688, 0.05664967, 0.07563368, 0.1147796, 0.1536657, 0.2312491, 0.3925763, 0.5552017, 0.8801422", \
-                  "0.03074784, 0.03872903, 0.04518741, 0.0559021, 0.0654338, 0.08440375, 0.1236097, 0.1625751, 0.2402988, 0.4014664, 0.5630641, 0.8885485", \
-                  "0.03629301, 0.04646301, 0.05479495, 0.06884039, 0.08028277, 0.09953056, 0.1387373, 0.1777385, 0.2556107, 0.4171555, 0.5783046, 0.9027177", \
-                  "0.04048109, 0.05234999, 0.06214992, 0.07881736, 0.09244749, 0.1146598, 0.1538757, 0.1929847, 0.2709034, 0.4326587, 0.5939015, 0.9174268", \
-                  "0.04676397, 0.06133119, 0.07343895, 0.09427455, 0.1114846, 0.13968, 0.1844477, 0.2235383, 0.3014745, 0.4634289, 0.6249582, 0.9470389", \
-                  "0.05420324, 0.07222966, 0.0873417, 0.1134876, 0.135334, 0.1715287, 0.2294912, 0.2751439, 0.3536667, 0.5154621, 0.6773552, 1.000425", \
-                  "0.05950007, 0.08024806, 0.09770363, 0.1280549, 0.1535163, 0.1960136, 0.264742, 0.3191302, 0.4059139, 0.5679609, 0.7296645, 1.053205", \
-                  "0.06674008, 0.0917841, 0.1129505, 0.1499621, 0.1811765, 0.2335955, 0.3194556, 0.388156, 0.4983265, 0.6725706, 0.8343836, 1.157994", \
-                  "0.07380718, 0.1044479, 0.1303364, 0.1759092, 0.214545, 0.2797619, 0.3876198, 0.4750154, 0.6166395, 0.83902, 1.012843, 1.336349", \
-                  "0.07744961, 0.1124353, 0.1420884, 0.194385, 0.2388532, 0.3141917, 0.4394152, 0.5413822, 0.708095, 0.972292, 1.178746, 1.515111", \
-                  "0.07991368, 0.1213262, 0.1568784, 0.2197405, 0.2734357, 0.3647952, 0.5174576, 0.642613, 0.8486984, 1.18009, 1.441671, 1.857394") ;
+          values ("0.01919335, 0.02406962, 0.02884537, 0.03858152, 0.04816412, 0.06713498, 0.1063129, 0.1453646, 0.2233449, 0.3854374, 0.5474379, 0.8715602", \
+                  "0.02626422, 0.03256096, 0.03743658, 0.04708143, 0.05666397, 0.07568637, 0.1149674, 0.1540879, 0.2321685, 0.3944177, 0.5565515, 0.8805959", \
+                  "0.03075614, 0.03873304, 0.0451918, 0.05589623, 0.06542207, 0.08441072, 0.1237062, 0.1628543, 0.2409782, 0.4033119, 0.565513, 0.8897264", \
+                  "0.03630394, 0.04647499, 0.05479968, 0.06884669, 0.08028748, 0.09952421, 0.1387591, 0.1779057, 0.2560514, 0.4184397, 0.5806967, 0.9050635", \
+                  "0.04048092, 0.05236134, 0.06216478, 0.07882857, 0.0924587, 0.1146615, 0.1539108, 0.1930233, 0.271152, 0.4335453, 0.5958364, 0.9202627", \
+                  "0.04675965, 0.06133356, 0.07345943, 0.0942928, 0.1115043, 0.1397003, 0.1844537, 0.2235066, 0.3015521, 0.4638963, 0.6261716, 0.9506472", \
+                  "0.05419085, 0.07222929, 0.08733526, 0.1135087, 0.1353551, 0.1715394, 0.2295184, 0.2751728, 0.3536613, 0.5158264, 0.6780343, 1.002437", \
+                  "0.05947244, 0.08024197, 0.0976963, 0.1280677, 0.1535509, 0.1960437, 0.2647888, 0.3191843, 0.4059321, 0.5679834, 0.7300687, 1.054353", \
+                  "0.06668712, 0.0917711, 0.1129427, 0.1499545, 0.1811798, 0.2336174, 0.3194954, 0.3882249, 0.4983575, 0.6725901, 0.8344911, 1.158477", \
+                  "0.07376741, 0.1043595, 0.130315, 0.1758981, 0.2145326, 0.2797707, 0.3876655, 0.4750431, 0.6166798, 0.8391672, 1.012849, 1.336544", \
+                  "0.07749496, 0.1123359, 0.1420318, 0.1943654, 0.2388507, 0.3141973, 0.4394373, 0.5414676, 0.7081493, 0.9724319, 1.178951, 1.515072", \
+                  "0.07996516, 0.1212519, 0.1567398, 0.2196592, 0.2733873, 0.3647468, 0.5174584, 0.6426652, 0.8488606, 1.18028, 1.441942, 1.857664") ;
         }
         rise_transition (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.01173657, 0.01795592, 0.02459207, 0.0383386, 0.05215767, 0.07974117, 0.1370403, 0.1944935, 0.3090688, 0.5480187, 0.7862356, 1.264324", \
-                  "0.01779964, 0.02192657, 0.02700043, 0.03905815, 0.05212953, 0.07974652, 0.1369921, 0.1945148, 0.3090409, 0.5479759, 0.7863448, 1.264309", \
-                  "0.02291535, 0.02830601, 0.03240337, 0.042629, 0.05435987, 0.07999045, 0.137051, 0.1944396, 0.3092922, 0.5478468, 0.7866589, 1.26444", \
-                  "0.02998787, 0.03687142, 0.04252322, 0.05192283, 0.06174217, 0.08421743, 0.1373331, 0.1945176, 0.3092023, 0.5480678, 0.7863575, 1.263579", \
-                  "0.03603216, 0.04416206, 0.0508207, 0.06221745, 0.07150629, 0.09150631, 0.1406689, 0.1950277, 0.3090931, 0.5479028, 0.786818, 1.264405", \
-                  "0.04662033, 0.05669445, 0.06502673, 0.07926947, 0.09103374, 0.1104586, 0.1530724, 0.2019405, 0.3100236, 0.5480022, 0.7863229, 1.264321", \
-                  "0.06216455, 0.07485376, 0.08534244, 0.1034633, 0.1184661, 0.1432379, 0.1838289, 0.2260108, 0.3221755, 0.5483685, 0.7863706, 1.263613", \
-                  "0.07604299, 0.09082584, 0.1030709, 0.1242393, 0.1418229, 0.1710457, 0.2182699, 0.2573988, 0.3442241, 0.5554147, 0.7867262, 1.264569", \
-                  "0.1011668, 0.1193268, 0.1344156, 0.1605118, 0.1822473, 0.2186246, 0.2776547, 0.3250086, 0.4045751, 0.5911417, 0.8032835, 1.264103", \
-                  "0.140005, 0.1622296, 0.181115, 0.2138046, 0.241123, 0.2867122, 0.3616535, 0.4219186, 0.5191208, 0.6865705, 0.8717606, 1.29056", \
-                  "0.1761801, 0.2015477, 0.2232503, 0.2612714, 0.2931121, 0.3464113, 0.4338634, 0.504606, 0.6190881, 0.8014448, 0.96803, 1.352424", \
-                  "0.2450473, 0.27496, 0.3008598, 0.3470477, 0.3861355, 0.4517932, 0.5597666, 0.6470501, 0.7901913, 1.018112, 1.199088, 1.534674") ;
+          values ("0.01170583, 0.01794069, 0.02455385, 0.03832808, 0.05210307, 0.07965396, 0.1369731, 0.1942909, 0.3089334, 0.5474997, 0.7860917, 1.26324", \
+                  "0.01776426, 0.02186311, 0.02692897, 0.03895547, 0.05210433, 0.07965207, 0.1369701, 0.1942891, 0.3089375, 0.5475164, 0.7860944, 1.263205", \
+                  "0.02288181, 0.0282699, 0.03232811, 0.04256785, 0.05423893, 0.07985761, 0.1369752, 0.1942909, 0.3089289, 0.547505, 0.7860932, 1.263257", \
+                  "0.02993895, 0.03681515, 0.04245497, 0.05186569, 0.06164597, 0.08411687, 0.1372576, 0.1942929, 0.3089363, 0.5475176, 0.7860979, 1.263251", \
+                  "0.03599792, 0.04410267, 0.05075795, 0.06210935, 0.07134355, 0.09135511, 0.1403944, 0.1946487, 0.3089387, 0.5475113, 0.786083, 1.263244", \
+                  "0.0465939, 0.05665206, 0.06497328, 0.07919387, 0.09093015, 0.110287, 0.1528373, 0.2017162, 0.3094152, 0.5475188, 0.7860984, 1.263222", \
+                  "0.06216597, 0.07480573, 0.08529319, 0.1033464, 0.1183276, 0.1430492, 0.1835836, 0.2255756, 0.3215506, 0.5476263, 0.7860924, 1.263261", \
+                  "0.07605763, 0.09078729, 0.1030282, 0.1241302, 0.1417214, 0.1708798, 0.2179817, 0.2569893, 0.3438016, 0.5545369, 0.7860912, 1.263239", \
+                  "0.1011726, 0.1192544, 0.1343419, 0.160401, 0.1821656, 0.2184585, 0.2774204, 0.3245146, 0.4038403, 0.5899655, 0.8015111, 1.263237", \
+                  "0.1398338, 0.1621887, 0.1810047, 0.2136542, 0.2409861, 0.2866369, 0.3613776, 0.4214449, 0.5185267, 0.685116, 0.8700318, 1.287977", \
+                  "0.175918, 0.2014875, 0.2232152, 0.261134, 0.2929747, 0.3462339, 0.4335699, 0.5041351, 0.6186042, 0.8005979, 0.9669824, 1.349317", \
+                  "0.2445232, 0.2746277, 0.3007646, 0.346938, 0.3859997, 0.4516073, 0.5594495, 0.6467932, 0.7895238, 1.017022, 1.197187, 1.531271") ;
         }
         cell_fall (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.01826208, 0.02245516, 0.02652129, 0.03475926, 0.04283352, 0.05880308, 0.09165482, 0.1245717, 0.1903293, 0.3279903, 0.4656069, 0.7405087", \
-                  "0.02543413, 0.03106122, 0.03549897, 0.04371299, 0.05183136, 0.06789142, 0.100975, 0.1339046, 0.19943, 0.3356643, 0.473867, 0.7488286", \
-                  "0.03028969, 0.03745377, 0.04325283, 0.05293768, 0.06102937, 0.07709613, 0.1102391, 0.1432627, 0.2089519, 0.3451033, 0.4815347, 0.7564643", \
-                  "0.03650596, 0.04572935, 0.05324148, 0.06590091, 0.07616525, 0.09296107, 0.126127, 0.1591604, 0.2250453, 0.3615773, 0.4977484, 0.7699032", \
-                  "0.04135638, 0.05221756, 0.06112877, 0.07620246, 0.08848455, 0.1084154, 0.1420216, 0.1750752, 0.2409475, 0.3775922, 0.5141032, 0.785612", \
-                  "0.04897329, 0.06246315, 0.07359554, 0.09260482, 0.1082179, 0.1336626, 0.1739004, 0.2071072, 0.2729755, 0.4098409, 0.5464459, 0.8189022", \
-                  "0.05866544, 0.07555499, 0.08960057, 0.1137539, 0.133753, 0.1666412, 0.219025, 0.2601149, 0.3276803, 0.464506, 0.6012517, 0.8744268", \
-                  "0.06617452, 0.08577338, 0.1021389, 0.1303811, 0.1538786, 0.1927881, 0.2551671, 0.3042731, 0.3822416, 0.5193402, 0.6559576, 0.9294581", \
-                  "0.07784848, 0.1017077, 0.1217494, 0.1565307, 0.1856417, 0.2341501, 0.3127102, 0.3751197, 0.4746357, 0.629226, 0.7655699, 1.038962", \
-                  "0.09247773, 0.1218085, 0.1465763, 0.1898341, 0.2262418, 0.2872646, 0.3871112, 0.4671125, 0.5959105, 0.7967953, 0.9524809, 1.225787", \
-                  "0.1037661, 0.1373152, 0.1658023, 0.2157293, 0.2579223, 0.3288846, 0.4456582, 0.5398172, 0.6922289, 0.931839, 1.118062, 1.413616", \
-                  "0.1213471, 0.1613613, 0.195539, 0.2559458, 0.3072651, 0.3940509, 0.5378186, 0.6546422, 0.8450352, 1.147714, 1.384924, 1.759873") ;
+          values ("0.01826034, 0.02245598, 0.02652836, 0.03478981, 0.04290583, 0.05896366, 0.09212586, 0.1251842, 0.1911985, 0.3283991, 0.4655341, 0.7398643", \
+                  "0.02543867, 0.0310668, 0.03550217, 0.04371365, 0.05184656, 0.06796447, 0.1012205, 0.1343398, 0.2004411, 0.3378047, 0.4750583, 0.7493576", \
+                  "0.03029361, 0.03746256, 0.04325854, 0.05294351, 0.06102686, 0.07711668, 0.1103874, 0.1435308, 0.209667, 0.3471027, 0.4844259, 0.7588938", \
+                  "0.03651274, 0.04573698, 0.05325717, 0.06590761, 0.07617431, 0.09297109, 0.1261675, 0.1593003, 0.2254523, 0.3629254, 0.5002982, 0.7749142", \
+                  "0.04136652, 0.05222928, 0.06113921, 0.07621402, 0.08850099, 0.108438, 0.1420601, 0.1751426, 0.2412649, 0.3787231, 0.5161199, 0.7907915", \
+                  "0.0489919, 0.06247587, 0.07361523, 0.09261842, 0.1082293, 0.1336957, 0.1739405, 0.2071098, 0.2730836, 0.4104571, 0.5478325, 0.8225326", \
+                  "0.05868497, 0.07557821, 0.08962519, 0.113772, 0.1337744, 0.1666888, 0.2190996, 0.2601728, 0.3277389, 0.4647974, 0.6020465, 0.8766549", \
+                  "0.0662068, 0.08580051, 0.1021593, 0.1304047, 0.1539156, 0.1928188, 0.2552363, 0.3043646, 0.3823364, 0.5194369, 0.6564847, 0.9309076", \
+                  "0.07788052, 0.1017443, 0.1217762, 0.1565566, 0.1856763, 0.2341772, 0.3127831, 0.3752135, 0.474754, 0.6293348, 0.7658852, 1.039769", \
+                  "0.09253883, 0.1218558, 0.1466223, 0.1898744, 0.2262929, 0.2873222, 0.3871573, 0.4672249, 0.5960499, 0.7970804, 0.9528903, 1.226313", \
+                  "0.1038392, 0.1373707, 0.1658385, 0.2157666, 0.2579679, 0.3289581, 0.4457284, 0.5399104, 0.692401, 0.9321462, 1.118483, 1.413907", \
+                  "0.121436, 0.1613898, 0.1955933, 0.2559912, 0.3073318, 0.394145, 0.5379385, 0.6547156, 0.8452128, 1.147989, 1.385302, 1.760521") ;
         }
         fall_transition (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.009278137, 0.01412376, 0.01937417, 0.03026481, 0.04125032, 0.06314687, 0.1086001, 0.154056, 0.2452648, 0.4342576, 0.6242035, 1.003237", \
-                  "0.0147873, 0.01808776, 0.02189318, 0.03116673, 0.0413464, 0.06315258, 0.1086188, 0.1541895, 0.2451908, 0.4344976, 0.6242556, 1.003236", \
-                  "0.01956173, 0.02389094, 0.02732588, 0.03493031, 0.04380852, 0.06369727, 0.1086445, 0.1542329, 0.2452395, 0.4345267, 0.6237745, 1.003158", \
-                  "0.02649309, 0.03213154, 0.03670149, 0.04435845, 0.05145996, 0.06841081, 0.1094543, 0.154248, 0.2453109, 0.4347864, 0.624099, 1.002442", \
-                  "0.03253558, 0.03927942, 0.04471465, 0.05388744, 0.06143385, 0.07597666, 0.1133656, 0.1553326, 0.2452421, 0.4343077, 0.6243143, 1.00269", \
-                  "0.0432208, 0.05181189, 0.05873427, 0.07038388, 0.07985834, 0.09549784, 0.1266354, 0.1635132, 0.2466741, 0.4344079, 0.6240432, 1.003356", \
-                  "0.059042, 0.07015516, 0.07912776, 0.09421237, 0.1064925, 0.1265663, 0.158586, 0.1890717, 0.2612968, 0.4358694, 0.6241655, 1.00294", \
-                  "0.07323077, 0.08639341, 0.09708361, 0.1150255, 0.1296361, 0.1535749, 0.1916152, 0.2217947, 0.2852023, 0.4460042, 0.6261347, 1.002863", \
-                  "0.09891575, 0.1155145, 0.1289956, 0.1516932, 0.170303, 0.2005433, 0.2488873, 0.2869286, 0.3481229, 0.4851078, 0.6468678, 1.004472", \
-                  "0.1385075, 0.1595242, 0.1768143, 0.2060645, 0.2299651, 0.2690873, 0.3313171, 0.3806541, 0.4591493, 0.5858469, 0.7219973, 1.038816", \
-                  "0.1754657, 0.1998301, 0.2201036, 0.2547624, 0.283156, 0.3295395, 0.403672, 0.4621421, 0.5555727, 0.701975, 0.8243515, 1.107818", \
-                  "0.2454032, 0.2748733, 0.2997489, 0.3428321, 0.3785526, 0.4372164, 0.5309396, 0.6049098, 0.7236582, 0.9089287, 1.054018, 1.299804") ;
+          values ("0.009253296, 0.01408223, 0.01932753, 0.03025, 0.04117565, 0.0630231, 0.1084807, 0.1539374, 0.2448516, 0.4340441, 0.623248, 1.001629", \
+                  "0.01474374, 0.01801294, 0.02181966, 0.0310679, 0.04126588, 0.06302284, 0.1084764, 0.1539355, 0.2448449, 0.434035, 0.6232484, 1.001628", \
+                  "0.01951679, 0.02384361, 0.02724216, 0.03479766, 0.04367914, 0.0634902, 0.1084776, 0.1539302, 0.2448496, 0.4340525, 0.6232485, 1.001644", \
+                  "0.02646071, 0.0320839, 0.03662828, 0.04429918, 0.05134435, 0.06821149, 0.1091749, 0.1539374, 0.2448499, 0.4340451, 0.623216, 1.001646", \
+                  "0.03251368, 0.03923873, 0.04466284, 0.05379278, 0.06130822, 0.07578356, 0.1129108, 0.1548427, 0.244849, 0.4340358, 0.623252, 1.001648", \
+                  "0.04319357, 0.05175786, 0.05867165, 0.07028167, 0.07974314, 0.09528111, 0.1262477, 0.163159, 0.2461893, 0.4340531, 0.6232398, 1.001651", \
+                  "0.0590063, 0.07009109, 0.07904774, 0.09410425, 0.1063735, 0.1263765, 0.1583844, 0.1885317, 0.2605404, 0.4349568, 0.6232288, 1.001631", \
+                  "0.07316581, 0.08633641, 0.0969958, 0.1149222, 0.129542, 0.1533781, 0.1912969, 0.2214212, 0.2844363, 0.4445699, 0.6239964, 1.001625", \
+                  "0.09881766, 0.1154074, 0.1288889, 0.1516039, 0.1701399, 0.2004024, 0.2485187, 0.2864433, 0.3475332, 0.4838581, 0.6446834, 1.002295", \
+                  "0.1383344, 0.1593876, 0.1766581, 0.2059129, 0.2298404, 0.2689266, 0.3311566, 0.3802227, 0.4585416, 0.584412, 0.7195243, 1.03615", \
+                  "0.1751728, 0.1996661, 0.2199594, 0.2545485, 0.2829446, 0.3293954, 0.4034014, 0.4617816, 0.555015, 0.7009373, 0.8218766, 1.104289", \
+                  "0.2450895, 0.2745616, 0.2995229, 0.3426427, 0.378334, 0.437004, 0.5307107, 0.6046701, 0.7229028, 0.9076847, 1.052046, 1.297337") ;
         }
       }
     }

@@ -35,9 +35,9 @@ library (btikit_sg13g2_typ_1p20V_25C) {
     area : 5.4432 ;
     pin (A) {
       direction : input ;
-      capacitance : 0.003748925 ;
-      rise_capacitance : 0.003748042 ;
-      fall_capacitance : 0.003748925 ;
+      capacitance : 0.003748892 ;
+      rise_capacitance : 0.003748767 ;
+      fall_capacitance : 0.003748892 ;
     }
     pin (Y) {
       direction : output ;
@@ -50,66 +50,66 @@ library (btikit_sg13g2_typ_1p20V_25C) {
         cell_rise (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.01940481, 0.02414029, 0.02876065, 0.03815659, 0.04738723, 0.06561931, 0.1031644, 0.1407454, 0.2157406, 0.3729699, 0.5299844, 0.843874", \
-                  "0.02758263, 0.03353757, 0.03814942, 0.047504, 0.05676445, 0.07512306, 0.1129396, 0.1505259, 0.2253384, 0.3811235, 0.5385046, 0.8524668", \
-                  "0.03313739, 0.04085788, 0.04699463, 0.05709585, 0.06634381, 0.08471853, 0.1226311, 0.1603086, 0.2353666, 0.3906687, 0.5477097, 0.86173", \
-                  "0.04011184, 0.05031725, 0.05845212, 0.07190828, 0.08272147, 0.1011796, 0.1391652, 0.176903, 0.2522062, 0.4082176, 0.5636281, 0.8778407", \
-                  "0.04537417, 0.05763272, 0.06744831, 0.08372157, 0.09676335, 0.117729, 0.1556865, 0.1935232, 0.2688536, 0.4250838, 0.5809436, 0.8928117", \
-                  "0.05333974, 0.06884099, 0.08143305, 0.1024471, 0.119361, 0.1464861, 0.188919, 0.2267803, 0.3022411, 0.4588305, 0.6147561, 0.925949", \
-                  "0.06289298, 0.08257447, 0.09874993, 0.1261207, 0.1483747, 0.1842481, 0.2401094, 0.2833326, 0.3591069, 0.5156809, 0.6721404, 0.9841193", \
-                  "0.0698395, 0.09280339, 0.1117955, 0.1442077, 0.1708078, 0.2139647, 0.2814353, 0.3335421, 0.4158864, 0.5728139, 0.7293024, 1.0421", \
-                  "0.07971594, 0.1078487, 0.1313015, 0.1716694, 0.2051341, 0.2601285, 0.3471218, 0.414617, 0.5203573, 0.6866932, 0.8434527, 1.156485", \
-                  "0.0902685, 0.1250298, 0.154202, 0.2048399, 0.247157, 0.3174541, 0.4305276, 0.5193034, 0.6589526, 0.8722368, 1.037488, 1.350924", \
-                  "0.09666388, 0.136657, 0.1703462, 0.2290443, 0.2783851, 0.3607457, 0.4945204, 0.6006772, 0.768933, 1.026324, 1.223178, 1.545375", \
-                  "0.1031748, 0.1514013, 0.1921568, 0.2635799, 0.323948, 0.4254403, 0.591992, 0.7257432, 0.9406348, 1.273213, 1.52767, 1.924338") ;
+          values ("0.01940419, 0.02414166, 0.02876973, 0.03819092, 0.04745986, 0.06580119, 0.1036711, 0.1414137, 0.2167706, 0.3733971, 0.5298936, 0.8430499", \
+                  "0.02758571, 0.03354088, 0.03814364, 0.0475044, 0.05678784, 0.07519792, 0.1131858, 0.1510049, 0.226473, 0.3832825, 0.5399474, 0.8530717", \
+                  "0.03314189, 0.04086008, 0.04700229, 0.05709459, 0.06633899, 0.08473721, 0.1227607, 0.1606232, 0.2361507, 0.3930496, 0.5498044, 0.8630937", \
+                  "0.04011739, 0.05032419, 0.05846184, 0.07192109, 0.08273403, 0.1011998, 0.1392108, 0.1770914, 0.252671, 0.4096543, 0.5664916, 0.8799551", \
+                  "0.04539013, 0.05763862, 0.06745844, 0.08372952, 0.09678233, 0.1177357, 0.155719, 0.193597, 0.2691894, 0.426213, 0.5830923, 0.8966493", \
+                  "0.05335017, 0.06885588, 0.08144213, 0.1024605, 0.1193749, 0.1465172, 0.1889275, 0.2267892, 0.3023718, 0.4594171, 0.6163364, 0.9299893", \
+                  "0.06290141, 0.08258796, 0.09876381, 0.1261409, 0.1483969, 0.184277, 0.2401439, 0.2833742, 0.3591022, 0.5161189, 0.6730377, 0.9867354", \
+                  "0.06984571, 0.09281813, 0.1118165, 0.1442367, 0.1708234, 0.2139963, 0.2814803, 0.3336206, 0.4159178, 0.5729472, 0.7298286, 1.043513", \
+                  "0.07970374, 0.1078616, 0.1313174, 0.1716986, 0.2051667, 0.2601581, 0.347157, 0.4146457, 0.5204179, 0.6866887, 0.8435725, 1.157163", \
+                  "0.09021119, 0.1250269, 0.1542203, 0.2048553, 0.2471872, 0.3174923, 0.4305702, 0.5193564, 0.659095, 0.8724267, 1.037477, 1.351132", \
+                  "0.0966233, 0.1366439, 0.1703493, 0.2290675, 0.2783888, 0.3607691, 0.494563, 0.6006998, 0.7689725, 1.026563, 1.223421, 1.545251", \
+                  "0.1032075, 0.1512995, 0.1920901, 0.2635703, 0.3239483, 0.4254478, 0.5920351, 0.7258271, 0.9407173, 1.273296, 1.527942, 1.924577") ;
         }
         rise_transition (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.0109484, 0.01706792, 0.0233587, 0.03654807, 0.04968807, 0.07598262, 0.1308011, 0.1855515, 0.2950262, 0.5230338, 0.7510106, 1.205884", \
-                  "0.01635462, 0.02034827, 0.02527887, 0.0369363, 0.04971857, 0.07599446, 0.1308051, 0.1854526, 0.2951093, 0.5228074, 0.7509444, 1.20589", \
-                  "0.02160279, 0.02633668, 0.03013305, 0.04002772, 0.05135199, 0.07610738, 0.1308153, 0.1855092, 0.2949225, 0.5230881, 0.7505128, 1.206144", \
-                  "0.02894613, 0.03508592, 0.04009707, 0.04861281, 0.05792411, 0.0796616, 0.1309303, 0.1855112, 0.2949895, 0.5227303, 0.7510553, 1.206893", \
-                  "0.03522454, 0.04268673, 0.04863531, 0.05869657, 0.0669493, 0.08606981, 0.1333691, 0.1857005, 0.295137, 0.5230688, 0.7506674, 1.206901", \
-                  "0.04593458, 0.05568785, 0.06337863, 0.0761584, 0.0865274, 0.1038903, 0.1442885, 0.1916346, 0.2953598, 0.5230388, 0.7510682, 1.206497", \
-                  "0.06120847, 0.07399262, 0.08428941, 0.1012462, 0.1147985, 0.1367195, 0.1731471, 0.2129502, 0.3055113, 0.5230938, 0.7511272, 1.207016", \
-                  "0.07452942, 0.08973454, 0.1020731, 0.122643, 0.1390779, 0.1653852, 0.2070799, 0.2426242, 0.3248276, 0.5281743, 0.7512175, 1.206622", \
-                  "0.09802926, 0.1171189, 0.1327663, 0.1591291, 0.1805103, 0.2147681, 0.2678473, 0.3094754, 0.3812671, 0.5585091, 0.7630176, 1.207047", \
-                  "0.133261, 0.1573697, 0.1773031, 0.2112548, 0.2391331, 0.2844045, 0.35491, 0.4089895, 0.4949027, 0.6468497, 0.8238231, 1.227012", \
-                  "0.1655358, 0.1933893, 0.2167224, 0.2567694, 0.2897714, 0.3438925, 0.4291387, 0.4948975, 0.5973821, 0.7578676, 0.9132609, 1.280265", \
-                  "0.2256117, 0.2589155, 0.2876871, 0.3372269, 0.3785062, 0.4468922, 0.5560609, 0.6412406, 0.7745981, 0.9778851, 1.136501, 1.44734") ;
+          values ("0.01092794, 0.01703418, 0.02334704, 0.03649444, 0.04964074, 0.07593874, 0.1306491, 0.1853604, 0.2947822, 0.5224967, 0.7502072, 1.205599", \
+                  "0.01630929, 0.02028941, 0.02520722, 0.03686965, 0.04964275, 0.07593827, 0.130646, 0.1853576, 0.2947812, 0.5224823, 0.7502082, 1.205645", \
+                  "0.02156082, 0.02629278, 0.0300826, 0.03994576, 0.05123076, 0.07598443, 0.1306455, 0.1853559, 0.2947779, 0.5224981, 0.7502066, 1.205633", \
+                  "0.02890058, 0.03504842, 0.04003415, 0.04848722, 0.05781214, 0.07944898, 0.1307283, 0.1853584, 0.2947759, 0.522502, 0.7502084, 1.205635", \
+                  "0.03517977, 0.04261872, 0.04855267, 0.05857166, 0.0668673, 0.08590937, 0.1331338, 0.1854515, 0.2947717, 0.5224927, 0.7502179, 1.205639", \
+                  "0.04590494, 0.05561953, 0.06332408, 0.07606379, 0.08641254, 0.1036432, 0.1440775, 0.1911011, 0.2949252, 0.5224981, 0.7502192, 1.205635", \
+                  "0.06118405, 0.07395439, 0.08420974, 0.1011409, 0.1146683, 0.1365277, 0.172797, 0.2125348, 0.304669, 0.5225034, 0.7502154, 1.205656", \
+                  "0.07449078, 0.08968904, 0.1020112, 0.1225319, 0.1389552, 0.1652132, 0.2067111, 0.2420511, 0.3244976, 0.5272176, 0.7502017, 1.205638", \
+                  "0.09800987, 0.1170879, 0.1327035, 0.159046, 0.180385, 0.2145648, 0.2675219, 0.3089573, 0.3805929, 0.5578366, 0.7613687, 1.20565", \
+                  "0.1332587, 0.1573296, 0.1772501, 0.2111943, 0.2390273, 0.2842355, 0.3545658, 0.4086161, 0.4941631, 0.6458061, 0.8217995, 1.223586", \
+                  "0.1654338, 0.1933466, 0.2166616, 0.256672, 0.2896877, 0.3437513, 0.4288679, 0.4943927, 0.5967798, 0.7568517, 0.9117177, 1.276809", \
+                  "0.2253019, 0.2589412, 0.2874947, 0.3370967, 0.3784189, 0.4466666, 0.5557572, 0.6409238, 0.773909, 0.976429, 1.134667, 1.444042") ;
         }
         cell_fall (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.01805479, 0.02189699, 0.02560086, 0.03308287, 0.04042229, 0.05487096, 0.08466765, 0.1145394, 0.1740143, 0.2993905, 0.4242395, 0.6741765", \
-                  "0.02621138, 0.0313919, 0.03544487, 0.04294785, 0.05034761, 0.06496334, 0.09501009, 0.1248068, 0.1841669, 0.3075906, 0.4332288, 0.6832415", \
-                  "0.03202897, 0.03879963, 0.04415607, 0.0530145, 0.06040562, 0.07502506, 0.105211, 0.135144, 0.1946992, 0.317981, 0.441849, 0.6914929", \
-                  "0.03962389, 0.04864151, 0.05579861, 0.06759228, 0.07702868, 0.09237237, 0.1225524, 0.1526206, 0.2123857, 0.3362197, 0.4594559, 0.7059533", \
-                  "0.04557229, 0.05648234, 0.06518112, 0.0795375, 0.09096305, 0.1092765, 0.139962, 0.1699967, 0.2299589, 0.3540569, 0.4776116, 0.7233733", \
-                  "0.05493455, 0.06894736, 0.08022007, 0.09890733, 0.1138708, 0.1377068, 0.1746785, 0.2049705, 0.2648961, 0.3893674, 0.5133818, 0.7601376", \
-                  "0.0668615, 0.08494502, 0.0996654, 0.1243271, 0.1441875, 0.1759933, 0.2251645, 0.2629543, 0.3245586, 0.4492018, 0.5735411, 0.8214864", \
-                  "0.07612792, 0.09747151, 0.114958, 0.1444388, 0.168391, 0.2069298, 0.2666242, 0.3124349, 0.3840607, 0.5089359, 0.6334298, 0.881815", \
-                  "0.09057812, 0.1170889, 0.1389786, 0.176258, 0.2068272, 0.2564851, 0.3341687, 0.3939059, 0.4868429, 0.6285993, 0.7529972, 1.001667", \
-                  "0.1087874, 0.1419947, 0.1695779, 0.2170171, 0.2562555, 0.3207452, 0.4229413, 0.5023074, 0.6261802, 0.8137804, 0.9562417, 1.20568", \
-                  "0.122806, 0.1612497, 0.1933723, 0.2488889, 0.295057, 0.3713438, 0.493498, 0.5891343, 0.7394271, 0.9669242, 1.139757, 1.409844", \
-                  "0.1445172, 0.1911209, 0.2303401, 0.2986509, 0.355868, 0.4510871, 0.6052366, 0.7274527, 0.9213165, 1.217849, 1.442475, 1.790296") ;
+          values ("0.01805275, 0.02190034, 0.02561446, 0.03312798, 0.04050147, 0.0550848, 0.08520579, 0.1152317, 0.1751859, 0.2997835, 0.4242729, 0.6733288", \
+                  "0.02621914, 0.03140402, 0.03545035, 0.04295798, 0.0503701, 0.06503328, 0.09525788, 0.1253461, 0.1853944, 0.3101673, 0.4348262, 0.6838999", \
+                  "0.03203908, 0.03880548, 0.04417294, 0.05302369, 0.06041292, 0.07508001, 0.1053489, 0.135472, 0.195568, 0.3204186, 0.4451549, 0.6944415", \
+                  "0.03962895, 0.04865098, 0.05581797, 0.0676216, 0.0770579, 0.09238715, 0.122646, 0.1527922, 0.2129305, 0.3378484, 0.4626573, 0.7121056", \
+                  "0.04558456, 0.05649789, 0.06520016, 0.07954815, 0.09100244, 0.1093227, 0.1399931, 0.170128, 0.2302741, 0.3552246, 0.4800648, 0.7295884", \
+                  "0.05494755, 0.06896299, 0.08023865, 0.09893586, 0.1138919, 0.1377664, 0.1747444, 0.2050053, 0.2651066, 0.3900601, 0.5149236, 0.7645298", \
+                  "0.06687367, 0.0849675, 0.09968515, 0.1243461, 0.1442227, 0.1760518, 0.2252252, 0.2630316, 0.324702, 0.4495437, 0.5743971, 0.824002", \
+                  "0.07615691, 0.09749839, 0.1149725, 0.144473, 0.168426, 0.2069872, 0.2667188, 0.3125504, 0.3841538, 0.5091678, 0.6339348, 0.8835185", \
+                  "0.0906125, 0.1171251, 0.1390054, 0.1762809, 0.2068464, 0.2565457, 0.3342469, 0.3940122, 0.487059, 0.6287637, 0.7532928, 1.002653", \
+                  "0.1088284, 0.1420196, 0.1696264, 0.2170555, 0.2563033, 0.3207826, 0.4230352, 0.5024338, 0.626368, 0.813955, 0.956789, 1.206154", \
+                  "0.1228724, 0.1612991, 0.1934323, 0.2489248, 0.2950968, 0.3714165, 0.493579, 0.5892728, 0.7395099, 0.9672006, 1.139964, 1.410247", \
+                  "0.1445995, 0.1911687, 0.2304212, 0.2987029, 0.355909, 0.451167, 0.6053552, 0.7275611, 0.9215259, 1.218008, 1.443017, 1.791208") ;
         }
         fall_transition (delay_template_12x12) {
           index_1 ("0.0186, 0.041, 0.0634, 0.1016, 0.1397, 0.216, 0.346, 0.476, 0.7359, 1.1787, 1.6216, 2.5074") ;
           index_2 ("0.001, 0.00258, 0.00416, 0.00745, 0.01074, 0.01732, 0.03101, 0.0447, 0.07208, 0.12906, 0.18604, 0.3") ;
-          values ("0.008240672, 0.01259753, 0.01729063, 0.0270493, 0.03686171, 0.05634282, 0.09717038, 0.1378542, 0.2191406, 0.3887816, 0.5580196, 0.8963369", \
-                  "0.01318366, 0.01605345, 0.01945456, 0.02779301, 0.03691262, 0.05644543, 0.0971636, 0.1376381, 0.2193175, 0.3887037, 0.5579362, 0.8962786", \
-                  "0.01775773, 0.02147878, 0.02446156, 0.03108741, 0.03905985, 0.05687998, 0.0971632, 0.1378805, 0.2189487, 0.3888125, 0.5581897, 0.8964876", \
-                  "0.02458625, 0.02948445, 0.03337267, 0.03995393, 0.0461675, 0.06110088, 0.09776387, 0.1379109, 0.2192884, 0.3883632, 0.558264, 0.8971239", \
-                  "0.03055693, 0.03655164, 0.04121866, 0.04907297, 0.05547369, 0.06808401, 0.1012494, 0.1388837, 0.2193562, 0.3887747, 0.5577662, 0.8972717", \
-                  "0.04097445, 0.04890635, 0.05510057, 0.06519149, 0.07325506, 0.08656041, 0.1134347, 0.1461812, 0.2206061, 0.3884718, 0.5583616, 0.8965416", \
-                  "0.05605044, 0.06673587, 0.07514865, 0.08874687, 0.09946906, 0.1165378, 0.143698, 0.1699515, 0.2334725, 0.3898089, 0.5583641, 0.897374", \
-                  "0.06928217, 0.0822851, 0.09251983, 0.1092551, 0.1224302, 0.1432149, 0.1755742, 0.2010756, 0.2559735, 0.3989167, 0.5600447, 0.8961206", \
-                  "0.09282704, 0.1095641, 0.1229113, 0.1448917, 0.1623064, 0.1897329, 0.2316596, 0.2638268, 0.3155157, 0.4350774, 0.5783034, 0.8981656", \
-                  "0.1282279, 0.1499332, 0.1674257, 0.1964818, 0.2198985, 0.2569759, 0.3133451, 0.3560446, 0.4228875, 0.5296457, 0.6465047, 0.9285906", \
-                  "0.1606146, 0.1861943, 0.2070293, 0.2420035, 0.2701979, 0.3153306, 0.3846167, 0.4368551, 0.517515, 0.6412776, 0.7448461, 0.9909023", \
-                  "0.2206757, 0.2523118, 0.2784756, 0.3228321, 0.3590499, 0.417486, 0.508226, 0.5774021, 0.6837619, 0.8427847, 0.9656579, 1.174715") ;
+          values ("0.008188507, 0.01254938, 0.01723806, 0.02700395, 0.03676929, 0.05630052, 0.09693687, 0.1375723, 0.218846, 0.3879656, 0.5571108, 0.8953786", \
+                  "0.01312987, 0.01600469, 0.01938799, 0.02767325, 0.03682902, 0.05629969, 0.09693469, 0.1375694, 0.2188448, 0.3879639, 0.5571124, 0.8953384", \
+                  "0.01772167, 0.02143125, 0.02437335, 0.03101564, 0.03893253, 0.05667004, 0.09693286, 0.1375697, 0.2188398, 0.3879783, 0.5571091, 0.8953801", \
+                  "0.02455597, 0.02942983, 0.03331318, 0.03987607, 0.04596889, 0.06088592, 0.09749539, 0.137566, 0.2188464, 0.38798, 0.5571015, 0.8953765", \
+                  "0.03052808, 0.03649315, 0.04117473, 0.04894934, 0.05534032, 0.06788263, 0.1008231, 0.1383174, 0.2188327, 0.38798, 0.5571043, 0.8953709", \
+                  "0.04093206, 0.04886056, 0.05503517, 0.06508675, 0.07313546, 0.0863043, 0.1130933, 0.1457926, 0.2199385, 0.3879807, 0.5570906, 0.8953423", \
+                  "0.0559958, 0.06669227, 0.07507881, 0.08866982, 0.0993731, 0.1164249, 0.1435043, 0.16939, 0.232915, 0.3887224, 0.5570895, 0.8953497", \
+                  "0.06922881, 0.08221482, 0.09247016, 0.1091769, 0.1223176, 0.1430405, 0.1751809, 0.2006365, 0.255096, 0.3972407, 0.557718, 0.8953544", \
+                  "0.09274609, 0.1094806, 0.1228283, 0.1447899, 0.1621926, 0.1896045, 0.2312984, 0.2633857, 0.314927, 0.4334094, 0.5761861, 0.89583", \
+                  "0.1281114, 0.1498019, 0.1673074, 0.1964184, 0.219736, 0.2567891, 0.3131279, 0.3557215, 0.4221124, 0.5283116, 0.6454994, 0.9261142", \
+                  "0.160424, 0.1860212, 0.2068772, 0.2418305, 0.2700194, 0.3151356, 0.3842883, 0.4365227, 0.5169149, 0.6400457, 0.7422947, 0.988919", \
+                  "0.2204888, 0.2520475, 0.2781983, 0.3225983, 0.3587773, 0.4172198, 0.5079263, 0.5770709, 0.6831754, 0.8416933, 0.9633099, 1.170727") ;
         }
       }
     }

@@ -24,15 +24,22 @@ pub const FIRST_EDGE: f64 = 100e-12;
 // Settling allowance after a ramp. 100 kOhm times the load is more than ten
 // time constants of the weakest stack of the single-drive cells.
 pub const SETTLE_FIXED: f64 = 1e-9;
+
+// The stop time is moved 0.37 ps off the round times of the bench. A stop of
+// exactly 1.3375 ns (82.5 ps transition, 1 fF) made ngspice abort there with
+// "timestep too small", and 1 to 250 tenths of a picosecond later did not.
+pub const STOP_OFFSET: f64 = 0.37e-12;
 pub const SETTLE_RESISTANCE: f64 = 100e3;
 
-// Maximum step, a tenth of a rough output 20-80 % time. 3 kOhm times the load
-// is close to the fastest edge of the described cells (sg13g2_inv_1 falling),
-// and the 8 ps floor is near that edge at 1 fF.
+// Maximum step, a fiftieth of a rough output 20-80 % time. 3 kOhm times the
+// load is close to the fastest edge of the described cells (sg13g2_inv_1
+// falling), and the 8 ps floor is near that edge at 1 fF. A tenth left inv_1
+// delays 0.4 % short of a converged run, a fiftieth is within 0.05 % of a
+// step four times finer.
 pub const STEP_FLOOR: f64 = 8e-12;
 pub const STEP_INPUT_SHARE: f64 = 0.05;
 pub const STEP_RESISTANCE: f64 = 3e3;
-pub const STEP_DIVISOR: f64 = 10.0;
+pub const STEP_DIVISOR: f64 = 50.0;
 
 // An output level more than this share of VDD from its rail fails the point
 pub const SETTLED_SHARE: f64 = 0.01;
@@ -146,14 +153,15 @@ impl Bench {
         let (after_rise_slew_from, after_rise_slew_to) = slew_levels(after_rise);
         let (after_fall_slew_from, after_fall_slew_to) = slew_levels(after_fall);
 
-        let points: Vec<Value> = loads
-            .iter()
-            .map(|&load| {
+        let points: Vec<Value> = session_order(loads)
+            .into_iter()
+            .map(|index| loads[index])
+            .map(|load| {
                 let window = settle_window(thresholds, transition, load);
                 context! {
                     load => number(load),
                     step => number(max_step(transition, load)),
-                    stop => number(FIRST_EDGE + window),
+                    stop => number(FIRST_EDGE + window + STOP_OFFSET),
                     settled => number(FIRST_EDGE + (1.0 - LAST_LEVEL_SHARE) * window),
                 }
             })
@@ -288,6 +296,16 @@ fn check_level(what: &str, level: f64, expected: f64, vdd: f64) -> Result<()> {
     Ok(())
 }
 
+// Loads run largest first. ngspice keeps the stop time of an earlier tran in
+// the session as a breakpoint, and a later, longer tran then stopped there with
+// "timestep too small" (sg13g2_inv_1 and sg13g2_nor2_1 at 300 fF), so every
+// stale breakpoint must lie beyond the stop of the run in progress.
+pub fn session_order(loads: &[f64]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..loads.len()).collect();
+    order.sort_by(|&a, &b| loads[b].total_cmp(&loads[a]));
+    order
+}
+
 fn values_of<'a>(results: &'a Results, name: &str, count: usize) -> Result<&'a [f64]> {
     let values = results.all(name);
     if values.len() != count {
@@ -314,8 +332,9 @@ pub fn delay_values(
     let fall_slew = values_of(results, "fall_slew", count)?;
     let fall_end = values_of(results, "fall_end", count)?;
 
-    let mut points = Vec::new();
-    for (i, load) in loads.iter().enumerate() {
+    let mut points = vec![None; count];
+    for (i, &index) in session_order(loads).iter().enumerate() {
+        let load = loads[index];
         let what = format!("load {load:e}");
         check_level(&format!("{what}, before the input rises"), rise_start[i], rail(after_fall, vdd), vdd)?;
         check_level(&format!("{what}, after the input rose"), rise_end[i], rail(after_rise, vdd), vdd)?;
@@ -326,12 +345,12 @@ pub fn delay_values(
         }
         let on_rise = EdgeValues { delay: rise_delay[i], slew: thresholds.table_slew(rise_slew[i]) };
         let on_fall = EdgeValues { delay: fall_delay[i], slew: thresholds.table_slew(fall_slew[i]) };
-        points.push(match after_rise {
+        points[index] = Some(match after_rise {
             Edge::Fall => PointValues { rise: on_fall, fall: on_rise },
             Edge::Rise => PointValues { rise: on_rise, fall: on_fall },
         });
     }
-    Ok(points)
+    Ok(points.into_iter().flatten().collect())
 }
 
 // Rise and fall capacitance in farads

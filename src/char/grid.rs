@@ -2,7 +2,7 @@
 // grid.rs    shared table index and its refinement
 // ---------------------------------------------------------------------------
 
-use super::deck::{CAPACITANCE_LOAD, CAPACITANCE_TRANSITION, FIRST_EDGE, SETTLE_FIXED, SETTLE_RESISTANCE, SETTLED_SHARE, STEP_DIVISOR, STEP_FLOOR, STEP_INPUT_SHARE, STEP_RESISTANCE};
+use super::deck::{CAPACITANCE_LOAD, CAPACITANCE_TRANSITION, FIRST_EDGE, SETTLE_FIXED, SETTLE_RESISTANCE, SETTLED_SHARE, STEP_DIVISOR, STOP_OFFSET, STEP_FLOOR, STEP_INPUT_SHARE, STEP_RESISTANCE};
 use super::sweep::{Sweep, TABLES};
 use super::table::{bilinear, error_ratio};
 use crate::runner::Runner;
@@ -481,8 +481,9 @@ pub fn report(refinement: &Refinement, corner: &str, command: &str, total_second
     let _ = writeln!(text, "## 4 Testbench\n");
     let _ = writeln!(
         text,
-        "Each ngspice session covers one arc, side state and input transition, and steps through the loads with \
-         alterparam and reset. Every load gets two transients, one with the input rising and one with it falling, and \
+        "Each ngspice session covers one arc, side state and input transition, and steps through the loads, largest \
+         first, with alterparam and reset. ngspice keeps the stop time of an earlier transient as a breakpoint, so \
+         the longest transient runs first. Every load gets two transients, one with the input rising and one with it falling, and \
          each starts from the DC operating point, because the inner node of a series stack keeps the charge of an \
          earlier edge for nanoseconds. The input is a straight ramp whose time between the header's slew thresholds \
          equals the index, and the output carries an ideal capacitor. The timing rules of each transient are given in \
@@ -494,7 +495,7 @@ pub fn report(refinement: &Refinement, corner: &str, command: &str, total_second
     let _ = writeln!(
         text,
         "| stop time         | {:<56} |",
-        format!("ramp start + R + {:.0} ns + {:.0} kOhm × C", SETTLE_FIXED * 1e9, SETTLE_RESISTANCE / 1e3)
+        format!("ramp start + R + {:.0} ns + {:.0} kOhm × C + {:.2} ps", SETTLE_FIXED * 1e9, SETTLE_RESISTANCE / 1e3, STOP_OFFSET * 1e12)
     );
     let _ = writeln!(
         text,
@@ -515,7 +516,7 @@ pub fn report(refinement: &Refinement, corner: &str, command: &str, total_second
     let _ = writeln!(text);
     let _ = writeln!(
         text,
-        "The step is a tenth of a rough output 20 to 80 % time. The 3 kOhm term is close to the fastest edge of \
+        "The step is a fiftieth of a rough output 20 to 80 % time, because a tenth left sg13g2_inv_1 delays 0.4 % short of a converged run. The 3 kOhm term is close to the fastest edge of \
          the described cells (sg13g2_inv_1 falling), and the 8 ps floor is near that edge at 1 fF. Input capacitance is measured by btikit char with a \
          {:.0} ps input transition and {:.0} fF on every output, integrating the input source current from the \
          ramp start until the next ramp.",

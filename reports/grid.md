@@ -17,11 +17,11 @@ The index starts with 5 geometric points on each axis between the fixed ends and
 
 | Round | index_1 points | index_2 points | Midpoints | Misses | ngspice runs | Time (s) |
 |-------|----------------|----------------|-----------|--------|--------------|----------|
-|     1 |              5 |              5 |      1120 |    494 |           45 |     15.8 |
-|     2 |              9 |              8 |      3660 |    211 |           85 |     31.6 |
-|     3 |             12 |             12 |      7700 |      0 |          115 |     50.4 |
+|     1 |              5 |              5 |      1120 |    496 |           45 |     20.8 |
+|     2 |              9 |              8 |      3660 |    214 |           85 |     37.3 |
+|     3 |             12 |             12 |      7700 |      0 |          115 |     60.1 |
 
-The command made 245 ngspice runs in 97.9 s of wall time.
+The command made 245 ngspice runs in 118.3 s of wall time.
 Every midpoint of the last round lies within its limit.
 
 ## 3 Worst midpoint errors
@@ -30,28 +30,28 @@ The worst midpoint of each cell and table kind in the last round is given in the
 
 | Cell           | Arc  | Table           | Place               | Transition (ns) | Load (pF) | Simulated (ps) | Error (ps) | Error (%) | Share of limit |
 |----------------|------|-----------------|---------------------|-----------------|-----------|----------------|------------|-----------|----------------|
-| sg13g2_inv_1   | A→Y  | cell_rise       | centre              |          2.0645 |   0.10057 |        944.769 |    -17.475 |     -1.85 |           0.74 |
-| sg13g2_inv_1   | A→Y  | rise_transition | centre              |          0.0298 |   0.00581 |         31.530 |      0.737 |      2.34 |           0.74 |
-| sg13g2_inv_1   | A→Y  | cell_fall       | centre              |          0.9573 |   0.10057 |        635.892 |    -11.750 |     -1.85 |           0.74 |
-| sg13g2_inv_1   | A→Y  | fall_transition | centre              |          0.1779 |   0.02417 |        101.174 |      1.719 |      1.70 |           0.68 |
-| sg13g2_nand2_1 | A→Y  | cell_rise       | centre              |          2.0645 |   0.00179 |         90.798 |     -1.732 |     -1.91 |           0.76 |
-| sg13g2_nand2_1 | A→Y  | rise_transition | centre              |          0.0298 |   0.00337 |         25.199 |      0.720 |      2.86 |           0.72 |
-| sg13g2_nand2_1 | A→Y  | cell_fall       | centre              |          2.0645 |   0.10057 |       1153.839 |    -18.218 |     -1.58 |           0.63 |
-| sg13g2_nand2_1 | A→Y  | fall_transition | transition midpoint |          0.0298 |   0.00100 |         22.300 |      0.846 |      3.79 |           0.85 |
-| sg13g2_nor2_1  | B→Y  | cell_rise       | centre              |          2.0645 |   0.10057 |       1276.828 |    -20.438 |     -1.60 |           0.64 |
-| sg13g2_nor2_1  | B→Y  | rise_transition | transition midpoint |          0.0298 |   0.00100 |         30.422 |      0.805 |      2.65 |           0.80 |
-| sg13g2_nor2_1  | B→Y  | cell_fall       | centre              |          0.9573 |   0.10057 |        637.486 |    -11.935 |     -1.87 |           0.75 |
-| sg13g2_nor2_1  | B→Y  | fall_transition | centre              |          0.0298 |   0.00337 |         19.486 |      0.658 |      3.38 |           0.66 |
+| sg13g2_inv_1   | A→Y  | cell_rise       | centre              |          2.0645 |   0.10057 |        944.826 |    -17.396 |     -1.84 |           0.74 |
+| sg13g2_inv_1   | A→Y  | rise_transition | centre              |          0.0298 |   0.00581 |         31.490 |      0.721 |      2.29 |           0.72 |
+| sg13g2_inv_1   | A→Y  | cell_fall       | centre              |          0.9573 |   0.10057 |        636.135 |    -11.831 |     -1.86 |           0.74 |
+| sg13g2_inv_1   | A→Y  | fall_transition | centre              |          0.0298 |   0.00581 |         24.955 |      0.677 |      2.71 |           0.68 |
+| sg13g2_nand2_1 | A→Y  | cell_rise       | centre              |          2.0645 |   0.00179 |         90.805 |     -1.723 |     -1.90 |           0.76 |
+| sg13g2_nand2_1 | A→Y  | rise_transition | centre              |          0.0298 |   0.00337 |         25.155 |      0.729 |      2.90 |           0.73 |
+| sg13g2_nand2_1 | A→Y  | cell_fall       | centre              |          2.0645 |   0.10057 |       1153.907 |    -18.170 |     -1.57 |           0.63 |
+| sg13g2_nand2_1 | A→Y  | fall_transition | transition midpoint |          0.0298 |   0.00100 |         22.278 |      0.848 |      3.81 |           0.85 |
+| sg13g2_nor2_1  | B→Y  | cell_rise       | centre              |          2.0645 |   0.10057 |       1276.843 |    -20.428 |     -1.60 |           0.64 |
+| sg13g2_nor2_1  | B→Y  | rise_transition | transition midpoint |          0.0298 |   0.00100 |         30.409 |      0.805 |      2.65 |           0.81 |
+| sg13g2_nor2_1  | B→Y  | cell_fall       | centre              |          0.9573 |   0.10057 |        637.721 |    -12.004 |     -1.88 |           0.75 |
+| sg13g2_nor2_1  | B→Y  | fall_transition | centre              |          0.0298 |   0.00337 |         19.426 |      0.665 |      3.42 |           0.66 |
 
 ## 4 Testbench
 
-Each ngspice session covers one arc, side state and input transition, and steps through the loads with alterparam and reset. Every load gets two transients, one with the input rising and one with it falling, and each starts from the DC operating point, because the inner node of a series stack keeps the charge of an earlier edge for nanoseconds. The input is a straight ramp whose time between the header's slew thresholds equals the index, and the output carries an ideal capacitor. The timing rules of each transient are given in the following table, where T is the index transition, C the load and R the full input ramp.
+Each ngspice session covers one arc, side state and input transition, and steps through the loads, largest first, with alterparam and reset. ngspice keeps the stop time of an earlier transient as a breakpoint, so the longest transient runs first. Every load gets two transients, one with the input rising and one with it falling, and each starts from the DC operating point, because the inner node of a series stack keeps the charge of an earlier edge for nanoseconds. The input is a straight ramp whose time between the header's slew thresholds equals the index, and the output carries an ideal capacitor. The timing rules of each transient are given in the following table, where T is the index transition, C the load and R the full input ramp.
 
 | Quantity          | Rule                                                     |
 |-------------------|----------------------------------------------------------|
 | ramp start        | 100 ps                                                   |
-| stop time         | ramp start + R + 1 ns + 100 kOhm × C                     |
-| maximum time step | (8 ps + 0.05 × T + 3 kOhm × C) / 10                      |
+| stop time         | ramp start + R + 1 ns + 100 kOhm × C + 0.37 ps           |
+| maximum time step | (8 ps + 0.05 × T + 3 kOhm × C) / 50                      |
 | settled output    | within 1 % of VDD of its rail at the ramp start and before the stop |
 
-The step is a tenth of a rough output 20 to 80 % time. The 3 kOhm term is close to the fastest edge of the described cells (sg13g2_inv_1 falling), and the 8 ps floor is near that edge at 1 fF. Input capacitance is measured by btikit char with a 100 ps input transition and 10 fF on every output, integrating the input source current from the ramp start until the next ramp.
+The step is a fiftieth of a rough output 20 to 80 % time, because a tenth left sg13g2_inv_1 delays 0.4 % short of a converged run. The 3 kOhm term is close to the fastest edge of the described cells (sg13g2_inv_1 falling), and the 8 ps floor is near that edge at 1 fF. Input capacitance is measured by btikit char with a 100 ps input transition and 10 fF on every output, integrating the input source current from the ramp start until the next ramp.
