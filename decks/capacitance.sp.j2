@@ -1,4 +1,7 @@
 * {{ title }}
+* ---------------------------------------------------------------------------
+* capacitance.sp.j2    input charge over one rise and one fall
+* ---------------------------------------------------------------------------
 {{ header }}
 .include '{{ netlist }}'
 
@@ -20,8 +23,8 @@ cload{{ loop.index }} {{ load.node }} 0 {{ load.value }}
 .control
 set num_threads=1
 tran {{ step }} {{ stop }}
-meas tran level_first find v({{ input }}) at={{ second }}
-meas tran level_second find v({{ input }}) at={{ settled }}
+meas tran level_first find v({{ output }}) at={{ second }}
+meas tran level_second find v({{ output }}) at={{ settled }}
 meas tran charge_rise integ i(vin) from={{ first }} to={{ second }}
 meas tran charge_fall integ i(vin) from={{ second }} to={{ stop }}
 .endc

@@ -1,4 +1,7 @@
 * {{ title }}
+* ---------------------------------------------------------------------------
+* delay.sp.j2    delay and slew of one arc and transition
+* ---------------------------------------------------------------------------
 {{ header }}
 .include '{{ netlist }}'
 

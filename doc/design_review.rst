@@ -105,10 +105,9 @@ The findings of the plan review are listed in the following table.
 
 A second reading of the plan raised three cases. Each was tried with one short
 ngspice run per point at tt, 1.2 V and 25 °C, with 100 ps input edges and a
-5 fF load, before its part is built. The decks of these probe runs were one-off
-files and are not kept in the repository, so the figures below are quoted from
-their logs. None of the three parts is built yet, so each rule below is the one
-the part will be built to.
+5 fF load, before its part is built. The decks of the points quoted below are
+kept in ``tests/cases/review/`` with the figures they print. None of the three
+parts is built yet, so each rule below is the one the part will be built to.
 
 The cases of the second review are listed in the following table.
 

@@ -2,7 +2,7 @@
 // audit.rs    shift sources of written netlists against the shift file
 // ---------------------------------------------------------------------------
 
-use crate::kit::Corner;
+use crate::kit::{Corner, Kit};
 use crate::netlist::{ShiftFile, Stress};
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::{BTreeMap, BTreeSet};
@@ -64,6 +64,7 @@ struct Transistor {
     source: String,
     bulk: String,
     model: String,
+    params: String,
     channel: Channel,
 }
 
@@ -108,6 +109,7 @@ fn parse_transistor(fields: &[&str], line: usize) -> Result<Transistor> {
         source: fields[3].to_string(),
         bulk: fields[4].to_string(),
         model: model.to_string(),
+        params: fields[6..].join(" "),
         channel,
     })
 }
@@ -284,10 +286,81 @@ pub fn audit_netlist(text: &str, shifts: Option<&ShiftFile>) -> Result<()> {
 }
 
 // ---------------------------------------------------------------------------
+// Wiring against the kit
+// ---------------------------------------------------------------------------
+
+// The kit's subcircuit of that name, read with the audit's own reader
+fn kit_block(kit_text: &str, name: &str) -> Result<Block> {
+    let mut lines = Vec::new();
+    let mut inside = false;
+    for raw in kit_text.lines() {
+        let mut fields = raw.split_whitespace();
+        let first = fields.next().unwrap_or("").to_ascii_lowercase();
+        if !inside && first == ".subckt" && fields.next() == Some(name) {
+            inside = true;
+        }
+        if inside {
+            lines.push(raw);
+            if first == ".ends" {
+                break;
+            }
+        }
+    }
+    if lines.is_empty() {
+        bail!("the kit netlist has no subcircuit {name}");
+    }
+    let mut blocks = read_blocks(&(lines.join("\n") + "\n")).with_context(|| format!("kit subcircuit {name}"))?;
+    blocks.pop().ok_or_else(|| anyhow!("the kit netlist has no subcircuit {name}"))
+}
+
+fn audit_wiring(block: &Block, kit: &Block) -> Result<()> {
+    if block.ports != kit.ports {
+        bail!("ports {:?} differ from the kit's {:?}", block.ports, kit.ports);
+    }
+    if block.transistors.len() != kit.transistors.len() {
+        bail!("{} devices, the kit has {}", block.transistors.len(), kit.transistors.len());
+    }
+    for original in &kit.transistors {
+        let Some(written) = block.transistors.iter().find(|transistor| transistor.name == original.name) else {
+            bail!("device {} of the kit is missing", original.name);
+        };
+        let at = format!("line {}: device {}", written.line, written.name);
+        let same = written.drain == original.drain
+            && written.source == original.source
+            && written.bulk == original.bulk
+            && written.model == original.model
+            && written.params == original.params;
+        if !same {
+            bail!("{at}: drain, source, bulk, model or sizes differ from the kit");
+        }
+
+        // A shifted gate reaches the kit's gate net through its source
+        let gate = match block.sources.iter().find(|source| source.instance == written.name) {
+            Some(source) if written.gate == source.plus => &source.minus,
+            _ => &written.gate,
+        };
+        if gate != &original.gate {
+            bail!("{at}: gate reaches net {gate}, the kit's gate is {}", original.gate);
+        }
+    }
+    Ok(())
+}
+
+// Every subcircuit of a written netlist, wired as the kit's
+pub fn audit_against_kit(text: &str, kit_text: &str) -> Result<()> {
+    for block in read_blocks(text)? {
+        let kit = kit_block(kit_text, &block.name)?;
+        audit_wiring(&block, &kit).with_context(|| format!("subcircuit {}", block.name))?;
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
 // Folders and corners
 // ---------------------------------------------------------------------------
 
-pub fn audit_folder(folder: &Path, shifts: Option<&ShiftFile>) -> Result<Vec<PathBuf>> {
+pub fn audit_folder(folder: &Path, shifts: Option<&ShiftFile>, kit_netlist: &Path) -> Result<Vec<PathBuf>> {
+    let kit_text = std::fs::read_to_string(kit_netlist).with_context(|| format!("reading {}", kit_netlist.display()))?;
     let mut paths = Vec::new();
     for entry in std::fs::read_dir(folder).with_context(|| format!("reading {}", folder.display()))? {
         let path = entry?.path();
@@ -303,12 +376,13 @@ pub fn audit_folder(folder: &Path, shifts: Option<&ShiftFile>) -> Result<Vec<Pat
     for path in &paths {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
         audit_netlist(&text, shifts).with_context(|| format!("audit of {}", path.display()))?;
+        audit_against_kit(&text, &kit_text).with_context(|| format!("audit of {}", path.display()))?;
     }
     Ok(paths)
 }
 
 // Every written netlist of a corner against the corner's own shift file
-pub fn audit_corner(corner: &Corner) -> Result<Vec<PathBuf>> {
+pub fn audit_corner(kit: &Kit, corner: &Corner) -> Result<Vec<PathBuf>> {
     let shifts = match corner.shift_file {
         Some(path) => {
             let shifts = ShiftFile::read(Path::new(path))?;
@@ -319,5 +393,5 @@ pub fn audit_corner(corner: &Corner) -> Result<Vec<PathBuf>> {
         }
         None => None,
     };
-    audit_folder(&corner.netlist_dir(), shifts.as_ref())
+    audit_folder(&corner.netlist_dir(), shifts.as_ref(), &kit.stdcell_spice())
 }

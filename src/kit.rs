@@ -103,10 +103,6 @@ impl Corner {
         PathBuf::from("build").join(self.name)
     }
 
-    pub fn netlist_path(&self, cell: &str) -> PathBuf {
-        self.netlist_dir().join(format!("{cell}.sp"))
-    }
-
     // Model and temperature lines shared by every deck of this corner
     pub fn deck_header(&self, kit: &Kit) -> String {
         format!(

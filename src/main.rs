@@ -92,7 +92,7 @@ fn main() -> Result<()> {
             }
         }
         Command::Audit { corner: name } => {
-            let audited = audit_corner(&corner(&name)?)?;
+            let audited = audit_corner(&Kit::from_env()?, &corner(&name)?)?;
             println!("audited {} netlists of {name}, no finding", audited.len());
         }
         Command::Grid { corner: name, check, jobs } => {

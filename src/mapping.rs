@@ -117,7 +117,7 @@ impl Mapper {
         let output = File::create(log).with_context(|| format!("cannot write {}", log.display()))?;
         let errors = output.try_clone()?;
 
-        // yosys-abc hangs without TERM and a writable TMPDIR
+        // yosys-abc hangs where TERM is unset or dumb and TMPDIR is long
         let mut child = Command::new(&self.program)
             .arg("-q")
             .arg("-l")
@@ -125,7 +125,7 @@ impl Mapper {
             .arg("-s")
             .arg(script)
             .env("TMPDIR", "/tmp")
-            .env("TERM", "dumb")
+            .env("TERM", "xterm")
             .current_dir(&self.work)
             .stdin(Stdio::null())
             .stdout(output)

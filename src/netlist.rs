@@ -35,8 +35,8 @@ pub fn stressed_device(stress: Stress) -> Device {
 
 pub fn device_of_model(model: &str) -> Option<Device> {
     match model.to_ascii_lowercase().as_str() {
-        "sg13_lv_nmos" | "sg13_hv_nmos" => Some(Device::Nmos),
-        "sg13_lv_pmos" | "sg13_hv_pmos" => Some(Device::Pmos),
+        "sg13_lv_nmos" => Some(Device::Nmos),
+        "sg13_lv_pmos" => Some(Device::Pmos),
         _ => None,
     }
 }

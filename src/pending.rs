@@ -5,16 +5,18 @@
 use anyhow::{Result, bail};
 
 // Sign-off checks and project figures that are accuracy gates. A missed gate
-// fails CI; it may never be parked on the pending list.
+// fails CI; it may never be parked on the pending list. A key segment that
+// contains any of the words below names such a gate.
 const SIGNOFF_ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
-const PROJECT_ACCURACY_ITEMS: [&str; 7] = [
+const ACCURACY_WORDS: [&str; 8] = [
+    "median",
+    "error",
     "playback",
     "class_bound",
-    "timed_paths",
-    "kit_median",
-    "median",
-    "unseen_points",
-    "path_error",
+    "timed_path",
+    "unseen",
+    "accuracy",
+    "agreement",
 ];
 
 #[derive(Clone, Debug, PartialEq)]
@@ -52,9 +54,10 @@ pub fn names_accuracy_check(key: &str) -> bool {
     if parts.len() >= 2 && SIGNOFF_ACCURACY_CHECKS.contains(&parts[1]) {
         return true;
     }
-    key.split([':', '/'])
-        .skip(1)
-        .any(|segment| PROJECT_ACCURACY_ITEMS.contains(&segment.to_ascii_lowercase().as_str()))
+    key.split([':', '/']).skip(1).any(|segment| {
+        let segment = segment.to_ascii_lowercase();
+        ACCURACY_WORDS.iter().any(|word| segment.contains(word))
+    })
 }
 
 // Fails on a garbled list, and on any row that parks an accuracy gate.

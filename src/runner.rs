@@ -48,10 +48,6 @@ impl Results {
     pub fn all(&self, name: &str) -> &[f64] {
         self.values.get(name).map(|values| values.as_slice()).unwrap_or(&[])
     }
-
-    pub fn names(&self) -> impl Iterator<Item = &String> {
-        self.values.keys()
-    }
 }
 
 // ---------------------------------------------------------------------------

@@ -395,7 +395,7 @@ in {:.0} mV steps, and a second sweep in {:.0} µV steps covers ±{:.0} mV aroun
     ));
     text.push_str(&format!(
         "The constant-current threshold is the |Vgs| at which |Id| equals {:.0} nA × W/L. It is interpolated \
-in log(|Id|) on the fine sweep, and it is the reference used for shift ratios. The second method takes the \
+in log(|Id|) on the fine sweep. It is the reference that shift ratios will use once the fits are built. The second method takes the \
 greatest transconductance on the coarse sweep and extrapolates Vth = Vgs − Id/gm − Vds/2 from it.\n\n",
         CURRENT_PER_SQUARE_A * 1e9
     ));
@@ -570,7 +570,7 @@ mod tests {
     const GM_ID: [f64; 6] = [0.0, 5e-6, 1.5e-5, 3.5e-5, 4e-5, 4.5e-5];
 
     #[test]
-    fn gm_peak_by_hand() {
+    fn gm_peak_of_a_worked_example() {
         let peak = max_gm_vth(&sweep(&GM_VGS, &GM_ID), 0.05).unwrap();
         assert!((peak.gm_s - 1.5e-4).abs() < 1e-15);
         assert!((peak.vgs_v - 0.6).abs() < 1e-15);

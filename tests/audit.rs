@@ -2,8 +2,8 @@
 // audit.rs    netlist audit against correct and faulty netlists
 // ---------------------------------------------------------------------------
 
-use btikit::audit::{audit_folder, audit_netlist};
-use btikit::cells::write_netlists;
+use btikit::audit::{audit_against_kit, audit_folder, audit_netlist};
+use btikit::cells::{netlist_text, write_netlists};
 use btikit::kit::{Kit, corner};
 use btikit::netlist::{ShiftFile, Stress};
 use std::path::{Path, PathBuf};
@@ -207,21 +207,23 @@ fn written_ring_cells_pass() {
 
     let aged = tempfile::tempdir().unwrap();
     write_netlists(&kit, &corner(AGED).unwrap(), &cells, Some(&shifts), aged.path()).unwrap();
-    assert_eq!(audit_folder(aged.path(), Some(&shifts)).unwrap().len(), 3);
-    let error = audit_folder(aged.path(), None).unwrap_err();
+    assert_eq!(audit_folder(aged.path(), Some(&shifts), &kit.stdcell_spice()).unwrap().len(), 3);
+    let error = audit_folder(aged.path(), None, &kit.stdcell_spice()).unwrap_err();
     assert!(format!("{error:#}").contains("sg13g2_inv_1.sp"), "{error:#}");
 
     let fresh = tempfile::tempdir().unwrap();
     write_netlists(&kit, &corner("tt_1p20V_125C").unwrap(), &cells, None, fresh.path()).unwrap();
-    assert_eq!(audit_folder(fresh.path(), None).unwrap().len(), 3);
-    assert!(audit_folder(fresh.path(), Some(&shifts)).is_err());
+    assert_eq!(audit_folder(fresh.path(), None, &kit.stdcell_spice()).unwrap().len(), 3);
+    assert!(audit_folder(fresh.path(), Some(&shifts), &kit.stdcell_spice()).is_err());
 }
 
 #[test]
 fn empty_or_missing_folder_fails() {
+    let kit = Kit::from_env().unwrap();
     let folder = tempfile::tempdir().unwrap();
-    assert!(audit_folder(folder.path(), None).is_err());
-    assert!(audit_folder(&folder.path().join("missing"), None).is_err());
+    assert!(audit_folder(folder.path(), None, &kit.stdcell_spice()).is_err());
+    assert!(audit_folder(&folder.path().join("missing"), None, &kit.stdcell_spice()).is_err());
+    assert!(audit_folder(folder.path(), None, &folder.path().join("no_kit.spice")).is_err());
 }
 
 #[test]
@@ -259,4 +261,57 @@ fn audit_command_names_file_and_device() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success());
     assert!(stderr.contains("sg13g2_nor2_1.sp") && stderr.contains("XP1"), "{stderr}");
+}
+
+// ---------------------------------------------------------------------------
+// Wiring against the kit
+// ---------------------------------------------------------------------------
+
+fn kit_text() -> String {
+    std::fs::read_to_string(Kit::from_env().unwrap().stdcell_spice()).unwrap()
+}
+
+// The shifted NAND2 as the writer gives it, with the kit's full instance lines
+fn written_nand2() -> String {
+    let kit = Kit::from_env().unwrap();
+    netlist_text(&kit, &corner(AGED).unwrap(), "sg13g2_nand2_1", Some(&shifts())).unwrap()
+}
+
+#[test]
+fn written_netlist_is_wired_as_the_kit() {
+    audit_against_kit(&written_nand2(), &kit_text()).unwrap();
+}
+
+#[test]
+fn source_on_the_wrong_input_net_fails() {
+    // XP0 is driven by A in the kit; its source is moved to B
+    let text = written_nand2().replace("VXP0_dvth XP0_g A", "VXP0_dvth XP0_g B");
+    assert_ne!(text, written_nand2());
+    audit_netlist(&text, Some(&shifts())).unwrap();
+    let error = format!("{:#}", audit_against_kit(&text, &kit_text()).unwrap_err());
+    assert!(error.contains("XP0"), "{error}");
+}
+
+#[test]
+fn rewired_or_resized_device_fails() {
+    let kit = kit_text();
+    let original = written_nand2();
+    let swapped = original.replace("XN0 Y XN0_g net1", "XN0 net1 XN0_g Y");
+    assert_ne!(swapped, original);
+    assert!(audit_against_kit(&swapped, &kit).is_err());
+    let resized = original.replacen("w=740.00n", "w=750.00n", 1);
+    assert_ne!(resized, original);
+    assert!(audit_against_kit(&resized, &kit).is_err());
+    let dropped: String = original.lines().filter(|line| !line.starts_with("XN1 ")).map(|line| format!("{line}\n")).collect();
+    assert_ne!(dropped, original);
+    assert!(audit_against_kit(&dropped, &kit).is_err());
+    let unknown = original.replace("sg13g2_nand2_1", "sg13g2_nand9_1");
+    assert!(audit_against_kit(&unknown, &kit).is_err());
+}
+
+#[test]
+fn shift_file_of_another_corner_is_refused() {
+    let kit = Kit::from_env().unwrap();
+    assert!(netlist_text(&kit, &corner("tt_1p20V_125C").unwrap(), "sg13g2_nand2_1", Some(&shifts())).is_err());
+    assert!(written_nand2().contains("shifted by btikit (nbti 3.17 mV, pbti 1.42 mV)"));
 }

@@ -5,7 +5,6 @@
 use btikit::cells::{CellDescription, evaluate};
 use btikit::char::deck::{Bench, capacitance_values, delay_values, session_order};
 use btikit::char::grid::{Check, GridIndex, Place, choose_splits};
-use btikit::char::sweep::{Kind, Sweep};
 use btikit::char::table::{bilinear, error_limit, error_ratio, slowest};
 use btikit::char::{Edge, Thresholds};
 use btikit::kit::{Kit, corner};
@@ -277,6 +276,13 @@ fn splits_follow_the_misses() {
     let both = [centre, check(Place::AlongTransition, 0, 1, 0.6), check(Place::AlongLoad, 0, 1, 0.7)];
     let (transition, load) = choose_splits(&both, 3, 3);
     assert_eq!((transition, load), (vec![true, false], vec![false, true]));
+
+    // Just past and just short of half the limit on the weaker edge
+    let centre = check(Place::Centre, 0, 1, 1.2);
+    let past = [centre.clone(), check(Place::AlongTransition, 0, 1, 0.7), check(Place::AlongLoad, 0, 1, 0.501)];
+    assert_eq!(choose_splits(&past, 3, 3), (vec![true, false], vec![false, true]));
+    let short = [centre, check(Place::AlongTransition, 0, 1, 0.7), check(Place::AlongLoad, 0, 1, 0.5)];
+    assert_eq!(choose_splits(&short, 3, 3), (vec![true, false], vec![false, false]));
 }
 
 // ---------------------------------------------------------------------------
@@ -375,6 +381,17 @@ fn capacitance_sign_is_checked() {
     assert!(close(rise, 5e-15, 1e-9) && close(fall, 5e-15, 1e-9));
     let wrong = parse_log(&log(6e-15, 6e-15), &names).unwrap();
     assert!(capacitance_values(&wrong, 1.2).is_err());
+
+    // Output within 12 mV of a rail at both instants, and just past it
+    let level = |first: f64, second: f64| {
+        format!("level_first = {first}\nlevel_second = {second}\ncharge_rise = -6e-15\ncharge_fall = 6e-15\n")
+    };
+    for (first, second) in [(0.0119, 1.1881), (1.1881, 0.0119)] {
+        assert!(capacitance_values(&parse_log(&level(first, second), &names).unwrap(), 1.2).is_ok());
+    }
+    for (first, second) in [(0.0121, 1.2), (0.0, 1.1879), (0.6, 0.0)] {
+        assert!(capacitance_values(&parse_log(&level(first, second), &names).unwrap(), 1.2).is_err());
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -461,64 +478,68 @@ fn known_capacitor_is_measured() {
 // Simulation against a second deck
 // ---------------------------------------------------------------------------
 
-// NAND2 arc B to Y with A high, at one point, against a deck written out here
+// Every transient of a delay session starts from its own DC point: the inner
+// node of the NOR2 PMOS stack keeps the charge of an earlier edge for
+// nanoseconds, which once made A to Y rise 4 % fast at 1 fF.
 #[test]
-fn nand2_point_matches_a_second_deck() {
-    let kit = Kit::from_env().unwrap();
-    let typical = corner("typ_1p20V_25C").unwrap();
-    let folder = tempfile::tempdir().unwrap();
-    let netlist = kit_netlist(folder.path(), "sg13g2_nand2_1");
-    let description = kit_cell("sg13g2_nand2_1");
-    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
-    let bench = bench_of(&netlist, &description);
-    let runs = folder.path().join("runs");
-    let runner = Runner::new(&kit, &runs, 2);
-    let mut sweep = Sweep::new(vec![bench], thresholds);
-    sweep.measure(&runner, &[100e-12], &[5e-15]).unwrap();
-    let cell_rise = sweep.slowest_value(0, 1, Edge::Rise, Kind::Delay, 100e-12, 5e-15).unwrap();
-
-    // Input B falls over 100 ps / 0.6 from 1 ns, A is tied high
-    let deck = format!(
-        "second deck\n{}.include '{}'\nvdd vdd 0 1.2\nva a 0 1.2\n\
-         vb b 0 pwl(0 1.2 1n 1.2 {ramp_end:e} 0)\nx1 y a b vdd 0 sg13g2_nand2_1\ncl y 0 5f\n\
-         .control\nset num_threads=1\ntran 0.5p 3n\n\
-         meas tran cell_rise trig v(b) val=0.6 fall=1 targ v(y) val=0.6 rise=1\n.endc\n.end\n",
-        typical.deck_header(&kit),
-        netlist.display(),
-        ramp_end = 1e-9 + 100e-12 / 0.6
-    );
-    let second = runner.run(&btikit::runner::Job::new("second", deck, &["cell_rise"])).unwrap();
-    let direct = second.get("cell_rise").unwrap();
-    assert!(close(cell_rise, direct, 0.005), "{cell_rise:e} against {direct:e}");
-}
-
-// NOR2 arc A to Y, output rising at a small load. The inner node of the PMOS
-// stack keeps the charge of the previous edge for nanoseconds, so the table
-// must come from a DC start as this deck does.
-#[test]
-fn nor2_rise_starts_from_dc() {
-    let kit = Kit::from_env().unwrap();
-    let typical = corner("typ_1p20V_25C").unwrap();
+fn every_edge_starts_from_dc() {
     let folder = tempfile::tempdir().unwrap();
     let netlist = kit_netlist(folder.path(), "sg13g2_nor2_1");
     let description = kit_cell("sg13g2_nor2_1");
     let thresholds = Thresholds::from_header(&kit_header()).unwrap();
     let bench = bench_of(&netlist, &description);
-    let runner = Runner::new(&kit, folder.path().join("runs"), 2);
-    let mut sweep = Sweep::new(vec![bench], thresholds);
-    sweep.measure(&runner, &[139.7e-12], &[1e-15]).unwrap();
-    let cell_rise = sweep.slowest_value(0, 0, Edge::Rise, Kind::Delay, 139.7e-12, 1e-15).unwrap();
+    let arc = &description.arcs[0];
+    let loads = [1e-15, 10e-15, 100e-15];
+    let job = bench.delay_job("nor2", arc, &arc.side_states[0], &thresholds, 139.7e-12, &loads).unwrap();
 
-    let deck = format!(
-        "second deck\n{}.include '{}'\nvdd vdd 0 1.2\nvb b 0 0\n\
-         va a 0 pwl(0 1.2 100p 1.2 {ramp_end:e} 0)\nx1 y a b vdd 0 sg13g2_nor2_1\ncl y 0 1f\n\
-         .control\nset num_threads=1\ntran 0.2p 1.5n\n\
-         meas tran cell_rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1\n.endc\n.end\n",
-        typical.deck_header(&kit),
-        netlist.display(),
-        ramp_end = 100e-12 + 139.7e-12 / 0.6
-    );
-    let second = runner.run(&btikit::runner::Job::new("second", deck, &["cell_rise"])).unwrap();
-    let direct = second.get("cell_rise").unwrap();
-    assert!(close(cell_rise, direct, 0.005), "{cell_rise:e} against {direct:e}");
+    let commands: Vec<&str> = job
+        .deck
+        .lines()
+        .filter(|line| line.starts_with("reset") || line.starts_with("tran ") || line.starts_with("alterparam start"))
+        .collect();
+    let transients = commands.iter().filter(|line| line.starts_with("tran ")).count();
+    assert_eq!(transients, 2 * loads.len());
+    for (index, line) in commands.iter().enumerate() {
+        if line.starts_with("tran ") {
+            assert!(index >= 2 && commands[index - 1] == "reset", "tran without a reset before it: {commands:?}");
+            assert!(commands[index - 2].starts_with("alterparam start"), "{commands:?}");
+        }
+    }
+}
+
+// The deck's maximum step against one four times finer, sg13g2_inv_1 at
+// 63.4 ps and 186 fF, both edges
+#[test]
+fn maximum_step_is_converged() {
+    let kit = Kit::from_env().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = kit_netlist(folder.path(), "sg13g2_inv_1");
+    let description = kit_cell("sg13g2_inv_1");
+    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
+    let bench = bench_of(&netlist, &description);
+    let arc = &description.arcs[0];
+    let job = bench.delay_job("step", arc, &arc.side_states[0], &thresholds, 63.4e-12, &[186e-15]).unwrap();
+
+    let mut finer = job.clone();
+    finer.name = "finer".to_string();
+    finer.deck = job
+        .deck
+        .lines()
+        .map(|line| match line.strip_prefix("tran ") {
+            Some(rest) => {
+                let (step, stop) = rest.split_once(' ').unwrap();
+                format!("tran {:e} {stop}", step.parse::<f64>().unwrap() / 4.0)
+            }
+            None => line.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n");
+    assert_ne!(finer.deck, job.deck);
+
+    let runner = Runner::new(&kit, folder.path().join("runs"), 2);
+    let results = runner.run_all(&[job, finer]).unwrap();
+    for name in ["rise_delay", "rise_slew", "fall_delay", "fall_slew"] {
+        let (coarse, fine) = (results[0].get(name).unwrap(), results[1].get(name).unwrap());
+        assert!(close(coarse, fine, 0.001), "{name}: {coarse:e} against {fine:e}");
+    }
 }

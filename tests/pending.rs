@@ -20,7 +20,15 @@ fn signoff_accuracy_checks_are_refused() {
 
 #[test]
 fn project_accuracy_items_are_refused() {
-    for key in ["bti:ring:playback", "bti:constraints:class_bound", "bti:paths:timed_paths", "bti:x:Kit_Median"] {
+    for key in [
+        "bti:ring:playback",
+        "bti:constraints:class_bound",
+        "bti:paths:timed_paths",
+        "bti:x:Kit_Median",
+        "bti:goals:kit_median_error_typ_1p20V_25C_plain_pct",
+        "btikit:paths:worst_error",
+        "btikit:ring:unseen_points",
+    ] {
         assert!(check(&format!("{key}  missed\n")).is_err(), "{key}");
     }
 }

@@ -31,8 +31,8 @@ fn good_deck_gives_its_value() {
 fn failed_measurement_fails() {
     let folder = tempfile::tempdir().unwrap();
     let job = Job::new("meas", deck("meas tran tcross when v(a)=0.6 rise=2", ""), &["tcross"]);
-    let error = runner(folder.path()).run(&job).unwrap_err();
-    assert!(format!("{error:#}").contains("failed"), "{error:#}");
+    let error = format!("{:#}", runner(folder.path()).run(&job).unwrap_err());
+    assert!(error.contains("ngspice log line") && error.contains("rise=2 failed!"), "{error}");
     assert!(folder.path().join("w0/meas.log").is_file());
 }
 
@@ -44,7 +44,8 @@ fn ngspice_error_fails() {
         deck("meas tran tcross when v(a)=0.6 rise=1", "let broken = nofunction(3)"),
         &["tcross"],
     );
-    assert!(runner(folder.path()).run(&job).is_err());
+    let error = format!("{:#}", runner(folder.path()).run(&job).unwrap_err());
+    assert!(error.contains("nofunction"), "{error}");
 }
 
 #[test]
@@ -59,7 +60,8 @@ fn missing_result_fails() {
 fn deck_without_one_thread_is_refused() {
     let folder = tempfile::tempdir().unwrap();
     let text = deck("meas tran tcross when v(a)=0.6 rise=1", "").replace("set num_threads=1\n", "");
-    assert!(runner(folder.path()).run(&Job::new("threads", text, &["tcross"])).is_err());
+    let error = format!("{:#}", runner(folder.path()).run(&Job::new("threads", text, &["tcross"])).unwrap_err());
+    assert!(error.contains("num_threads"), "{error}");
 }
 
 #[test]
@@ -69,7 +71,8 @@ fn one_failure_among_many_fails_the_batch() {
         .map(|index| Job::new(format!("ok{index}"), deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]))
         .collect();
     jobs.insert(2, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
-    assert!(runner(folder.path()).run_all(&jobs).is_err());
+    let error = format!("{:#}", runner(folder.path()).run_all(&jobs).unwrap_err());
+    assert!(error.contains("run bad failed"), "{error}");
 }
 
 #[test]

@@ -25,17 +25,17 @@ pub const FIRST_EDGE: f64 = 100e-12;
 // time constants of the weakest stack of the single-drive cells.
 pub const SETTLE_FIXED: f64 = 1e-9;
 
-// The stop time is moved 0.37 ps off the round times of the bench. A stop of
-// exactly 1.3375 ns (82.5 ps transition, 1 fF) made ngspice abort there with
-// "timestep too small", and 1 to 250 tenths of a picosecond later did not.
+// The stop time is moved 0.37 ps off the round times of the bench. In
+// btikit grid --corner tt_1p20V_125C a stop of exactly 1.3375 ns (82.5 ps
+// transition, 1 fF) made ngspice abort there with "timestep too small", and
+// the same deck stopped 0.1 ps to 25 ps later did not.
 pub const STOP_OFFSET: f64 = 0.37e-12;
 pub const SETTLE_RESISTANCE: f64 = 100e3;
 
 // Maximum step, a fiftieth of a rough output 20-80 % time. 3 kOhm times the
 // load is close to the fastest edge of the described cells (sg13g2_inv_1
-// falling), and the 8 ps floor is near that edge at 1 fF. A tenth left inv_1
-// delays 0.4 % short of a converged run, a fiftieth is within 0.05 % of a
-// step four times finer.
+// falling), and the 8 ps floor is near that edge at 1 fF. The test
+// maximum_step_is_converged holds a step four times finer to 0.1 %.
 pub const STEP_FLOOR: f64 = 8e-12;
 pub const STEP_INPUT_SHARE: f64 = 0.05;
 pub const STEP_RESISTANCE: f64 = 3e3;
@@ -231,6 +231,7 @@ impl Bench {
                 netlist => self.netlist.display().to_string(),
                 sides => self.sides(&arc.side_states[0]),
                 input => Bench::node(pin),
+                output => Bench::node(&arc.pin),
                 first => number(FIRST_EDGE),
                 first_end => number(FIRST_EDGE + thresholds.ramp_time(CAPACITANCE_TRANSITION, Edge::Rise)),
                 second => number(second),
@@ -297,9 +298,10 @@ fn check_level(what: &str, level: f64, expected: f64, vdd: f64) -> Result<()> {
 }
 
 // Loads run largest first. ngspice keeps the stop time of an earlier tran in
-// the session as a breakpoint, and a later, longer tran then stopped there with
-// "timestep too small" (sg13g2_inv_1 and sg13g2_nor2_1 at 300 fF), so every
-// stale breakpoint must lie beyond the stop of the run in progress.
+// the session as a breakpoint, and in btikit grid --corner tt_1p20V_125C a
+// later, longer tran stopped there with "timestep too small" (sg13g2_inv_1 and
+// sg13g2_nor2_1 at 300 fF), so every stale breakpoint must lie beyond the stop
+// of the run in progress.
 pub fn session_order(loads: &[f64]) -> Vec<usize> {
     let mut order: Vec<usize> = (0..loads.len()).collect();
     order.sort_by(|&a, &b| loads[b].total_cmp(&loads[a]));
@@ -355,8 +357,13 @@ pub fn delay_values(
 
 // Rise and fall capacitance in farads
 pub fn capacitance_values(results: &Results, vdd: f64) -> Result<(f64, f64)> {
-    check_level("input after its rise", results.get("level_first")?, vdd, vdd)?;
-    check_level("input after its fall", results.get("level_second")?, 0.0, vdd)?;
+    // The output of the arc must have settled at a rail before each charge
+    // window closes, or part of the charge is still to come.
+    for (what, name) in [("after the input rose", "level_first"), ("after the input fell", "level_second")] {
+        let level = results.get(name)?;
+        let rail = if level > 0.5 * vdd { vdd } else { 0.0 };
+        check_level(&format!("output {what}"), level, rail, vdd)?;
+    }
 
     // The source current is positive from its plus node through the source, so the
     // charge it delivers on the rising ramp is negative.

@@ -417,7 +417,7 @@ pub fn report(refinement: &Refinement, corner: &str, command: &str, total_second
     let _ = writeln!(
         text,
         "The index starts with {INITIAL_POINTS} geometric points on each axis between the fixed ends and is refined at \
-         {corner}, the fresh corner against which the derates are taken. In each round every table of every cell is \
+         {corner}, the fresh corner that the derates will be taken against once they are built. In each round every table of every cell is \
          simulated on the grid and at the midpoint of every interval, both along each axis and at the centre of every \
          grid cell, and compared with bilinear interpolation of the grid. A midpoint misses when its error exceeds \
          2.5 % of the simulated value, or 1 ps where the simulated value is below 40 ps. Each interval holding a miss \
@@ -516,7 +516,7 @@ pub fn report(refinement: &Refinement, corner: &str, command: &str, total_second
     let _ = writeln!(text);
     let _ = writeln!(
         text,
-        "The step is a fiftieth of a rough output 20 to 80 % time, because a tenth left sg13g2_inv_1 delays 0.4 % short of a converged run. The 3 kOhm term is close to the fastest edge of \
+        "The step is a fiftieth of a rough output 20 to 80 % time, and a step four times finer moves no delay or slew of sg13g2_inv_1 at 63.4 ps and 186 fF by more than 0.1 % (test maximum_step_is_converged). The 3 kOhm term is close to the fastest edge of \
          the described cells (sg13g2_inv_1 falling), and the 8 ps floor is near that edge at 1 fF. Input capacitance is measured by btikit char with a \
          {:.0} ps input transition and {:.0} fF on every output, integrating the input source current from the \
          ramp start until the next ramp.",

@@ -13,15 +13,15 @@ All delay and slew tables of every cell share one template. Its index is given i
 
 ## 2 Refinement
 
-The index starts with 5 geometric points on each axis between the fixed ends and is refined at tt_1p20V_125C, the fresh corner against which the derates are taken. In each round every table of every cell is simulated on the grid and at the midpoint of every interval, both along each axis and at the centre of every grid cell, and compared with bilinear interpolation of the grid. A midpoint misses when its error exceeds 2.5 % of the simulated value, or 1 ps where the simulated value is below 40 ps. Each interval holding a miss is split at its middle, and refinement stops after 6 rounds at most. The rounds are given in the following table.
+The index starts with 5 geometric points on each axis between the fixed ends and is refined at tt_1p20V_125C, the fresh corner that the derates will be taken against once they are built. In each round every table of every cell is simulated on the grid and at the midpoint of every interval, both along each axis and at the centre of every grid cell, and compared with bilinear interpolation of the grid. A midpoint misses when its error exceeds 2.5 % of the simulated value, or 1 ps where the simulated value is below 40 ps. Each interval holding a miss is split at its middle, and refinement stops after 6 rounds at most. The rounds are given in the following table.
 
 | Round | index_1 points | index_2 points | Midpoints | Misses | ngspice runs | Time (s) |
 |-------|----------------|----------------|-----------|--------|--------------|----------|
-|     1 |              5 |              5 |      1120 |    496 |           45 |     20.8 |
-|     2 |              9 |              8 |      3660 |    214 |           85 |     37.3 |
-|     3 |             12 |             12 |      7700 |      0 |          115 |     60.1 |
+|     1 |              5 |              5 |      1120 |    496 |           45 |     17.7 |
+|     2 |              9 |              8 |      3660 |    214 |           85 |     32.0 |
+|     3 |             12 |             12 |      7700 |      0 |          115 |     52.3 |
 
-The command made 245 ngspice runs in 118.3 s of wall time.
+The command made 245 ngspice runs in 102.0 s of wall time.
 Every midpoint of the last round lies within its limit.
 
 ## 3 Worst midpoint errors
@@ -54,4 +54,4 @@ Each ngspice session covers one arc, side state and input transition, and steps 
 | maximum time step | (8 ps + 0.05 × T + 3 kOhm × C) / 50                      |
 | settled output    | within 1 % of VDD of its rail at the ramp start and before the stop |
 
-The step is a fiftieth of a rough output 20 to 80 % time, because a tenth left sg13g2_inv_1 delays 0.4 % short of a converged run. The 3 kOhm term is close to the fastest edge of the described cells (sg13g2_inv_1 falling), and the 8 ps floor is near that edge at 1 fF. Input capacitance is measured by btikit char with a 100 ps input transition and 10 fF on every output, integrating the input source current from the ramp start until the next ramp.
+The step is a fiftieth of a rough output 20 to 80 % time, and a step four times finer moves no delay or slew of sg13g2_inv_1 at 63.4 ps and 186 fF by more than 0.1 % (test maximum_step_is_converged). The 3 kOhm term is close to the fastest edge of the described cells (sg13g2_inv_1 falling), and the 8 ps floor is near that edge at 1 fF. Input capacitance is measured by btikit char with a 100 ps input transition and 10 fF on every output, integrating the input source current from the ramp start until the next ramp.
