@@ -6,10 +6,10 @@
 
 | Step                                                    | Command                           | Wall time, 2 cores |
 |---------------------------------------------------------|-----------------------------------|--------------------|
-| crate download and release build                        | `cargo build --release --locked`  | 1 min 34 s         |
-| test build and every test                               | `cargo test --release --locked`   | 25 s (10.6 s when built) |
-| netlists and the CI sample at both fresh corners        | `make sample`                     | 9.5 s              |
-| sign-off, whole                                         | `signoff run signoff/bti.toml`    | 3.9 s              |
+| crate download and release build                        | `cargo build --release --locked`  | 1 min 20 s         |
+| test build and every test                               | `cargo test --release --locked`   | 24 s (8.6 s when built) |
+| netlists and the CI sample at both fresh corners        | `make sample`                     | 30.7 s             |
+| sign-off, whole                                         | `signoff run signoff/bti.toml`    | 3.7 s              |
 | whole CI                                                | `bash .ci/run`                    | 2 min 12 s         |
 
 ## 2 Libraries on eight cores
@@ -19,7 +19,7 @@ The full libraries are not rebuilt in CI. Their commands were run once on an 8-c
 | Stage                                   | Command                                   | ngspice runs | Wall time |
 |-----------------------------------------|-------------------------------------------|--------------|-----------|
 | threshold reference, both fresh corners | `btikit vth -j 3`                         | 4            | 1.2 s     |
-| index refinement at tt_1p20V_125C       | `btikit grid --corner tt_1p20V_125C -j 3` | 245          | 97.9 s    |
-| index check at typ_1p20V_25C            | `btikit grid --corner typ_1p20V_25C --check -j 3` | 115  | 81.2 s    |
-| three cells at typ_1p20V_25C            | `btikit char --corner typ_1p20V_25C -j 6` | 65           | 13.3 s    |
-| three cells at tt_1p20V_125C            | `btikit char --corner tt_1p20V_125C -j 6` | 65           | 12.5 s    |
+| index refinement at tt_1p20V_125C       | `btikit grid --corner tt_1p20V_125C -j 8` | 245          | 102.0 s   |
+| index check at typ_1p20V_25C            | `btikit grid --corner typ_1p20V_25C --check -j 8` | 115  | 91.1 s    |
+| three cells at typ_1p20V_25C            | `btikit char --corner typ_1p20V_25C -j 8` | 65           | 23.8 s    |
+| three cells at tt_1p20V_125C            | `btikit char --corner tt_1p20V_125C -j 8` | 65           | 24.6 s    |

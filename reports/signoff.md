@@ -20,10 +20,10 @@ The accuracy figures of the run are given in the following table. An arc error i
 
 | Figure                                                      | Value  | Bound |
 |-------------------------------------------------------------|--------|-------|
-| kit median error of delay and slew, typ_1p20V_25C (plain)   | 5.27 % | 25 %  |
-| worst arc error on the grid, typ_1p20V_25C                  | 0.83 % (inv_1 A→Y cell_rise) | 5 % or 2 ps |
-| worst arc error between grid points, typ_1p20V_25C          | 1.96 % (inv_1 A→Y rise_transition) | 5 % or 2 ps |
-| worst arc error on the grid, tt_1p20V_125C                  | 0.55 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
-| worst arc error between grid points, tt_1p20V_125C          | 1.70 % (nor2_1 B→Y fall_transition) | 5 % or 2 ps |
+| kit median error of delay and slew, typ_1p20V_25C (plain)   | 5.26 % | 25 %  |
+| worst arc error on the grid, typ_1p20V_25C                  | 0.78 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
+| worst arc error between grid points, typ_1p20V_25C          | 2.05 % (inv_1 A→Y rise_transition) | 5 % or 2 ps |
+| worst arc error on the grid, tt_1p20V_125C                  | 0.62 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
+| worst arc error between grid points, tt_1p20V_125C          | 1.77 % (nor2_1 B→Y fall_transition) | 5 % or 2 ps |
 
-The shared index was refined at tt_1p20V_125C (see the grid report). `btikit grid --corner typ_1p20V_25C --check -j 3` simulated all 7,700 midpoints of the same index at typ_1p20V_25C and found none beyond its limit, the worst at 0.76 of it.
+Of the 80 delay and slew values compared, 66 lie below sign-off's own run. The shared index was refined at tt_1p20V_125C (see the grid report). `btikit grid --corner typ_1p20V_25C --check -j 8` simulated all 7,700 midpoints of the same index at typ_1p20V_25C and found none beyond its limit, the worst at 0.76 of it (sg13g2_inv_1 A→Y cell_rise at 957.3 ps and 24.17 fF).
