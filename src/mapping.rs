@@ -7,16 +7,12 @@ use std::collections::BTreeMap;
 use std::fs::File;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::time::Duration;
 
 // Yosys's default ABC flow for Liberty ends in the &nf mapper, which stops
 // without output when the library has no buffer cell, as with the three ring
 // cells. The same flow is run with the classic map command in its place.
 const ABC_SCRIPT: &str =
     "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;&get,-n;&dch,-f;&put;map";
-
-// Yosys is polled this many times, 100 ms apart, before it is stopped.
-const POLLS: u32 = 3000;
 
 // ---------------------------------------------------------------------------
 // Results
@@ -133,20 +129,12 @@ impl Mapper {
             .spawn()
             .with_context(|| format!("cannot start {}", self.program.display()))?;
 
-        for _ in 0..POLLS {
-            if let Some(status) = child.try_wait()? {
-                if !status.success() {
-                    let tail = last_lines(&log.with_extension("full.log"), 5);
-                    bail!("{} exited with {status}: {tail}", self.program.display());
-                }
-                return Ok(());
-            }
-            std::thread::sleep(Duration::from_millis(100));
+        let status = child.wait()?;
+        if !status.success() {
+            let tail = last_lines(&log.with_extension("full.log"), 5);
+            bail!("{} exited with {status}: {tail}", self.program.display());
         }
-
-        let _ = child.kill();
-        let _ = child.wait();
-        bail!("{} did not finish within {POLLS} polls and was stopped", self.program.display());
+        Ok(())
     }
 }
 

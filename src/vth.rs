@@ -496,6 +496,44 @@ mod tests {
         Sweep::new(vgs.to_vec(), id.to_vec()).unwrap()
     }
 
+    // Fine crossing at 0.45 V; coarse crossing one step away and just past it
+    fn agreement_log(coarse_cross: f64) -> String {
+        let criterion = 100e-9 * 0.74 / 0.13;
+        let mut log = format!("coarse_cross = {coarse_cross}\n");
+        for (vgs, id) in [(0.3, 0.0), (0.4, 1e-6), (0.5, 3.5e-6), (0.6, 5e-6), (0.7, 5.5e-6)] {
+            log.push_str(&format!("coarse_point_vgs = {vgs}\ncoarse_point_id = {id}\n"));
+        }
+        for (vgs, id) in [(0.449, criterion / 1.1), (0.450, criterion), (0.451, criterion * 1.1)] {
+            log.push_str(&format!("fine_point_vgs = {vgs}\nfine_point_id = {id}\n"));
+        }
+        log
+    }
+
+    #[test]
+    fn fine_and_coarse_crossings_agree_within_one_step() {
+        let corner = crate::kit::corner("tt_1p20V_125C").unwrap();
+        let device = ReferenceDevice {
+            device: Device::Nmos,
+            instance: "XN0".to_string(),
+            model: "sg13_lv_nmos".to_string(),
+            params: String::new(),
+            w_um: 0.74,
+            l_um: 0.13,
+        };
+        let probe = Probe { corner, device, shift_v: 0.0 };
+        let names: Vec<String> = RESULTS.iter().map(|name| name.to_string()).collect();
+        let results = |cross: f64| crate::runner::parse_log(&agreement_log(cross), &names).unwrap();
+
+        for cross in [0.45 + 0.999e-3, 0.45 - 0.999e-3] {
+            let threshold = threshold_of(&probe, &results(cross)).unwrap();
+            assert!((threshold.vth_cc_v - 0.45).abs() < 1e-9);
+        }
+        for cross in [0.45 + 1.001e-3, 0.45 - 1.001e-3] {
+            let error = format!("{:#}", threshold_of(&probe, &results(cross)).unwrap_err());
+            assert!(error.contains("coarse step"), "{error}");
+        }
+    }
+
     #[test]
     fn spice_numbers() {
         assert_eq!(spice_number("740.00n").unwrap(), 740.00e-9);
