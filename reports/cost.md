@@ -2,7 +2,7 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included. It ended with `SIGNOFF OPEN` in 2 min 12 s of wall time. The steps were timed once more one by one in the same clone, after the build, and are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included. It ended with `SIGNOFF OPEN` in 2 min 12 s of wall time, and in 2 min 39 s when run again after the last change to the Yosys check. The steps of the first of these runs were timed once more one by one in the same clone, after the build, and are given in the following table.
 
 | Step                                                    | Command                           | Wall time, 2 cores |
 |---------------------------------------------------------|-----------------------------------|--------------------|
@@ -10,7 +10,7 @@
 | test build and every test                               | `cargo test --release --locked`   | 24 s (8.6 s when built) |
 | netlists and the CI sample at both fresh corners        | `make sample`                     | 30.7 s             |
 | sign-off, whole                                         | `signoff run signoff/bti.toml`    | 3.7 s              |
-| whole CI                                                | `bash .ci/run`                    | 2 min 12 s         |
+| whole CI                                                | `bash .ci/run`                    | 2 min 12 s, 2 min 39 s |
 
 ## 2 Libraries on eight cores
 
