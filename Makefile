@@ -5,9 +5,12 @@
 JOBS    ?= $(shell nproc)
 BTIKIT  := target/release/btikit
 FRESH   := typ_1p20V_25C tt_1p20V_125C
-SAMPLE  := sg13g2_inv_1
+SAMPLE  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1
 
-.PHONY: build test netlists sample signoff pending check libraries
+DESIGN  := tests/cases/yosys/parity_mux.v
+MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)
+
+.PHONY: build test netlists sample map signoff pending check libraries
 
 build:
 	cargo build --release --locked
@@ -24,6 +27,11 @@ sample: netlists
 	    $(BTIKIT) char --corner $$corner --cells $(SAMPLE) --out build/sample/$$corner.lib -j $(JOBS) || exit 1; \
 	done
 
+# Yosys maps a small design with every committed library and with the sample
+# just written; the paths are named one by one, so a missing one fails.
+map: sample
+	$(BTIKIT) map --design $(DESIGN) --top parity_mux $(MAPPED)
+
 # The pending list is printed whatever the verdict.
 signoff: netlists sample
 	status=0; signoff run signoff/bti.toml || status=$$?; \
@@ -33,7 +41,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: test signoff
+check: test map signoff
 
 # Full libraries and the committed sample, written from the committed index
 libraries: netlists

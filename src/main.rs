@@ -7,6 +7,7 @@ use btikit::audit::audit_corner;
 use btikit::cells::{CELL_DIR, described_cells, write_netlists};
 use btikit::char::{char_command, grid_check_command, grid_command};
 use btikit::kit::{Kit, corner};
+use btikit::mapping::{MAP_FOLDER, Mapper};
 use btikit::netlist::ShiftFile;
 use btikit::runner::default_workers;
 use btikit::vth::{MODEL_DIR, REPORT_PATH, write_references};
@@ -69,6 +70,18 @@ enum Command {
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
+    /// Map a design with Yosys onto every library given; any failure fails all
+    Map {
+        /// Verilog design
+        #[arg(long)]
+        design: PathBuf,
+        /// Top module of the design
+        #[arg(long)]
+        top: String,
+        /// Liberty files, each mapped on its own
+        #[arg(required = true)]
+        libraries: Vec<PathBuf>,
+    },
 }
 
 fn main() -> Result<()> {
@@ -106,6 +119,14 @@ fn main() -> Result<()> {
         Command::Char { corner: name, cells, out, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
             char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), workers)?;
+        }
+        Command::Map { design, top, libraries } => {
+            let mapper = Mapper::new(Path::new(MAP_FOLDER));
+            for mapping in mapper.check_all(&design, &top, &libraries)? {
+                let cells: Vec<String> =
+                    mapping.cells.iter().map(|(kind, count)| format!("{count} x {kind}")).collect();
+                println!("{}: {} cells ({})", mapping.library.display(), mapping.total(), cells.join(", "));
+            }
         }
     }
     Ok(())

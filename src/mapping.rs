@@ -14,6 +14,9 @@ use std::process::{Command, Stdio};
 const ABC_SCRIPT: &str =
     "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;&get,-n;&dch,-f;&put;map";
 
+// Run folder of `btikit map`, one subfolder a library
+pub const MAP_FOLDER: &str = "build/map";
+
 // ---------------------------------------------------------------------------
 // Results
 // ---------------------------------------------------------------------------
@@ -76,11 +79,19 @@ impl Mapper {
         std::fs::create_dir_all(&self.work)
             .with_context(|| format!("cannot create {}", self.work.display()))?;
 
+        // Yosys runs inside the work folder, so every path it is given is absolute
+        let work = std::path::absolute(&self.work)?;
+        let design = std::path::absolute(design)?;
+        let library_text = quoted_path(&std::path::absolute(library)?)?;
+
         // Yosys script
-        let mapped = self.work.join("mapped.v");
-        let library_text = quoted_path(library)?;
+        let mapped = work.join("mapped.v");
+        if mapped.exists() {
+            // A netlist of an earlier run is never read as this run's
+            std::fs::remove_file(&mapped).with_context(|| format!("cannot remove {}", mapped.display()))?;
+        }
         let mut steps = vec![
-            format!("read_verilog {}", quoted_path(design)?),
+            format!("read_verilog {}", quoted_path(&design)?),
             format!("synth -flatten -top {top}"),
         ];
         if library_cells.sequential {
@@ -90,13 +101,13 @@ impl Mapper {
         steps.push("opt_clean".to_string());
         steps.push(format!("stat -liberty {library_text}"));
         steps.push(format!("write_verilog -noattr -noexpr {}", quoted_path(&mapped)?));
-        let script = self.work.join("map.ys");
+        let script = work.join("map.ys");
         std::fs::write(&script, steps.join("\n") + "\n")
             .with_context(|| format!("cannot write {}", script.display()))?;
 
         // Run
-        let log = self.work.join("yosys.log");
-        self.run_yosys(&script, &log)
+        let log = work.join("yosys.log");
+        self.run_yosys(&work, &script, &log)
             .with_context(|| format!("mapping onto {} failed, see {}", library.display(), log.display()))?;
 
         // Mapped cells
@@ -109,7 +120,7 @@ impl Mapper {
         Ok(Mapping { library: library.to_path_buf(), cells })
     }
 
-    fn run_yosys(&self, script: &Path, log: &Path) -> Result<()> {
+    fn run_yosys(&self, work: &Path, script: &Path, log: &Path) -> Result<()> {
         let output = File::create(log).with_context(|| format!("cannot write {}", log.display()))?;
         let errors = output.try_clone()?;
 
@@ -122,7 +133,7 @@ impl Mapper {
             .arg(script)
             .env("TMPDIR", "/tmp")
             .env("TERM", "xterm")
-            .current_dir(&self.work)
+            .current_dir(work)
             .stdin(Stdio::null())
             .stdout(output)
             .stderr(errors)
@@ -131,8 +142,7 @@ impl Mapper {
 
         let status = child.wait()?;
         if !status.success() {
-            let tail = last_lines(&log.with_extension("full.log"), 5);
-            bail!("{} exited with {status}: {tail}", self.program.display());
+            bail!("{} exited with {status}: {}", self.program.display(), failure_reason(log));
         }
         Ok(())
     }
@@ -257,8 +267,26 @@ fn quoted_path(path: &Path) -> Result<String> {
     Ok(format!("\"{text}\""))
 }
 
-fn last_lines(path: &Path, count: usize) -> String {
-    let text = std::fs::read_to_string(path).unwrap_or_default();
-    let lines: Vec<_> = text.lines().filter(|line| !line.trim().is_empty()).collect();
-    lines[lines.len().saturating_sub(count)..].join(" | ")
+// The reason of a failed run. Under -q Yosys prints only warnings and errors,
+// and ABC prints its own reasons, such as "Library with only 1 cell classes
+// cannot be used.", on the same output, so its lines other than warnings are
+// the reason; the end of the full log is added for the step that failed.
+fn failure_reason(log: &Path) -> String {
+    let printed = std::fs::read_to_string(log).unwrap_or_default();
+    let mut reason: Vec<&str> = printed
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with("Warning:"))
+        .collect();
+    let full = std::fs::read_to_string(log.with_extension("full.log")).unwrap_or_default();
+    let lines: Vec<&str> = full.lines().map(str::trim).filter(|line| !line.is_empty()).collect();
+    for line in &lines[lines.len().saturating_sub(3)..] {
+        if !reason.contains(line) {
+            reason.push(line);
+        }
+    }
+    if reason.is_empty() {
+        return format!("no reason printed, see {}", log.display());
+    }
+    reason.join(" | ")
 }

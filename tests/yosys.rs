@@ -74,6 +74,10 @@ fn gate(kit: &Kit, name: &str, inputs: &[&str], function: &str) -> CellModel {
 }
 
 fn library(folder: &Path, file: &str, cells: &[&str]) -> PathBuf {
+    library_by(folder, file, cells, "the Yosys tests of btikit (tests/yosys.rs), made-up tables for mapping only")
+}
+
+fn library_by(folder: &Path, file: &str, cells: &[&str], generator: &str) -> PathBuf {
     let kit = Kit::from_env().unwrap();
     let header = read_header(&kit.typical_liberty()).unwrap();
     let models: Vec<CellModel> = cells
@@ -88,7 +92,7 @@ fn library(folder: &Path, file: &str, cells: &[&str]) -> PathBuf {
 
     let path = folder.join(file);
     let corner = corner("typ_1p20V_25C").unwrap();
-    write_library(&path, "btikit_sg13g2_typ_1p20V_25C", "btikit char --corner typ_1p20V_25C", &corner, &header, &models).unwrap();
+    write_library(&path, "btikit_yosys_test", generator, &corner, &header, &models).unwrap();
     path
 }
 
@@ -109,14 +113,75 @@ fn ring_library_maps_the_design() {
     }
 }
 
-#[test]
-fn inverter_library_cannot_map_the_design() {
-    let folder = tempfile::tempdir().unwrap();
-    let inverter = library(folder.path(), "inverter.lib", &["sg13g2_inv_1"]);
-    let mapper = Mapper::new(&folder.path().join("work"));
+// ABC refuses a library of one cell class. The case kept in tests/cases/yosys/
+// is the library that this test writes; the test writes it again and requires
+// the committed file to equal it, then maps both.
+const INVERTER_ALONE: &str = "inv_1_alone.lib";
+const INVERTER_ALONE_GENERATOR: &str =
+    "the test inverter_alone_fails_with_abc_reason of tests/yosys.rs, made-up tables for mapping only";
+const ABC_ONE_CLASS: &str = "Library with only 1 cell classes cannot be used";
 
-    let error = mapper.map(&case("parity_mux.v"), "parity_mux", &inverter).unwrap_err();
-    assert!(format!("{error:#}").contains("inverter.lib"), "{error:#}");
+#[test]
+fn inverter_alone_fails_with_abc_reason() {
+    let folder = tempfile::tempdir().unwrap();
+    let written = library_by(folder.path(), INVERTER_ALONE, &["sg13g2_inv_1"], INVERTER_ALONE_GENERATOR);
+    let committed = case(INVERTER_ALONE);
+    let written_text = std::fs::read_to_string(&written).unwrap();
+    if std::fs::read_to_string(&committed).ok().as_deref() != Some(written_text.as_str()) {
+        let kept = folder.keep().join(INVERTER_ALONE);
+        panic!("{} is missing or differs from the library written now, kept at {}", committed.display(), kept.display());
+    }
+
+    for (run, inverter) in [written, committed].iter().enumerate() {
+        let mapper = Mapper::new(&folder.path().join(format!("work{run}")));
+        let error = format!("{:#}", mapper.map(&case("parity_mux.v"), "parity_mux", inverter).unwrap_err());
+        assert!(error.contains(ABC_ONE_CLASS), "{error}");
+        assert!(error.contains(&inverter.display().to_string()), "{error}");
+    }
+}
+
+// The mapping step fails on a library that does not exist, naming its path,
+// whether it comes first or last.
+#[test]
+fn missing_library_fails_the_step() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let absent = folder.path().join("absent.lib");
+
+    for (run, libraries) in [[ring.clone(), absent.clone()], [absent.clone(), ring.clone()]].iter().enumerate() {
+        let mapper = Mapper::new(&folder.path().join(format!("work{run}")));
+        let error = format!("{:#}", mapper.check_all(&case("parity_mux.v"), "parity_mux", libraries).unwrap_err());
+        assert!(error.contains("1 of 2") && error.contains(&absent.display().to_string()), "{error}");
+    }
+}
+
+// The same through `btikit map`, the command that CI runs
+#[test]
+fn map_command_fails_on_a_missing_library() {
+    let folder = tempfile::tempdir().unwrap();
+    let ring = library(folder.path(), "ring.lib", &RING_CELLS);
+    let absent = folder.path().join("absent.lib");
+    let run = |libraries: &[&Path]| {
+        std::process::Command::new(env!("CARGO_BIN_EXE_btikit"))
+            .arg("map")
+            .arg("--design")
+            .arg(case("parity_mux.v"))
+            .args(["--top", "parity_mux"])
+            .args(libraries)
+            .current_dir(folder.path())
+            .env("TMPDIR", "/tmp")
+            .output()
+            .unwrap()
+    };
+
+    let passed = run(&[&ring]);
+    assert!(passed.status.success(), "{}", String::from_utf8_lossy(&passed.stderr));
+    assert!(String::from_utf8_lossy(&passed.stdout).contains("ring.lib"));
+
+    let failed = run(&[&ring, &absent]);
+    let stderr = String::from_utf8_lossy(&failed.stderr);
+    assert!(!failed.status.success());
+    assert!(stderr.contains(&absent.display().to_string()), "{stderr}");
 }
 
 #[test]
@@ -187,18 +252,12 @@ fn garbled_library_fails() {
 // Committed libraries
 // ---------------------------------------------------------------------------
 
-// The CI sample under liberty/sample/ holds sg13g2_inv_1 alone, and ABC
-// refuses it ("Library with only 2 cell classes cannot be used"), so it is left
-// out here and stands on the pending list. Its cells equal the full corners'.
+// Every committed library, the CI sample under liberty/sample/ included
 #[test]
 fn committed_libraries_map_the_design() {
     let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty");
-    let libraries: Vec<PathBuf> = written_libraries(&folder)
-        .unwrap()
-        .into_iter()
-        .filter(|path| !path.parent().is_some_and(|parent| parent.ends_with("sample")))
-        .collect();
-    assert!(!libraries.is_empty());
+    let libraries = written_libraries(&folder).unwrap();
+    assert!(libraries.iter().any(|path| path.parent().is_some_and(|parent| parent.ends_with("sample"))));
     let work = tempfile::tempdir().unwrap();
 
     let mappings = Mapper::new(work.path()).check_all(&case("parity_mux.v"), "parity_mux", &libraries).unwrap();

@@ -39,11 +39,11 @@ The libraries are written from the committed index (`models/index.toml`) with
 
     make libraries
 
-which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners. The index itself is refined by `btikit grid`, and the threshold reference by `btikit vth`. The tests, the CI sample library and sign-off run with
+which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` (sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1) at both fresh corners. The index itself is refined by `btikit grid`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
 
     make check
 
-which is what `.ci/run` calls. The subcommands of `target/release/btikit` are given in the following table, and `--help` lists their options.
+which is what `.ci/run` calls. `make check` writes the sample again into `build/sample/`, maps `tests/cases/yosys/parity_mux.v` with Yosys onto each committed library and each library just written (`make map`), and then runs sign-off, whose rebuilt check compares the written sample with the committed one. The subcommands of `target/release/btikit` are given in the following table, and `--help` lists their options.
 
 | Command                          | Writes                                                        |
 |----------------------------------|---------------------------------------------------------------|
@@ -52,6 +52,7 @@ which is what `.ci/run` calls. The subcommands of `target/release/btikit` are gi
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
 | `btikit grid`                    | `models/index.toml`, `reports/grid.md`                         |
 | `btikit char --corner NAME`      | `liberty/<corner>.lib`                                         |
+| `btikit map --design V --top M LIB...` | nothing under liberty/; maps the design onto each library in `build/map/` and fails if any library is missing, cannot map or leaves a cell unmapped |
 
 The figures of the last runs are in `reports/` (threshold reference, index refinement, sign-off figures and run cost), each naming the command that made it.
 
