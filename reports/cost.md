@@ -2,15 +2,18 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included. It ended with `SIGNOFF OPEN` in 2 min 12 s of wall time, and in 2 min 39 s when run again after the last change to the Yosys check. The steps of the first of these runs were timed once more one by one in the same clone, after the build, and are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included. With the CI sample of the three ring cells it ended with `SIGNOFF OPEN` in 9 min 44 s of wall time (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`). The two sample lines of that run's output give 198.5 s for typ_1p20V_25C and 195.9 s for tt_1p20V_125C. The steps were then timed once more one by one in the same clone, after the build, and are given in the following table.
 
 | Step                                                    | Command                           | Wall time, 2 cores |
 |---------------------------------------------------------|-----------------------------------|--------------------|
-| crate download and release build                        | `cargo build --release --locked`  | 1 min 20 s         |
-| test build and every test                               | `cargo test --release --locked`   | 24 s (8.6 s when built) |
-| netlists and the CI sample at both fresh corners        | `make sample`                     | 30.7 s             |
-| sign-off, whole                                         | `signoff run signoff/bti.toml`    | 3.7 s              |
-| whole CI                                                | `bash .ci/run`                    | 2 min 12 s, 2 min 39 s |
+| crate download and release build                        | `cargo build --release --locked`  | 2 min 21 s (from the CI output) |
+| every test, already built                               | `cargo test --release --locked`   | 12.5 s             |
+| netlists and the three-cell CI sample at both fresh corners | `make sample JOBS=2`          | 6 min 25 s         |
+| Yosys mapping of the six libraries                      | `btikit map --design tests/cases/yosys/parity_mux.v --top parity_mux ...` (as `make map` gives it) | 1.9 s |
+| sign-off, whole                                         | `signoff run signoff/bti.toml`    | 5.1 s              |
+| whole CI                                                | `bash .ci/run`                    | 9 min 44 s         |
+
+The sample is 130 ngspice runs, 65 a corner, where the one-cell sample was 26; it takes most of the CI time. With sg13g2_inv_1 alone the same whole CI took 2 min 12 s and 2 min 39 s in two runs, and its sample step 30.7 s.
 
 ## 2 Libraries on eight cores
 

@@ -12,7 +12,7 @@ The verdict of each check is given in the following table.
 | logic     | pass    | 6 of 6             | three ring cells at both fresh corners                         |
 | arcs      | pass    | 90 of 90           | capacitance is compared only roughly by sign-off               |
 | reference | pass    | 1 of 1             | tt_1p20V_125C is not compared, because the kit ships no such corner |
-| rebuilt   | pass    | 2 of 2             | CI sample at both fresh corners                                |
+| rebuilt   | pass    | 2 of 2             | CI sample of the three ring cells at both fresh corners, 0 entries differ |
 
 ## 2 Accuracy
 
