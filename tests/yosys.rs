@@ -146,13 +146,7 @@ fn inverter_alone_fails_with_abc_reason() {
 fn missing_library_fails_the_step() {
     let folder = tempfile::tempdir().unwrap();
     let ring = library(folder.path(), "ring.lib", &RING_CELLS);
-    let absent = folder.path().join("absent.lib");
-
-    for (run, libraries) in [[ring.clone(), absent.clone()], [absent.clone(), ring.clone()]].iter().enumerate() {
-        let mapper = Mapper::new(&folder.path().join(format!("work{run}")));
-        let error = format!("{:#}", mapper.check_all(&case("parity_mux.v"), "parity_mux", libraries).unwrap_err());
-        assert!(error.contains("1 of 2") && error.contains(&absent.display().to_string()), "{error}");
-    }
+    one_of_two_fails_in_either_order(folder.path(), &ring, &folder.path().join("absent.lib"));
 }
 
 // The same through `btikit map`, the command that CI runs
@@ -200,10 +194,16 @@ fn one_failing_library_fails_the_check_in_either_order() {
     let ring = library(folder.path(), "ring.lib", &RING_CELLS);
     let inverter = library(folder.path(), "inverter.lib", &["sg13g2_inv_1"]);
 
-    for (run, libraries) in [[ring.clone(), inverter.clone()], [inverter.clone(), ring.clone()]].iter().enumerate() {
-        let mapper = Mapper::new(&folder.path().join(format!("work{run}")));
-        let error = format!("{:#}", mapper.check_all(&case("parity_mux.v"), "parity_mux", libraries).unwrap_err());
-        assert!(error.contains("1 of 2") && error.contains("inverter.lib"), "{error}");
+    one_of_two_fails_in_either_order(folder.path(), &ring, &inverter);
+}
+
+// check_all with a good and a bad library fails in either order, naming the bad one
+fn one_of_two_fails_in_either_order(folder: &Path, good: &Path, bad: &Path) {
+    for (run, libraries) in [[good, bad], [bad, good]].iter().enumerate() {
+        let libraries: Vec<PathBuf> = libraries.iter().map(|path| path.to_path_buf()).collect();
+        let mapper = Mapper::new(&folder.join(format!("work{run}")));
+        let error = format!("{:#}", mapper.check_all(&case("parity_mux.v"), "parity_mux", &libraries).unwrap_err());
+        assert!(error.contains("1 of 2") && error.contains(&bad.display().to_string()), "{error}");
     }
 }
 

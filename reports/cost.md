@@ -13,7 +13,7 @@
 | sign-off, whole                                         | `signoff run signoff/bti.toml`    | 5.1 s              |
 | whole CI                                                | `bash .ci/run`                    | 9 min 44 s         |
 
-The sample is 130 ngspice runs, 65 a corner, where the one-cell sample was 26; it takes most of the CI time. With sg13g2_inv_1 alone the same whole CI took 2 min 12 s and 2 min 39 s in two runs, and its sample step 30.7 s.
+The sample is 130 ngspice runs, 65 a corner, as btikit char printed them in that run; it takes most of the CI time. With sg13g2_inv_1 alone the same whole CI took 2 min 12 s and 2 min 39 s in two runs, and its sample step 30.7 s.
 
 ## 2 Libraries on eight cores
 
