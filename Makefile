@@ -10,7 +10,7 @@ SAMPLE  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)
 
-.PHONY: build test netlists sample map signoff pending check libraries
+.PHONY: build test netlists sample map signoff pending check libraries ring
 
 build:
 	cargo build --release --locked
@@ -49,3 +49,7 @@ libraries: netlists
 	    $(BTIKIT) char --corner $$corner -j $(JOBS) || exit 1; \
 	    $(BTIKIT) char --corner $$corner --cells $(SAMPLE) --out liberty/sample/$$corner.lib -j $(JOBS) || exit 1; \
 	done
+
+# Ring table at the study's operating point
+ring: build
+	$(BTIKIT) ring -j $(JOBS)

@@ -52,7 +52,10 @@ The findings of the plan review are listed in the following table.
      - high
      - Signed ring axes down to −5 mV, signed fits started from fixed-exponent
        fits, "not fitting" reported rather than an error.
-     - Not built yet (ring table and fits).
+     - The ring axes are signed down to −5 mV, and the playback of the ring
+       table includes −3 mV on each axis
+       (``committed_table_plays_back_at_unseen_points`` in ``tests/ring.rs``).
+       The fits and the committed NBTI and no-stress pair are not built yet.
    * - 5
      - A rounded f(0) shifts every ΔVth by 0.010 mV and moves the fitted
        exponent of the 0.13 % case out of its interval.
@@ -86,7 +89,13 @@ The findings of the plan review are listed in the following table.
      - A 30 ns ``nor11`` point took 19.6 s against 4 s budgeted.
      - medium
      - The cheapest ring deck that meets 1e-6, and costs measured again.
-     - Not built yet (ring benches).
+     - The ring deck was made cheaper: crossings are taken on a cubic
+       through the nearest samples, so a 5 ps step with K = 1 and M = 2 meets
+       1e-6. The candidates, the resolution of every ring and axis and the
+       cost of a point are in the ring report, and the table's cost in the run
+       cost report. ``resolution_meets_its_limit_on_nor11_and_inv11`` (``tests/ring.rs``)
+       holds the resolution in CI. The direct synthetic logs are not built
+       yet.
    * - 10
      - CI on 2 cores came to 56 to 77 minutes with refined constraint tables.
      - medium
@@ -98,7 +107,12 @@ The findings of the plan review are listed in the following table.
      - low
      - Each ratio uses its own device type's Vth0.
      - ``btikit vth`` writes both device types per corner
-       (``models/vth_*.toml``). The ratio users are not built yet.
+       (``models/vth_*.toml``), and ``ReferenceFile::ratio`` takes the
+       reference of the device type it is given.
+       ``ratios_use_their_own_device_reference`` (``tests/vth.rs``) takes the
+       study's 0.13 % against the PMOS reference (0.477 mV) and requires the
+       two references to differ by more than 10 mV, so a swap is seen. The
+       fit report, which will print ratios, is not built yet.
 
 2 Second review of the plan
 ===========================
@@ -155,3 +169,66 @@ The cases of the second review are listed in the following table.
        the closing edge: Q still reached 1 for releases up to 47.5 ps after
        GATE_N rose (2.48 × the reference) and stayed at 0 from 47.75 ps. Not
        built yet, on the pending list as ``btikit:review:dllrq_recovery_edge``.
+
+3 Review of the ring stage as built
+===================================
+
+The ring stage departs from the plan in two places. The frequency is computed
+by btikit from the waveform of ``n0`` that ngspice writes, with each crossing
+taken on a cubic through the nearest samples, where the plan had ngspice print
+it. The stop time uses the slowest period of each ring rather than that of the
+slowest ring. A review of the change read the ring code, ported the crossing
+search to a second implementation, reproduced the resolution figures of the
+ring report and tried a mutant of the crossing search. It found no fault of
+sign, device, wiring or crossing count. Its cases are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A cubic through the four samples before the upper bracketing sample
+       passed every test, moved frequencies by up to 1.8e-5 and still met the
+       resolution limit on ``nor11``.
+     - low
+     - A step whose crossing lies at 3.5 only for the samples at 2 to 5.
+     - ``crossings_are_interpolated``
+   * - C2
+     - With K = 0, ``nand11`` at (50, −5) mV passed the regularity rule while
+       its frequency was 5.0e-4 off, because its first period lies within
+       0.1 % of the settled ones.
+     - low
+     - The first crossing is always skipped, checked before any run.
+     - ``window_from_the_first_crossing_is_refused``
+   * - C3
+     - The CI resolution test held only ``nor11`` (7.35e-8), fourteen times
+       under the limit, while ``inv11`` (4.57e-7) has the least margin.
+     - low
+     - CI also measures the PMOS axis of ``inv11``.
+     - ``resolution_meets_its_limit_on_nor11_and_inv11``
+   * - C4
+     - The table reader ignored free comment lines and took the last of a
+       repeated key, so ``# kit = nokit`` followed by
+       ``# kit = ihp-sg13g2`` was read.
+     - low
+     - Only the generator line and the known keys, each once.
+     - ``garbled_table_fails``
+   * - C5
+     - The resolution limit and the reader's Δf agreement had no case just
+       past them.
+     - low
+     - Cases at 0.99 and 1.01 of the resolution limit, and at 0.9e-8 and
+       1.1e-8 of the agreement.
+     - ``resolution_fails_just_past_its_limit``, ``garbled_table_fails``
+   * - C6
+     - A table written with another measurement could be played back, and
+       only the regenerated points would show it.
+     - low
+     - The playback refuses a table whose measurement line differs.
+     - ``table_of_another_measurement_is_refused``

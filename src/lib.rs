@@ -13,5 +13,6 @@ pub mod mapping;
 pub mod model;
 pub mod netlist;
 pub mod pending;
+pub mod ring;
 pub mod runner;
 pub mod vth;

@@ -9,6 +9,9 @@ use btikit::char::{char_command, grid_check_command, grid_command};
 use btikit::kit::{Kit, corner};
 use btikit::mapping::{MAP_FOLDER, Mapper};
 use btikit::netlist::ShiftFile;
+use btikit::ring::command::{playback_command, resolution_command, table_command};
+use btikit::ring::table::table_path;
+use btikit::ring::{MEASUREMENT, Measurement, RING_CORNER, RINGS, ring};
 use btikit::runner::default_workers;
 use btikit::vth::{MODEL_DIR, REPORT_PATH, write_references};
 use clap::{Parser, Subcommand};
@@ -70,6 +73,33 @@ enum Command {
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
+    /// Simulate the rings over the shift grid and write the degradation table
+    Ring {
+        /// Measure the resolution of both axes of each ring instead
+        #[arg(long, conflicts_with = "playback")]
+        resolution: bool,
+        /// Play the committed table back against direct runs instead
+        #[arg(long)]
+        playback: bool,
+        /// Rings of --resolution and --playback; all three when none is given
+        #[arg(long, num_args = 1..)]
+        rings: Vec<String>,
+        /// Crossings skipped, for --resolution
+        #[arg(long, requires = "resolution")]
+        skip: Option<usize>,
+        /// Periods measured, for --resolution
+        #[arg(long, requires = "resolution")]
+        periods: Option<usize>,
+        /// Maximum step in picoseconds, for --resolution
+        #[arg(long, requires = "resolution")]
+        step_ps: Option<f64>,
+        /// Table path; models/ring_<corner>.csv when none is given
+        #[arg(long, conflicts_with = "resolution")]
+        out: Option<PathBuf>,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
     /// Map a design with Yosys onto every library given; any failure fails all
     Map {
         /// Verilog design
@@ -119,6 +149,31 @@ fn main() -> Result<()> {
         Command::Char { corner: name, cells, out, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
             char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), workers)?;
+        }
+        Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
+            if !resolution && !playback && !rings.is_empty() {
+                anyhow::bail!("--rings applies to --resolution and --playback; the table always holds every ring");
+            }
+            let kit = Kit::from_env()?;
+            let workers = jobs.unwrap_or_else(default_workers);
+            let rings = if rings.is_empty() { RINGS.to_vec() } else { rings.iter().map(|name| ring(name)).collect::<Result<_>>()? };
+            let path = out.clone().unwrap_or_else(|| PathBuf::from(table_path(RING_CORNER)));
+            if resolution {
+                let measurement = Measurement {
+                    skip: skip.unwrap_or(MEASUREMENT.skip),
+                    periods: periods.unwrap_or(MEASUREMENT.periods),
+                    step: step_ps.map_or(MEASUREMENT.step, |ps| ps * 1e-12),
+                };
+                resolution_command(&kit, &rings, &measurement, workers)?;
+            } else if playback {
+                playback_command(&kit, &path, &rings, workers)?;
+            } else {
+                let command = match &out {
+                    Some(out) => format!("btikit ring --out {}", out.display()),
+                    None => "btikit ring".to_string(),
+                };
+                table_command(&kit, workers, &path, &command)?;
+            }
         }
         Command::Map { design, top, libraries } => {
             let mapper = Mapper::new(Path::new(MAP_FOLDER));

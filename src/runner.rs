@@ -10,6 +10,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::time::Instant;
 
 // ---------------------------------------------------------------------------
 // Jobs and results
@@ -20,6 +21,7 @@ pub struct Job {
     pub name: String,
     pub deck: String,
     pub results: Vec<String>,
+    pub files: Vec<String>,
 }
 
 impl Job {
@@ -28,13 +30,22 @@ impl Job {
             name: name.into(),
             deck: deck.into(),
             results: results.iter().map(|name| name.to_string()).collect(),
+            files: Vec::new(),
         }
+    }
+
+    // Files that the deck writes into its run folder, read back after the run
+    pub fn with_files(mut self, files: Vec<String>) -> Job {
+        self.files = files;
+        self
     }
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Results {
     values: BTreeMap<String, Vec<f64>>,
+    files: BTreeMap<String, String>,
+    seconds: f64,
 }
 
 impl Results {
@@ -47,6 +58,15 @@ impl Results {
 
     pub fn all(&self, name: &str) -> &[f64] {
         self.values.get(name).map(|values| values.as_slice()).unwrap_or(&[])
+    }
+
+    pub fn file(&self, name: &str) -> Result<&str> {
+        self.files.get(name).map(|text| text.as_str()).ok_or_else(|| anyhow!("no file named '{name}'"))
+    }
+
+    // Wall time of the ngspice process
+    pub fn seconds(&self) -> f64 {
+        self.seconds
     }
 }
 
@@ -130,6 +150,13 @@ impl Runner {
         let deck_path = folder.join(format!("{}.sp", job.name));
         let log_path = folder.join(format!("{}.log", job.name));
         std::fs::write(&deck_path, &job.deck)?;
+        for file in &job.files {
+            let path = folder.join(file);
+            if path.exists() {
+                std::fs::remove_file(&path).with_context(|| format!("removing {}", path.display()))?;
+            }
+        }
+        let started = Instant::now();
         let output = Command::new("ngspice")
             .arg("-b")
             .arg(deck_path.file_name().unwrap())
@@ -139,13 +166,22 @@ impl Runner {
             .env("OMP_NUM_THREADS", "1")
             .output()
             .context("cannot start ngspice; is it on PATH?")?;
+        let seconds = started.elapsed().as_secs_f64();
         let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
         log.push_str(&String::from_utf8_lossy(&output.stderr));
         std::fs::write(&log_path, &log)?;
         if !output.status.success() {
             bail!("ngspice exited with {}", output.status);
         }
-        parse_log(&log, &job.results)
+        let mut results = parse_log(&log, &job.results)?;
+        results.seconds = seconds;
+        for file in &job.files {
+            let path = folder.join(file);
+            let text = std::fs::read_to_string(&path)
+                .with_context(|| format!("ngspice wrote no file {}", path.display()))?;
+            results.files.insert(file.clone(), text);
+        }
+        Ok(results)
     }
 
     pub fn run(&self, job: &Job) -> Result<Results> {

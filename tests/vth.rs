@@ -203,3 +203,23 @@ fn inverter_edges_follow_the_shifted_device() {
     assert!(fall_change > 0.0, "NMOS shift did not slow the falling output: {fall_change}");
     assert!(rise_change.abs() < 0.1 * fall_change, "NMOS shift moved the rising output by {rise_change}");
 }
+
+// ---------------------------------------------------------------------------
+// Ratios
+// ---------------------------------------------------------------------------
+
+// The study's smallest figure, 0.13 % of Vth0 at 200,000 s, is an NBTI
+// figure, so it is taken against the PMOS reference.
+#[test]
+fn ratios_use_their_own_device_reference() {
+    let references = btikit::vth::ReferenceFile::read(std::path::Path::new("models/vth_tt_1p20V_125C.toml")).unwrap();
+    let (nmos, pmos) = (references.nmos.vth_cc_v, references.pmos.vth_cc_v);
+    assert!((nmos - pmos).abs() > 0.01, "the two references are too close to tell apart: {nmos} V, {pmos} V");
+
+    let shift = references.shift_v(Device::Pmos, 0.0013);
+    assert!((shift - 0.0013 * pmos).abs() < 1e-15, "{shift}");
+    assert!((shift * 1e3 - 0.477).abs() < 0.001, "0.13 % of the PMOS reference is {shift} V");
+    assert!((references.ratio(Device::Pmos, shift) - 0.0013).abs() < 1e-15);
+    assert!((references.ratio(Device::Nmos, 1e-3) - 1e-3 / nmos).abs() < 1e-15);
+    assert!((references.ratio(Device::Pmos, 1e-3) - 1e-3 / pmos).abs() < 1e-15);
+}

@@ -24,19 +24,24 @@ fn interval(axis: &[f64], value: f64, name: &str) -> Result<usize> {
     Ok(axis.windows(2).position(|pair| value <= pair[1]).unwrap_or(last - 1))
 }
 
-pub fn bilinear(table: &Table, transition: f64, load: f64) -> Result<f64> {
-    if table.values.len() != table.index_1.len() || table.values.iter().any(|row| row.len() != table.index_2.len()) {
+// Two named axes and values[i][j] over them
+pub fn bilinear_on(axes: [(&[f64], &str); 2], values: &[Vec<f64>], x: f64, y: f64) -> Result<f64> {
+    let [(first, first_name), (second, second_name)] = axes;
+    if values.len() != first.len() || values.iter().any(|row| row.len() != second.len()) {
         bail!("table values do not match its indices");
     }
-    let i = interval(&table.index_1, transition, "input transition")?;
-    let j = interval(&table.index_2, load, "load")?;
-    let u = (transition - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i]);
-    let v = (load - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j]);
-    let values = &table.values;
+    let i = interval(first, x, first_name)?;
+    let j = interval(second, y, second_name)?;
+    let u = (x - first[i]) / (first[i + 1] - first[i]);
+    let v = (y - second[j]) / (second[j + 1] - second[j]);
     Ok((1.0 - u) * (1.0 - v) * values[i][j]
         + u * (1.0 - v) * values[i + 1][j]
         + (1.0 - u) * v * values[i][j + 1]
         + u * v * values[i + 1][j + 1])
+}
+
+pub fn bilinear(table: &Table, transition: f64, load: f64) -> Result<f64> {
+    bilinear_on([(&table.index_1, "input transition"), (&table.index_2, "load")], &table.values, transition, load)
 }
 
 // ---------------------------------------------------------------------------

@@ -10,11 +10,14 @@ Process".
 
 ## 1 Status
 
-The first slice is built: cell netlists with gate-series threshold-shift
-sources, the threshold reference Vth0 of both device types, and Liberty for
-sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 at the fresh corners
-typ_1p20V_25C and tt_1p20V_125C. Everything else of the statement of work
-stands on `signoff/pending` with its reason.
+Built so far: cell netlists with gate-series threshold-shift sources, the
+threshold reference Vth0 of both device types, Liberty for sg13g2_inv_1,
+sg13g2_nand2_1 and sg13g2_nor2_1 at the fresh corners typ_1p20V_25C and
+tt_1p20V_125C, and the three ring oscillators (inv11, nand11, nor11) with the
+table of the degradation ratio Δf = (f(0) − f)/f(0) against the NMOS and PMOS
+shift at 1.2 V and 125 °C, its interpolation and its inversion
+(`doc/ring.rst`). Everything else of the statement of work stands on
+`signoff/pending` with its reason.
 
 ## 2 Requirements
 
@@ -52,9 +55,12 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
 | `btikit grid`                    | `models/index.toml`, `reports/grid.md`                         |
 | `btikit char --corner NAME`      | `liberty/<corner>.lib`                                         |
+| `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
+| `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
+| `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |
 | `btikit map --design V --top M LIB...` | nothing under liberty/; maps the design onto each library in `build/map/` and fails if any library is missing, cannot map or leaves a cell unmapped |
 
-The figures of the last runs are in `reports/` (threshold reference, index refinement, sign-off figures and run cost), each naming the command that made it.
+The figures of the last runs are in `reports/` (threshold reference, index refinement, ring measurement, sign-off figures and run cost), each naming the command that made it. `make check` also runs the ring tests, which measure the resolution of nor11 and play the committed ring table back in ngspice.
 
 ## 4 Sign-off
 

@@ -26,3 +26,14 @@ The full libraries are not rebuilt in CI. Their commands were run once on an 8-c
 | index check at typ_1p20V_25C            | `btikit grid --corner typ_1p20V_25C --check -j 8` | 115  | 91.1 s    |
 | three cells at typ_1p20V_25C            | `btikit char --corner typ_1p20V_25C -j 8` | 65           | 23.8 s    |
 | three cells at tt_1p20V_125C            | `btikit char --corner tt_1p20V_125C -j 8` | 65           | 24.6 s    |
+
+## 3 Ring table
+
+The ring table (432 points, 144 a ring) was written on the 8-core machine with eight workers, and once more on two cores under `taskset -c 0,1` into a scratch path. The two tables hold the same rows, although the eight workers split each ring into three sessions and the two workers ran one session a ring. The runs are listed in the following table.
+
+| Command                                              | Cores | Sessions | Wall time | ngspice s a point (inv11, nand11, nor11) |
+|------------------------------------------------------|-------|----------|-----------|------------------------------------------|
+| `btikit ring -j 8`                                   | 8     | 9        | 105.4 s   | 0.6, 1.9, 2.0                            |
+| `taskset -c 0,1 btikit ring -j 2 --out <scratch>`    | 2     | 3        | 335.8 s   | 0.6, 1.7, 1.9                            |
+
+The plan budgeted 8 minutes on eight cores and 30 minutes on two for this table. The cubic crossing lets a 5 ps step meet the resolution, and the measurement holds 5 periods in place of 20, so it costs about a fifth of the budget on either machine.
