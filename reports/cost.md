@@ -2,18 +2,20 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included. With the CI sample of the three ring cells it ended with `SIGNOFF OPEN` in 9 min 44 s of wall time (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`). The two sample lines of that run's output give 198.5 s for typ_1p20V_25C and 195.9 s for tt_1p20V_125C. The steps were then timed once more one by one in the same clone, after the build, and are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). It ended with `SIGNOFF OPEN` in 10 min 50 s of wall time, with 165 tests passed and none failed. The figures of its steps, as that run printed them, are given in the following table.
 
-| Step                                                    | Command                           | Wall time, 2 cores |
-|---------------------------------------------------------|-----------------------------------|--------------------|
-| crate download and release build                        | `cargo build --release --locked`  | 2 min 21 s (from the CI output) |
-| every test, already built                               | `cargo test --release --locked`   | 12.5 s             |
-| netlists and the three-cell CI sample at both fresh corners | `make sample JOBS=2`          | 6 min 25 s         |
-| Yosys mapping of the six libraries                      | `btikit map --design tests/cases/yosys/parity_mux.v --top parity_mux ...` (as `make map` gives it) | 1.9 s |
-| sign-off, whole                                         | `signoff run signoff/bti.toml`    | 5.1 s              |
-| whole CI                                                | `bash .ci/run`                    | 9 min 44 s         |
+| Step                                                    | Figure printed by the run            | Wall time, 2 cores |
+|---------------------------------------------------------|--------------------------------------|--------------------|
+| crate download and release build                        | cargo's `Finished` line              | 2 min 24 s         |
+| build of the tests                                      | cargo's `Finished` line              | 24.5 s             |
+| ring tests: resolution of nor11 and inv11, playback and regeneration of the ring table, 54 ngspice points | `tests/ring.rs` result line | 44.9 s |
+| three-cell CI sample, typ_1p20V_25C                     | btikit char's summary line, 65 ngspice runs | 179.0 s     |
+| three-cell CI sample, tt_1p20V_125C                     | btikit char's summary line, 65 ngspice runs | 199.3 s     |
+| planted fault `delta_f_over_ft`, an incremental rebuild in a copy | sign-off's faults line     | 36 s               |
+| the other sign-off checks                               | sign-off's check lines               | 9 s                |
+| whole CI                                                | `time`                               | 10 min 50 s        |
 
-The sample is 130 ngspice runs, 65 a corner, as btikit char printed them in that run; it takes most of the CI time. With sg13g2_inv_1 alone the same whole CI took 2 min 12 s and 2 min 39 s in two runs, and its sample step 30.7 s.
+The sample still takes most of the CI time. The ring tests and the fault take 44.9 s and 36 s of it. Before the ring stage the same whole CI took 9 min 44 s and 10 min 20 s.
 
 ## 2 Libraries on eight cores
 
