@@ -71,7 +71,8 @@ f = M / (t[K + M] − t[K]). Each crossing time is found on a cubic laid through
 the four samples nearest it and solved by 60 halvings of the sample interval.
 The straight line between two samples, which ngspice's ``meas`` uses, has an
 error that changes with the position of the crossing inside the step, and it
-left about 1e-6 of scatter in Δf where the cubic leaves a few 1e-8. The
+left about 1e-6 of scatter in Δf where the cubic leaves a few 1e-8 at a 2 ps
+step (``btikit ring --resolution`` runs in the ring report, section 2). The
 measurement values are given in the following table.
 
 .. list-table::
@@ -177,7 +178,8 @@ fresh frequency and Δf at a few grid points are given in the following table.
 Every ring slows for a positive shift on either device, along every row and
 column of the grid. ``nor11`` is 1.49 times as sensitive to its NMOS as to its
 PMOS at 2 mV. The 5 ps step gives frequencies 0.07 % to 0.21 % below a 1 ps
-step and Δf per millivolt 0.14 % to 0.43 % below it.
+step and Δf per millivolt 0.14 % to 0.43 % below it
+(``btikit ring --resolution`` at both steps, ring report, section 4).
 
 The table was played back against direct runs at points that it never saw:
 (0.7, 0), (0, 0.7), (−3, 0), (0, −3), (3.3, 7.5), (7.5, 3.3), (15, 27),

@@ -61,7 +61,7 @@ pub fn max_step(transition: f64, load: f64) -> f64 {
     (STEP_FLOOR + STEP_INPUT_SHARE * transition + STEP_RESISTANCE * load) / STEP_DIVISOR
 }
 
-fn number(value: f64) -> String {
+pub fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
 

@@ -4,7 +4,6 @@
 
 use super::sweep::{Request, simulate};
 use super::table::TableFile;
-use super::command::describe;
 use super::{Measurement, Point, RESOLUTION_LIMIT, RESOLUTION_MV, Ring, delta_f, fit_line};
 use crate::kit::{Corner, Kit};
 use crate::netlist::Device;
@@ -198,7 +197,7 @@ pub fn playback(
     if table.corner != corner.name {
         bail!("the ring table is for {}, not {}", table.corner, corner.name);
     }
-    if table.measurement != describe(measurement) {
+    if table.measurement != measurement.describe() {
         bail!("the ring table was written with another measurement ({})", table.measurement);
     }
 

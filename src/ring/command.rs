@@ -12,16 +12,6 @@ use anyhow::Result;
 use std::path::Path;
 use std::time::Instant;
 
-pub fn describe(measurement: &Measurement) -> String {
-    format!(
-        "rising crossings of n0 at VDD/2, {} skipped, {} periods, maximum step {} ps, stop at {} slowest periods",
-        measurement.skip,
-        measurement.periods,
-        measurement.step * 1e12,
-        measurement.skip + measurement.periods + 2
-    )
-}
-
 // ---------------------------------------------------------------------------
 // Table
 // ---------------------------------------------------------------------------
@@ -50,7 +40,7 @@ pub fn table_command(kit: &Kit, workers: usize, out: &Path, command: &str) -> Re
         kit: KIT_NAME.to_string(),
         corner: corner.name.to_string(),
         command: command.to_string(),
-        measurement: describe(&MEASUREMENT),
+        measurement: MEASUREMENT.describe(),
         rings,
     };
     file.write(out)?;
@@ -67,7 +57,7 @@ pub fn resolution_command(kit: &Kit, rings: &[Ring], measurement: &Measurement, 
     let cases: Vec<(Ring, Device)> =
         rings.iter().flat_map(|ring| [(*ring, Device::Nmos), (*ring, Device::Pmos)]).collect();
     let rows = measure_resolution(kit, &corner, measurement, &cases, workers, Path::new(RUN_FOLDER))?;
-    println!("{}", describe(measurement));
+    println!("{}", measurement.describe());
     println!();
     println!("| Ring   | Axis | Resolution | Delta f per mV | f(0), GHz  | ngspice s a point |");
     println!("|--------|------|------------|----------------|------------|-------------------|");

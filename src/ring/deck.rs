@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use super::{Level, Measurement, Point, Ring, STAGES, axis_parameter, read_waveform, rising_crossings};
+use crate::char::deck::number;
 use crate::kit::{Corner, Kit};
 use crate::netlist::{Device, ShiftMap, ShiftValue, read_kit_subckt, write_shifted};
 use crate::runner::{Job, Results};
@@ -14,10 +15,6 @@ const RING_TEMPLATE: &str = include_str!("../../decks/ring.sp.j2");
 // Node whose frequency is measured
 pub const MEASURED_NODE: &str = "n0";
 pub const ENABLE_NODE: &str = "en";
-
-fn number(value: f64) -> String {
-    format!("{value:.6e}")
-}
 
 fn stage_node(stage: usize) -> String {
     format!("n{}", stage % STAGES)

@@ -158,6 +158,17 @@ impl Measurement {
         (self.skip + self.periods + 2) as f64 * ring.slowest_period
     }
 
+    // As the table's measurement line gives it
+    pub fn describe(&self) -> String {
+        format!(
+            "rising crossings of n0 at VDD/2, {} skipped, {} periods, maximum step {} ps, stop at {} slowest periods",
+            self.skip,
+            self.periods,
+            self.step * 1e12,
+            self.skip + self.periods + 2
+        )
+    }
+
     pub fn validate(&self) -> Result<()> {
         if self.periods < 2 {
             bail!("a measurement needs at least two periods, so that their regularity can be checked");
