@@ -10,7 +10,7 @@ SAMPLE  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)
 
-.PHONY: build test netlists sample map signoff pending check libraries ring
+.PHONY: build test netlists sample map signoff pending check libraries ring synth fits
 
 build:
 	cargo build --release --locked
@@ -53,3 +53,13 @@ libraries: netlists
 # Ring table at the study's operating point
 ring: build
 	$(BTIKIT) ring -j $(JOBS)
+
+# Synthetic logs of the committed cases, from direct ngspice runs
+synth: build
+	$(BTIKIT) synth -j $(JOBS)
+
+# Fit report of every committed case, and of the NBTI log less its drift
+CASES := $(wildcard tests/cases/logs/*.csv)
+fits: build
+	for log in $(CASES); do $(BTIKIT) fit $$log || exit 1; done
+	$(BTIKIT) fit tests/cases/logs/nor_nbti_m1x_1p2v.csv --reference tests/cases/logs/nor_nostr_m1x_1p2v.csv

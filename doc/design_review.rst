@@ -55,28 +55,43 @@ The findings of the plan review are listed in the following table.
      - The ring axes are signed down to −5 mV, and the playback of the ring
        table includes −3 mV on each axis
        (``committed_table_plays_back_at_unseen_points`` in ``tests/ring.rs``).
-       The fits and the committed NBTI and no-stress pair are not built yet.
+       The committed NBTI and no-stress pair is inverted without error and
+       its corrected trace falls to −0.083 mV, where every law is reported as
+       not fitting (``drift_pair_fits_and_falls_below_zero`` in
+       ``tests/fit.rs``). Its trace does not change sign after t = 0 as the
+       study's did, a listed miss (``drift_pair_takes_both_signs_after_t0``).
    * - 5
      - A rounded f(0) shifts every ΔVth by 0.010 mV and moves the fitted
        exponent of the 0.13 % case out of its interval.
      - high
      - An offset ΔV0 fitted in every power law.
-     - Not built yet (fits and the rounded committed cases).
+     - ``committed_cases_are_recovered`` and
+       ``table_generated_cases_are_recovered`` (``tests/fit.rs``), on the six
+       rounded committed logs and on table-generated logs at four counter
+       phases. The 0.13 % case gives n = 0.1607 ± 0.0182 with 1/6 inside.
+       Two of the 24 table-generated logs miss and are listed.
    * - 6
      - Unrounded synthetic logs come back exact, so the interval of n shrinks
        to the solver's tolerance.
      - medium
      - Every committed case rounded to the 60 µs count.
-     - Not built yet (synthetic logs).
+     - ``committed_logs_name_their_generator`` (``tests/fit.rs``) requires
+       every frequency of every committed log to be a whole count of the
+       window, and ``frequency_is_rounded_to_a_window_count`` checks the
+       count by hand.
    * - 7
      - The NBTI-on-NMOS patch is never exercised when inversion only reads the
        committed table.
      - medium
      - One stress-to-device function (``stressed_device``) used by benches,
        inversion and netlists, and a direct ``nor11`` run against the table.
-     - The function exists and the netlist writer uses it
-       (``netlist::tests::stress_goes_to_its_own_device``). The fault entry is
-       not built yet.
+     - The netlist writer, the inversion (``log_device``) and the synthetic
+       generators use the function
+       (``netlist::tests::stress_goes_to_its_own_device``,
+       ``each_stress_is_inverted_on_its_own_device``). The fault
+       ``nbti_on_nmos`` is caught by
+       ``nbti_shift_of_2_mv_on_nor11_matches_the_table`` and
+       ``nbti_case_is_inverted_to_its_given_shift`` (``tests/fit.rs``).
    * - 8
      - Swapped or dropped shifts change aged tables by 0.1 % to 0.3 %, inside
        sign-off's bounds.
@@ -94,8 +109,8 @@ The findings of the plan review are listed in the following table.
        1e-6. The candidates, the resolution of every ring and axis and the
        cost of a point are in the ring report, and the table's cost in the run
        cost report. ``resolution_meets_its_limit_on_nor11_and_inv11`` (``tests/ring.rs``)
-       holds the resolution in CI. The direct synthetic logs are not built
-       yet.
+       holds the resolution in CI. The direct synthetic logs took 134.7 s
+       with 6 workers (run cost report).
    * - 10
      - CI on 2 cores came to 56 to 77 minutes with refined constraint tables.
      - medium
@@ -112,7 +127,9 @@ The findings of the plan review are listed in the following table.
        ``ratios_use_their_own_device_reference`` (``tests/vth.rs``) takes the
        study's 0.13 % against the PMOS reference (0.477 mV) and requires the
        two references to differ by more than 10 mV, so a swap is seen. The
-       fit report, which will print ratios, is not built yet.
+       fit report takes each ratio over its log's own device type, and
+       ``cases_reach_the_study_ratios`` (``tests/fit.rs``) checks 0.53 % of
+       the PMOS reference.
 
 2 Second review of the plan
 ===========================
@@ -232,3 +249,78 @@ table.
      - low
      - The playback refuses a table whose measurement line differs.
      - ``table_of_another_measurement_is_refused``
+
+4 Review of the fit stage as built
+==================================
+
+The fit stage departs from the plan in four places. A ``nostr`` log given
+alone is inverted as an equivalent shift on the device that its ring's own
+stress ages, because the plan gives no axis for it. The shift of a power law
+at 200,000 s and at the lifetime is A t^n, without the offset ΔV0, because the
+offset is the counting error of f(0). A free law whose n is not positive is
+reported as not fitting. The table generator takes a counter phase, so that
+the tests can round f(0) and the later records in four ways. A review of the
+change read the fit code, the tests, the patches and the committed logs and
+reports, worked the fits again outside the project, ran the two patches and
+regenerated two of the logs. It found the mathematics, units and signs right
+and the committed reports reproducible. Its cases are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The exponent-recovery misses of the table-generated logs stand on the
+       pending list, and the recovery tests compare their misses with that
+       list.
+     - high
+     - None. The issue of this stage asks that a recovery case that misses
+       stays in as a listed miss with its figures. The accuracy gate of the
+       stage is the law playback at records the fit never saw, which fails CI
+       when missed and is never listed.
+     - ``fitted_laws_play_back_at_held_out_records``; the two misses are in
+       the fit datasheet, section 6.
+   * - F2
+     - The fits evaluated t^n through the same function as the generators,
+       so the patch ``exponent_quarter`` made both use 1/4, and all 16
+       given-1/6 table logs were judged recovered. Only the 1/4 case and the
+       end-of-life hand calculation failed.
+     - medium
+     - The fits evaluate each law with their own code.
+     - ``table_generated_cases_are_recovered`` now misses all 16 given-1/6
+       logs under the patch (n near 0.245).
+   * - F3
+     - A log with too few records was refused with no file named, and the
+       temperature, ring and out-of-range refusals named no line.
+     - medium
+     - The reader keeps the line of each key and record, and every later
+       refusal names file and line.
+     - ``refusals_after_reading_name_file_and_line``
+   * - F4
+     - The NBTI inversion test took its given shift through the
+       stress-to-device function, so under ``nbti_on_nmos`` it compared with
+       the NMOS reference.
+     - low
+     - The given shift is 0.13 % of the PMOS reference, read directly.
+     - ``nbti_case_is_inverted_to_its_given_shift``
+   * - F5
+     - The garbled-log corpus had no time that is not a number, no zero
+       stress supply and no empty file, and a missing held-out record was
+       untested.
+     - low
+     - Three more garbled logs and a held-out test.
+     - ``garbled_logs_are_refused_at_their_line``,
+       ``held_out_record_that_is_missing_fails``
+   * - F6
+     - The Levenberg–Marquardt count is a cap of 800 evaluations, and the
+       crate's tolerances may stop it sooner.
+     - low
+     - None. The loop stops by count or by tolerance, never by time, and the
+       fit datasheet says so.
+     - ``free_power_law_recovers_either_stated_exponent``

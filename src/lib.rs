@@ -4,6 +4,7 @@
 
 pub mod audit;
 pub mod cells;
+pub mod fit;
 pub mod char;
 pub mod header;
 pub mod kit;

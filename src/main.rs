@@ -6,6 +6,8 @@ use anyhow::Result;
 use btikit::audit::audit_corner;
 use btikit::cells::{CELL_DIR, described_cells, write_netlists};
 use btikit::char::{char_command, grid_check_command, grid_command};
+use btikit::fit::command::{Generator, REPORT_FOLDER, fit_command, synth_command};
+use btikit::fit::synth::CASE_FOLDER;
 use btikit::kit::{Kit, corner};
 use btikit::mapping::{MAP_FOLDER, Mapper};
 use btikit::netlist::ShiftFile;
@@ -14,7 +16,7 @@ use btikit::ring::table::table_path;
 use btikit::ring::{MEASUREMENT, Measurement, RING_CORNER, RINGS, ring};
 use btikit::runner::default_workers;
 use btikit::vth::{MODEL_DIR, REPORT_PATH, write_references};
-use clap::{Parser, Subcommand};
+use clap::{Parser, Subcommand, ValueEnum};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -100,6 +102,33 @@ enum Command {
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
+    /// Invert a ring log to threshold shift and fit the ageing laws
+    Fit {
+        /// Frequency log of a stressed or no-stress ring
+        log: PathBuf,
+        /// No-stress log whose drift is subtracted
+        #[arg(long)]
+        reference: Option<PathBuf>,
+        /// Ring table; models/ring_<corner>.csv when none is given
+        #[arg(long)]
+        table: Option<PathBuf>,
+        #[arg(long, default_value = REPORT_FOLDER)]
+        out: PathBuf,
+    },
+    /// Write synthetic ring logs of the committed cases from their given laws
+    Synth {
+        /// Direct ngspice runs, or delta f from the ring table
+        #[arg(long, value_enum, default_value = "direct")]
+        generator: Generator,
+        /// Cases; all six when none is given
+        #[arg(long, num_args = 1..)]
+        cases: Vec<String>,
+        #[arg(long, default_value = CASE_FOLDER)]
+        out: PathBuf,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
     /// Map a design with Yosys onto every library given; any failure fails all
     Map {
         /// Verilog design
@@ -174,6 +203,32 @@ fn main() -> Result<()> {
                 };
                 table_command(&kit, workers, &path, &command)?;
             }
+        }
+        Command::Fit { log, reference, table, out } => {
+            let mut command = format!("btikit fit {}", log.display());
+            if let Some(reference) = &reference {
+                command += &format!(" --reference {}", reference.display());
+            }
+            if let Some(table) = &table {
+                command += &format!(" --table {}", table.display());
+            }
+            if out != Path::new(REPORT_FOLDER) {
+                command += &format!(" --out {}", out.display());
+            }
+            let table = table.unwrap_or_else(|| PathBuf::from(table_path(RING_CORNER)));
+            for path in fit_command(&log, reference.as_deref(), &table, &out, &command)? {
+                println!("{}", path.display());
+            }
+        }
+        Command::Synth { generator, cases, out, jobs } => {
+            let mut command = format!("btikit synth --generator {}", generator.to_possible_value().unwrap().get_name());
+            if !cases.is_empty() {
+                command += &format!(" --cases {}", cases.join(" "));
+            }
+            if out != Path::new(CASE_FOLDER) {
+                command += &format!(" --out {}", out.display());
+            }
+            synth_command(generator, &cases, &out, jobs.unwrap_or_else(default_workers), &command)?;
         }
         Command::Map { design, top, libraries } => {
             let mapper = Mapper::new(Path::new(MAP_FOLDER));

@@ -8,7 +8,7 @@ pub mod deck;
 pub mod sweep;
 pub mod table;
 
-use crate::netlist::Device;
+use crate::netlist::{Device, Stress};
 use anyhow::{Context, Result, bail};
 
 // ---------------------------------------------------------------------------
@@ -49,6 +49,8 @@ pub struct Ring {
     pub enable: Option<Enable>,
     pub nmos: &'static str,
     pub pmos: &'static str,
+    // The study's stress of the ring; inv11 ages both device types at once.
+    pub stress: Option<Stress>,
     pub slowest_period: f64,
 }
 
@@ -58,11 +60,11 @@ pub struct Ring {
 // that is used.
 pub const RINGS: [Ring; 3] = [
     Ring { name: "inv11",  cell: "sg13g2_inv_1",   input: "A", enable: None,
-           nmos: "XN0", pmos: "XP0", slowest_period: 0.67e-9 },
+           nmos: "XN0", pmos: "XP0", stress: None,               slowest_period: 0.67e-9 },
     Ring { name: "nand11", cell: "sg13g2_nand2_1", input: "B", enable: Some(Enable { pin: "A", level: Level::High }),
-           nmos: "XN1", pmos: "XP1", slowest_period: 1.14e-9 },
+           nmos: "XN1", pmos: "XP1", stress: Some(Stress::Pbti), slowest_period: 1.14e-9 },
     Ring { name: "nor11",  cell: "sg13g2_nor2_1",  input: "A", enable: Some(Enable { pin: "B", level: Level::Low }),
-           nmos: "XN0", pmos: "XP0", slowest_period: 1.27e-9 },
+           nmos: "XN0", pmos: "XP0", stress: Some(Stress::Nbti), slowest_period: 1.27e-9 },
 ];
 
 pub fn ring(name: &str) -> Result<Ring> {

@@ -16,8 +16,11 @@ sg13g2_nand2_1 and sg13g2_nor2_1 at the fresh corners typ_1p20V_25C and
 tt_1p20V_125C, and the three ring oscillators (inv11, nand11, nor11) with the
 table of the degradation ratio Δf = (f(0) − f)/f(0) against the NMOS and PMOS
 shift at 1.2 V and 125 °C, its interpolation and its inversion
-(`doc/ring.rst`). Everything else of the statement of work stands on
-`signoff/pending` with its reason.
+(`doc/ring.rst`), and the inversion of ring logs to a threshold shift over
+time with the fits of the study's power and trap–detrap laws, the exponent's
+95 % interval, the law ranking, and the six synthetic logs of the study's
+figures in `tests/cases/logs/` (`doc/fits.rst`). Everything else of the
+statement of work stands on `signoff/pending` with its reason.
 
 ## 2 Requirements
 
@@ -58,9 +61,11 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |
+| `btikit synth`                   | `tests/cases/logs/<case>.csv`, the six synthetic logs from direct ngspice runs (`--generator table` takes Δf from the ring table) |
+| `btikit fit LOG [--reference NOSTR_LOG]` | `reports/fit/<log>.md`, `.csv` and `.svg`: the shift over time, the four laws, the interval of n and the best law (`make fits`) |
 | `btikit map --design V --top M LIB...` | nothing under liberty/; maps the design onto each library in `build/map/` and fails if any library is missing, cannot map or leaves a cell unmapped |
 
-The figures of the last runs are in `reports/` (threshold reference, index refinement, ring measurement, sign-off figures and run cost), each naming the command that made it. `make check` also runs the ring tests, which measure the resolution of nor11 and play the committed ring table back in ngspice.
+The figures of the last runs are in `reports/` (threshold reference, index refinement, ring measurement, sign-off figures and run cost), each naming the command that made it. `make check` also runs the ring tests, which measure the resolution of nor11 and inv11 and play the committed ring table back in ngspice, and the fit tests, which run a 2 mV NBTI shift on nor11 and play each committed case's fitted law back at four records that the fit did not see.
 
 ## 4 Sign-off
 

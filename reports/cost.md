@@ -39,3 +39,16 @@ The ring table (432 points, 144 a ring) was written on the 8-core machine with e
 | `taskset -c 0,1 btikit ring -j 2 --out <scratch>`    | 2     | 3        | 335.8 s   | 0.6, 1.7, 1.9                            |
 
 The plan budgeted 8 minutes on eight cores and 30 minutes on two for this table. The cubic crossing lets a 5 ps step meet the resolution, and the measurement holds 5 periods in place of 20, so it costs about a fifth of the budget on either machine.
+
+## 4 Synthetic logs and fits
+
+The six committed logs (288 ring points, 48 a case) were written by the direct generator with six workers on the 8-core machine, twice, and the two runs gave the same count at every record. The table generator and the fits take well under a second. The runs are listed in the following table.
+
+| Command                                   | Cores | Sessions | Wall time |
+|-------------------------------------------|-------|----------|-----------|
+| `btikit synth -j 6` (first run)           | 6     | 6        | 146.0 s   |
+| `btikit synth -j 6` (second run)          | 6     | 6        | 134.7 s   |
+| `btikit synth --generator table`          | 1     | none     | 0.0 s     |
+| `make fits` (seven reports)               | 1     | none     | under 1 s |
+
+The plan budgeted 6 minutes on eight cores for these logs. The fit tests of CI run 35 ngspice points (the 2 mV NBTI run and the playback of six fitted laws) and took 30.0 s within a full `cargo test --release --locked` on the 8-core machine.
