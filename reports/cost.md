@@ -2,20 +2,21 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). It ended with `SIGNOFF OPEN` in 10 min 50 s of wall time, with 165 tests passed and none failed. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that added the fit stage it ended with `SIGNOFF OPEN` in 14 min 39 s of wall time, with 216 tests passed and none failed, while sign-off's faults check of the same commit ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 2 min 24 s         |
-| build of the tests                                      | cargo's `Finished` line              | 24.5 s             |
-| ring tests: resolution of nor11 and inv11, playback and regeneration of the ring table, 54 ngspice points | `tests/ring.rs` result line | 44.9 s |
-| three-cell CI sample, typ_1p20V_25C                     | btikit char's summary line, 65 ngspice runs | 179.0 s     |
-| three-cell CI sample, tt_1p20V_125C                     | btikit char's summary line, 65 ngspice runs | 199.3 s     |
-| planted fault `delta_f_over_ft`, an incremental rebuild in a copy | sign-off's faults line     | 36 s               |
-| the other sign-off checks                               | sign-off's check lines               | 9 s                |
-| whole CI                                                | `time`                               | 10 min 50 s        |
+| crate download and release build                        | cargo's `Finished` line              | 3 min 05 s         |
+| build of the tests                                      | cargo's `Finished` line              | 34.8 s             |
+| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws, 35 ngspice points | `tests/fit.rs` result line | 35.9 s |
+| ring tests: resolution of nor11 and inv11, playback and regeneration of the ring table, 54 ngspice points | `tests/ring.rs` result line | 54.9 s |
+| three-cell CI sample, typ_1p20V_25C                     | btikit char's summary line, 65 ngspice runs | 209.1 s     |
+| three-cell CI sample, tt_1p20V_125C                     | btikit char's summary line, 65 ngspice runs | 220.0 s     |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 116 s |
+| the other sign-off checks                               | sign-off's check lines               | 10 s               |
+| whole CI                                                | `time`                               | 14 min 39 s        |
 
-The sample still takes most of the CI time. The ring tests and the fault take 44.9 s and 36 s of it. Before the ring stage the same whole CI took 9 min 44 s and 10 min 20 s.
+The sample still takes most of the CI time. The release build grew by the solver and statistics crates (nalgebra among them). Before the fit stage the same whole CI took 10 min 50 s, and before the ring stage 9 min 44 s and 10 min 20 s.
 
 ## 2 Libraries on eight cores
 
