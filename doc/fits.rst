@@ -327,7 +327,7 @@ The checks of the fit stage are tests in ``tests/fit.rs``, ``tests/log.rs`` and
      - ``student_t_matches_printed_tables``
      - 6e-4
    * - AICc and straight line
-     - ``aicc_by_hand``, ``straight_line_by_hand``
+     - ``aicc_by_hand``, ``straight_line_by_hand`` (the ring stage's line fit)
      - 1e-12
    * - log reader
      - ``garbled_logs_are_refused_at_their_line``, 32 garbled logs in

@@ -12,7 +12,7 @@ use btikit::fit::log::{FrequencyLog, LogStress, Record, SourceLines};
 use btikit::fit::recovery::{Recovery, SHIFT_TOLERANCE, judge_recovery, other_exponent};
 use btikit::fit::report::analyse;
 use btikit::fit::solve::{
-    FitSet, Fitted, LawKind, Outcome, Ranking, aicc, fit_laws, rank, straight_line, student_t,
+    FitSet, Fitted, LawKind, Outcome, Ranking, aicc, fit_laws, rank, student_t,
 };
 use btikit::fit::synth::{
     CASE_FOLDER, CASES, Case, DRIFT_PAIR, PHASES, WINDOW_S, case, counted, counted_at_phase, schedule, table_log,
@@ -20,7 +20,7 @@ use btikit::fit::synth::{
 use btikit::kit::{Kit, corner};
 use btikit::netlist::{Device, Stress, stressed_device};
 use btikit::ring::table::{TableFile, table_path};
-use btikit::ring::{Point, RING_CORNER, ring};
+use btikit::ring::{Point, RING_CORNER, fit_line, ring};
 use btikit::vth::{MODEL_DIR, ReferenceFile, model_path};
 use std::path::Path;
 
@@ -82,11 +82,11 @@ fn law_of_no_positive_shift_is_refused() {
 fn straight_line_by_hand() {
     // (0, 1), (1, 3), (2, 5) and (3, 8): Sxx = 5, Sxy = 11.5, so the slope is
     // 2.3 and the intercept 4.25 - 2.3 * 1.5 = 0.8
-    let (intercept, slope) = straight_line(&[0.0, 1.0, 2.0, 3.0], &[1.0, 3.0, 5.0, 8.0]).unwrap();
-    assert!(close(slope, 2.3, 1e-12) && close(intercept, 0.8, 1e-12), "{intercept} {slope}");
-    assert!(straight_line(&[1.0, 1.0], &[1.0, 2.0]).is_err());
-    assert!(straight_line(&[1.0], &[1.0]).is_err());
-    assert!(straight_line(&[1.0, 2.0], &[1.0]).is_err());
+    let line = fit_line(&[0.0, 1.0, 2.0, 3.0], &[1.0, 3.0, 5.0, 8.0]).unwrap();
+    assert!(close(line.slope, 2.3, 1e-12) && close(line.intercept, 0.8, 1e-12), "{line:?}");
+    assert!(fit_line(&[1.0, 1.0, 1.0], &[1.0, 2.0, 3.0]).is_err());
+    assert!(fit_line(&[1.0, 2.0], &[1.0, 2.0]).is_err());
+    assert!(fit_line(&[1.0, 2.0, 3.0], &[1.0, 2.0]).is_err());
 }
 
 #[test]

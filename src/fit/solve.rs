@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use super::law::{Law, QUARTER, SIXTH};
+use crate::ring::{LineFit, fit_line};
 use anyhow::{Result, bail};
 use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
 use nalgebra::{Dyn, Matrix3, OMatrix, OVector, U3, Vector3};
@@ -175,22 +176,6 @@ pub fn rank(outcomes: &[Outcome]) -> Option<Ranking> {
 // Linear laws
 // ---------------------------------------------------------------------------
 
-// Intercept and slope of y = a + b x, closed form
-pub fn straight_line(x: &[f64], y: &[f64]) -> Result<(f64, f64)> {
-    if x.len() != y.len() || x.len() < 2 {
-        bail!("a straight line needs two or more pairs, got {} and {}", x.len(), y.len());
-    }
-    let n = x.len() as f64;
-    let (mean_x, mean_y) = (x.iter().sum::<f64>() / n, y.iter().sum::<f64>() / n);
-    let sxx: f64 = x.iter().map(|value| (value - mean_x).powi(2)).sum();
-    let sxy: f64 = x.iter().zip(y).map(|(a, b)| (a - mean_x) * (b - mean_y)).sum();
-    if !(sxx > 0.0) {
-        bail!("every abscissa is the same, so the slope is undefined");
-    }
-    let slope = sxy / sxx;
-    Ok((mean_y - slope * mean_x, slope))
-}
-
 // The fits evaluate each law here, apart from Law::shift_mv, so that a fault
 // in the evaluation that writes synthetic logs cannot hide in the fit too.
 fn model_mv(law: &Law, time_s: f64) -> f64 {
@@ -213,7 +198,7 @@ fn linear_law(kind: LawKind, times: &[f64], shifts: &[f64]) -> Result<Law> {
         LawKind::PowerFree => unreachable!("the free power law is not linear"),
     };
     let x: Vec<f64> = times.iter().map(|&t| basis(t)).collect();
-    let (intercept, slope) = straight_line(&x, shifts)?;
+    let LineFit { intercept, slope, .. } = fit_line(&x, shifts)?;
     Ok(match kind {
         LawKind::PowerSixth => Law::Power { offset_mv: intercept, amplitude_mv: slope, exponent: SIXTH },
         LawKind::PowerQuarter => Law::Power { offset_mv: intercept, amplitude_mv: slope, exponent: QUARTER },

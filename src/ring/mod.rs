@@ -291,9 +291,10 @@ pub fn read_waveform(text: &str) -> Result<Vec<(f64, f64)>> {
 pub const RESOLUTION_MV: [f64; 6] = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5];
 pub const RESOLUTION_LIMIT: f64 = 1e-6;
 
-// Least-squares straight line: slope, and RMS residual about it
+// Least-squares straight line: intercept, slope, and RMS residual about it
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct LineFit {
+    pub intercept: f64,
     pub slope: f64,
     pub residual: f64,
 }
@@ -319,7 +320,7 @@ pub fn fit_line(shifts: &[f64], delta_fs: &[f64]) -> Result<LineFit> {
         .zip(delta_fs)
         .map(|(x, y)| (y - mean_y - slope * (x - mean_x)).powi(2))
         .sum();
-    Ok(LineFit { slope, residual: (squares / count).sqrt() })
+    Ok(LineFit { intercept: mean_y - slope * mean_x, slope, residual: (squares / count).sqrt() })
 }
 
 // The resolution figure: RMS residual of the line through the points
