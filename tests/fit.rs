@@ -15,7 +15,7 @@ use btikit::fit::solve::{
     FitSet, Fitted, LawKind, Outcome, Ranking, aicc, fit_laws, rank, student_t,
 };
 use btikit::fit::synth::{
-    CASE_FOLDER, CASES, Case, DRIFT_PAIR, PHASES, WINDOW_S, case, counted, counted_at_phase, schedule, table_log,
+    CASE_FOLDER, CASES, Case, DRIFT_PAIR, NEAREST, PHASES, WINDOW_S, case, counted_at_phase, schedule, table_log,
 };
 use btikit::kit::{Kit, corner};
 use btikit::netlist::{Device, Stress, stressed_device};
@@ -416,9 +416,9 @@ fn schedule_has_the_study_records() {
 #[test]
 fn frequency_is_rounded_to_a_window_count() {
     // 1 GHz for 60 us is 60,000 counts; 1.0000084 GHz is 60,000.504, so 60,001.
-    assert_eq!(counted(1e9), 1e9);
-    assert!(close(counted(1.000_008_4e9), 60_001.0 / WINDOW_S, 1e-15));
-    assert!(close(counted(1.000_008_2e9), 60_000.0 / WINDOW_S, 1e-15));
+    assert_eq!(counted_at_phase(1e9, NEAREST), 1e9);
+    assert!(close(counted_at_phase(1.000_008_4e9, NEAREST), 60_001.0 / WINDOW_S, 1e-15));
+    assert!(close(counted_at_phase(1.000_008_2e9, NEAREST), 60_000.0 / WINDOW_S, 1e-15));
     assert!(close(count_delta_f(1e9), 1.0 / 60_000.0, 1e-15));
 
     // 60,000.3 counts: phase 0 and 0.25 show 60,000, phase 0.75 shows 60,001

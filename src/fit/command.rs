@@ -4,7 +4,7 @@
 
 use super::log::FrequencyLog;
 use super::report::{analyse, best_text, exponent_text, file_stem};
-use super::synth::{CASES, Case, RUN_FOLDER, case, direct_logs, table_log};
+use super::synth::{CASES, Case, NEAREST, RUN_FOLDER, case, direct_logs, table_log};
 use crate::kit::{Kit, corner};
 use crate::ring::RING_CORNER;
 use crate::ring::table::{TableFile, table_path};
@@ -23,21 +23,22 @@ pub enum Generator {
     Table,
 }
 
-pub fn references() -> Result<ReferenceFile> {
-    ReferenceFile::read(&model_path(Path::new(MODEL_DIR), &corner(RING_CORNER)?))
+// Threshold reference of the corner of a ring table
+pub fn references(corner_name: &str) -> Result<ReferenceFile> {
+    ReferenceFile::read(&model_path(Path::new(MODEL_DIR), &corner(corner_name)?))
 }
 
 pub fn synth_command(generator: Generator, names: &[String], out: &Path, workers: usize, command: &str) -> Result<()> {
     let started = Instant::now();
     let cases: Vec<Case> = if names.is_empty() { CASES.to_vec() } else { names.iter().map(|name| case(name)).collect::<Result<_>>()? };
-    let references = references()?;
+    let references = references(RING_CORNER)?;
     let laws: Vec<_> = cases.iter().map(|case| Ok((*case, case.law(&references)?))).collect::<Result<_>>()?;
 
     let logs = match generator {
         Generator::Direct => direct_logs(&Kit::from_env()?, &laws, workers, Path::new(RUN_FOLDER), command)?,
         Generator::Table => {
             let table = TableFile::read(Path::new(&table_path(RING_CORNER)))?;
-            laws.iter().map(|(case, law)| table_log(table.ring(case.ring)?, case, law, 0.5, command)).collect::<Result<_>>()?
+            laws.iter().map(|(case, law)| table_log(table.ring(case.ring)?, case, law, NEAREST, command)).collect::<Result<_>>()?
         }
     };
     for ((case, law), log) in laws.iter().zip(&logs) {
@@ -68,7 +69,7 @@ fn with_generator(svg: &str, command: &str) -> String {
 // Report, shift table and plot; returns their paths.
 pub fn fit_command(log: &Path, reference: Option<&Path>, table: &Path, out: &Path, command: &str) -> Result<Vec<std::path::PathBuf>> {
     let table_file = TableFile::read(table)?;
-    let references = ReferenceFile::read(&model_path(Path::new(MODEL_DIR), &corner(&table_file.corner)?))?;
+    let references = references(&table_file.corner)?;
     let log = FrequencyLog::read(log)?;
     let reference = reference.map(FrequencyLog::read).transpose()?;
     let analysis = analyse(&table_file, &references, &log, reference.as_ref(), &table.display().to_string())?;

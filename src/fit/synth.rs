@@ -41,16 +41,14 @@ pub fn schedule() -> Vec<f64> {
     times
 }
 
-// Frequency as the whole count of one window shows it
-pub fn counted(freq_hz: f64) -> f64 {
-    counted_at_phase(freq_hz, 0.5)
-}
-
 // A counter that starts at a fraction of a period shows floor(f T + phase)
 // edges; a phase of one half rounds to the nearest count.
 pub fn counted_at_phase(freq_hz: f64, phase: f64) -> f64 {
     (freq_hz * WINDOW_S + phase).floor() / WINDOW_S
 }
+
+// Phase of the committed logs: the nearest count
+pub const NEAREST: f64 = 0.5;
 
 // Counter phases of the table-generated logs in the tests
 pub const PHASES: [f64; 4] = [0.0, 0.25, 0.5, 0.75];
@@ -176,5 +174,5 @@ pub fn direct_logs(
         .map(|(case, law)| Ok(Request { ring: case.ring()?, points: case.points(law, &times)? }))
         .collect::<Result<_>>()?;
     let simulated = simulate(kit, &corner(RING_CORNER)?, &MEASUREMENT, &requests, workers, folder)?;
-    cases.iter().zip(&simulated).map(|((case, _), result)| case.log(&result.frequencies, &times, 0.5, command)).collect()
+    cases.iter().zip(&simulated).map(|((case, _), result)| case.log(&result.frequencies, &times, NEAREST, command)).collect()
 }
