@@ -5,7 +5,7 @@
 JOBS    ?= $(shell nproc)
 BTIKIT  := target/release/btikit
 FRESH   := typ_1p20V_25C tt_1p20V_125C
-SAMPLE  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1
+SAMPLE  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK
 
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)

@@ -324,3 +324,125 @@ table.
      - None. The loop stops by count or by tolerance, never by time, and the
        fit datasheet says so.
      - ``free_power_law_recovers_either_stated_exponent``
+
+5 Review of the flip-flop and latch delay arcs as built
+=======================================================
+
+The flip-flops and latches depart from the plan in three places. Their delay
+and slew tables take an index of their own, refined like the gates' index,
+because a flip-flop transient costs about ten times a gate's. Each side state
+is reached by a stimulus that the characteriser searches from the cell's ff or
+latch group, starting from a DC point at which the state is fixed. The
+asynchronous arcs try both clock phases with one level of D, chosen as the
+slower of the two in a trial run, and not every level that their ``when``
+allows. A review of the change read the new code, the deck template, the cell
+descriptions and the tests against the kit's netlists and Verilog models,
+without running them. It found the ff and latch groups, the clear and preset
+arcs, the state model, the DC starts and the deck's measurement windows right.
+Its cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``sg13g2_dllrq_1`` with GATE_N low and D high raises Q when RESET_B
+       is released, and the library had no arc for that edge. The cell
+       description could not state it, because a clear or preset arc had to
+       be timed on the edge that asserts the reset.
+     - medium
+     - A clear or preset arc may also be timed on the edge that releases the
+       reset, when the state model then moves the output the way the timing
+       type names. ``sg13g2_dllrq_1`` has a RESET_B to Q preset arc.
+     - ``stimulus_reaches_the_state_before_the_edge``
+   * - S2
+     - The sample check accepted a whole cell with a timing group left out,
+       and a clock-only flip-flop holding its reset arcs instead.
+     - medium
+     - The check reads the sample list of the Makefile. A cell sampled whole
+       must equal the full one, and a cell sampled for one pin must hold
+       exactly the full cell's timing groups from that pin.
+     - ``changed_or_missing_cell_is_found``
+   * - S3
+     - A hand-made 2 × 2 sequential index was read as if it were refined.
+     - medium
+     - An index file must start with the line that ``btikit grid`` writes,
+       and the trial file was removed.
+     - ``index_file_round_trip_and_faults``
+   * - S4
+     - A state variable named like an output passed the description check
+       and was refused only by the Liberty writer after the runs.
+     - low
+     - The check compares the state variables with every pin.
+     - ``sequential_description_faults_fail``
+   * - S5
+     - ``--cells sg13g2_nand2_1:A`` failed because B lost its capacitance
+       side levels with its arc, and a cell given twice wrote two groups.
+     - low
+     - An input keeps the side levels of its dropped arc for capacitance,
+       and a cell given twice is refused.
+     - ``pin_restricted_cells_keep_capacitance_states``
+   * - S6
+     - The last input change comes 0.41 ns before the timed edge, two to
+       three setup times, while the constraints are to take their reference
+       delay with 2 ns between the edges.
+     - low
+     - None. A probe of ``sg13g2_dfrbp_1`` CLK to Q falling at 18.6 ps and
+       1 fF at typ_1p20V_25C, with the clock edge moved to 2 ns after the
+       data change, moved the delay by 0.03 % (160.29 to 160.24 ps). A 2 ns
+       hold would nearly double the cost of the small-load points.
+     - The probe run described here, not repeated in CI.
+   * - S7
+     - Most capacitance benches start from a DC point at which a latch loop
+       is bistable.
+     - low
+     - None. The input charge hardly depends on the stored level, and an
+       output left between the rails fails the bench's level check.
+     - ``capacitance_sign_is_checked``
+   * - S8
+     - No test mapped a register onto a written library, so no check read a
+       written ff group with ``dfflibmap``.
+     - low
+     - A two-bit register with an active-low reset is mapped onto every
+       committed library.
+     - ``committed_libraries_map_a_reset_register``
+   * - S9
+     - The sequential tests held one load only, left the slew and delay
+       refusals and four description faults untested, and the step test
+       missed the points where the 10 ps cap holds and a slow clock drives a
+       fast output.
+     - low
+     - Those cases were added, and the grid report names the points of the
+       step test.
+     - ``sequential_loads_return_in_order``,
+       ``known_state_and_settling_are_checked``,
+       ``sequential_description_faults_fail``,
+       ``sequential_step_is_converged``
+   * - S10
+     - A debugging test file with no assertion was left in the change.
+     - low
+     - Removed.
+     - none needed
+   * - S11
+     - The cell descriptions explained the side-state choice by a circuit
+       mechanism that the netlists do not have.
+     - low
+     - The comments state only which levels were simulated in the trial run
+       and which was slower.
+     - none needed
+   * - S12
+     - Found by sign-off after the review: the Q arcs of the flip-flops lie
+       up to 4.55 % above sign-off's own runs (``sg13g2_dfrbp_2`` CLK to Q
+       falling at typ_1p20V_25C, 18.6 ps and 44.7 fF), close to its 5 %.
+       Sign-off loads Q_N with the table's load, and the bench here leaves
+       it unloaded, whose faster edge slows Q by 4.4 % at that point.
+     - medium
+     - None yet. The plan asks for the other outputs to be unloaded, which
+       is the slower side. Loading them as sign-off does would change the
+       plan and needs its review.
+     - ``signoff run``, arcs check; the cell datasheet, section 6.

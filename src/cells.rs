@@ -4,6 +4,7 @@
 
 use crate::kit::{Corner, Kit};
 use crate::netlist::{ShiftFile, read_kit_subckt, uniform_map, write_shifted};
+use crate::storage::{related_edges, stimulus};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -85,6 +86,23 @@ pub struct PinDescription {
     pub name: String,
     pub direction: String,
     pub function: Option<String>,
+    // Other inputs while this one is ramped for its capacitance
+    pub capacitance_state: Option<SideState>,
+}
+
+// Liberty's ff or latch group
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StorageDescription {
+    pub variables: [String; 2],
+    pub clocked_on: Option<String>,
+    pub next_state: Option<String>,
+    pub enable: Option<String>,
+    pub data_in: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    pub clear_preset_var1: Option<String>,
+    pub clear_preset_var2: Option<String>,
 }
 
 #[derive(Clone, Debug, PartialEq, Deserialize)]
@@ -102,6 +120,8 @@ pub struct ArcDescription {
 #[serde(deny_unknown_fields)]
 pub struct CellDescription {
     pub name: String,
+    pub ff: Option<StorageDescription>,
+    pub latch: Option<StorageDescription>,
     #[serde(rename = "pin")]
     pub pins: Vec<PinDescription>,
     #[serde(rename = "arc")]
@@ -174,14 +194,41 @@ impl CellDescription {
             }
         }
 
-        // Functions use inputs only
+        // Storage group
         let inputs: Vec<&str> = self.inputs().iter().map(|pin| pin.name.as_str()).collect();
+        let mut names = inputs.clone();
+        if self.ff.is_some() && self.latch.is_some() {
+            bail!("{cell}: both an ff and a latch group");
+        }
+        if let Some((storage, kind)) = self.storage() {
+            let pins: Vec<&str> = self.pins.iter().map(|pin| pin.name.as_str()).collect();
+            storage.check(kind, &inputs, &pins).with_context(|| format!("{cell}: {kind:?} group"))?;
+            names.extend(storage.variables.iter().map(String::as_str));
+        }
+
+        // Functions use inputs and state variables only
         for pin in self.outputs() {
             let function = pin.function.as_deref().unwrap();
             for name in expression_names(function)? {
-                if !inputs.contains(&name.as_str()) {
+                if !names.contains(&name.as_str()) {
                     bail!("{cell}: function of {} names '{name}', which is not an input", pin.name);
                 }
+            }
+        }
+
+        // Capacitance states tie every other input
+        for pin in &self.pins {
+            let Some(state) = &pin.capacitance_state else { continue };
+            if pin.direction != "input" {
+                bail!("{cell}: output {} has a capacitance state", pin.name);
+            }
+            for input in &inputs {
+                if (*input == pin.name) == state.contains_key(*input) {
+                    bail!("{cell}: capacitance state of {} must tie every other input and only those", pin.name);
+                }
+            }
+            if state.values().any(|level| *level > 1) {
+                bail!("{cell}: capacitance state of {} holds a level other than 0 or 1", pin.name);
             }
         }
 
@@ -202,6 +249,9 @@ impl CellDescription {
         }
         if self.pin(&arc.related_pin).is_none_or(|pin| pin.direction != "input") {
             bail!("{label}: {} is not an input", arc.related_pin);
+        }
+        if self.is_sequential() {
+            return self.check_sequential_arc(arc, &label);
         }
         if arc.timing_type != "combinational" {
             bail!("{label}: timing_type '{}' is not characterised (combinational only)", arc.timing_type);
@@ -250,6 +300,54 @@ impl CellDescription {
             if low != negative {
                 bail!("{label}: with side state {state:?} the function is not {}", arc.timing_sense);
             }
+        }
+        Ok(())
+    }
+}
+
+impl CellDescription {
+    // Every side state must be allowed and reachable, and must switch the output
+    // on the arc's related edge in the direction that its type and sense give.
+    fn check_sequential_arc(&self, arc: &ArcDescription, label: &str) -> Result<()> {
+        let timing_type = arc.timing_type.as_str();
+        let sense = arc.timing_sense.as_str();
+        let expected_sense = match timing_type {
+            "rising_edge" | "falling_edge" => "non_unate",
+            "combinational" | "clear" | "preset" => sense,
+            other => bail!("{label}: timing_type '{other}' is not characterised"),
+        };
+        if sense != expected_sense || !["positive_unate", "negative_unate", "non_unate"].contains(&sense) {
+            bail!("{label}: timing_sense '{sense}' does not suit timing_type '{timing_type}'");
+        }
+        if arc.side_states.is_empty() {
+            bail!("{label}: no side states");
+        }
+        let mut output_edges = Vec::new();
+        for state in &arc.side_states {
+            if state.values().any(|level| *level > 1) {
+                bail!("{label}: side state {state:?} holds a level other than 0 or 1");
+            }
+            if let Some(when) = &arc.when {
+                let levels: BTreeMap<String, bool> = state.iter().map(|(pin, level)| (pin.clone(), *level == 1)).collect();
+                if !evaluate(when, &levels).with_context(|| format!("{label}: when '{when}'"))? {
+                    bail!("{label}: side state {state:?} is not allowed by when '{when}'");
+                }
+            }
+            for rises in related_edges(self, arc, state)? {
+                let stimulus = stimulus(self, arc, state, rises)?;
+                let output_rises = stimulus.output_rises();
+                match (timing_type, sense) {
+                    ("clear", _) if output_rises => bail!("{label}: with side state {state:?} the output rises, so the arc is a preset"),
+                    ("preset", _) if !output_rises => bail!("{label}: with side state {state:?} the output falls, so the arc is a clear"),
+                    (_, "positive_unate") if output_rises != rises => bail!("{label}: with side state {state:?} the arc is not positive_unate"),
+                    (_, "negative_unate") if output_rises == rises => bail!("{label}: with side state {state:?} the arc is not negative_unate"),
+                    _ => {}
+                }
+                output_edges.push(output_rises);
+            }
+        }
+        if sense == "non_unate" && !(output_edges.contains(&true) && output_edges.contains(&false)) {
+            bail!("{label}: the side states do not give both output edges");
         }
         Ok(())
     }

@@ -16,4 +16,5 @@ pub mod netlist;
 pub mod pending;
 pub mod ring;
 pub mod runner;
+pub mod storage;
 pub mod vth;

@@ -4,7 +4,7 @@
 
 use crate::header::parse_unit;
 use crate::kit::Corner;
-use crate::model::{CellModel, Header, PinModel, Table, TimingArc, Unit};
+use crate::model::{CellModel, Header, PinModel, StorageModel, Table, TimingArc, Unit};
 use anyhow::{Context, Result, bail};
 use std::fmt::Write;
 use std::path::Path;
@@ -135,7 +135,36 @@ fn write_cell(out: &mut String, cell: &CellModel, scale: &Scale, templates: &[Te
     for pin in &cell.pins {
         write_pin(out, cell, pin, scale, templates).with_context(|| format!("pin {}", pin.name))?;
     }
+    if let Some(storage) = &cell.storage {
+        write_storage(out, cell, storage)?;
+    }
     line(out, 1, "}");
+    Ok(())
+}
+
+fn write_storage(out: &mut String, cell: &CellModel, storage: &StorageModel) -> Result<()> {
+    const ATTRIBUTES: [&str; 8] =
+        ["clocked_on", "next_state", "enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"];
+    if !["ff", "latch"].contains(&storage.group.as_str()) {
+        bail!("storage group '{}' is neither ff nor latch", storage.group);
+    }
+    for variable in &storage.variables {
+        check_name("state variable", variable)?;
+        if cell.pins.iter().any(|pin| pin.name == *variable) {
+            bail!("state variable {variable} is also a pin");
+        }
+    }
+    if storage.attributes.is_empty() {
+        bail!("{} group has no attribute", storage.group);
+    }
+    line(out, 2, &format!("{} ({},{}) {{", storage.group, storage.variables[0], storage.variables[1]));
+    for (name, value) in &storage.attributes {
+        if !ATTRIBUTES.contains(&name.as_str()) {
+            bail!("{} group attribute '{name}' is not written", storage.group);
+        }
+        quoted(out, 3, name, value);
+    }
+    line(out, 2, "}");
     Ok(())
 }
 

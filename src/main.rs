@@ -50,22 +50,23 @@ enum Command {
         #[arg(long)]
         corner: String,
     },
-    /// Refine the shared delay and slew index and write models/index.toml
+    /// Refine the delay and slew index of each cell group and write models/index*.toml
     Grid {
         #[arg(long, default_value = "tt_1p20V_125C")]
         corner: String,
-        /// Check the written index at the corner and change nothing
+        /// Check the written indices at the corner and change nothing
         #[arg(long)]
         check: bool,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
-    /// Characterise cells on the shared index and write a Liberty corner
+    /// Characterise cells on their group's index and write a Liberty corner
     Char {
         #[arg(long)]
         corner: String,
-        /// Cells; every description in cells/ when none is given
+        /// Cells; every description in cells/ when none is given. CELL:PIN
+        /// keeps the arcs from PIN only
         #[arg(long, num_args = 1..)]
         cells: Vec<String>,
         /// Library path; liberty/<corner>.lib when none is given

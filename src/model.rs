@@ -71,9 +71,19 @@ pub struct PinModel {
     pub timing: Vec<TimingArc>,
 }
 
+// Liberty's ff or latch group: its kind, the two state variables and the
+// attributes in writing order
+#[derive(Clone, Debug, PartialEq)]
+pub struct StorageModel {
+    pub group: String,
+    pub variables: [String; 2],
+    pub attributes: Vec<(String, String)>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellModel {
     pub name: String,
     pub area: f64,
     pub pins: Vec<PinModel>,
+    pub storage: Option<StorageModel>,
 }

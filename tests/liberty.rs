@@ -6,7 +6,7 @@ use btikit::header::read_header;
 use btikit::kit::{Kit, corner};
 use btikit::lef::cell_area;
 use btikit::liberty::{number, write_library};
-use btikit::model::{CellModel, Header, PinModel, Table, TimingArc, Unit};
+use btikit::model::{CellModel, Header, PinModel, StorageModel, Table, TimingArc, Unit};
 use std::path::{Path, PathBuf};
 
 // ---------------------------------------------------------------------------
@@ -78,6 +78,7 @@ fn small_cell() -> CellModel {
         name: "case_inv".to_string(),
         area: 5.4432,
         pins: vec![input("A", 2.5e-15, 2.0e-15), output("Y", "!A", vec![arc("A")])],
+        storage: None,
     }
 }
 
@@ -329,6 +330,7 @@ fn max_capacitance_is_the_least_last_load_in_both_orders() {
                 input("B", 2.2e-15, 2.3e-15),
                 output("Y", "!(A&B)", order.to_vec()),
             ],
+            storage: None,
         };
         let text = written(&kit_header(), &[cell]);
         assert_eq!(attribute(group(&text, "pin (Y)"), "max_capacitance"), "0.015");
@@ -501,4 +503,76 @@ fn macro_without_size_fails() {
 #[test]
 fn missing_lef_fails() {
     assert!(cell_area(Path::new("/nonexistent/case.lef"), "sg13g2_inv_1").is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Flip-flops and latches
+// ---------------------------------------------------------------------------
+
+fn flop() -> CellModel {
+    let mut clocked = arc("C");
+    clocked.timing_type = "rising_edge".to_string();
+    clocked.timing_sense = "non_unate".to_string();
+    let mut cleared = arc("R");
+    cleared.timing_type = "clear".to_string();
+    cleared.timing_sense = "positive_unate".to_string();
+    cleared.cell_rise = None;
+    cleared.rise_transition = None;
+    CellModel {
+        name: "case_flop".to_string(),
+        area: 9.0,
+        pins: vec![
+            input("C", 3.0e-15, 3.1e-15),
+            input("D", 2.0e-15, 2.1e-15),
+            input("R", 2.2e-15, 2.3e-15),
+            output("Q", "IQ", vec![clocked, cleared]),
+        ],
+        storage: Some(StorageModel {
+            group: "ff".to_string(),
+            variables: ["IQ".to_string(), "IQN".to_string()],
+            attributes: vec![
+                ("clocked_on".to_string(), "C".to_string()),
+                ("next_state".to_string(), "D".to_string()),
+                ("clear".to_string(), "!R".to_string()),
+            ],
+        }),
+    }
+}
+
+#[test]
+fn flip_flop_group_and_one_edge_arc_are_written() {
+    let text = written(&kit_header(), &[flop()]);
+    let ff = group(&text, "ff (IQ,IQN)");
+    assert_eq!(attribute(ff, "clocked_on"), "\"C\"");
+    assert_eq!(attribute(ff, "next_state"), "\"D\"");
+    assert_eq!(attribute(ff, "clear"), "\"!R\"");
+
+    // The clear arc carries its falling tables only
+    let start = text.find("related_pin : \"R\"").unwrap();
+    let clear = &text[start..start + text[start..].find("timing ()").unwrap_or(text.len() - start)];
+    assert!(clear.contains("cell_fall") && clear.contains("fall_transition"));
+    assert!(!clear.contains("cell_rise") && !clear.contains("rise_transition"));
+    assert_eq!(attribute(group(&text, "timing ("), "timing_sense"), "non_unate");
+
+    let library = liberty_io::read_liberty_chars(text.chars()).unwrap();
+    assert!(library.find_cell("case_flop").is_some());
+}
+
+#[test]
+fn storage_faults_are_refused() {
+    let mut latch = flop();
+    latch.storage.as_mut().unwrap().group = "register".to_string();
+    assert!(refused(&[latch]).contains("neither ff nor latch"));
+
+    let mut named = flop();
+    named.storage.as_mut().unwrap().variables[0] = "Q".to_string();
+    assert!(refused(&[named]).contains("also a pin"));
+
+    let mut unknown = flop();
+    unknown.storage.as_mut().unwrap().attributes.push(("clocked_on_also".to_string(), "C".to_string()));
+    assert!(refused(&[unknown]).contains("clocked_on_also"));
+
+    let mut empty = flop();
+    empty.storage.as_mut().unwrap().attributes.clear();
+    assert!(refused(&[empty]).contains("no attribute"));
 }

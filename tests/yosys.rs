@@ -70,7 +70,7 @@ fn gate(kit: &Kit, name: &str, inputs: &[&str], function: &str) -> CellModel {
         max_transition:   None,
         timing:           inputs.iter().map(|pin| arc(pin)).collect(),
     });
-    CellModel { name: name.to_string(), area: cell_area(&kit.stdcell_lef(), name).unwrap(), pins }
+    CellModel { name: name.to_string(), area: cell_area(&kit.stdcell_lef(), name).unwrap(), pins, storage: None }
 }
 
 fn library(folder: &Path, file: &str, cells: &[&str]) -> PathBuf {
@@ -343,4 +343,23 @@ fn foreign_or_missing_cells_fail() {
     assert!(error.contains("$_XOR_") && !error.contains("sg13g2_inv_1"), "{error}");
 
     assert!(check_cells(&BTreeMap::new(), &library).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Flip-flops
+// ---------------------------------------------------------------------------
+
+// dfflibmap reads the ff group of every committed library, the CI sample's
+// clock-only sg13g2_dfrbp_1 included, and maps both registers onto a dfrbp cell.
+#[test]
+fn committed_libraries_map_a_reset_register() {
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty");
+    let libraries = written_libraries(&folder).unwrap();
+    let work = tempfile::tempdir().unwrap();
+    let mappings = Mapper::new(work.path()).check_all(&case("reset_register.v"), "reset_register", &libraries).unwrap();
+    assert_eq!(mappings.len(), libraries.len());
+    for mapping in mappings {
+        let flops: usize = mapping.cells.iter().filter(|(kind, _)| kind.starts_with("sg13g2_dfrbp")).map(|(_, count)| count).sum();
+        assert_eq!(flops, 2, "{}: {:?}", mapping.library.display(), mapping.cells);
+    }
 }

@@ -98,7 +98,7 @@ impl Bench {
         format!("n_{}", pin.to_ascii_lowercase())
     }
 
-    fn connections(&self) -> Result<String> {
+    pub fn connections(&self) -> Result<String> {
         let mut nodes = Vec::new();
         for port in &self.ports {
             let node = match port.to_ascii_uppercase().as_str() {
@@ -203,15 +203,18 @@ impl Bench {
     // Capacitance
     // ---------------------------------------------------------------------------
 
-    // Every output carries CAPACITANCE_LOAD, and the other inputs take the first side
-    // state of the first arc from this pin.
+    // Every output carries CAPACITANCE_LOAD, and the other inputs take the pin's
+    // capacitance state, or else the first side state of the first arc from it.
     pub fn capacitance_job(&self, name: &str, pin: &str, thresholds: &Thresholds) -> Result<Job> {
-        let arc = self
-            .cell
-            .arcs
-            .iter()
-            .find(|arc| arc.related_pin == pin)
-            .with_context(|| format!("{}: no arc from {pin}, so its side inputs are unknown", self.cell.name))?;
+        let described = self.cell.pin(pin).with_context(|| format!("{}: no pin {pin}", self.cell.name))?;
+        let (state, watched) = match (&described.capacitance_state, self.cell.arcs.iter().find(|arc| arc.related_pin == pin)) {
+            (Some(state), _) => {
+                let first = self.cell.outputs().first().map(|output| output.name.clone());
+                (state.clone(), first.with_context(|| format!("{}: no output", self.cell.name))?)
+            }
+            (None, Some(arc)) => (arc.side_states[0].clone(), arc.pin.clone()),
+            (None, None) => bail!("{}: no arc from {pin} and no capacitance state, so its side inputs are unknown", self.cell.name),
+        };
         let window = settle_window(thresholds, CAPACITANCE_TRANSITION, CAPACITANCE_LOAD);
         let second = FIRST_EDGE + window;
         let stop = second + window;
@@ -229,9 +232,9 @@ impl Bench {
                 title => format!("{} capacitance of {pin}", self.cell.name),
                 header => &self.header,
                 netlist => self.netlist.display().to_string(),
-                sides => self.sides(&arc.side_states[0]),
+                sides => self.sides(&state),
                 input => Bench::node(pin),
-                output => Bench::node(&arc.pin),
+                output => Bench::node(&watched),
                 first => number(FIRST_EDGE),
                 first_end => number(FIRST_EDGE + thresholds.ramp_time(CAPACITANCE_TRANSITION, Edge::Rise)),
                 second => number(second),

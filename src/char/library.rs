@@ -4,14 +4,15 @@
 
 use super::deck::{Bench, capacitance_values};
 use super::grid::GridIndex;
-use super::sweep::{Kind, Sweep, TABLES};
+use super::sweep::{Kind, Sweep};
 use super::{Edge, Thresholds};
 use crate::cells::{CellDescription, write_netlists};
+use crate::storage::StorageKind;
 use crate::kit::{Corner, Kit};
-use crate::model::{CellModel, PinModel, TimingArc};
+use crate::model::{CellModel, PinModel, StorageModel, TimingArc};
 use crate::netlist::ShiftFile;
 use crate::runner::Runner;
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -22,10 +23,29 @@ use std::path::Path;
 // Writes the corner's netlists into build/<corner>/ and builds one bench a cell.
 pub fn prepare(kit: &Kit, corner: &Corner, cell_folder: &Path, cells: &[String]) -> Result<Vec<Bench>> {
     let shifts = corner.shift_file.map(|path| ShiftFile::read(Path::new(path))).transpose()?;
-    let paths = write_netlists(kit, corner, cells, shifts.as_ref(), &corner.netlist_dir())?;
+    let names: Vec<String> = cells.iter().map(|cell| cell.split(':').next().unwrap_or_default().to_string()).collect();
+    for (position, name) in names.iter().enumerate() {
+        if names[..position].contains(name) {
+            bail!("{name} is given twice");
+        }
+    }
+    let paths = write_netlists(kit, corner, &names, shifts.as_ref(), &corner.netlist_dir())?;
     let mut benches = Vec::new();
-    for (cell, path) in cells.iter().zip(paths) {
-        let description = CellDescription::load(cell_folder, cell)?;
+    for ((cell, name), path) in cells.iter().zip(&names).zip(paths) {
+        let mut description = CellDescription::load(cell_folder, name)?;
+
+        // "cell:PIN" keeps the arcs from PIN only. An input whose side levels
+        // for capacitance came from a dropped arc keeps them.
+        if let Some((_, related)) = cell.split_once(':') {
+            let arcs = description.arcs.clone();
+            for pin in description.pins.iter_mut().filter(|pin| pin.direction == "input" && pin.capacitance_state.is_none()) {
+                pin.capacitance_state = arcs.iter().find(|arc| arc.related_pin == pin.name).map(|arc| arc.side_states[0].clone());
+            }
+            description.arcs.retain(|arc| arc.related_pin == related);
+            if description.arcs.is_empty() {
+                bail!("{name} has no arc from '{related}'");
+            }
+        }
         benches.push(Bench::new(kit, corner, &path, &description)?);
     }
     Ok(benches)
@@ -105,7 +125,7 @@ pub fn cell_models(
                     cell_fall: None,
                     fall_transition: None,
                 };
-                for (edge, kind, _) in TABLES {
+                for (edge, kind, _) in sweep.arc_tables(cell, arc_number) {
                     let table = sweep.table(cell, arc_number, edge, kind, &index.transitions, &index.loads)?;
                     let slot = match (edge, kind) {
                         (Edge::Rise, Kind::Delay) => &mut timing.cell_rise,
@@ -120,7 +140,29 @@ pub fn cell_models(
             pins.push(model);
         }
         let area = *areas.get(&description.name).with_context(|| format!("{}: no area", description.name))?;
-        models.push(CellModel { name: description.name.clone(), area, pins });
+        models.push(CellModel { name: description.name.clone(), area, pins, storage: storage_model(description) });
     }
     Ok(models)
+}
+
+fn storage_model(description: &CellDescription) -> Option<StorageModel> {
+    let (storage, kind) = description.storage()?;
+    let attributes = [
+        ("clocked_on", &storage.clocked_on),
+        ("next_state", &storage.next_state),
+        ("enable", &storage.enable),
+        ("data_in", &storage.data_in),
+        ("clear", &storage.clear),
+        ("preset", &storage.preset),
+        ("clear_preset_var1", &storage.clear_preset_var1),
+        ("clear_preset_var2", &storage.clear_preset_var2),
+    ]
+    .into_iter()
+    .filter_map(|(name, value)| value.as_ref().map(|value| (name.to_string(), value.clone())))
+    .collect();
+    let group = match kind {
+        StorageKind::Ff => "ff",
+        StorageKind::Latch => "latch",
+    };
+    Some(StorageModel { group: group.to_string(), variables: storage.variables.clone(), attributes })
 }

@@ -5,10 +5,11 @@
 pub mod deck;
 pub mod grid;
 pub mod library;
+pub mod sequential;
 pub mod sweep;
 pub mod table;
 
-use crate::cells::{CELL_DIR, described_cells};
+use crate::cells::{CELL_DIR, CellDescription, described_cells};
 use crate::header::read_header;
 use crate::kit::{Corner, Kit};
 use crate::lef::cell_area;
@@ -16,7 +17,7 @@ use crate::liberty::write_library;
 use crate::model::Header;
 use crate::runner::Runner;
 use anyhow::{Context, Result, bail};
-use grid::{GRID_REPORT, GridIndex, INDEX_FILE, MAX_ROUNDS, refine, report, worst_checks};
+use grid::{GRID_REPORT, GROUPS, GridIndex, IndexGroup, MAX_ROUNDS, Refinement, group_of, refine, report, worst_checks};
 use library::{cell_models, measure_capacitances, prepare};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -116,67 +117,95 @@ impl Thresholds {
 // Commands
 // ---------------------------------------------------------------------------
 
-// Refines the shared index at one corner and writes the index file and report.
+// Splits "cell" or "cell:PIN" (arcs from PIN only) and sorts the cells into
+// their index groups, in the order given.
+fn grouped(cells: &[String]) -> Result<Vec<(IndexGroup, Vec<String>)>> {
+    let mut groups: Vec<(IndexGroup, Vec<String>)> = GROUPS.iter().map(|group| (*group, Vec::new())).collect();
+    for cell in cells {
+        let name = cell.split(':').next().unwrap_or_default();
+        let description = CellDescription::load(Path::new(CELL_DIR), name)?;
+        let group = group_of(description.is_sequential());
+        groups.iter_mut().find(|(kept, _)| *kept == group).unwrap().1.push(cell.clone());
+    }
+    Ok(groups.into_iter().filter(|(_, cells)| !cells.is_empty()).collect())
+}
+
+// Refines the index of each group at one corner and writes the index files and report.
 pub fn grid_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
     let started = Instant::now();
     let command = format!("btikit grid --corner {}", corner.name);
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let cells = described_cells(Path::new(CELL_DIR))?;
-    let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join("grid"), workers);
-    let mut sweep = Sweep::new(benches, thresholds);
 
-    let refinement = refine(&mut sweep, &runner, GridIndex::initial(), MAX_ROUNDS)?;
-    let total = started.elapsed().as_secs_f64();
-    write_text(Path::new(GRID_REPORT), &report(&refinement, corner.name, &command, total))?;
-    if !refinement.converged {
-        let misses: Vec<String> = refinement.misses().iter().map(|check| check.describe()).collect();
-        bail!("the index did not converge in {MAX_ROUNDS} rounds; missing tables:\n{}", misses.join("\n"));
+    let mut refinements = Vec::new();
+    for (group, cells) in grouped(&described_cells(Path::new(CELL_DIR))?)? {
+        let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
+        let mut sweep = Sweep::new(benches, thresholds.clone())?;
+        let refinement = refine(&mut sweep, &runner, GridIndex::initial(), MAX_ROUNDS)?;
+        println!(
+            "{}: {} transitions by {} loads, {} ngspice runs",
+            group.name,
+            refinement.index.transitions.len(),
+            refinement.index.loads.len(),
+            sweep.runs
+        );
+        refinements.push((group, refinement));
     }
-    refinement.index.write(Path::new(INDEX_FILE), corner.name, &command)?;
-    println!(
-        "{INDEX_FILE}: {} transitions by {} loads, {} ngspice runs in {total:.1} s",
-        refinement.index.transitions.len(),
-        refinement.index.loads.len(),
-        sweep.runs
-    );
+    let total = started.elapsed().as_secs_f64();
+    let listed: Vec<(IndexGroup, &Refinement)> = refinements.iter().map(|(group, refinement)| (*group, refinement)).collect();
+    write_text(Path::new(GRID_REPORT), &report(&listed, corner.name, &command, total))?;
+
+    let mut misses = Vec::new();
+    for (group, refinement) in &refinements {
+        if refinement.converged {
+            refinement.index.write(Path::new(group.file), corner.name, &command)?;
+        } else {
+            misses.extend(refinement.misses().iter().map(|check| check.describe()));
+        }
+    }
+    if !misses.is_empty() {
+        bail!("an index did not converge in {MAX_ROUNDS} rounds; missing tables:\n{}", misses.join("\n"));
+    }
+    println!("{GRID_REPORT}: written in {total:.1} s");
     Ok(())
 }
 
-// Compares every midpoint of the written index at a corner, changing nothing.
+// Compares every midpoint of the written indices at a corner, changing nothing.
 pub fn grid_check_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
     let started = Instant::now();
-    let index = GridIndex::read(Path::new(INDEX_FILE))?;
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let cells = described_cells(Path::new(CELL_DIR))?;
-    let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("grid_check_{}", corner.name)), workers);
-    let mut sweep = Sweep::new(benches, thresholds);
-
-    let refinement = refine(&mut sweep, &runner, index, 1)?;
-    for check in worst_checks(&refinement.checks) {
-        println!("{:.2} of its limit: {}", check.ratio, check.describe());
+    let mut missed = 0;
+    for (group, cells) in grouped(&described_cells(Path::new(CELL_DIR))?)? {
+        let index = GridIndex::read(Path::new(group.file))?;
+        let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
+        let mut sweep = Sweep::new(benches, thresholds.clone())?;
+        let refinement = refine(&mut sweep, &runner, index, 1)?;
+        for check in worst_checks(&refinement.checks) {
+            println!("{:.2} of its limit: {}", check.ratio, check.describe());
+        }
+        println!(
+            "{}: {} midpoints at {}, {} misses, {} ngspice runs",
+            group.name,
+            refinement.checks.len(),
+            corner.name,
+            refinement.misses().len(),
+            sweep.runs
+        );
+        missed += refinement.misses().len();
     }
-    println!(
-        "{} midpoints at {}, {} misses, {} ngspice runs in {:.1} s",
-        refinement.checks.len(),
-        corner.name,
-        refinement.misses().len(),
-        sweep.runs,
-        started.elapsed().as_secs_f64()
-    );
-    if !refinement.converged {
-        bail!("the index misses at {} midpoints of {}", refinement.misses().len(), corner.name);
+    println!("checked in {:.1} s", started.elapsed().as_secs_f64());
+    if missed > 0 {
+        bail!("the indices miss at {missed} midpoints of {}", corner.name);
     }
     Ok(())
 }
 
-// Characterises the cells on the shared index and writes the corner's library.
+// Characterises the cells on their group's index and writes the corner's library.
 pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, workers: usize) -> Result<()> {
     let started = Instant::now();
-    let index = GridIndex::read(Path::new(INDEX_FILE))?;
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
     let mut generator = format!("btikit char --corner {}", corner.name);
@@ -187,27 +216,36 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
         generator.push_str(&format!(" --out {}", out.display()));
     }
     let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
-    let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("char_{}", corner.name)), workers);
 
-    let capacitances = measure_capacitances(&benches, &thresholds, &runner)?;
-    let capacitance_runs = capacitances.len();
-    let mut sweep = Sweep::new(benches, thresholds);
-    sweep.measure(&runner, &index.transitions, &index.loads)?;
+    let mut models = Vec::new();
+    let mut runs = 0;
+    for (group, members) in grouped(&cells)? {
+        let index = GridIndex::read(Path::new(group.file))?;
+        let benches = prepare(kit, corner, Path::new(CELL_DIR), &members)?;
+        let capacitances = measure_capacitances(&benches, &thresholds, &runner)?;
+        runs += capacitances.len();
+        let mut sweep = Sweep::new(benches, thresholds.clone())?;
+        sweep.measure(&runner, &index.transitions, &index.loads)?;
+        runs += sweep.runs;
 
-    let mut areas = BTreeMap::new();
-    for cell in &cells {
-        areas.insert(cell.clone(), cell_area(&kit.stdcell_lef(), cell)?);
+        let mut areas = BTreeMap::new();
+        for bench in &sweep.benches {
+            areas.insert(bench.cell.name.clone(), cell_area(&kit.stdcell_lef(), &bench.cell.name)?);
+        }
+        models.extend(cell_models(&sweep, &index, &capacitances, &areas)?);
     }
-    let models = cell_models(&sweep, &index, &capacitances, &areas)?;
+
+    // Cells in the order given
+    let order: Vec<&str> = cells.iter().map(|cell| cell.split(':').next().unwrap_or_default()).collect();
+    models.sort_by_key(|model| order.iter().position(|name| *name == model.name));
     let default_path = PathBuf::from("liberty").join(format!("{}.lib", corner.name));
     let path = out.map(Path::to_path_buf).unwrap_or(default_path);
     write_library(&path, &format!("btikit_sg13g2_{}", corner.name), &generator, corner, &header, &models)?;
     println!(
-        "{}: {} cells, {} ngspice runs in {:.1} s",
+        "{}: {} cells, {runs} ngspice runs in {:.1} s",
         path.display(),
         models.len(),
-        sweep.runs + capacitance_runs,
         started.elapsed().as_secs_f64()
     );
     Ok(())

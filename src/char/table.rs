@@ -48,13 +48,13 @@ pub fn bilinear(table: &Table, transition: f64, load: f64) -> Result<f64> {
 // Slowest side state
 // ---------------------------------------------------------------------------
 
-// Position of the greatest delay; the first one wins a tie.
+// Position of the greatest delay or slew; the first one wins a tie.
 pub fn slowest(delays: &[f64]) -> Result<usize> {
     if delays.is_empty() {
         bail!("no side state to choose from");
     }
     if let Some(bad) = delays.iter().find(|delay| !delay.is_finite()) {
-        bail!("side-state delay {bad} is not finite");
+        bail!("side-state value {bad} is not finite");
     }
     let mut best = 0;
     for (position, delay) in delays.iter().enumerate() {

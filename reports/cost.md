@@ -25,10 +25,11 @@ The full libraries are not rebuilt in CI. Their commands were run once on an 8-c
 | Stage                                   | Command                                   | ngspice runs | Wall time |
 |-----------------------------------------|-------------------------------------------|--------------|-----------|
 | threshold reference, both fresh corners | `btikit vth -j 3`                         | 4            | 1.2 s     |
-| index refinement at tt_1p20V_125C       | `btikit grid --corner tt_1p20V_125C -j 8` | 245          | 102.0 s   |
-| index check at typ_1p20V_25C            | `btikit grid --corner typ_1p20V_25C --check -j 8` | 115  | 91.1 s    |
-| three cells at typ_1p20V_25C            | `btikit char --corner typ_1p20V_25C -j 8` | 65           | 23.8 s    |
-| three cells at tt_1p20V_125C            | `btikit char --corner tt_1p20V_125C -j 8` | 65           | 24.6 s    |
+| refinement of both indices at tt_1p20V_125C | `btikit grid --corner tt_1p20V_125C -j 8` | 2008 | 1415.9 s |
+| gate index check at typ_1p20V_25C, before the sequential cells | `btikit grid --corner typ_1p20V_25C --check -j 8` | 115 | 91.1 s |
+| eight cells at typ_1p20V_25C            | `btikit char --corner typ_1p20V_25C -j 8` | 469          | 490.3 s   |
+| eight cells at tt_1p20V_125C            | `btikit char --corner tt_1p20V_125C -j 8` | 469          | 407.4 s   |
+| CI sample at typ_1p20V_25C              | `btikit char --corner typ_1p20V_25C --cells <sample> -j 8` | 104 | 111.5 s |
 
 ## 3 Ring table
 
@@ -53,3 +54,11 @@ The six committed logs (288 ring points, 48 a case) were written by the direct g
 | `make fits` (seven reports)               | 1     | none     | under 1 s |
 
 The plan budgeted 6 minutes on eight cores for these logs. The fit tests of CI run 35 ngspice points (the 2 mV NBTI run and the playback of six fitted laws) and took 30.0 s within a full `cargo test --release --locked` on the 8-core machine.
+
+## 5 Flip-flops and latches
+
+The five sequential cells take their own index, because each of their transients holds a stimulus of several vectors before the timed edge and costs about 1.5 s of one core, against a fraction of a second for a gate. The refinement that wrote both indices (`btikit grid --corner tt_1p20V_125C -j 8`, 1415.9 s) spent 170.7 s on the gates, which came out at the same 12 × 12 index as before, and 1245.0 s on the sequential cells, whose index grew from 5 × 5 through 8 × 7 to 9 × 9 in three rounds and 1763 ngspice runs (`reports/grid.md`, section 2). The libraries of both fresh corners and the CI sample were then written by `make libraries JOBS=8` in 18 min 30 s, with the runs of section 2.
+
+Two earlier refinements were stopped and are not reported. The first was stopped in its third round after 21 minutes, when the side states of the asynchronous arcs were changed to the slower level of D of a trial run and the release arc of sg13g2_dllrq_1 was added. The second took the slew of the side state with the greatest delay, which jumps where that state changes, and was in its fourth round, at about 21 × 15 points, when it was stopped after 41 minutes.
+
+The CI sample adds the two clock arcs of sg13g2_dfrbp_1 (four sessions a transition, 36 in all) to the three gates. At typ_1p20V_25C the sample took 111.5 s on eight cores, of which about 24 s are the gates (section 2).

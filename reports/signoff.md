@@ -1,6 +1,6 @@
 # Sign-off figures
 
-The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` in the clean-clone CI run of section 1 of the cost report. That run ended `SIGNOFF OPEN`, with liberty open only on the rows of `signoff/pending`.
+The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` within `make signoff JOBS=8` in the work tree, after `make libraries JOBS=8` had written both fresh corners with all eight cells. That run ended `SIGNOFF OPEN`, with liberty open only on the aged corner, which stands on `signoff/pending`.
 
 ## 1 Checks
 
@@ -8,22 +8,27 @@ The verdict of each check is given in the following table.
 
 | Check     | Verdict | Items              | Note                                                          |
 |-----------|---------|--------------------|---------------------------------------------------------------|
-| liberty   | open    | 26 of 37 passed    | the 11 failing items are the five sequential cells and the aged corner, all pending |
-| logic     | pass    | 6 of 6             | three ring cells at both fresh corners                         |
-| arcs      | pass    | 90 of 90           | capacitance is compared only roughly by sign-off               |
+| liberty   | open    | 56 of 57 passed    | the failing item is the aged corner, pending; the constraint arcs of the five sequential cells are noted as left out |
+| logic     | pass    | 22 of 22           | eight cells at both fresh corners                              |
+| arcs      | pass    | 364 of 364         | capacitance is compared only roughly by sign-off               |
 | reference | pass    | 1 of 1             | tt_1p20V_125C is not compared, because the kit ships no such corner |
-| rebuilt   | pass    | 2 of 2             | CI sample of the three ring cells at both fresh corners, 0 entries differ |
+| rebuilt   | pass    | 2 of 2             | CI sample (three gates and the clock arcs of sg13g2_dfrbp_1) at both fresh corners |
+| faults    | pass    | 3 of 3             | `delta_f_over_ft`, `nbti_on_nmos`, `exponent_quarter`          |
 
 ## 2 Accuracy
 
-The accuracy figures of the run are given in the following table. An arc error is the table value against sign-off's own ngspice run, as a share of the latter.
+The accuracy figures of the run are given in the following table. An arc error is the table value against sign-off's own ngspice run (against the nearer end where sign-off gives a range over side states), as a share of the latter.
 
 | Figure                                                      | Value  | Bound |
 |-------------------------------------------------------------|--------|-------|
-| kit median error of delay and slew, typ_1p20V_25C (plain)   | 5.26 % | 25 %  |
-| worst arc error on the grid, typ_1p20V_25C                  | 0.78 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
-| worst arc error between grid points, typ_1p20V_25C          | 2.05 % (inv_1 A→Y rise_transition) | 5 % or 2 ps |
-| worst arc error on the grid, tt_1p20V_125C                  | 0.62 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
-| worst arc error between grid points, tt_1p20V_125C          | 1.77 % (nor2_1 B→Y fall_transition) | 5 % or 2 ps |
+| kit median error of delay and slew, typ_1p20V_25C (plain), eight cells | 3.04 % | 25 %  |
+| worst gate arc on the grid, typ_1p20V_25C                   | -0.78 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
+| worst gate arc between grid points, typ_1p20V_25C           | -2.05 % (inv_1 A→Y rise_transition) | 5 % or 2 ps |
+| worst gate arc on the grid, tt_1p20V_125C                   | -0.62 % (inv_1 A→Y fall_transition) | 5 % or 2 ps |
+| worst gate arc between grid points, tt_1p20V_125C           | -1.77 % (nor2_1 B→Y fall_transition) | 5 % or 2 ps |
+| worst sequential arc on the grid, typ_1p20V_25C             | +4.55 % (dfrbp_2 CLK→Q cell_fall); -6.23 %, 1.69 ps (dfrbp_2 CLK→Q rise_transition at 25.4 ps) | 5 % or 2 ps |
+| worst sequential arc between grid points, typ_1p20V_25C     | +3.31 % (dfrbp_2 CLK→Q cell_fall) | 5 % or 2 ps |
+| worst sequential arc on the grid, tt_1p20V_125C             | +3.04 % (sdfbbp_1 SET_B→Q cell_rise) | 5 % or 2 ps |
+| worst sequential arc between grid points, tt_1p20V_125C     | -4.56 %, 1.75 ps (dfrbp_2 CLK→Q rise_transition at 36.7 ps); +3.98 % (dfrbp_2 RESET_B→Q cell_fall) | 5 % or 2 ps |
 
-Of the 80 delay and slew values compared, 66 lie below sign-off's own run. The shared index was refined at tt_1p20V_125C (see the grid report). `btikit grid --corner typ_1p20V_25C --check -j 8` simulated all 7,700 midpoints of the same index at typ_1p20V_25C and found none beyond its limit, the worst at 0.76 of it (sg13g2_inv_1 A→Y cell_rise at 957.3 ps and 24.17 fF).
+Of the 320 delay and slew values compared, 158 lie below sign-off's own run. The sequential Q arcs lie above it because the benches here leave Q_N unloaded while sign-off loads it (cell datasheet, section 6). The gate index was refined at tt_1p20V_125C and checked at typ_1p20V_25C by `btikit grid --corner typ_1p20V_25C --check -j 8` before the sequential cells were added, which simulated all 7,700 midpoints of the gates and found none beyond its limit, the worst at 0.76 of it (sg13g2_inv_1 A→Y cell_rise at 957.3 ps and 24.17 fF). The sequential index was refined at tt_1p20V_125C only (see the grid report).
