@@ -60,6 +60,28 @@ fn bench_of(netlist: &Path, description: &CellDescription) -> Bench {
     Bench::new(&kit, &corner("typ_1p20V_25C").unwrap(), netlist, description).unwrap()
 }
 
+// One kit cell at typ_1p20V_25C with its netlist, bench and a runner, in a
+// folder of its own, which a test must keep bound while it runs
+struct Rig {
+    _folder: tempfile::TempDir,
+    description: CellDescription,
+    netlist: PathBuf,
+    bench: Bench,
+    thresholds: Thresholds,
+    runner: Runner,
+}
+
+fn rig(cell: &str, workers: usize) -> Rig {
+    let kit = Kit::from_env().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let description = kit_cell(cell);
+    let netlist = kit_netlist(folder.path(), cell);
+    let bench = bench_of(&netlist, &description);
+    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
+    let runner = Runner::new(&kit, folder.path().join("runs"), workers);
+    Rig { _folder: folder, description, netlist, bench, thresholds, runner }
+}
+
 fn levels(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
     pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()
 }
@@ -369,17 +391,11 @@ fn timed_edge_follows_the_stimulus() {
 // ---------------------------------------------------------------------------
 
 fn run_stimulus(cell: &str, arc_number: usize, stimulus: &Stimulus, transition: f64, loads: &[f64]) -> anyhow::Result<Vec<btikit::char::deck::EdgeValues>> {
-    let kit = Kit::from_env().unwrap();
-    let folder = tempfile::tempdir().unwrap();
-    let description = kit_cell(cell);
-    let netlist = kit_netlist(folder.path(), cell);
-    let bench = bench_of(&netlist, &description);
-    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
-    let arc = &description.arcs[arc_number];
-    let job = bench.sequential_job("case", arc, stimulus, &thresholds, transition, loads).unwrap();
-    let runner = Runner::new(&kit, folder.path().join("runs"), 1);
-    let results = runner.run(&job)?;
-    sequential_values(&results, stimulus, &thresholds, bench.vdd, loads)
+    let rig = rig(cell, 1);
+    let arc = &rig.description.arcs[arc_number];
+    let job = rig.bench.sequential_job("case", arc, stimulus, &rig.thresholds, transition, loads).unwrap();
+    let results = rig.runner.run(&job)?;
+    sequential_values(&results, stimulus, &rig.thresholds, rig.bench.vdd, loads)
 }
 
 // sg13g2_dlhq_1 D to Q with GATE low: D moves but Q never follows, so the
@@ -425,11 +441,7 @@ fn unreached_initial_state_fails() {
 // greater delay and the greater slew both times.
 #[test]
 fn slower_side_state_is_written_in_either_order() {
-    let kit = Kit::from_env().unwrap();
-    let folder = tempfile::tempdir().unwrap();
-    let netlist = kit_netlist(folder.path(), "sg13g2_dfrbp_1");
-    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
-    let runner = Runner::new(&kit, folder.path().join("runs"), 2);
+    let rig = rig("sg13g2_dfrbp_1", 2);
     let (transition, load) = (63.4e-12, 20e-15);
 
     let mut written = Vec::new();
@@ -445,9 +457,9 @@ fn slower_side_state_is_written_in_either_order() {
         let mut description = kit_cell("sg13g2_dfrbp_1");
         description.arcs.retain(|arc| arc.related_pin == "RESET_B" && arc.pin == "Q");
         description.arcs[0].side_states = states.clone();
-        let bench = bench_of(&netlist, &description);
-        let mut sweep = Sweep::new(vec![bench], thresholds.clone()).unwrap();
-        sweep.measure(&runner, &[transition], &[load]).unwrap();
+        let bench = bench_of(&rig.netlist, &description);
+        let mut sweep = Sweep::new(vec![bench], rig.thresholds.clone()).unwrap();
+        sweep.measure(&rig.runner, &[transition], &[load]).unwrap();
         assert_eq!(sweep.arc_edges(0, 0), vec![Edge::Fall]);
         let delay = sweep.slowest_value(0, 0, Edge::Fall, Kind::Delay, transition, load).unwrap();
         let slew = sweep.slowest_value(0, 0, Edge::Fall, Kind::Slew, transition, load).unwrap();
@@ -477,13 +489,7 @@ fn slower_side_state_is_written_in_either_order() {
 // eleven levels overstated the average by 19 %.
 #[test]
 fn data_capacitance_matches_small_signal_average() {
-    let kit = Kit::from_env().unwrap();
-    let folder = tempfile::tempdir().unwrap();
-    let description = kit_cell("sg13g2_dfrbp_1");
-    let netlist = kit_netlist(folder.path(), "sg13g2_dfrbp_1");
-    let bench = bench_of(&netlist, &description);
-    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
-    let runner = Runner::new(&kit, folder.path().join("runs"), 2);
+    let Rig { _folder, netlist, bench, thresholds, runner, .. } = rig("sg13g2_dfrbp_1", 2);
 
     let charge_job = bench.capacitance_job("charge", "D", &thresholds).unwrap();
     let charge = runner.run(&charge_job).unwrap();
@@ -521,13 +527,7 @@ fn data_capacitance_matches_small_signal_average() {
 // (where the 10 ps cap holds), and RESET_B to Q at 2.5 ns and 300 fF
 #[test]
 fn sequential_step_is_converged() {
-    let kit = Kit::from_env().unwrap();
-    let folder = tempfile::tempdir().unwrap();
-    let description = kit_cell("sg13g2_dfrbp_1");
-    let netlist = kit_netlist(folder.path(), "sg13g2_dfrbp_1");
-    let bench = bench_of(&netlist, &description);
-    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
-    let runner = Runner::new(&kit, folder.path().join("runs"), 2);
+    let Rig { _folder, description, bench, thresholds, runner, .. } = rig("sg13g2_dfrbp_1", 2);
     let reset = description.arcs.iter().position(|arc| arc.related_pin == "RESET_B" && arc.pin == "Q").unwrap();
 
     let inverted = description.arcs.iter().position(|arc| arc.related_pin == "CLK" && arc.pin == "Q_N").unwrap();

@@ -137,21 +137,8 @@ impl Bench {
         }
         let (after_rise, after_fall) = output_edges(arc);
         let vdd = self.vdd;
-        let delay_level = |edge: Edge| match edge {
-            Edge::Rise => thresholds.output_rise * vdd,
-            Edge::Fall => thresholds.output_fall * vdd,
-        };
-
-        // A falling output is timed from its upper threshold down to the lower one.
-        let slew_levels = |edge: Edge| {
-            let (lower, upper) = thresholds.slew_band(edge);
-            match edge {
-                Edge::Rise => (lower * vdd, upper * vdd),
-                Edge::Fall => (upper * vdd, lower * vdd),
-            }
-        };
-        let (after_rise_slew_from, after_rise_slew_to) = slew_levels(after_rise);
-        let (after_fall_slew_from, after_fall_slew_to) = slew_levels(after_fall);
+        let (after_rise_slew_from, after_rise_slew_to) = thresholds.slew_levels(after_rise, vdd);
+        let (after_fall_slew_from, after_fall_slew_to) = thresholds.slew_levels(after_fall, vdd);
 
         let points: Vec<Value> = session_order(loads)
             .into_iter()
@@ -184,12 +171,12 @@ impl Bench {
                 output => Bench::node(&arc.pin),
                 cell => &self.cell.name,
                 connections => self.connections()?,
-                input_rise => number(thresholds.input_rise * vdd),
-                input_fall => number(thresholds.input_fall * vdd),
+                input_rise => number(thresholds.input_level(Edge::Rise, vdd)),
+                input_fall => number(thresholds.input_level(Edge::Fall, vdd)),
                 after_rise => after_rise.word(),
                 after_fall => after_fall.word(),
-                after_rise_delay_level => number(delay_level(after_rise)),
-                after_fall_delay_level => number(delay_level(after_fall)),
+                after_rise_delay_level => number(thresholds.output_level(after_rise, vdd)),
+                after_fall_delay_level => number(thresholds.output_level(after_fall, vdd)),
                 after_rise_slew_from => number(after_rise_slew_from),
                 after_rise_slew_to => number(after_rise_slew_to),
                 after_fall_slew_from => number(after_fall_slew_from),

@@ -101,6 +101,30 @@ impl Thresholds {
         }
     }
 
+    // Output levels between which a slew is timed, in time order: a falling
+    // output goes from its upper threshold down to the lower one.
+    pub fn slew_levels(&self, edge: Edge, vdd: f64) -> (f64, f64) {
+        let (lower, upper) = self.slew_band(edge);
+        match edge {
+            Edge::Rise => (lower * vdd, upper * vdd),
+            Edge::Fall => (upper * vdd, lower * vdd),
+        }
+    }
+
+    pub fn input_level(&self, edge: Edge, vdd: f64) -> f64 {
+        match edge {
+            Edge::Rise => self.input_rise * vdd,
+            Edge::Fall => self.input_fall * vdd,
+        }
+    }
+
+    pub fn output_level(&self, edge: Edge, vdd: f64) -> f64 {
+        match edge {
+            Edge::Rise => self.output_rise * vdd,
+            Edge::Fall => self.output_fall * vdd,
+        }
+    }
+
     // Full 0 to 100 % time of a straight input ramp whose table transition is the index
     pub fn ramp_time(&self, transition: f64, edge: Edge) -> f64 {
         let (lower, upper) = self.slew_band(edge);

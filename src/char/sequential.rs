@@ -126,22 +126,7 @@ impl Bench {
             sources.push(context! { node => Bench::node(&pin.name), points => text });
         }
 
-        let slew_levels = |edge: Edge| {
-            let (lower, upper) = thresholds.slew_band(edge);
-            match edge {
-                Edge::Rise => (lower * vdd, upper * vdd),
-                Edge::Fall => (upper * vdd, lower * vdd),
-            }
-        };
-        let (slew_from, slew_to) = slew_levels(output);
-        let input_level = match related {
-            Edge::Rise => thresholds.input_rise * vdd,
-            Edge::Fall => thresholds.input_fall * vdd,
-        };
-        let delay_level = match output {
-            Edge::Rise => thresholds.output_rise * vdd,
-            Edge::Fall => thresholds.output_fall * vdd,
-        };
+        let (slew_from, slew_to) = thresholds.slew_levels(output, vdd);
 
         let points: Vec<Value> = session_order(loads)
             .into_iter()
@@ -178,8 +163,8 @@ impl Bench {
                 output => Bench::node(&arc.pin),
                 cell => &self.cell.name,
                 connections => self.connections()?,
-                input_level => number(input_level),
-                delay_level => number(delay_level),
+                input_level => number(thresholds.input_level(related, vdd)),
+                delay_level => number(thresholds.output_level(output, vdd)),
                 slew_from => number(slew_from),
                 slew_to => number(slew_to),
                 related_word => related.word(),
