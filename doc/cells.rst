@@ -177,7 +177,10 @@ The delay and slew tables of the sequential cells share one index, refined
 from five points a side at tt_1p20V_125C until every midpoint of every table
 interpolates within 2.5 % of a direct run, or 1 ps below 40 ps. The gates keep
 their own index. Both indices, the rounds and the worst midpoint of each cell
-are in ``reports/grid.md``.
+are in ``reports/grid.md``. A check of every sequential midpoint at
+typ_1p20V_25C found one of 12,480 beyond its limit, by 8 % of it
+(``reports/signoff.md``, section 2), and it stands on the pending list until
+the index is refined at both fresh corners.
 
 5 Capacitance
 =============

@@ -2,21 +2,23 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that added the fit stage it ended with `SIGNOFF OPEN` in 14 min 39 s of wall time, with 216 tests passed and none failed, while sign-off's faults check of the same commit ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that added the flip-flops and latches it ended with `SIGNOFF OPEN` in 19 min 03 s of wall time, with 232 tests passed and none failed, while a grid check ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 3 min 05 s         |
-| build of the tests                                      | cargo's `Finished` line              | 34.8 s             |
-| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws, 35 ngspice points | `tests/fit.rs` result line | 35.9 s |
-| ring tests: resolution of nor11 and inv11, playback and regeneration of the ring table, 54 ngspice points | `tests/ring.rs` result line | 54.9 s |
-| three-cell CI sample, typ_1p20V_25C                     | btikit char's summary line, 65 ngspice runs | 209.1 s     |
-| three-cell CI sample, tt_1p20V_125C                     | btikit char's summary line, 65 ngspice runs | 220.0 s     |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 116 s |
-| the other sign-off checks                               | sign-off's check lines               | 10 s               |
-| whole CI                                                | `time`                               | 14 min 39 s        |
+| crate download and release build                        | cargo's `Finished` line              | 3 min 11 s         |
+| build of the tests                                      | cargo's `Finished` line              | 35.2 s             |
+| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 32.5 s             |
+| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 37.3 s          |
+| sequential tests: latch, known state, side-state order, capacitance against the small-signal average, step convergence | `tests/sequential.rs` result line | 29.0 s |
+| CI sample (three gates and the clock arcs of sg13g2_dfrbp_1), typ_1p20V_25C | btikit char's summary line, 104 ngspice runs | 301.0 s |
+| CI sample, tt_1p20V_125C                                | btikit char's summary line, 104 ngspice runs | 259.2 s |
+| sign-off logic, eight cells at two corners              | sign-off's check line                | 89.5 s             |
+| sign-off arcs, 364 items                                | sign-off's check line                | 113.3 s            |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 126.9 s |
+| whole CI                                                | `time`                               | 19 min 03 s        |
 
-The sample still takes most of the CI time. The release build grew by the solver and statistics crates (nalgebra among them). Before the fit stage the same whole CI took 10 min 50 s, and before the ring stage 9 min 44 s and 10 min 20 s.
+The sample still takes the largest share of the CI time. Before the sequential cells the same whole CI took 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
 
 ## 2 Libraries on eight cores
 
@@ -30,6 +32,7 @@ The full libraries are not rebuilt in CI. Their commands were run once on an 8-c
 | eight cells at typ_1p20V_25C            | `btikit char --corner typ_1p20V_25C -j 8` | 469          | 490.3 s   |
 | eight cells at tt_1p20V_125C            | `btikit char --corner tt_1p20V_125C -j 8` | 469          | 407.4 s   |
 | CI sample at typ_1p20V_25C              | `btikit char --corner typ_1p20V_25C --cells <sample> -j 8` | 104 | 111.5 s |
+| both indices checked at typ_1p20V_25C, beside a two-core CI run | `taskset -c 2-7 btikit grid --corner typ_1p20V_25C --check -j 6` | 846 | 27 min 03 s |
 
 ## 3 Ring table
 

@@ -31,4 +31,4 @@ The accuracy figures of the run are given in the following table. An arc error i
 | worst sequential arc on the grid, tt_1p20V_125C             | +3.04 % (sdfbbp_1 SET_B→Q cell_rise) | 5 % or 2 ps |
 | worst sequential arc between grid points, tt_1p20V_125C     | -4.56 %, 1.75 ps (dfrbp_2 CLK→Q rise_transition at 36.7 ps); +3.98 % (dfrbp_2 RESET_B→Q cell_fall) | 5 % or 2 ps |
 
-Of the 320 delay and slew values compared, 158 lie below sign-off's own run. The sequential Q arcs lie above it because the benches here leave Q_N unloaded while sign-off loads it (cell datasheet, section 6). The gate index was refined at tt_1p20V_125C and checked at typ_1p20V_25C by `btikit grid --corner typ_1p20V_25C --check -j 8` before the sequential cells were added, which simulated all 7,700 midpoints of the gates and found none beyond its limit, the worst at 0.76 of it (sg13g2_inv_1 A→Y cell_rise at 957.3 ps and 24.17 fF). The sequential index was refined at tt_1p20V_125C only (see the grid report).
+Of the 320 delay and slew values compared, 158 lie below sign-off's own run. The sequential Q arcs lie above it because the benches here leave Q_N unloaded while sign-off loads it (cell datasheet, section 6). The gate index was refined at tt_1p20V_125C and checked at typ_1p20V_25C by `btikit grid --corner typ_1p20V_25C --check -j 8` before the sequential cells were added, which simulated all 7,700 midpoints of the gates and found none beyond its limit, the worst at 0.76 of it (sg13g2_inv_1 A→Y cell_rise at 957.3 ps and 24.17 fF). The sequential index was refined at tt_1p20V_125C (see the grid report), and `btikit grid --corner typ_1p20V_25C --check -j 6` then simulated all 12,480 of its midpoints at typ_1p20V_25C in 1622.9 s. One misses its limit, by 8 %: sg13g2_sdfbbp_1 SET_B→Q_N fall_transition at the centre of 957.3 ps and 2.58 fF interpolates 54.466 ps against 55.973 ps simulated (1.08 of the limit). It stands on `signoff/pending`. The next worst were sg13g2_sdfbbp_1 SET_B→Q_N cell_fall at 0.94 and sg13g2_dllrq_1 RESET_B→Q cell_fall at 0.89 of the limit.
