@@ -30,7 +30,8 @@ pub const GROUPS: [IndexGroup; 2] = [
 ];
 
 pub fn group_of(sequential: bool) -> IndexGroup {
-    if sequential { GROUPS[1] } else { GROUPS[0] }
+    let position = GROUPS.iter().position(|group| group.sequential == sequential);
+    GROUPS[position.expect("GROUPS holds one group of each kind")]
 }
 
 // ---------------------------------------------------------------------------

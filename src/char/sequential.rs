@@ -65,7 +65,7 @@ pub struct Timing {
 }
 
 pub fn timing(stimulus: &Stimulus, thresholds: &Thresholds, transition: f64, load: f64) -> Timing {
-    let changes = (stimulus.vectors.len() - 1) as f64;
+    let changes = stimulus.vectors.len().saturating_sub(1) as f64;
     let timed = FIRST_EDGE + changes * vector_time(load);
     let window = thresholds.ramp_time(transition, edge_of(stimulus.related_rises)) + SETTLE_FIXED + SEQUENTIAL_RESISTANCE * load;
     Timing { timed, settled: timed + (1.0 - LAST_LEVEL_SHARE) * window, stop: timed + window + STOP_OFFSET }
@@ -97,7 +97,7 @@ impl Bench {
         let last = stimulus.vectors.last().unwrap();
         let changes = stimulus.vectors.len() - 1;
 
-        // One source a pin, DC where the pin never moves
+        // One source a pin; a pin that never moves holds its level to 1 s
         let mut sources = Vec::new();
         for pin in self.cell.inputs() {
             let levels: Vec<bool> = stimulus
