@@ -138,15 +138,15 @@ preset arc the rising one.
 For every output edge the delay table holds the greatest delay, and the slew
 table the greatest slew, of the side states that give that edge, point by
 point. The two are taken apart, because a slew taken from the state of the
-greatest delay jumps where that state changes: on ``sg13g2_dfrbp_1`` RESET_B
-to Q at 1 fF the slew is 17.4 ps with CLK low and 14.8 ps with CLK high, and
-the slower delay passes from one clock phase to the other along the
-transition axis. The asynchronous arcs try both clock phases
-with one level of D, the level that was the slower in a trial run of both
-(``btikit char`` at typ_1p20V_25C on a 2 × 2 index, not committed). In that
-run the other level was at most 0.25 % faster on ``sg13g2_dfrbp_1``, 2.5 %
-on ``sg13g2_sdfbbp_1`` reset and 0.05 % on its set, and 0.03 % on
-``sg13g2_dllrq_1``. The release of SET_B on ``sg13g2_sdfbbp_1`` while RESET_B
+greatest delay jumps where that state changes. In a trial run (``btikit
+char`` at typ_1p20V_25C on a 2 × 2 index, with both levels of D, not
+committed) ``sg13g2_dfrbp_1`` RESET_B to Q at 1 fF gave a slew of 17.4 ps
+with CLK low and 14.7 ps with CLK high, while the slower delay passed from one
+clock phase to the other along the transition axis. The asynchronous arcs try
+both clock phases with one level of D, the level that was the slower in the
+same trial run. There the other level was at most 0.25 % faster on
+``sg13g2_dfrbp_1``, 2.5 % on ``sg13g2_sdfbbp_1`` reset and 0.05 % on its set,
+and 0.03 % on ``sg13g2_dllrq_1``. The release of SET_B on ``sg13g2_sdfbbp_1`` while RESET_B
 is held low lowers Q, and that edge is not characterised.
 
 3 Testbench

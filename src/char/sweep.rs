@@ -181,7 +181,7 @@ impl Sweep {
     // Greatest delay or greatest slew on that output edge over the side states
     // that give the edge. The two are picked apart: a slew taken from the state
     // of the greatest delay jumps where that state changes (sg13g2_dfrbp_1
-    // RESET_B to Q at 1 fF: 17.4 ps with CLK low, 14.8 ps with CLK high), which
+    // RESET_B to Q at 1 fF: 17.4 ps with CLK low, 14.7 ps with CLK high), which
     // no index can interpolate.
     pub fn slowest_value(&self, cell: usize, arc: usize, edge: Edge, kind: Kind, transition: f64, load: f64) -> Result<f64> {
         let mut values = Vec::new();
