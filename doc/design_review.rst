@@ -29,15 +29,32 @@ The findings of the plan review are listed in the following table.
      - high
      - A pass rule for each check kind, and both bracket ends simulated first
        with exactly one passing.
-     - Not built yet. The constraint pass-rule test (one case per rule on
-       ``dfrbp_1`` and ``dlhq_1``) comes with the constraint arcs.
+     - Flip-flops: one case per row on ``sg13g2_dfrbp_1`` at 63.4 ps, judged
+       again from the waveforms 1 ps past the failing end of the last bracket
+       and 1 ps inside the written value (``setup_rule_passes_inside_and_fails_past``,
+       ``hold_rule_…``, ``recovery_rule_…``, ``removal_rule_…``,
+       ``clock_pulse_rule_…``, ``reset_pulse_rule_…`` and
+       ``scan_flip_flop_rows_pass_inside_and_fail_past`` for the rows of
+       ``sdfbbp_1``, in ``tests/constraint.rs``); a bracket whose ends both
+       pass or both fail fails its point with that reason
+       (``bracket_whose_ends_both_pass_fails_the_point``,
+       ``bracket_whose_ends_both_fail_fails_the_point``). Latches: not built
+       yet, on the pending list as ``btikit:constraints:latches``.
    * - 2
      - 5 × 5 constraint tables miss 2 ps between points (12 ps in the first
        interval of the ``dfrbp_1`` setup curve).
      - high
      - Constraint indices refined until the midpoint error is at most 1.5 ps.
-     - Not built yet. The class-bound test at unseen points and the constraint
-       part of ``reports/grid.md`` come with the constraint arcs.
+     - Held, and not met yet. One refinement round on ``sg13g2_dfrbp_1``'s
+       tables from five points a side missed 1.5 ps at 233 of 348 midpoints
+       (worst 23.8 ps, ``reports/grid.md``, section 5). On the eight-point
+       index it wrote, ``setup_and_hold_meet_the_class_bound_at_six_points``
+       (``tests/class_bound.rs``, outside CI) found the setup and hold of
+       ``dfrbp_1`` and ``dfrbp_2`` up to 5.75 ps from direct bisection, against
+       2 ps, so no constraint table is written. The tables stand on the
+       pending list as ``btikit:constraints:tables`` and the refinement as
+       ``btikit:grid:constraints``; the CI test
+       ``…_at_two_points`` judges every table that is written.
    * - 3
      - Constraint derates as ratios. A setup of 1.6 ps ageing to 4.6 ps gives
        a cell derate of 2.9, and a negative hold gets easier under a
@@ -161,7 +178,10 @@ The cases of the second review are listed in the following table.
      - Held. On ``sg13g2_dfrbp_1`` with D falling 57.5 ps before the clock
        edge Q still took the value, with clock-to-Q 546 ps against a 223 ps
        reference (2.45 ×). The 1.10 × point lies near 29 ps before the edge.
-       Not built yet, on the pending list as ``btikit:review:hold_clock_to_q``.
+       Built: hold is judged by the same clock-to-Q limit as setup. At
+       63.4 ps on both pins, 1 ps past the failing end of the last bracket, Q
+       still reached the captured value, and only the limit refused it
+       (``hold_rule_passes_inside_and_fails_past`` in ``tests/constraint.rs``).
    * - R2
      - Delay derates taken as ratios of entries that pass near zero, claimed
        for ``sg13g2_nor2_1`` A→Y with slow input and 1 fF, and for latch D→Q
@@ -446,3 +466,77 @@ Its cases are listed in the following table.
        is the slower side. Loading them as sign-off does would change the
        plan and needs its review.
      - ``signoff run``, arcs check; the cell datasheet, section 6.
+
+6 Review of the flip-flop constraint testbench as built
+========================================================
+
+A helper with no part in the change read the constraint deck template, its
+control loop, the stimulus planning in the ff group, the constraint sweep and
+index, and their tests against the plan's section on setup, hold, recovery,
+removal and pulse width, before the tables of both corners were run. It ran
+no simulation. It found no fault in the sense of an offset, the passing end,
+the launching edge, the axis order or the sample against the full corner.
+Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - C1
+     - A 2 ns reference pulse does not reach the rail when the ramp is longer
+       than 2 ns (at 2.5 ns transition the CLK reference peaked at 0.89 V),
+       so the 1.10 × rule was judged against a weakened reference.
+     - medium
+     - The reference pulse, and the passing end of a pulse's whole bracket,
+       are wider by the full ramp.
+     - ``clock_pulse_rule_passes_inside_and_fails_past``,
+       ``reset_pulse_rule_…``
+   * - C2
+     - The rows of ``sg13g2_sdfbbp_1`` alone (SET_B against RESET_B, SET_B
+       recovery, the select pin) had no pass-rule case. The non-sequential
+       rows are not in the plan's pass-rule table either.
+     - medium
+     - Cases added. The plan's table is not changed here; the rule taken is
+       in the constraint datasheet, section 2.
+     - ``scan_flip_flop_rows_pass_inside_and_fail_past``
+   * - C3
+     - The plan review's rows 1 and 2 and case R1 still read "not built".
+     - low
+     - Rewritten with their tests.
+     - sections 1 and 2 above
+   * - C4
+     - 14 halvings take the 4 ns bracket to 0.244 ps, leaving 0.006 ps for
+       the 6-digit offsets of the control loop, and a pulse's peak points
+       1 fs apart round onto each other.
+     - low
+     - 15 halvings; the peak points are 0.1 ps apart.
+     - the width of the last bracket is checked when it is read
+       (``bracket_wider_than_the_resolution_fails``)
+   * - C5
+     - The reference took any delay, also one at or before the launching edge.
+     - low
+     - The reference must have a positive delay, or the point fails.
+     - no test of its own; the pass-rule cases run the reference
+   * - C6
+     - The results accepted a point, status or trial number that is not a
+       whole number, and a result line with trailing text.
+     - low
+     - Whole numbers are required. Trailing text is still read past by the
+       shared log reader, which every deck uses; left as it is.
+     - ``constraint_values`` checks
+   * - C7
+     - A comment on the step gave another step and bound than its test.
+     - low
+     - Reworded to the test's figures.
+     - ``constraint_step_is_converged_at_every_kind``
+   * - C8
+     - Nothing tied the swept offset to the edges as simulated.
+     - low
+     - The pass-rule cases measure the offset between the dumped edges,
+       within 0.02 ps.
+     - the pass-rule cases

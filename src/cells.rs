@@ -4,7 +4,7 @@
 
 use crate::kit::{Corner, Kit};
 use crate::netlist::{ShiftFile, read_kit_subckt, uniform_map, write_shifted};
-use crate::storage::{related_edges, stimulus};
+use crate::storage::{constraint_edges, related_edges, stimulus};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -116,6 +116,21 @@ pub struct ArcDescription {
     pub side_states: Vec<SideState>,
 }
 
+// A setup, hold, recovery, removal, non-sequential or pulse-width check on an
+// input. Side states tie every input other than pin and related_pin.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintDescription {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub side_states: Vec<SideState>,
+    // Constrained edges to characterise ("rise", "fall"); every edge that the
+    // ff or latch group decides when none is given
+    #[serde(default)]
+    pub edges: Vec<String>,
+}
+
 #[derive(Clone, Debug, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellDescription {
@@ -126,6 +141,8 @@ pub struct CellDescription {
     pub pins: Vec<PinDescription>,
     #[serde(rename = "arc")]
     pub arcs: Vec<ArcDescription>,
+    #[serde(rename = "constraint", default)]
+    pub constraints: Vec<ConstraintDescription>,
 }
 
 impl CellDescription {
@@ -237,6 +254,43 @@ impl CellDescription {
         }
         for arc in &self.arcs {
             self.check_arc(arc)?;
+        }
+        for constraint in &self.constraints {
+            self.check_constraint(constraint)?;
+        }
+        Ok(())
+    }
+
+    // Every side state must tie the other inputs and give at least one
+    // constrained edge whose check the ff or latch group can decide
+    fn check_constraint(&self, constraint: &ConstraintDescription) -> Result<()> {
+        let label = format!("{} {} of {} to {}", self.name, constraint.timing_type, constraint.pin, constraint.related_pin);
+        for name in [&constraint.pin, &constraint.related_pin] {
+            if self.pin(name).is_none_or(|pin| pin.direction != "input") {
+                bail!("{label}: {name} is not an input");
+            }
+        }
+        let pulse = constraint.timing_type == "min_pulse_width";
+        if pulse != (constraint.pin == constraint.related_pin) {
+            bail!("{label}: only min_pulse_width is related to its own pin");
+        }
+        if constraint.side_states.is_empty() {
+            bail!("{label}: no side states");
+        }
+        for state in &constraint.side_states {
+            for input in self.inputs() {
+                let tied = input.name != constraint.pin && input.name != constraint.related_pin;
+                if tied != state.contains_key(&input.name) {
+                    bail!("{label}: side state {state:?} must tie every other input and only those");
+                }
+            }
+            if state.values().any(|level| *level > 1) {
+                bail!("{label}: side state {state:?} holds a level other than 0 or 1");
+            }
+            constraint_edges(self, constraint, state).with_context(|| label.clone())?;
+        }
+        if constraint.edges.iter().any(|edge| edge != "rise" && edge != "fall") {
+            bail!("{label}: edges {:?} may hold only rise and fall", constraint.edges);
         }
         Ok(())
     }

@@ -4,13 +4,26 @@
 
 use crate::header::parse_unit;
 use crate::kit::Corner;
-use crate::model::{CellModel, Header, PinModel, StorageModel, Table, TimingArc, Unit};
+use crate::model::{CellModel, ConstraintArc, Header, PinModel, StorageModel, Table, TimingArc, Unit};
 use anyhow::{Context, Result, bail};
 use std::fmt::Write;
 use std::path::Path;
 
 const DIRECTIONS: [&str; 3] = ["input", "output", "inout"];
 const SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
+const CONSTRAINT_TYPES: [&str; 11] = [
+    "setup_rising",
+    "hold_rising",
+    "recovery_rising",
+    "removal_rising",
+    "non_seq_setup_rising",
+    "non_seq_hold_rising",
+    "setup_falling",
+    "hold_falling",
+    "recovery_falling",
+    "removal_falling",
+    "min_pulse_width",
+];
 
 // ---------------------------------------------------------------------------
 // Library file
@@ -49,7 +62,7 @@ pub fn library_text(
         bail!("library {library_name} has no cell");
     }
     let scale = Scale::from_header(header)?;
-    let templates = delay_templates(cells);
+    let templates = Templates { delay: delay_templates(cells), constraint: constraint_templates(cells) };
 
     let mut text = String::new();
     let out = &mut text;
@@ -93,12 +106,26 @@ pub fn library_text(
     line(out, 1, &format!("default_operating_conditions : {} ;", corner.name));
 
     // Delay templates
-    for template in &templates {
+    for template in &templates.delay {
         line(out, 1, &format!("lu_table_template ({}) {{", template.name));
         line(out, 2, "variable_1 : input_net_transition ;");
         line(out, 2, "variable_2 : total_output_net_capacitance ;");
         index(out, 2, "index_1", &template.index_1, scale.time, "template index_1")?;
         index(out, 2, "index_2", &template.index_2, scale.load, "template index_2")?;
+        line(out, 1, "}");
+    }
+
+    // Constraint templates
+    for template in &templates.constraint {
+        line(out, 1, &format!("lu_table_template ({}) {{", template.name));
+        line(out, 2, "variable_1 : constrained_pin_transition ;");
+        if !template.index_2.is_empty() {
+            line(out, 2, "variable_2 : related_pin_transition ;");
+        }
+        index(out, 2, "index_1", &template.index_1, scale.time, "template index_1")?;
+        if !template.index_2.is_empty() {
+            index(out, 2, "index_2", &template.index_2, scale.time, "template index_2")?;
+        }
         line(out, 1, "}");
     }
 
@@ -116,7 +143,7 @@ pub fn library_text(
 // Cells and pins
 // ---------------------------------------------------------------------------
 
-fn write_cell(out: &mut String, cell: &CellModel, scale: &Scale, templates: &[Template]) -> Result<()> {
+fn write_cell(out: &mut String, cell: &CellModel, scale: &Scale, templates: &Templates) -> Result<()> {
     check_name("cell", &cell.name)?;
     if !(cell.area.is_finite() && cell.area > 0.0) {
         bail!("area {} is not a positive number", cell.area);
@@ -173,7 +200,7 @@ fn write_pin(
     cell: &CellModel,
     pin: &PinModel,
     scale: &Scale,
-    templates: &[Template],
+    templates: &Templates,
 ) -> Result<()> {
     check_name("pin", &pin.name)?;
     if !DIRECTIONS.contains(&pin.direction.as_str()) {
@@ -217,8 +244,12 @@ fn write_pin(
 
     // Timing groups
     for arc in &pin.timing {
-        write_timing(out, cell, pin, arc, scale, templates)
+        write_timing(out, cell, pin, arc, scale, &templates.delay)
             .with_context(|| format!("timing from {}", arc.related_pin))?;
+    }
+    for arc in &pin.constraints {
+        write_constraint(out, cell, pin, arc, scale, &templates.constraint)
+            .with_context(|| format!("{} constraint from {}", arc.timing_type, arc.related_pin))?;
     }
 
     line(out, 2, "}");
@@ -280,7 +311,51 @@ fn write_timing(
         quoted(out, 4, "when", when);
     }
     for (name, table) in tables {
-        write_table(out, name, table, scale, templates).with_context(|| format!("table {name}"))?;
+        write_table(out, name, table, templates, scale.time, Some(scale.load))
+            .with_context(|| format!("table {name}"))?;
+    }
+    line(out, 3, "}");
+    Ok(())
+}
+
+// Setup, hold and their kin relate the pin to another pin, while a pulse
+// width group relates the pin to itself.
+fn write_constraint(
+    out: &mut String,
+    cell: &CellModel,
+    pin: &PinModel,
+    arc: &ConstraintArc,
+    scale: &Scale,
+    templates: &[Template],
+) -> Result<()> {
+    if pin.direction != "input" {
+        bail!("an {} pin takes no constraint group", pin.direction);
+    }
+    if !CONSTRAINT_TYPES.contains(&arc.timing_type.as_str()) {
+        bail!("constraint timing_type '{}' is none of {}", arc.timing_type, CONSTRAINT_TYPES.join(", "));
+    }
+    let pulse_width = arc.timing_type == "min_pulse_width";
+    if !cell.pins.iter().any(|other| other.name == arc.related_pin) {
+        bail!("related_pin '{}' is no pin of the cell", arc.related_pin);
+    }
+    if pulse_width && arc.related_pin != pin.name {
+        bail!("related_pin '{}' of a min_pulse_width group is not the pin itself", arc.related_pin);
+    }
+    if !pulse_width && arc.related_pin == pin.name {
+        bail!("related_pin '{}' of a {} group is the pin itself", arc.related_pin, arc.timing_type);
+    }
+    let tables = constraint_tables(arc);
+    if tables.is_empty() {
+        bail!("constraint group has no table");
+    }
+
+    line(out, 3, "timing () {");
+    quoted(out, 4, "related_pin", &arc.related_pin);
+    line(out, 4, &format!("timing_type : {} ;", arc.timing_type));
+    let index_2_unit = if pulse_width { None } else { Some(scale.time) };
+    for (name, table) in tables {
+        write_table(out, name, table, templates, scale.time, index_2_unit)
+            .with_context(|| format!("table {name}"))?;
     }
     line(out, 3, "}");
     Ok(())
@@ -314,8 +389,17 @@ fn arc_tables(arc: &TimingArc) -> Vec<(&'static str, &Table)> {
     .collect()
 }
 
-fn write_table(out: &mut String, name: &str, table: &Table, scale: &Scale, templates: &[Template]) -> Result<()> {
-    check_table(table)?;
+// Index_1 and the values are times. A table without an index_2 unit is
+// one-dimensional and writes its values as one row.
+fn write_table(
+    out: &mut String,
+    name: &str,
+    table: &Table,
+    templates: &[Template],
+    time: f64,
+    index_2_unit: Option<f64>,
+) -> Result<()> {
+    check_table(table, index_2_unit.is_none())?;
     let template = templates
         .iter()
         .find(|template| {
@@ -324,12 +408,18 @@ fn write_table(out: &mut String, name: &str, table: &Table, scale: &Scale, templ
         .context("no template for the table size")?;
 
     line(out, 4, &format!("{name} ({}) {{", template.name));
-    index(out, 5, "index_1", &table.index_1, scale.time, "index_1")?;
-    index(out, 5, "index_2", &table.index_2, scale.load, "index_2")?;
+    index(out, 5, "index_1", &table.index_1, time, "index_1")?;
+    let Some(index_2_unit) = index_2_unit else {
+        let values: Vec<f64> = table.values.iter().map(|row| row[0]).collect();
+        index(out, 5, "values", &values, time, "values")?;
+        line(out, 4, "}");
+        return Ok(());
+    };
+    index(out, 5, "index_2", &table.index_2, index_2_unit, "index_2")?;
 
     let mut rows = Vec::new();
     for row in &table.values {
-        rows.push(format!("\"{}\"", number_list(row, scale.time, "values")?));
+        rows.push(format!("\"{}\"", number_list(row, time, "values")?));
     }
     let lead = format!("{}values (", indent(5));
     let separator = format!(", \\\n{}", " ".repeat(lead.len()));
@@ -339,8 +429,16 @@ fn write_table(out: &mut String, name: &str, table: &Table, scale: &Scale, templ
     Ok(())
 }
 
-fn check_table(table: &Table) -> Result<()> {
-    for (name, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
+fn check_table(table: &Table, one_dimensional: bool) -> Result<()> {
+    if one_dimensional && !table.index_2.is_empty() {
+        bail!("index_2 is given for a one-dimensional table");
+    }
+    let indices: &[(&str, &Vec<f64>)] = if one_dimensional {
+        &[("index_1", &table.index_1)]
+    } else {
+        &[("index_1", &table.index_1), ("index_2", &table.index_2)]
+    };
+    for (name, index) in indices {
         if index.is_empty() {
             bail!("{name} is empty");
         }
@@ -355,7 +453,10 @@ fn check_table(table: &Table) -> Result<()> {
         bail!("{} rows of values for {} points of index_1", table.values.len(), table.index_1.len());
     }
     for (row_number, row) in table.values.iter().enumerate() {
-        if row.len() != table.index_2.len() {
+        if one_dimensional && row.len() != 1 {
+            bail!("row {row_number} holds {} values, not one", row.len());
+        }
+        if !one_dimensional && row.len() != table.index_2.len() {
             bail!(
                 "row {row_number} holds {} values for {} points of index_2",
                 row.len(),
@@ -366,8 +467,15 @@ fn check_table(table: &Table) -> Result<()> {
     Ok(())
 }
 
+fn constraint_tables(arc: &ConstraintArc) -> Vec<(&'static str, &Table)> {
+    [("rise_constraint", &arc.rise_constraint), ("fall_constraint", &arc.fall_constraint)]
+        .into_iter()
+        .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
+        .collect()
+}
+
 // ---------------------------------------------------------------------------
-// Delay templates
+// Templates
 // ---------------------------------------------------------------------------
 
 struct Template {
@@ -376,23 +484,51 @@ struct Template {
     index_2: Vec<f64>,
 }
 
-// One template for each table size, with the index of the first such table.
-// Every table still writes its own index.
+struct Templates {
+    delay: Vec<Template>,
+    constraint: Vec<Template>,
+}
+
 fn delay_templates(cells: &[CellModel]) -> Vec<Template> {
-    let mut templates: Vec<Template> = Vec::new();
     let tables = cells
         .iter()
         .flat_map(|cell| &cell.pins)
         .flat_map(|pin| &pin.timing)
-        .flat_map(arc_tables);
+        .flat_map(arc_tables)
+        .map(|(_, table)| table);
+    sized_templates(tables, |rows, columns| format!("delay_template_{rows}x{columns}"))
+}
 
-    for (_, table) in tables {
+// The two-dimensional templates come first, then the pulse width ones
+fn constraint_templates(cells: &[CellModel]) -> Vec<Template> {
+    let tables = cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.constraints)
+        .flat_map(constraint_tables)
+        .map(|(_, table)| table);
+    let mut templates = sized_templates(tables, |rows, columns| match columns {
+        0 => format!("mpw_template_{rows}"),
+        _ => format!("constraint_template_{rows}x{columns}"),
+    });
+    templates.sort_by_key(|template| template.index_2.is_empty());
+    templates
+}
+
+// One template for each table size, with the index of the first such table.
+// Every table still writes its own index.
+fn sized_templates<'a>(
+    tables: impl Iterator<Item = &'a Table>,
+    name: impl Fn(usize, usize) -> String,
+) -> Vec<Template> {
+    let mut templates: Vec<Template> = Vec::new();
+    for table in tables {
         let size = (table.index_1.len(), table.index_2.len());
         if templates.iter().any(|template| (template.index_1.len(), template.index_2.len()) == size) {
             continue;
         }
         templates.push(Template {
-            name: format!("delay_template_{}x{}", size.0, size.1),
+            name: name(size.0, size.1),
             index_1: table.index_1.clone(),
             index_2: table.index_2.clone(),
         });

@@ -5,7 +5,7 @@
 use anyhow::Result;
 use btikit::audit::audit_corner;
 use btikit::cells::{CELL_DIR, described_cells, write_netlists};
-use btikit::char::{char_command, grid_check_command, grid_command};
+use btikit::char::{char_command, grid_check_command, grid_command, grid_constraints_check_command, grid_constraints_command};
 use btikit::fit::command::{Generator, REPORT_FOLDER, fit_command, synth_command};
 use btikit::fit::synth::CASE_FOLDER;
 use btikit::kit::{Kit, corner};
@@ -57,6 +57,17 @@ enum Command {
         /// Check the written indices at the corner and change nothing
         #[arg(long)]
         check: bool,
+        /// The constraint index of the flip-flops and latches in place of the delay indices
+        #[arg(long)]
+        constraints: bool,
+        /// Cells whose constraint tables refine the index; every cell with a
+        /// constraint when none is given
+        #[arg(long, num_args = 1.., requires = "constraints")]
+        cells: Vec<String>,
+        /// Rounds of the constraint refinement; when the last still misses,
+        /// its split is written unchecked
+        #[arg(long, requires = "constraints")]
+        rounds: Option<usize>,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -66,12 +77,16 @@ enum Command {
         #[arg(long)]
         corner: String,
         /// Cells; every description in cells/ when none is given. CELL:PIN
-        /// keeps the arcs from PIN only
+        /// keeps the arcs from PIN only, CELL:TYPE.PIN.EDGE one constrained
+        /// edge (setup_rising.D.rise); selectors are joined by colons
         #[arg(long, num_args = 1..)]
         cells: Vec<String>,
         /// Library path; liberty/<corner>.lib when none is given
         #[arg(long)]
         out: Option<PathBuf>,
+        /// Write the constraint tables of whole cells too
+        #[arg(long)]
+        constraints: bool,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -168,17 +183,22 @@ fn main() -> Result<()> {
             let audited = audit_corner(&Kit::from_env()?, &corner(&name)?)?;
             println!("audited {} netlists of {name}, no finding", audited.len());
         }
-        Command::Grid { corner: name, check, jobs } => {
+        Command::Grid { corner: name, check, constraints, cells, rounds, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            if check {
+            if constraints && check {
+                grid_constraints_check_command(&Kit::from_env()?, &corner(&name)?, &cells, workers)?;
+            } else if constraints {
+                let rounds = rounds.unwrap_or(btikit::char::constraint_grid::MAX_CONSTRAINT_ROUNDS);
+                grid_constraints_command(&Kit::from_env()?, &corner(&name)?, &cells, rounds, workers)?;
+            } else if check {
                 grid_check_command(&Kit::from_env()?, &corner(&name)?, workers)?;
             } else {
                 grid_command(&Kit::from_env()?, &corner(&name)?, workers)?;
             }
         }
-        Command::Char { corner: name, cells, out, jobs } => {
+        Command::Char { corner: name, cells, out, constraints, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), workers)?;
+            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints, workers)?;
         }
         Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
             if !resolution && !playback && !rings.is_empty() {

@@ -59,6 +59,18 @@ pub struct TimingArc {
     pub fall_transition: Option<Table>,
 }
 
+// A constraint group on its constrained pin. Its tables take index_1 as the
+// constrained pin's transition and index_2 as the related pin's transition
+// (both in s); a min_pulse_width table has index_2 empty and one value in each
+// row, values[i1][0]. Values may be negative.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintArc {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub rise_constraint: Option<Table>,
+    pub fall_constraint: Option<Table>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct PinModel {
     pub name: String,
@@ -69,6 +81,7 @@ pub struct PinModel {
     pub max_capacitance: Option<f64>,
     pub max_transition: Option<f64>,
     pub timing: Vec<TimingArc>,
+    pub constraints: Vec<ConstraintArc>,
 }
 
 // Liberty's ff or latch group: its kind, the two state variables and the

@@ -60,6 +60,19 @@ impl Results {
         self.values.get(name).map(|values| values.as_slice()).unwrap_or(&[])
     }
 
+    // Every value of each name, which must number exactly count
+    pub fn columns(&self, names: &[&str], count: usize) -> Result<Vec<&[f64]>> {
+        let mut columns = Vec::new();
+        for name in names {
+            let values = self.all(name);
+            if values.len() != count {
+                bail!("{} values of {name} where {count} were expected", values.len());
+            }
+            columns.push(values);
+        }
+        Ok(columns)
+    }
+
     pub fn file(&self, name: &str) -> Result<&str> {
         self.files.get(name).map(|text| text.as_str()).ok_or_else(|| anyhow!("no file named '{name}'"))
     }

@@ -2,7 +2,7 @@
 // storage.rs    flip-flop and latch state, and stimulus search
 // ---------------------------------------------------------------------------
 
-use crate::cells::{ArcDescription, CellDescription, SideState, StorageDescription, evaluate};
+use crate::cells::{ArcDescription, CellDescription, ConstraintDescription, SideState, StorageDescription, evaluate};
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, HashMap, VecDeque};
 
@@ -229,27 +229,74 @@ fn mask_levels(inputs: &[String], mask: u32) -> Levels {
 pub fn stimulus(cell: &CellDescription, arc: &ArcDescription, state: &SideState, related_rises: bool) -> Result<Stimulus> {
     let label = format!("{} arc {} to {}", cell.name, arc.related_pin, arc.pin);
     let (storage, kind) = cell.storage().with_context(|| format!("{label}: the cell has no ff or latch group"))?;
+    if state.contains_key(&arc.related_pin) {
+        bail!("{label}: a side state sets the related pin");
+    }
+    let mut goal: Levels = BTreeMap::new();
+    for input in cell.inputs() {
+        if input.name == arc.related_pin {
+            goal.insert(input.name.clone(), !related_rises);
+            continue;
+        }
+        let level = state.get(&input.name).with_context(|| format!("{label}: side state {state:?} leaves an input open"))?;
+        goal.insert(input.name.clone(), *level == 1);
+    }
+    if state.len() + 1 != goal.len() {
+        bail!("{label}: side state {state:?} names a pin that is not an input");
+    }
+    let mut after = goal.clone();
+    after.insert(arc.related_pin.clone(), related_rises);
+
+    let mut edge = None;
+    let found = search(cell, &goal, |current| {
+        let next = storage.step(kind, &goal, &after, current)?;
+        let output_before = cell.output_with_state(&arc.pin, &goal, Some(current))?;
+        let output_after = cell.output_with_state(&arc.pin, &after, Some(next))?;
+        edge = Some((output_before, output_after));
+        Ok(output_before != output_after)
+    })?;
+    match (found, edge) {
+        (Some((vectors, _)), Some((output_before, output_after))) => Ok(Stimulus {
+            vectors,
+            related: arc.related_pin.clone(),
+            related_rises,
+            output_before,
+            output_after,
+        }),
+        _ => bail!(
+            "{label}: with side state {state:?} no sequence makes a {} edge of {} switch {}",
+            if related_rises { "rising" } else { "falling" },
+            arc.related_pin,
+            arc.pin
+        ),
+    }
+}
+
+// Breadth first from every DC start, in ascending order of vectors, to the
+// goal levels with a state that the test accepts. The test sees each state at
+// the goal once, and the last state it accepted is returned with the path.
+pub fn search(
+    cell: &CellDescription,
+    goal: &Levels,
+    mut accept: impl FnMut(State) -> Result<bool>,
+) -> Result<Option<(Vec<Levels>, State)>> {
+    let label = &cell.name;
+    let (storage, kind) = cell.storage().with_context(|| format!("{label}: the cell has no ff or latch group"))?;
     let inputs: Vec<String> = cell.inputs().iter().map(|pin| pin.name.clone()).collect();
     if inputs.len() > 16 {
         bail!("{label}: {} inputs are too many to search", inputs.len());
     }
-    let related_bit = inputs.iter().position(|name| *name == arc.related_pin).with_context(|| format!("{label}: {} is not an input", arc.related_pin))?;
-    let mut goal = if related_rises { 0 } else { 1 << related_bit };
-    for (pin, level) in state {
-        let bit = inputs.iter().position(|name| name == pin).with_context(|| format!("{label}: side state names '{pin}', which is not an input"))?;
-        if bit == related_bit {
-            bail!("{label}: a side state sets the related pin");
-        }
-        if *level == 1 {
-            goal |= 1 << bit;
+    let mut goal_mask = 0u32;
+    for (bit, name) in inputs.iter().enumerate() {
+        let level = goal.get(name).with_context(|| format!("{label}: the goal leaves {name} open"))?;
+        if *level {
+            goal_mask |= 1 << bit;
         }
     }
-    let named = state.len() + 1;
-    if named != inputs.len() {
-        bail!("{label}: side state {state:?} leaves an input open");
+    if goal.len() != inputs.len() {
+        bail!("{label}: the goal names a pin that is not an input");
     }
 
-    // Breadth first from every DC start, in ascending order of vectors
     let mut parent: HashMap<(u32, State), Option<(u32, State)>> = HashMap::new();
     let mut queue = VecDeque::new();
     for mask in 0..(1u32 << inputs.len()) {
@@ -259,28 +306,15 @@ pub fn stimulus(cell: &CellDescription, arc: &ArcDescription, state: &SideState,
         }
     }
     while let Some((mask, current)) = queue.pop_front() {
-        if mask == goal {
-            let before = mask_levels(&inputs, mask);
-            let after = mask_levels(&inputs, mask ^ (1 << related_bit));
-            let next = storage.step(kind, &before, &after, current)?;
-            let output_before = cell.output_with_state(&arc.pin, &before, Some(current))?;
-            let output_after = cell.output_with_state(&arc.pin, &after, Some(next))?;
-            if output_before != output_after {
-                let mut masks = vec![mask];
-                let mut node = (mask, current);
-                while let Some(Some(previous)) = parent.get(&node) {
-                    masks.push(previous.0);
-                    node = *previous;
-                }
-                masks.reverse();
-                return Ok(Stimulus {
-                    vectors: masks.into_iter().map(|mask| mask_levels(&inputs, mask)).collect(),
-                    related: arc.related_pin.clone(),
-                    related_rises,
-                    output_before,
-                    output_after,
-                });
+        if mask == goal_mask && accept(current)? {
+            let mut masks = vec![mask];
+            let mut node = (mask, current);
+            while let Some(Some(previous)) = parent.get(&node) {
+                masks.push(previous.0);
+                node = *previous;
             }
+            masks.reverse();
+            return Ok(Some((masks.into_iter().map(|mask| mask_levels(&inputs, mask)).collect(), current)));
         }
         for bit in 0..inputs.len() {
             let next_mask = mask ^ (1 << bit);
@@ -291,10 +325,191 @@ pub fn stimulus(cell: &CellDescription, arc: &ArcDescription, state: &SideState,
             }
         }
     }
-    bail!(
-        "{label}: with side state {state:?} no sequence makes a {} edge of {} switch {}",
-        if related_rises { "rising" } else { "falling" },
-        arc.related_pin,
-        arc.pin
-    )
+    Ok(None)
+}
+
+// ---------------------------------------------------------------------------
+// Constraint checks
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CheckKind {
+    Setup,
+    Hold,
+    Recovery,
+    Removal,
+    NonSeqSetup,
+    NonSeqHold,
+    PulseWidth,
+}
+
+impl CheckKind {
+    // Kind and the related edge (rising for *_rising); a pulse has none
+    pub fn of(timing_type: &str) -> Result<(CheckKind, Option<bool>)> {
+        let (kind, edge) = match timing_type {
+            "min_pulse_width" => return Ok((CheckKind::PulseWidth, None)),
+            other => other.rsplit_once('_').with_context(|| format!("timing_type '{other}' is not characterised"))?,
+        };
+        let rises = match edge {
+            "rising" => true,
+            "falling" => false,
+            _ => bail!("timing_type '{timing_type}' is not characterised"),
+        };
+        let kind = match kind {
+            "setup" => CheckKind::Setup,
+            "hold" => CheckKind::Hold,
+            "recovery" => CheckKind::Recovery,
+            "removal" => CheckKind::Removal,
+            "non_seq_setup" => CheckKind::NonSeqSetup,
+            "non_seq_hold" => CheckKind::NonSeqHold,
+            _ => bail!("timing_type '{timing_type}' is not characterised"),
+        };
+        Ok((kind, Some(rises)))
+    }
+
+    // The constrained edge comes first when the check passes
+    pub fn constrained_first(self) -> bool {
+        matches!(self, CheckKind::Setup | CheckKind::Recovery | CheckKind::NonSeqSetup | CheckKind::PulseWidth)
+    }
+
+    // Removal and non-sequential hold pass when the output keeps its level;
+    // every other check passes when the output takes a new one.
+    pub fn switches(self) -> bool {
+        !matches!(self, CheckKind::Removal | CheckKind::NonSeqHold)
+    }
+}
+
+// Edge whose threshold crossing starts the output edge of a passing check
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Launch {
+    Constrained,
+    Related,
+    PulseEnd,
+}
+
+// Vectors up to the constrained and related edges, and the output that a
+// passing offset gives. For a pulse the related edge is the pulse's end.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintStimulus {
+    pub kind: CheckKind,
+    pub pin: String,
+    pub related: String,
+    pub constrained_rises: bool,
+    pub related_rises: bool,
+    pub vectors: Vec<Levels>,
+    pub output: String,
+    pub output_before: bool,
+    pub output_pass: bool,
+    pub launch: Option<Launch>,
+}
+
+fn with_level(levels: &Levels, pin: &str, level: bool) -> Levels {
+    let mut out = levels.clone();
+    out.insert(pin.to_string(), level);
+    out
+}
+
+// Output that follows the first state variable (Q)
+pub fn stored_output(cell: &CellDescription) -> Result<String> {
+    let (storage, _) = cell.storage().with_context(|| format!("{}: no ff or latch group", cell.name))?;
+    let outputs: Vec<&str> = cell
+        .outputs()
+        .into_iter()
+        .filter(|pin| pin.function.as_deref().map(str::trim) == Some(storage.variables[0].as_str()))
+        .map(|pin| pin.name.as_str())
+        .collect();
+    match outputs.as_slice() {
+        [one] => Ok(one.to_string()),
+        _ => bail!("{}: no single output whose function is {}", cell.name, storage.variables[0]),
+    }
+}
+
+// The constrained edges whose check the ff or latch group decides: a passing
+// and a failing offset end in different output levels, and the output starts
+// at the level that the check's rule needs.
+pub fn constraint_edges(cell: &CellDescription, constraint: &ConstraintDescription, state: &SideState) -> Result<Vec<bool>> {
+    let mut edges = Vec::new();
+    for rises in [true, false] {
+        if constraint_stimulus(cell, constraint, state, rises)?.is_some() {
+            edges.push(rises);
+        }
+    }
+    if edges.is_empty() {
+        bail!("with side state {state:?} no edge of {} gives a check that passes and fails with different outputs", constraint.pin);
+    }
+    Ok(edges)
+}
+
+pub fn constraint_stimulus(
+    cell: &CellDescription,
+    constraint: &ConstraintDescription,
+    state: &SideState,
+    constrained_rises: bool,
+) -> Result<Option<ConstraintStimulus>> {
+    let (storage, kind) = cell.storage().with_context(|| format!("{}: no ff or latch group", cell.name))?;
+    let (check, related_edge) = CheckKind::of(&constraint.timing_type)?;
+    let output = stored_output(cell)?;
+    let pin = constraint.pin.as_str();
+    let related = constraint.related_pin.as_str();
+
+    // Levels before, between and after the two edges, in passing order
+    let mut start: Levels = state.iter().map(|(name, level)| (name.clone(), *level == 1)).collect();
+    start.insert(pin.to_string(), !constrained_rises);
+    let related_rises = related_edge.unwrap_or(!constrained_rises);
+    if check != CheckKind::PulseWidth {
+        start.insert(related.to_string(), !related_rises);
+    }
+    let (first, second) = match check {
+        CheckKind::PulseWidth => ((pin, constrained_rises), (pin, !constrained_rises)),
+        _ if check.constrained_first() => ((pin, constrained_rises), (related, related_rises)),
+        _ => ((related, related_rises), (pin, constrained_rises)),
+    };
+    let middle = with_level(&start, first.0, first.1);
+    let end = with_level(&middle, second.0, second.1);
+
+    let candidates = match storage.settled(kind, &start)? {
+        Some(forced) => vec![forced],
+        None => vec![State::holding(false), State::holding(true)],
+    };
+    for before in candidates {
+        let between = storage.step(kind, &start, &middle, before)?;
+        let passed = storage.step(kind, &middle, &end, between)?;
+        let failed = match check {
+            CheckKind::PulseWidth => before,
+            _ => {
+                let swapped = with_level(&start, second.0, second.1);
+                let state = storage.step(kind, &start, &swapped, before)?;
+                storage.step(kind, &swapped, &end, state)?
+            }
+        };
+        let output_before = cell.output_with_state(&output, &start, Some(before))?;
+        let output_pass = cell.output_with_state(&output, &end, Some(passed))?;
+        let output_fail = cell.output_with_state(&output, &end, Some(failed))?;
+        if output_pass == output_fail || (output_before != output_pass) != check.switches() {
+            continue;
+        }
+        let first_launches = cell.output_with_state(&output, &middle, Some(between))? == output_pass;
+        let launcher = if first_launches { first.0 } else { second.0 };
+        let launch = match check {
+            _ if !check.switches() => None,
+            CheckKind::PulseWidth if first_launches => Some(Launch::Constrained),
+            CheckKind::PulseWidth => Some(Launch::PulseEnd),
+            _ if launcher == pin => Some(Launch::Constrained),
+            _ => Some(Launch::Related),
+        };
+        let Some((vectors, _)) = search(cell, &start, |found| Ok(found == before))? else { continue };
+        return Ok(Some(ConstraintStimulus {
+            kind: check,
+            pin: pin.to_string(),
+            related: related.to_string(),
+            constrained_rises,
+            related_rises,
+            vectors,
+            output,
+            output_before,
+            output_pass,
+            launch,
+        }));
+    }
+    Ok(None)
 }

@@ -3,49 +3,22 @@
 // ---------------------------------------------------------------------------
 
 use btikit::cells::{CellDescription, evaluate};
-use btikit::char::deck::{Bench, capacitance_values, delay_values, session_order};
+use btikit::char::deck::{capacitance_values, delay_values, session_order};
 use btikit::char::grid::{Check, GridIndex, Place, choose_splits};
 use btikit::char::table::{bilinear, error_limit, error_ratio, slowest};
 use btikit::char::{Edge, Thresholds};
-use btikit::kit::{Kit, corner};
-use btikit::model::{Header, Table, Unit};
+use btikit::kit::Kit;
+use btikit::model::{Header, Table};
 use btikit::runner::{Runner, parse_log};
+mod common;
+
+use common::{bench_of, header, kit_cell, kit_header, kit_netlist};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 // ---------------------------------------------------------------------------
 // Helpers
 // ---------------------------------------------------------------------------
-
-fn unit(text: &str, si: f64) -> Unit {
-    Unit { text: text.to_string(), si }
-}
-
-// Thresholds in percent: input rise, input fall, output rise, output fall,
-// slew lower and upper on rise, slew lower and upper on fall, and the derate
-fn header(levels: [f64; 8], derate: f64) -> Header {
-    Header {
-        input_threshold_pct_rise: levels[0],
-        input_threshold_pct_fall: levels[1],
-        output_threshold_pct_rise: levels[2],
-        output_threshold_pct_fall: levels[3],
-        slew_lower_threshold_pct_rise: levels[4],
-        slew_upper_threshold_pct_rise: levels[5],
-        slew_lower_threshold_pct_fall: levels[6],
-        slew_upper_threshold_pct_fall: levels[7],
-        slew_derate_from_library: derate,
-        time_unit: unit("1ns", 1e-9),
-        capacitive_load_unit: unit("1pf", 1e-12),
-        voltage_unit: unit("1V", 1.0),
-        current_unit: unit("1uA", 1e-6),
-        leakage_power_unit: unit("1pW", 1e-12),
-        pulling_resistance_unit: unit("1kohm", 1e3),
-    }
-}
-
-fn kit_header() -> Header {
-    header([50.0, 50.0, 50.0, 50.0, 20.0, 80.0, 20.0, 80.0], 1.0)
-}
 
 // Unequal on every edge, so that a swapped edge or threshold shows
 fn uneven_header() -> Header {
@@ -54,25 +27,6 @@ fn uneven_header() -> Header {
 
 fn case(name: &str) -> PathBuf {
     Path::new("tests/cases/char").join(name)
-}
-
-fn kit_cell(cell: &str) -> CellDescription {
-    CellDescription::load(Path::new("cells"), cell).unwrap()
-}
-
-fn bench_of(netlist: &Path, description: &CellDescription) -> Bench {
-    let kit = Kit::from_env().unwrap();
-    Bench::new(&kit, &corner("typ_1p20V_25C").unwrap(), netlist, description).unwrap()
-}
-
-// Kit netlist of one cell, written as btikit char writes it
-fn kit_netlist(folder: &Path, cell: &str) -> PathBuf {
-    let kit = Kit::from_env().unwrap();
-    let corner = corner("typ_1p20V_25C").unwrap();
-    let text = btikit::cells::netlist_text(&kit, &corner, cell, None).unwrap();
-    let path = folder.join(format!("{cell}.sp"));
-    std::fs::write(&path, text).unwrap();
-    path
 }
 
 fn close(value: f64, expected: f64, share: f64) -> bool {

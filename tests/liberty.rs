@@ -6,8 +6,9 @@ use btikit::header::read_header;
 use btikit::kit::{Kit, corner};
 use btikit::lef::cell_area;
 use btikit::liberty::{number, write_library};
-use btikit::model::{CellModel, Header, PinModel, StorageModel, Table, TimingArc, Unit};
+use btikit::model::{CellModel, ConstraintArc, Header, PinModel, StorageModel, Table, TimingArc, Unit};
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 // ---------------------------------------------------------------------------
 // Models and headers
@@ -57,6 +58,7 @@ fn input(name: &str, rise: f64, fall: f64) -> PinModel {
         max_capacitance:  None,
         max_transition:   None,
         timing:           Vec::new(),
+        constraints:      Vec::new(),
     }
 }
 
@@ -70,6 +72,7 @@ fn output(name: &str, function: &str, timing: Vec<TimingArc>) -> PinModel {
         max_capacitance:  None,
         max_transition:   None,
         timing,
+        constraints:      Vec::new(),
     }
 }
 
@@ -575,4 +578,211 @@ fn storage_faults_are_refused() {
     let mut empty = flop();
     empty.storage.as_mut().unwrap().attributes.clear();
     assert!(refused(&[empty]).contains("no attribute"));
+}
+
+// ---------------------------------------------------------------------------
+// Constraint groups
+// ---------------------------------------------------------------------------
+
+// Index_1 is the data transition and index_2 the clock transition. Entry
+// [i][j] is base + 10 i + j picoseconds, so a low base gives negative values.
+fn constraint_table(base: f64) -> Table {
+    Table {
+        index_1: vec![0.1e-9, 0.4e-9],
+        index_2: vec![0.05e-9, 0.2e-9, 0.8e-9],
+        values: (0..2)
+            .map(|i| (0..3).map(|j| (base + 10.0 * i as f64 + j as f64) * 1e-12).collect())
+            .collect(),
+    }
+}
+
+fn pulse_table(base: f64) -> Table {
+    Table {
+        index_1: vec![0.1e-9, 0.4e-9, 1.2e-9],
+        index_2: Vec::new(),
+        values: vec![vec![base * 1e-12], vec![(base + 15.0) * 1e-12], vec![(base + 50.0) * 1e-12]],
+    }
+}
+
+fn constraint(related_pin: &str, timing_type: &str, rise: Option<Table>, fall: Option<Table>) -> ConstraintArc {
+    ConstraintArc {
+        related_pin:     related_pin.to_string(),
+        timing_type:     timing_type.to_string(),
+        rise_constraint: rise,
+        fall_constraint: fall,
+    }
+}
+
+// Setup on D and the clock pulse width on C
+fn checked_flop() -> CellModel {
+    let mut cell = flop();
+    cell.pins[0].constraints.push(constraint("C", "min_pulse_width", Some(pulse_table(80.0)), Some(pulse_table(70.0))));
+    cell.pins[1].constraints.push(constraint("C", "setup_rising", Some(constraint_table(-12.0)), Some(constraint_table(30.0))));
+    cell
+}
+
+#[test]
+fn constraint_groups_in_nanoseconds() {
+    let text = written(&kit_header(), &[checked_flop()]);
+
+    let template = group(&text, "lu_table_template (constraint_template_2x3)");
+    assert_eq!(attribute(template, "variable_1"), "constrained_pin_transition");
+    assert_eq!(attribute(template, "variable_2"), "related_pin_transition");
+    assert_eq!(lists(template, "index_1"), texts(&[&["0.1", "0.4"]]));
+    assert_eq!(lists(template, "index_2"), texts(&[&["0.05", "0.2", "0.8"]]));
+    let pulse_template = group(&text, "lu_table_template (mpw_template_3)");
+    assert_eq!(attribute(pulse_template, "variable_1"), "constrained_pin_transition");
+    assert!(!pulse_template.contains("variable_2") && !pulse_template.contains("index_2"), "{pulse_template}");
+    assert_eq!(lists(pulse_template, "index_1"), texts(&[&["0.1", "0.4", "1.2"]]));
+    let delay_template = text.find("lu_table_template (delay_template_2x3)").unwrap();
+    assert!(delay_template < text.find("constraint_template_2x3").unwrap());
+    assert!(text.find("constraint_template_2x3").unwrap() < text.find("mpw_template_3").unwrap());
+
+    let setup = group(group(&text, "pin (D)"), "timing");
+    assert_eq!(attribute(setup, "related_pin"), "\"C\"");
+    assert_eq!(attribute(setup, "timing_type"), "setup_rising");
+    assert!(!setup.contains("timing_sense"), "{setup}");
+    let rise = group(setup, "rise_constraint (constraint_template_2x3)");
+    assert_eq!(lists(rise, "index_1"), texts(&[&["0.1", "0.4"]]));
+    assert_eq!(lists(rise, "index_2"), texts(&[&["0.05", "0.2", "0.8"]]));
+    assert_eq!(lists(rise, "values"), texts(&[&["-0.012", "-0.011", "-0.01"], &["-0.002", "-0.001", "0"]]));
+    assert!(rise.contains("values (\"-0.012, -0.011, -0.01\", \\\n"), "{rise}");
+    let fall = group(setup, "fall_constraint (constraint_template_2x3)");
+    assert_eq!(lists(fall, "values"), texts(&[&["0.03", "0.031", "0.032"], &["0.04", "0.041", "0.042"]]));
+
+    let pulse = group(group(&text, "pin (C)"), "timing");
+    assert_eq!(attribute(pulse, "related_pin"), "\"C\"");
+    assert_eq!(attribute(pulse, "timing_type"), "min_pulse_width");
+    assert!(!pulse.contains("timing_sense") && !pulse.contains("index_2"), "{pulse}");
+    let rise = group(pulse, "rise_constraint (mpw_template_3)");
+    assert_eq!(lists(rise, "index_1"), texts(&[&["0.1", "0.4", "1.2"]]));
+    assert_eq!(lists(rise, "values"), texts(&[&["0.08", "0.095", "0.13"]]));
+    assert_eq!(lists(group(pulse, "fall_constraint"), "values"), texts(&[&["0.07", "0.085", "0.12"]]));
+}
+
+#[test]
+fn constraint_groups_in_picoseconds() {
+    let text = written(&case_header(), &[checked_flop()]);
+
+    let template = group(&text, "lu_table_template (constraint_template_2x3)");
+    assert_eq!(lists(template, "index_1"), texts(&[&["100", "400"]]));
+    assert_eq!(lists(template, "index_2"), texts(&[&["50", "200", "800"]]));
+    assert_eq!(lists(group(&text, "lu_table_template (mpw_template_3)"), "index_1"), texts(&[&["100", "400", "1200"]]));
+
+    let rise = group(group(&text, "pin (D)"), "rise_constraint");
+    assert_eq!(lists(rise, "index_2"), texts(&[&["50", "200", "800"]]));
+    assert_eq!(lists(rise, "values"), texts(&[&["-12", "-11", "-10"], &["-2", "-1", "0"]]));
+    let pulse = group(group(&text, "pin (C)"), "rise_constraint");
+    assert_eq!(lists(pulse, "values"), texts(&[&["80", "95", "130"]]));
+}
+
+// OpenSTA warns of a template axis it does not know and lists the setup and
+// width arcs it made from the groups
+#[test]
+fn constraint_library_is_read_by_opensta() {
+    let folder = tempfile::tempdir().unwrap();
+    let text = write(folder.path(), &kit_header(), &[checked_flop()]).unwrap();
+    assert!(liberty_io::read_liberty_chars(text.chars()).unwrap().find_cell("case_flop").is_some());
+
+    let script = folder.path().join("read.tcl");
+    std::fs::write(
+        &script,
+        format!("read_liberty {}\nreport_lib_cell case_flop\n", folder.path().join("case.lib").display()),
+    )
+    .unwrap();
+    let output = Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(&script).output().unwrap();
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{log}");
+    assert!(!log.contains("Warning") && !log.contains("Error"), "{log}");
+    assert!(log.contains("C -> D\n  setup") && log.contains("C -> C\n  width"), "{log}");
+}
+
+#[test]
+fn unknown_constraint_type_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints[0].timing_type = "setup".to_string();
+    let error = refused(&[cell]);
+    assert!(error.contains("timing_type 'setup' is none of"), "{error}");
+}
+
+#[test]
+fn constraint_related_to_no_pin_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints[0].related_pin = "CK".to_string();
+    let error = refused(&[cell]);
+    assert!(error.contains("'CK' is no pin of the cell"), "{error}");
+}
+
+#[test]
+fn setup_related_to_its_own_pin_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints[0].related_pin = "D".to_string();
+    let error = refused(&[cell]);
+    assert!(error.contains("setup_rising group is the pin itself"), "{error}");
+}
+
+#[test]
+fn pulse_width_related_to_another_pin_fails() {
+    let mut cell = checked_flop();
+    cell.pins[0].constraints[0].related_pin = "D".to_string();
+    let error = refused(&[cell]);
+    assert!(error.contains("min_pulse_width group is not the pin itself"), "{error}");
+}
+
+#[test]
+fn constraint_group_without_table_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints.push(constraint("C", "hold_rising", None, None));
+    let error = refused(&[cell]);
+    assert!(error.contains("hold_rising constraint from C") && error.contains("no table"), "{error}");
+}
+
+#[test]
+fn two_dimensional_pulse_width_table_fails() {
+    let mut cell = checked_flop();
+    cell.pins[0].constraints[0].fall_constraint = Some(constraint_table(70.0));
+    let error = refused(&[cell]);
+    assert!(error.contains("fall_constraint") && error.contains("one-dimensional"), "{error}");
+}
+
+#[test]
+fn one_dimensional_setup_table_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints[0].rise_constraint = Some(pulse_table(10.0));
+    let error = refused(&[cell]);
+    assert!(error.contains("rise_constraint") && error.contains("index_2 is empty"), "{error}");
+}
+
+#[test]
+fn constraint_row_of_the_wrong_length_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints[0].fall_constraint.as_mut().unwrap().values[1].pop();
+    let error = refused(&[cell]);
+    assert!(error.contains("fall_constraint") && error.contains("points of index_2"), "{error}");
+
+    let mut cell = checked_flop();
+    cell.pins[0].constraints[0].rise_constraint.as_mut().unwrap().values[2].push(140e-12);
+    let error = refused(&[cell]);
+    assert!(error.contains("rise_constraint") && error.contains("values, not one"), "{error}");
+}
+
+#[test]
+fn constraint_index_out_of_order_fails() {
+    let mut cell = checked_flop();
+    cell.pins[1].constraints[0].rise_constraint.as_mut().unwrap().index_2 = vec![0.05e-9, 0.8e-9, 0.2e-9];
+    let error = refused(&[cell]);
+    assert!(error.contains("rise_constraint") && error.contains("index_2 is not strictly increasing"), "{error}");
+
+    let mut cell = checked_flop();
+    cell.pins[0].constraints[0].fall_constraint.as_mut().unwrap().index_1[0] = -0.1e-9;
+    let error = refused(&[cell]);
+    assert!(error.contains("fall_constraint") && error.contains("index_1 holds a value"), "{error}");
+}
+
+#[test]
+fn constraint_on_an_output_fails() {
+    let mut cell = checked_flop();
+    cell.pins[3].constraints.push(constraint("C", "hold_rising", Some(constraint_table(5.0)), None));
+    let error = refused(&[cell]);
+    assert!(error.contains("pin Q") && error.contains("output pin takes no constraint group"), "{error}");
 }

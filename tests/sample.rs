@@ -31,16 +31,21 @@ fn cells_of(text: &str) -> Vec<String> {
 }
 
 // A cell group split into its text without timing groups and the timing
-// groups themselves
-fn split_timing(group: &str) -> Result<(String, Vec<String>), String> {
+// groups themselves, each with the pin that holds it
+fn split_timing(group: &str) -> Result<(String, Vec<(String, String)>), String> {
     let mut rest = String::new();
     let mut timings = Vec::new();
-    let mut remaining = group;
-    while let Some(start) = remaining.find("timing () {") {
-        rest.push_str(&remaining[..start]);
+    let mut position = 0;
+    while let Some(found) = group[position..].find("timing () {") {
+        let start = position + found;
+        rest.push_str(&group[position..start]);
+        let pin = group[..start]
+            .rfind("pin (")
+            .map(|at| group[at + 5..].split(')').next().unwrap_or("").to_string())
+            .ok_or("a timing group lies outside a pin")?;
         let mut depth = 0usize;
         let mut end = None;
-        for (offset, character) in remaining[start..].char_indices() {
+        for (offset, character) in group[start..].char_indices() {
             match character {
                 '{' => depth += 1,
                 '}' => {
@@ -54,16 +59,23 @@ fn split_timing(group: &str) -> Result<(String, Vec<String>), String> {
             }
         }
         let end = end.ok_or("a timing group is not closed")?;
-        timings.push(remaining[start..end].to_string());
-        remaining = &remaining[end..];
+        timings.push((pin, group[start..end].to_string()));
+        position = end;
     }
-    rest.push_str(remaining);
+    rest.push_str(&group[position..]);
     Ok((rest, timings))
 }
 
-// Sample entries of the Makefile: a cell whole, or CELL:PIN for its arcs from
-// PIN only
-fn sample_entries() -> Vec<(String, Option<String>)> {
+// What a sample entry keeps of its cell: the delay arcs from a pin, or one
+// constrained edge (TIMING_TYPE.PIN.EDGE) of a constraint
+#[derive(Clone, Debug, PartialEq)]
+enum Selector {
+    Arcs(String),
+    Constraint { timing_type: String, pin: String, edge: String },
+}
+
+// Sample entries of the Makefile: a cell whole, or CELL:SELECTOR[:SELECTOR...]
+fn sample_entries() -> Vec<(String, Option<Vec<Selector>>)> {
     let makefile = std::fs::read_to_string("Makefile").expect("Makefile");
     let line = makefile.lines().find(|line| line.starts_with("SAMPLE ")).expect("SAMPLE line");
     line.split(":=")
@@ -71,24 +83,78 @@ fn sample_entries() -> Vec<(String, Option<String>)> {
         .expect("SAMPLE value")
         .split_whitespace()
         .map(|entry| match entry.split_once(':') {
-            Some((cell, pin)) => (cell.to_string(), Some(pin.to_string())),
+            Some((cell, selection)) => (cell.to_string(), Some(selection.split(':').map(selector).collect())),
             None => (entry.to_string(), None),
         })
         .collect()
 }
 
+fn selector(text: &str) -> Selector {
+    match text.split('.').collect::<Vec<&str>>().as_slice() {
+        [pin] => Selector::Arcs(pin.to_string()),
+        [timing_type, pin, edge] => Selector::Constraint { timing_type: timing_type.to_string(), pin: pin.to_string(), edge: edge.to_string() },
+        _ => panic!("sample selector '{text}'"),
+    }
+}
+
+// Table block of a timing group, from its opening line to its brace
+fn without_table(timing: &str, table: &str) -> String {
+    let Some(start) = timing.find(&format!("{table} (")) else { return timing.to_string() };
+    let line_start = timing[..start].rfind('\n').map_or(start, |at| at + 1);
+    let mut depth = 0usize;
+    for (offset, character) in timing[start..].char_indices() {
+        match character {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    let end = start + offset + 1;
+                    let end = if timing[end..].starts_with('\n') { end + 1 } else { end };
+                    return format!("{}{}", &timing[..line_start], &timing[end..]);
+                }
+            }
+            _ => {}
+        }
+    }
+    timing.to_string()
+}
+
+// The full cell's timing groups that the selectors keep, as the sample must
+// hold them
+fn selected(timings: Vec<(String, String)>, selectors: &[Selector]) -> Vec<(String, String)> {
+    let mut out = Vec::new();
+    for (pin, timing) in timings {
+        let constraint = timing.contains("_constraint (");
+        for selector in selectors {
+            match selector {
+                Selector::Arcs(related) if !constraint && timing.contains(&format!("related_pin : \"{related}\" ;")) => {
+                    out.push((pin.clone(), timing.clone()));
+                }
+                Selector::Constraint { timing_type, pin: constrained, edge }
+                    if constraint && *constrained == pin && timing.contains(&format!("timing_type : {timing_type} ;")) =>
+                {
+                    let other = if edge == "rise" { "fall_constraint" } else { "rise_constraint" };
+                    out.push((pin.clone(), without_table(&timing, other)));
+                }
+                _ => {}
+            }
+        }
+    }
+    out
+}
+
 // Cells of the sample whose group differs from, or is missing in, the full
-// corner. A cell sampled whole must equal the full one. A cell sampled for the
-// arcs of one pin must hold exactly the full cell's timing groups from that
-// pin, in order, and equal it in all else.
-fn differing_cells(sample: &str, full: &str, entries: &[(String, Option<String>)]) -> Result<Vec<String>, String> {
+// corner. A cell sampled whole must equal the full one. A sampled cell must
+// hold exactly the full cell's timing groups that its selectors keep, in
+// order, and equal it in all else.
+fn differing_cells(sample: &str, full: &str, entries: &[(String, Option<Vec<Selector>>)]) -> Result<Vec<String>, String> {
     let cells = cells_of(sample);
     if cells.is_empty() {
         return Err("the sample holds no cell".to_string());
     }
     let mut differing = Vec::new();
     for cell in cells {
-        let related = entries
+        let selectors = entries
             .iter()
             .find(|(name, _)| *name == cell)
             .ok_or_else(|| format!("{cell} is in the sample but not in its list"))?
@@ -99,17 +165,14 @@ fn differing_cells(sample: &str, full: &str, entries: &[(String, Option<String>)
             differing.push(cell);
             continue;
         };
-        let same = match related {
+        let same = match selectors {
             None => sampled == whole,
-            Some(pin) => {
+            Some(selectors) => {
                 let (sampled_rest, sampled_timings) = split_timing(&sampled)?;
                 let (whole_rest, whole_timings) = split_timing(&whole)?;
-                let from_pin: Vec<String> = whole_timings
-                    .into_iter()
-                    .filter(|timing| timing.contains(&format!("related_pin : \"{pin}\" ;")))
-                    .collect();
+                let kept = selected(whole_timings, &selectors);
                 let strip = |text: &str| text.lines().filter(|line| !line.trim().is_empty()).collect::<Vec<_>>().join("\n");
-                !from_pin.is_empty() && sampled_timings == from_pin && strip(&sampled_rest) == strip(&whole_rest)
+                !kept.is_empty() && sampled_timings == kept && strip(&sampled_rest) == strip(&whole_rest)
             }
         };
         if !same {
@@ -166,12 +229,12 @@ fn changed_or_missing_cell_is_found() {
     // A whole cell with one timing group left out
     let nand = cell_group(&sample, "sg13g2_nand2_1").unwrap();
     let (_, timings) = split_timing(&nand).unwrap();
-    let shorter = sample.replace(&timings[1], "");
+    let shorter = sample.replace(&timings[1].1, "");
     assert_eq!(differing_cells(&shorter, &full, &entries).unwrap(), vec!["sg13g2_nand2_1".to_string()]);
 
     // A flip-flop sampled for its clock arcs, against the whole cell
     let flop = "library (x) {\n  cell (f) {\n    pin (Q) {\n      timing () {\n        related_pin : \"CLK\" ;\n      }\n      timing () {\n        related_pin : \"RESET_B\" ;\n      }\n    }\n  }\n}\n";
-    let clock = [("f".to_string(), Some("CLK".to_string()))];
+    let clock = [("f".to_string(), Some(vec![Selector::Arcs("CLK".to_string())]))];
     let clock_only = flop.replace("      timing () {\n        related_pin : \"RESET_B\" ;\n      }\n", "");
     assert_eq!(differing_cells(&clock_only, flop, &clock).unwrap(), Vec::<String>::new());
     let reset_only = flop.replace("      timing () {\n        related_pin : \"CLK\" ;\n      }\n", "");
@@ -179,5 +242,23 @@ fn changed_or_missing_cell_is_found() {
     assert_eq!(differing_cells(flop, flop, &clock).unwrap(), vec!["f".to_string()]);
     let changed_arc = clock_only.replace("\"CLK\"", "\"D\"");
     assert_eq!(differing_cells(&changed_arc, flop, &clock).unwrap(), vec!["f".to_string()]);
-    assert!(differing_cells("library (x) {\n  cell (f) {\n    timing () {\n", flop, &clock).is_err());
+    assert!(differing_cells("library (x) {\n  cell (f) {\n    pin (Q) {\n      timing () {\n", flop, &clock).is_err());
+}
+
+// A flip-flop sampled for one edge of its setup: the full group less its
+// other table; a sample that keeps both tables or names the wrong edge differs
+#[test]
+fn sampled_constraint_edge_is_found() {
+    let setup = "      timing () {\n        related_pin : \"CLK\" ;\n        timing_type : setup_rising ;\n        rise_constraint (t) {\n          values (\"1\") ;\n        }\n        fall_constraint (t) {\n          values (\"2\") ;\n        }\n      }\n";
+    let arc = "      timing () {\n        related_pin : \"CLK\" ;\n        timing_sense : non_unate ;\n      }\n";
+    let full = format!("library (x) {{\n  cell (f) {{\n    pin (D) {{\n{setup}    }}\n    pin (Q) {{\n{arc}    }}\n  }}\n}}\n");
+    let entries = [(
+        "f".to_string(),
+        Some(vec![Selector::Arcs("CLK".to_string()), selector("setup_rising.D.rise")]),
+    )];
+    let rise_only = full.replace("        fall_constraint (t) {\n          values (\"2\") ;\n        }\n", "");
+    assert_eq!(differing_cells(&rise_only, &full, &entries).unwrap(), Vec::<String>::new());
+    assert_eq!(differing_cells(&full, &full, &entries).unwrap(), vec!["f".to_string()]);
+    let fall_only = full.replace("        rise_constraint (t) {\n          values (\"1\") ;\n        }\n", "");
+    assert_eq!(differing_cells(&fall_only, &full, &entries).unwrap(), vec!["f".to_string()]);
 }

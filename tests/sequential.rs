@@ -3,84 +3,21 @@
 // ---------------------------------------------------------------------------
 
 use btikit::cells::{CellDescription, SideState};
-use btikit::char::deck::Bench;
 use btikit::char::sequential::{SEQUENTIAL_RESULTS, sequential_values, timing};
 use btikit::char::sweep::{Kind, Sweep};
 use btikit::char::{Edge, Thresholds};
 use btikit::kit::{Kit, corner};
-use btikit::model::{Header, Unit};
-use btikit::runner::{Runner, parse_log};
+use btikit::runner::parse_log;
 use btikit::storage::{State, StorageKind, Stimulus, related_edges, stimulus};
+mod common;
+
+use common::{Rig, bench_of, kit_cell, kit_header, rig};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 // ---------------------------------------------------------------------------
 // Helpers
 // ---------------------------------------------------------------------------
-
-fn unit(text: &str, si: f64) -> Unit {
-    Unit { text: text.to_string(), si }
-}
-
-fn kit_header() -> Header {
-    Header {
-        input_threshold_pct_rise: 50.0,
-        input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0,
-        output_threshold_pct_fall: 50.0,
-        slew_lower_threshold_pct_rise: 20.0,
-        slew_upper_threshold_pct_rise: 80.0,
-        slew_lower_threshold_pct_fall: 20.0,
-        slew_upper_threshold_pct_fall: 80.0,
-        slew_derate_from_library: 1.0,
-        time_unit: unit("1ns", 1e-9),
-        capacitive_load_unit: unit("1pf", 1e-12),
-        voltage_unit: unit("1V", 1.0),
-        current_unit: unit("1uA", 1e-6),
-        leakage_power_unit: unit("1pW", 1e-12),
-        pulling_resistance_unit: unit("1kohm", 1e3),
-    }
-}
-
-fn kit_cell(cell: &str) -> CellDescription {
-    CellDescription::load(Path::new("cells"), cell).unwrap()
-}
-
-fn kit_netlist(folder: &Path, cell: &str) -> PathBuf {
-    let kit = Kit::from_env().unwrap();
-    let corner = corner("typ_1p20V_25C").unwrap();
-    let text = btikit::cells::netlist_text(&kit, &corner, cell, None).unwrap();
-    let path = folder.join(format!("{cell}.sp"));
-    std::fs::write(&path, text).unwrap();
-    path
-}
-
-fn bench_of(netlist: &Path, description: &CellDescription) -> Bench {
-    let kit = Kit::from_env().unwrap();
-    Bench::new(&kit, &corner("typ_1p20V_25C").unwrap(), netlist, description).unwrap()
-}
-
-// One kit cell at typ_1p20V_25C with its netlist, bench and a runner, in a
-// folder of its own, which a test must keep bound while it runs
-struct Rig {
-    _folder: tempfile::TempDir,
-    description: CellDescription,
-    netlist: PathBuf,
-    bench: Bench,
-    thresholds: Thresholds,
-    runner: Runner,
-}
-
-fn rig(cell: &str, workers: usize) -> Rig {
-    let kit = Kit::from_env().unwrap();
-    let folder = tempfile::tempdir().unwrap();
-    let description = kit_cell(cell);
-    let netlist = kit_netlist(folder.path(), cell);
-    let bench = bench_of(&netlist, &description);
-    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
-    let runner = Runner::new(&kit, folder.path().join("runs"), workers);
-    Rig { _folder: folder, description, netlist, bench, thresholds, runner }
-}
 
 fn levels(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
     pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()

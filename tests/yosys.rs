@@ -55,6 +55,7 @@ fn input(name: &str) -> PinModel {
         max_capacitance:  None,
         max_transition:   None,
         timing:           Vec::new(),
+        constraints:      Vec::new(),
     }
 }
 
@@ -69,6 +70,7 @@ fn gate(kit: &Kit, name: &str, inputs: &[&str], function: &str) -> CellModel {
         max_capacitance:  None,
         max_transition:   None,
         timing:           inputs.iter().map(|pin| arc(pin)).collect(),
+        constraints:      Vec::new(),
     });
     CellModel { name: name.to_string(), area: cell_area(&kit.stdcell_lef(), name).unwrap(), pins, storage: None }
 }

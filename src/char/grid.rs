@@ -70,7 +70,7 @@ struct IndexFile {
     output_load_ff: Vec<f64>,
 }
 
-fn transition_from_ps(ps: f64) -> f64 {
+pub(super) fn transition_from_ps(ps: f64) -> f64 {
     (ps * TRANSITION_STEPS_PER_PS).round() / TRANSITION_STEPS_PER_PS * 1e-12
 }
 
@@ -78,7 +78,7 @@ fn load_from_ff(ff: f64) -> f64 {
     (ff * LOAD_STEPS_PER_FF).round() / LOAD_STEPS_PER_FF * 1e-15
 }
 
-fn transition_ps(transition: f64) -> f64 {
+pub(super) fn transition_ps(transition: f64) -> f64 {
     (transition * 1e12 * TRANSITION_STEPS_PER_PS).round() / TRANSITION_STEPS_PER_PS
 }
 
@@ -90,7 +90,7 @@ fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
     (0..count).map(|k| first * (last / first).powf(k as f64 / (count - 1) as f64)).collect()
 }
 
-fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
+pub(super) fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     if axis.len() < 2 {
         bail!("{name} has {} points, at least 2 are needed", axis.len());
     }
@@ -160,7 +160,7 @@ impl GridIndex {
 }
 
 // Axis with the chosen intervals split at their middle, rounded by the given rule
-fn split(axis: &[f64], chosen: &[bool], round: fn(f64) -> f64, name: &str) -> Result<Vec<f64>> {
+pub(super) fn split(axis: &[f64], chosen: &[bool], round: fn(f64) -> f64, name: &str) -> Result<Vec<f64>> {
     let mut out = vec![axis[0]];
     for (i, pair) in axis.windows(2).enumerate() {
         if chosen[i] {
@@ -175,11 +175,11 @@ fn split(axis: &[f64], chosen: &[bool], round: fn(f64) -> f64, name: &str) -> Re
     Ok(out)
 }
 
-fn middles(axis: &[f64], round: fn(f64) -> f64) -> Vec<f64> {
+pub(super) fn middles(axis: &[f64], round: fn(f64) -> f64) -> Vec<f64> {
     axis.windows(2).map(|pair| round(0.5 * (pair[0] + pair[1]))).collect()
 }
 
-fn round_transition(transition: f64) -> f64 {
+pub(super) fn round_transition(transition: f64) -> f64 {
     transition_from_ps(transition * 1e12)
 }
 
@@ -187,7 +187,7 @@ fn round_load(load: f64) -> f64 {
     load_from_ff(load * 1e15)
 }
 
-fn union(first: &[f64], second: &[f64]) -> Vec<f64> {
+pub(super) fn union(first: &[f64], second: &[f64]) -> Vec<f64> {
     let mut all: Vec<f64> = first.iter().chain(second).copied().collect();
     all.sort_by(f64::total_cmp);
     all.dedup();

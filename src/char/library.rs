@@ -2,14 +2,16 @@
 // library.rs    cell benches and characterised cell models
 // ---------------------------------------------------------------------------
 
+use super::constraint::ConstraintSweep;
+use super::constraint_grid::ConstraintIndex;
 use super::deck::{Bench, capacitance_values};
 use super::grid::GridIndex;
 use super::sweep::{Kind, Sweep};
 use super::{Edge, Thresholds};
-use crate::cells::{CellDescription, write_netlists};
+use crate::cells::{CellDescription, ConstraintDescription, write_netlists};
 use crate::storage::StorageKind;
 use crate::kit::{Corner, Kit};
-use crate::model::{CellModel, PinModel, StorageModel, TimingArc};
+use crate::model::{CellModel, ConstraintArc, PinModel, StorageModel, TimingArc};
 use crate::netlist::ShiftFile;
 use crate::runner::Runner;
 use anyhow::{Context, Result, bail};
@@ -34,21 +36,54 @@ pub fn prepare(kit: &Kit, corner: &Corner, cell_folder: &Path, cells: &[String])
     for ((cell, name), path) in cells.iter().zip(&names).zip(paths) {
         let mut description = CellDescription::load(cell_folder, name)?;
 
-        // "cell:PIN" keeps the arcs from PIN only. An input whose side levels
-        // for capacitance came from a dropped arc keeps them.
-        if let Some((_, related)) = cell.split_once(':') {
-            let arcs = description.arcs.clone();
-            for pin in description.pins.iter_mut().filter(|pin| pin.direction == "input" && pin.capacitance_state.is_none()) {
-                pin.capacitance_state = arcs.iter().find(|arc| arc.related_pin == pin.name).map(|arc| arc.side_states[0].clone());
-            }
-            description.arcs.retain(|arc| arc.related_pin == related);
-            if description.arcs.is_empty() {
-                bail!("{name} has no arc from '{related}'");
-            }
+        // "cell:PIN" keeps the arcs from PIN only, and "cell:TYPE.PIN.EDGE" one
+        // constrained edge of a constraint; selectors are joined by colons. An
+        // input whose side levels for capacitance came from a dropped arc keeps them.
+        if let Some((_, selection)) = cell.split_once(':') {
+            select(&mut description, selection)?;
         }
         benches.push(Bench::new(kit, corner, &path, &description)?);
     }
     Ok(benches)
+}
+
+fn select(description: &mut CellDescription, selection: &str) -> Result<()> {
+    let name = description.name.clone();
+    let arcs = description.arcs.clone();
+    for pin in description.pins.iter_mut().filter(|pin| pin.direction == "input" && pin.capacitance_state.is_none()) {
+        pin.capacitance_state = arcs.iter().find(|arc| arc.related_pin == pin.name).map(|arc| arc.side_states[0].clone());
+    }
+    let mut related = Vec::new();
+    let mut constraints = Vec::new();
+    for selector in selection.split(':') {
+        match selector.split('.').collect::<Vec<&str>>().as_slice() {
+            [pin] => {
+                if !arcs.iter().any(|arc| arc.related_pin == *pin) {
+                    bail!("{name} has no arc from '{pin}'");
+                }
+                related.push(pin.to_string());
+            }
+            [timing_type, pin, edge @ ("rise" | "fall")] => {
+                let same = |constraint: &&mut ConstraintDescription| constraint.timing_type == *timing_type && constraint.pin == *pin;
+                if let Some(kept) = constraints.iter_mut().find(same) {
+                    kept.edges.push(edge.to_string());
+                    continue;
+                }
+                let mut found = description
+                    .constraints
+                    .iter()
+                    .find(|constraint| constraint.timing_type == *timing_type && constraint.pin == *pin)
+                    .with_context(|| format!("{name} has no {timing_type} constraint on '{pin}'"))?
+                    .clone();
+                found.edges = vec![edge.to_string()];
+                constraints.push(found);
+            }
+            _ => bail!("{name}: selector '{selector}' is neither a pin nor TIMING_TYPE.PIN.rise or .fall"),
+        }
+    }
+    description.arcs.retain(|arc| related.contains(&arc.related_pin));
+    description.constraints = constraints;
+    Ok(())
 }
 
 // ---------------------------------------------------------------------------
@@ -87,6 +122,7 @@ pub fn measure_capacitances(
 pub fn cell_models(
     sweep: &Sweep,
     index: &GridIndex,
+    constraints: Option<(&ConstraintSweep, &ConstraintIndex)>,
     capacitances: &BTreeMap<(String, String), (f64, f64)>,
     areas: &BTreeMap<String, f64>,
 ) -> Result<Vec<CellModel>> {
@@ -104,7 +140,26 @@ pub fn cell_models(
                 max_capacitance: None,
                 max_transition: None,
                 timing: Vec::new(),
+                constraints: Vec::new(),
             };
+            if let Some((constraint_sweep, constraint_index)) = constraints {
+                if constraint_sweep.benches[cell].cell.name != description.name {
+                    bail!("{}: the constraint sweep holds its cells in another order", description.name);
+                }
+                for (number, constraint) in description.constraints.iter().enumerate().filter(|(_, constraint)| constraint.pin == pin.name) {
+                    let mut model_arc = ConstraintArc {
+                        related_pin: constraint.related_pin.clone(),
+                        timing_type: constraint.timing_type.clone(),
+                        rise_constraint: None,
+                        fall_constraint: None,
+                    };
+                    for rises in constraint_sweep.edges(cell, number) {
+                        let table = constraint_sweep.table(cell, number, rises, &constraint_index.constrained, &constraint_index.related)?;
+                        *(if rises { &mut model_arc.rise_constraint } else { &mut model_arc.fall_constraint }) = Some(table);
+                    }
+                    model.constraints.push(model_arc);
+                }
+            }
             if pin.direction == "input" {
                 let (rise, fall) = capacitances
                     .get(&(description.name.clone(), pin.name.clone()))

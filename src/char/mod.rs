@@ -2,6 +2,8 @@
 // mod.rs    delay, slew and capacitance characterisation
 // ---------------------------------------------------------------------------
 
+pub mod constraint;
+pub mod constraint_grid;
 pub mod deck;
 pub mod grid;
 pub mod library;
@@ -23,6 +25,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 use sweep::Sweep;
+use constraint::ConstraintSweep;
+use constraint_grid::{CONSTRAINT_INDEX, ConstraintIndex, MAX_CONSTRAINT_ROUNDS, check_section, refine_constraints, section, with_section};
 
 pub const RUN_FOLDER: &str = "build/runs";
 
@@ -178,7 +182,13 @@ pub fn grid_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
     }
     let total = started.elapsed().as_secs_f64();
     let listed: Vec<(IndexGroup, &Refinement)> = refinements.iter().map(|(group, refinement)| (*group, refinement)).collect();
-    write_text(Path::new(GRID_REPORT), &report(&listed, corner.name, &command, total))?;
+    let mut text = report(&listed, corner.name, &command, total);
+    if let Ok(earlier) = std::fs::read_to_string(GRID_REPORT)
+        && let Some(position) = earlier.find(constraint_grid::CONSTRAINT_SECTION)
+    {
+        text = with_section(&text, &earlier[position..]);
+    }
+    write_text(Path::new(GRID_REPORT), &text)?;
 
     let mut misses = Vec::new();
     for (group, refinement) in &refinements {
@@ -228,11 +238,16 @@ pub fn grid_check_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<
 }
 
 // Characterises the cells on their group's index and writes the corner's library.
-pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, workers: usize) -> Result<()> {
+// Constraint tables are written for the constraints that a selector names,
+// and for every constraint of a whole cell only with --constraints.
+pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, constraints: bool, workers: usize) -> Result<()> {
     let started = Instant::now();
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
     let mut generator = format!("btikit char --corner {}", corner.name);
+    if constraints {
+        generator.push_str(" --constraints");
+    }
     if !cells.is_empty() {
         generator.push_str(&format!(" --cells {}", cells.join(" ")));
     }
@@ -246,18 +261,37 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
     let mut runs = 0;
     for (group, members) in grouped(&cells)? {
         let index = GridIndex::read(Path::new(group.file))?;
-        let benches = prepare(kit, corner, Path::new(CELL_DIR), &members)?;
+        let mut benches = prepare(kit, corner, Path::new(CELL_DIR), &members)?;
+        for (bench, member) in benches.iter_mut().zip(&members) {
+            if !constraints && !member.contains(':') {
+                bench.cell.constraints.clear();
+            }
+        }
         let capacitances = measure_capacitances(&benches, &thresholds, &runner)?;
         runs += capacitances.len();
         let mut sweep = Sweep::new(benches, thresholds.clone())?;
         sweep.measure(&runner, &index.transitions, &index.loads)?;
         runs += sweep.runs;
 
+        // Constraints of the cells that have any, on their own index
+        let constrained = sweep.benches.iter().any(|bench| !bench.cell.constraints.is_empty());
+        let mut constraint_sweep = None;
+        if constrained {
+            let constraint_index = ConstraintIndex::read(Path::new(CONSTRAINT_INDEX))?;
+            let constraint_started = Instant::now();
+            let mut measured = ConstraintSweep::new(sweep.benches.clone(), thresholds.clone())?;
+            measured.measure(&runner, &constraint_index.constrained, &constraint_index.related)?;
+            println!("constraints: {} ngspice sessions in {:.1} s", measured.runs, constraint_started.elapsed().as_secs_f64());
+            runs += measured.runs;
+            constraint_sweep = Some((measured, constraint_index));
+        }
+
         let mut areas = BTreeMap::new();
         for bench in &sweep.benches {
             areas.insert(bench.cell.name.clone(), cell_area(&kit.stdcell_lef(), &bench.cell.name)?);
         }
-        models.extend(cell_models(&sweep, &index, &capacitances, &areas)?);
+        let constraints = constraint_sweep.as_ref().map(|(measured, constraint_index)| (measured, constraint_index));
+        models.extend(cell_models(&sweep, &index, constraints, &capacitances, &areas)?);
     }
 
     // Cells in the order given
@@ -272,6 +306,98 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
         models.len(),
         started.elapsed().as_secs_f64()
     );
+    Ok(())
+}
+
+// Cells of the sequential group that carry constraints, or the given ones
+fn constrained_cells(given: &[String]) -> Result<Vec<String>> {
+    if !given.is_empty() {
+        return Ok(given.to_vec());
+    }
+    let mut cells = Vec::new();
+    for cell in described_cells(Path::new(CELL_DIR))? {
+        if !CellDescription::load(Path::new(CELL_DIR), &cell)?.constraints.is_empty() {
+            cells.push(cell);
+        }
+    }
+    if cells.is_empty() {
+        bail!("no cell in {CELL_DIR} describes a constraint");
+    }
+    Ok(cells)
+}
+
+// Refines the constraint index at one corner, writes it and its section of
+// the grid report
+pub fn grid_constraints_command(kit: &Kit, corner: &Corner, cells: &[String], rounds: usize, workers: usize) -> Result<()> {
+    let started = Instant::now();
+    let mut command = format!("btikit grid --constraints --corner {}", corner.name);
+    if rounds != MAX_CONSTRAINT_ROUNDS {
+        command.push_str(&format!(" --rounds {rounds}"));
+    }
+    if !cells.is_empty() {
+        command.push_str(&format!(" --cells {}", cells.join(" ")));
+    }
+    let header = read_header(&kit.typical_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join("grid_constraints"), workers);
+    let benches = prepare(kit, corner, Path::new(CELL_DIR), &constrained_cells(cells)?)?;
+    let mut sweep = ConstraintSweep::new(benches, thresholds)?;
+    let refinement = refine_constraints(&mut sweep, &runner, ConstraintIndex::initial(), rounds)?;
+    let total = started.elapsed().as_secs_f64();
+    let earlier = std::fs::read_to_string(GRID_REPORT).with_context(|| format!("reading {GRID_REPORT}; run btikit grid first"))?;
+    write_text(Path::new(GRID_REPORT), &with_section(&earlier, &section(&refinement, corner.name, &command, total)))?;
+    refinement.written().write(Path::new(CONSTRAINT_INDEX), corner.name, &command)?;
+    println!(
+        "constraints: {} by {} transitions written, {} ngspice sessions in {total:.1} s",
+        refinement.written().constrained.len(),
+        refinement.written().related.len(),
+        sweep.runs
+    );
+    if !refinement.converged {
+        let misses = refinement.checks.iter().filter(|check| check.ratio > 1.0).count();
+        println!("the last of {rounds} rounds missed at {misses} midpoints; the index written splits them once more and is not checked");
+    }
+    Ok(())
+}
+
+// Checks every midpoint of the written constraint index at a corner
+pub fn grid_constraints_check_command(kit: &Kit, corner: &Corner, cells: &[String], workers: usize) -> Result<()> {
+    let started = Instant::now();
+    let header = read_header(&kit.typical_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("grid_constraints_check_{}", corner.name)), workers);
+    let index = ConstraintIndex::read(Path::new(CONSTRAINT_INDEX))?;
+    let benches = prepare(kit, corner, Path::new(CELL_DIR), &constrained_cells(cells)?)?;
+    let mut sweep = ConstraintSweep::new(benches, thresholds)?;
+    let refinement = refine_constraints(&mut sweep, &runner, index, 1)?;
+    let mut missed = 0;
+    for check in &refinement.checks {
+        if check.ratio > 1.0 {
+            missed += 1;
+            println!(
+                "miss {} {} {} at {:.1} ps, {:.1} ps: simulated {:.3} ps, interpolated {:.3} ps",
+                check.cell, check.arc, check.table, check.transition * 1e12, check.load * 1e12, check.simulated * 1e12, check.interpolated * 1e12
+            );
+        }
+    }
+    let mut command = format!("btikit grid --constraints --check --corner {}", corner.name);
+    if !cells.is_empty() {
+        command.push_str(&format!(" --cells {}", cells.join(" ")));
+    }
+    let earlier = std::fs::read_to_string(GRID_REPORT).with_context(|| format!("reading {GRID_REPORT}"))?;
+    write_text(Path::new(GRID_REPORT), &check_section(&earlier, &refinement.checks, corner.name, &command, started.elapsed().as_secs_f64()))?;
+    let worst = refinement.checks.iter().map(|check| check.ratio).fold(0.0, f64::max);
+    println!(
+        "constraints: {} midpoints at {}, {missed} misses, worst {:.2} of the limit, {} sessions in {:.1} s",
+        refinement.checks.len(),
+        corner.name,
+        worst,
+        sweep.runs,
+        started.elapsed().as_secs_f64()
+    );
+    if missed > 0 {
+        bail!("the constraint index misses at {missed} midpoints of {}", corner.name);
+    }
     Ok(())
 }
 

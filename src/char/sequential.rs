@@ -53,8 +53,22 @@ fn edge_of(rises: bool) -> Edge {
     if rises { Edge::Rise } else { Edge::Fall }
 }
 
-fn level_text(level: bool) -> &'static str {
+pub fn level_text(level: bool) -> &'static str {
     if level { "{vdd}" } else { "0" }
+}
+
+// Pwl points of one input through the vectors: the DC level, then a 50 ps
+// edge at each change, which the deck's first and vector parameters place
+pub fn vector_points(levels: &[bool]) -> Vec<String> {
+    let mut points = vec![format!("0 {}", level_text(levels[0]))];
+    for change in 1..levels.len() {
+        if levels[change] != levels[change - 1] {
+            let at = format!("first+{}*vector", change - 1);
+            points.push(format!("{{{at}}} {}", level_text(levels[change - 1])));
+            points.push(format!("{{{at}+{}}} {}", number(VECTOR_EDGE), level_text(levels[change])));
+        }
+    }
+    points
 }
 
 // Time of the timed edge and the end of the transient for one load
@@ -106,14 +120,7 @@ impl Bench {
                 .map(|vector| vector.get(&pin.name).copied())
                 .collect::<Option<Vec<bool>>>()
                 .ok_or_else(|| anyhow::anyhow!("{name}: a vector leaves {} open", pin.name))?;
-            let mut points = vec![format!("0 {}", level_text(levels[0]))];
-            for change in 1..=changes {
-                if levels[change] != levels[change - 1] {
-                    let at = format!("first+{}*vector", change - 1);
-                    points.push(format!("{{{at}}} {}", level_text(levels[change - 1])));
-                    points.push(format!("{{{at}+{}}} {}", number(VECTOR_EDGE), level_text(levels[change])));
-                }
-            }
+            let mut points = vector_points(&levels);
             if pin.name == stimulus.related {
                 if last[&pin.name] == stimulus.related_rises {
                     bail!("{name}: {} is already at the level of its timed edge", pin.name);
@@ -190,14 +197,7 @@ pub fn sequential_values(
     loads: &[f64],
 ) -> Result<Vec<EdgeValues>> {
     let count = loads.len();
-    let mut columns = Vec::new();
-    for name in SEQUENTIAL_RESULTS {
-        let values = results.all(name);
-        if values.len() != count {
-            bail!("{} values of {name} for {count} loads", values.len());
-        }
-        columns.push(values);
-    }
+    let columns = results.columns(&SEQUENTIAL_RESULTS, count)?;
     let rail = |level: bool| if level { vdd } else { 0.0 };
     let mut out = vec![None; count];
     for (i, &index) in session_order(loads).iter().enumerate() {

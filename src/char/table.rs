@@ -40,6 +40,29 @@ pub fn bilinear_on(axes: [(&[f64], &str); 2], values: &[Vec<f64>], x: f64, y: f6
         + u * v * values[i + 1][j + 1])
 }
 
+// One named axis and values over it
+pub fn linear_on(axis: &[f64], name: &str, values: &[f64], x: f64) -> Result<f64> {
+    if values.len() != axis.len() {
+        bail!("table values do not match its index");
+    }
+    let i = interval(axis, x, name)?;
+    let u = (x - axis[i]) / (axis[i + 1] - axis[i]);
+    Ok((1.0 - u) * values[i] + u * values[i + 1])
+}
+
+// A constraint table at the constrained and related transitions; a table with
+// no index_2 (min_pulse_width) holds one value a row and ignores the related one.
+pub fn constraint_at(table: &Table, constrained: f64, related: f64) -> Result<f64> {
+    if table.index_2.is_empty() {
+        let column: Vec<f64> = table.values.iter().map(|row| row.first().copied().unwrap_or(f64::NAN)).collect();
+        if table.values.iter().any(|row| row.len() != 1) {
+            bail!("a one-dimensional table needs one value a row");
+        }
+        return linear_on(&table.index_1, "constrained transition", &column, constrained);
+    }
+    bilinear_on([(&table.index_1, "constrained transition"), (&table.index_2, "related transition")], &table.values, constrained, related)
+}
+
 pub fn bilinear(table: &Table, transition: f64, load: f64) -> Result<f64> {
     bilinear_on([(&table.index_1, "input transition"), (&table.index_2, "load")], &table.values, transition, load)
 }
@@ -81,4 +104,11 @@ pub fn error_limit(simulated: f64) -> f64 {
 // Error as a share of its limit; above 1 fails.
 pub fn error_ratio(simulated: f64, interpolated: f64) -> f64 {
     (interpolated - simulated).abs() / error_limit(simulated)
+}
+
+// Constraint tables miss when interpolation is more than 1.5 ps off
+pub const CONSTRAINT_LIMIT: f64 = 1.5e-12;
+
+pub fn constraint_ratio(simulated: f64, interpolated: f64) -> f64 {
+    (interpolated - simulated).abs() / CONSTRAINT_LIMIT
 }

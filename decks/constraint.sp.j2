@@ -1,0 +1,238 @@
+* {{ title }}
+* ---------------------------------------------------------------------------
+* constraint.sp.j2    bisection of a constraint along one table row
+* ---------------------------------------------------------------------------
+{{ header }}
+.include '{{ netlist }}'
+
+* Supplies
+vvdd vdd 0 {vdd}
+
+* Input vectors from a DC start, then the constrained and related edges. The
+* edge times are set by the control loop before every transient.
+.param first={{ first }}
+.param vector={{ vector }}
+.param {{ defaults }}
+{%- for source in sources %}
+v{{ source.node }} {{ source.node }} 0 pwl({{ source.points }})
+{%- endfor %}
+
+* Cell and load on the judged output
+x{{ cell }} {{ connections }} {{ cell }}
+cload {{ output }} 0 {{ load }}
+{#- ----------------------------------------------------------------------
+    One transient at the offset in $offv. Leaves $pass (1 or 0) and sets
+    $unknown to 1 when the output did not start from its known level.
+    ---------------------------------------------------------------------- #}
+{%- macro transient(point, judged, tag) %}
+destroy all
+let a = {{ direction }}*($offv)
+{%- if pulse %}
+let t_c = {{ t0 }} + {{ point.lead }}
+let t_e = t_c + a
+let p1 = t_c - {{ point.lead }}
+let p2 = t_c + {{ point.tail }}
+let p3 = t_e - {{ point.lead }}
+let p4 = t_e + {{ point.tail }}
+let pv = 1
+if p2 > p3
+  let pv = (p4 - p1)/(2*({{ point.lead }} + {{ point.tail }}))
+  let p2 = (p1 + p4)/2
+  let p3 = p2 + 1e-13
+end
+alterparam p3 = $&p3
+alterparam p4 = $&p4
+alterparam pv = $&pv
+let t_last = p4
+{%- else %}
+let lead = {{ point.lead }} - a
+if lead < {{ point.related_lead }}
+  let lead = {{ point.related_lead }}
+end
+let t_r = {{ t0 }} + lead
+let t_c = t_r + a
+let p1 = t_c - {{ point.lead }}
+let p2 = t_c + {{ point.tail }}
+let r1 = t_r - {{ point.related_lead }}
+let r2 = t_r + {{ point.related_tail }}
+alterparam r1 = $&r1
+alterparam r2 = $&r2
+let t_last = r2
+if p2 > t_last
+  let t_last = p2
+end
+{%- endif %}
+alterparam p1 = $&p1
+alterparam p2 = $&p2
+let t_l = {{ launch }}
+{%- if judged and switch %}
+let t_dead = t_l + {{ delay_factor }}*($dref)
+let t_keep = t_dead + 2*($sref)
+if t_keep > t_last
+  let t_last = t_keep
+end
+{%- endif %}
+let t_end = t_last + {{ settle }}
+let t_stop = t_end + {{ stop_offset }}
+reset
+tran {{ step }} $&t_stop
+let y = {{ judged_level }}
+meas tran m_start find y at={{ t0 }}
+{%- if not judged %}
+meas tran m_t50 when y={{ threshold }} rise=1 td={{ t0 }}
+meas tran m_t90 when y={{ high }} rise=1 td={{ t0 }}
+let dref = m_t50 - t_l
+let sref = m_t90 - m_t50
+let t_hold = m_t90 + sref
+meas tran m_held min y from=$&t_hold to=$&t_end
+let pass = (m_start le {{ low }}) and (m_held ge {{ high }}) and (dref gt 0)
+{%- elif switch %}
+meas tran m_at find y at=$&t_dead
+meas tran m_low min y from=$&t_dead to=$&t_end
+meas tran m_high min y from=$&t_keep to=$&t_end
+let pass = (m_at ge {{ threshold }}) and (m_low ge {{ threshold }}) and (m_high ge {{ high }})
+if m_start > {{ low }}
+  set unknown = 1
+end
+{%- else %}
+meas tran m_kept min y from={{ t0 }} to=$&t_end
+let pass = m_kept ge {{ high }}
+if m_start < {{ high }}
+  set unknown = 1
+end
+{%- endif %}
+set pass = "$&pass"
+{%- if dump %}
+wrdata {{ dump_prefix }}_{{ point.number }}_{{ tag }}.txt y v({{ constrained_node }}) v({{ related_node }})
+{%- endif %}
+{%- if judged %}
+echo "c_trial = {{ point.number }}"
+echo "c_offset = $offv"
+echo "c_pass = $pass"
+{%- endif %}
+{%- endmacro %}
+
+.control
+set num_threads=1
+set good = 0
+set v0 = 0
+set v1 = 0
+{%- for point in points %}
+
+* ---------------------------------------------------------------------------
+* Point {{ point.number }}: constrained transition {{ point.constrained }}, related transition {{ point.related }}
+* ---------------------------------------------------------------------------
+set unknown = 0
+set status = 0
+{%- if switch %}
+
+* Reference with the edges {{ point.bracket_high }} apart
+set offv = {{ point.bracket_high }}
+{{- transient(point, false, 0) }}
+set dref = "$&dref"
+set sref = "$&sref"
+if $pass = 0
+  set status = 5
+end
+echo "c_reference = $dref"
+{%- else %}
+echo "c_reference = 0"
+{%- endif %}
+{%- if offsets %}
+
+* Fixed offsets
+{%- for offset in offsets %}
+set offv = {{ offset }}
+{{- transient(point, true, loop.index) }}
+{%- endfor %}
+echo "c_point = {{ point.number }}"
+echo "c_status = $status"
+echo "c_unknown = $unknown"
+{%- else %}
+
+* Bracket from the neighbouring point, when it has a value
+set bracketed = 0
+{%- if point.seeded %}
+set v1 = {{ point.seed }}
+set good = 1
+{%- endif %}
+if $good > 0
+  let pred = $v1
+  let width = {{ window }} + 0.5*{{ point.step }}
+  if $good > 1
+    let pred = $v1 + {{ point.slope }}*($v1 - ($v0))
+    let width = {{ window }} + 0.5*abs(pred - $v1)
+  end
+  let lo = pred - width
+  let hi = pred + width
+  set lo = "$&lo"
+  set hi = "$&hi"
+  set offv = $lo
+{{- transient(point, true, 0) }}
+  set plo = $pass
+  set offv = $hi
+{{- transient(point, true, 0) }}
+  set phi = $pass
+  if ($plo = 0) and ($phi = 1)
+    set bracketed = 1
+  end
+end
+
+* Whole bracket
+if $bracketed = 0
+  set lo = {{ point.bracket_low }}
+  set hi = {{ point.bracket_high }}
+  set offv = $lo
+{{- transient(point, true, 0) }}
+  set plo = $pass
+  set offv = $hi
+{{- transient(point, true, 0) }}
+  set phi = $pass
+  if ($plo = 0) and ($phi = 1)
+    set bracketed = 1
+  else
+    if ($plo = 1) and ($phi = 1)
+      set status = 1
+    end
+    if ($plo = 0) and ($phi = 0)
+      set status = 2
+    end
+    if ($plo = 1) and ($phi = 0)
+      set status = 3
+    end
+  end
+end
+
+* Halving to {{ resolution }}
+if $bracketed = 1
+  repeat {{ halvings }}
+    let width = $hi - ($lo)
+    if width > {{ resolution_guard }}
+      let mid = ($lo + $hi)/2
+      set offv = "$&mid"
+{{- transient(point, true, 0) }}
+      if $pass = 1
+        set hi = $offv
+      else
+        set lo = $offv
+      end
+    end
+  end
+end
+if $unknown = 1
+  set status = 4
+end
+echo "c_point = {{ point.number }}"
+echo "c_status = $status"
+echo "c_low = $lo"
+echo "c_high = $hi"
+if $status = 0
+  set v0 = $v1
+  set v1 = $hi
+  let good = $good + 1
+  set good = "$&good"
+end
+{%- endif %}
+{%- endfor %}
+.endc
+.end

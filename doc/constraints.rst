@@ -1,0 +1,273 @@
+=====================================
+btikit flip-flop constraints
+=====================================
+
+1 Constraint groups
+===================
+
+Setup, hold, recovery, removal, non-sequential and pulse-width checks of the
+three flip-flops are found by bisection on the offset between the constrained
+and the related edge, as the plan gives them in its section on setup, hold,
+recovery, removal and pulse width. Each is described in ``cells/<cell>.toml``
+as a ``[[constraint]]`` with its pin, related pin, Liberty ``timing_type`` and
+the side states to try. The groups of each cell are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Related pin
+     - timing_type
+     - Tables
+     - Side states
+   * - ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``
+     - D
+     - CLK
+     - ``setup_rising``, ``hold_rising``
+     - rise and fall
+     - RESET_B high
+   * -
+     - RESET_B
+     - CLK
+     - ``recovery_rising``, ``removal_rising``
+     - rise
+     - D high
+   * -
+     - CLK
+     - CLK
+     - ``min_pulse_width``
+     - rise (high pulse), fall (low pulse)
+     - D high and D low
+   * -
+     - RESET_B
+     - RESET_B
+     - ``min_pulse_width``
+     - fall (low pulse)
+     - CLK low and CLK high, D low
+   * - ``sg13g2_sdfbbp_1``
+     - D, SCD
+     - CLK
+     - ``setup_rising``, ``hold_rising``
+     - rise and fall
+     - the input selected by SCE, the other data input at both levels
+   * -
+     - SCE
+     - CLK
+     - ``setup_rising``, ``hold_rising``
+     - rise and fall
+     - D and SCD at opposite levels, both ways
+   * -
+     - RESET_B, SET_B
+     - CLK
+     - ``recovery_rising``, ``removal_rising``
+     - rise
+     - the other asynchronous input released, D at the level the clock loads
+       against the asserted one
+   * -
+     - SET_B
+     - RESET_B
+     - ``non_seq_setup_rising``, ``non_seq_hold_rising``
+     - rise
+     - CLK, D, SCD and SCE low
+   * -
+     - CLK, RESET_B, SET_B
+     - itself
+     - ``min_pulse_width``
+     - as for ``dfrbp_1``
+     - as for ``dfrbp_1``
+
+No constraint table is in the committed libraries yet. The tables of
+``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` were characterised at both fresh
+corners, but their setup and hold missed the class bound (section 5), so they
+are left out and stand on the pending list as ``btikit:constraints:tables``;
+``btikit char`` writes the constraints of whole cells only with
+``--constraints``. The groups of ``sg13g2_sdfbbp_1`` are described and their
+rows tested, but their tables were not characterised
+(``btikit:constraints:sdfbbp_1``).
+
+A table holds the greatest value over its side states. The constrained
+edges of each group are those that the ff group decides: a passing and a
+failing offset must leave Q at different levels, so the rising pulse of
+RESET_B, for example, has no table. SET_B released before RESET_B hands Q to
+the reset, which ``non_seq_setup_rising`` times, and SET_B released after
+RESET_B keeps Q high, which ``non_seq_hold_rising`` times.
+
+2 Pass rules
+============
+
+The ff group gives, for each check, the state before the two edges, the
+output level of a passing offset, and the edge whose crossing launches the
+output. The judged output is Q. The rules are given in the following table,
+where the reference is the delay from the launching edge with the two edges
+2 ns apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Offset swept (larger passes)
+     - An offset passes when
+   * - setup, recovery
+     - constrained edge before the clock edge
+     - Q takes the clocked value with clock-to-Q at most 1.10 × reference, and
+       keeps it
+   * - hold
+     - data change after the clock edge
+     - Q takes the value captured before the change with clock-to-Q at most
+       1.10 × reference, and keeps it
+   * - removal
+     - release after the clock edge
+     - Q keeps the reset or set level
+   * - non-sequential setup
+     - SET_B release before RESET_B release
+     - Q falls with SET_B-to-Q at most 1.10 × reference, and keeps the level
+   * - non-sequential hold
+     - SET_B release after RESET_B release
+     - Q keeps the set level
+   * - pulse width
+     - width between the two 50 % crossings
+     - Q switches with delay at most 1.10 × reference, and keeps its level
+
+"Takes" means that Q lies past 50 % from 1.10 reference delays after the
+launching edge to the end of the transient. "Keeps" means that Q lies within
+10 % of VDD of its rail from two reference 50-to-90 % times after that
+deadline to the end, or, for a rule that keeps a level, from the start of the
+first ramp to the end. The transient ends 1 ns after the last ramp or the
+keeping window, whichever is later.
+
+3 Testbench and bisection
+=========================
+
+The deck template is ``decks/constraint.sp.j2``. The inputs follow the
+shortest run of single-input changes from a DC point with the state fixed to
+the levels before the two edges and the state that the rule needs, as the
+delay benches do. The edges are straight ramps whose time between the
+header's slew thresholds equals the index transition. For a pulse narrower
+than its ramps, the two ramps meet at the height they reach. Q carries 1 fF
+and Q_N is unloaded. The maximum step is 5 ps. A step four times finer moved
+no constraint of ``sg13g2_dfrbp_1`` by more than 0.25 ps at a fast and a slow
+point of each kind (``constraint_step_is_converged_at_every_kind``, run
+outside CI, worst 0.248 ps for the CLK pulse at 18.6 ps), while in a trial run
+at a 10 ps step the finer step moved the hold at 1.62 ns and 0.74 ns by
+0.98 ps.
+
+One ngspice session bisects one table row: every constrained transition at
+one related transition, in ascending order, each point in a ``.control``
+loop. A point first runs its reference. Its bracket is then centred on the
+value extrapolated from the two points before it, with a half width of 8 ps
+plus half the predicted change (for the second point of a row, half the step
+in transition). When both ends of that bracket give the same verdict, or the
+row has no earlier value, the whole bracket from −2 ns to 2 ns (1 ps to 2 ns
+for a pulse) is simulated at both ends. Exactly one end must pass, and it must
+be the upper one, otherwise the point fails with that reason and no value is
+written. The bracket is then halved until it is at most 0.25 ps wide, 14
+times at most, and the passing end is written. A point whose output did not
+start from its known level, or whose reference does not switch and keep its
+level, fails too.
+
+4 Index
+=======
+
+The constraint tables share one index, ``models/index_constraint.toml``,
+indexed by the constrained pin's transition and the related pin's transition.
+Pulse-width tables use the constrained axis alone. The index was written by
+``btikit grid --constraints --corner tt_1p20V_125C --rounds 1 --cells
+sg13g2_dfrbp_1``: one round on the tables of ``sg13g2_dfrbp_1`` from five
+geometric points a side, whose midpoints missed 1.5 ps at 233 of 348 places
+(worst 23.8 ps, in the last interval), split once more into eight points a
+side, 18.6 ps to 2.5074 ns. That index has not been simulated at its own
+midpoints, and the refinement stands on the pending list as
+``btikit:grid:constraints``. The round, the index and the worst midpoint of
+each table are in ``reports/grid.md``, section 5. The accuracy between grid
+points is judged by the class bound (section 5).
+
+5 Results
+=========
+
+The tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` were characterised on
+the eight-point index by ``make libraries JOBS=8``, with ``btikit char --cells``
+selecting them, at both fresh corners (108 sessions a corner). Sign-off's
+reference check on the typical library of that run put the constraints
+6.5431 % from the kit's typical tables at the median (``signoff run
+signoff/bti.toml --only reference,goals``, bound 25 %). The class bound was
+then run at all six of its points (``cargo test --release --locked --test
+class_bound -- --include-ignored``), with 96 setup and hold values in all. Its
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Worst difference from the written value
+     - Where
+   * - all six, typ_1p20V_25C
+     - 5.75 ps
+     - ``sg13g2_dfrbp_1`` hold, D falling, at 1203.7 ps and 877.1 ps
+   * - all six, tt_1p20V_125C
+     - 4.75 ps
+     - setup and hold of both cells at 1203.7 ps and 877.1 ps
+   * - CI's two, both corners
+     - 2.75 ps
+     - setup, D falling, at 97.3 ps and 333.3 ps, typ_1p20V_25C
+
+The worst differences lie in the middle of the 0.74 ns to 1.62 ns intervals of
+both axes, where one more split of the index is due. There the written setup
+lies 3.25 ps to 5.5 ps below the bisected one, which is the unsafe side.
+The bound is 2 ps, so the tables are left out of the libraries, and the
+sign-off arcs check has not judged them. The remaining tables of the run
+(recovery, removal and pulse width) were not judged between points and are
+left out with them.
+
+6 Tests
+=======
+
+The tests of the constraint part are given in the following table. Each runs
+in CI unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it holds
+   * - ``setup_rule_passes_inside_and_fails_past``, ``hold_rule_…``,
+       ``recovery_rule_…``, ``removal_rule_…``, ``clock_pulse_rule_…``,
+       ``reset_pulse_rule_…`` (``tests/constraint.rs``)
+     - one case per flip-flop row on ``sg13g2_dfrbp_1`` at 63.4 ps: the
+       point is bisected, and transients 1 ps past the failing end of its last
+       bracket and 1 ps inside the written value are run again with their
+       waveforms. The control loop and the rule judged from the waveforms
+       must both fail the first and pass the second, and the dumped edges must
+       lie the offset apart within 0.02 ps. Past the hold, Q still reaches the
+       captured value, so only the clock-to-Q limit refuses it. The setup case
+       is the comparison of one setup value with a second simulation
+   * - ``scan_flip_flop_rows_pass_inside_and_fail_past``
+     - the same for ``sg13g2_sdfbbp_1``: SET_B against RESET_B both ways,
+       SET_B recovery, and SCE storing a one
+   * - ``bracket_whose_ends_both_pass_fails_the_point``,
+       ``bracket_whose_ends_both_fail_fails_the_point``
+     - a whole bracket with one end moved fails its point with its reason and
+       gives no value
+   * - ``constraint_step_is_converged`` (CI: setup at 18.6 ps, hold at
+       1.62 ns and 0.74 ns, RESET_B pulse at 18.6 ps);
+       ``constraint_step_is_converged_at_every_kind`` (outside CI: a fast
+       and a slow point of each kind)
+     - a step four times finer moves no constraint by more than 0.5 ps
+   * - ``last_bracket_gives_the_passing_end`` and five more result tests
+     - a bracket wider than 0.25 ps, an end that was not tried, a pass flag
+       other than 1 or 0, a missing line and a failing status each fail
+   * - ``constraint_description_faults_are_refused``,
+       ``removal_without_a_data_change_is_refused``,
+       ``flip_flop_rows_have_their_order_and_launch``
+     - descriptions that name the wrong pins, leave an input open, give no
+       decided edge or an unknown type fail, and each row has its expected
+       starting level, passing level and launching edge
+   * - ``setup_and_hold_meet_the_class_bound_at_two_points``
+       (``tests/class_bound.rs``); ``…_at_six_points`` (outside CI)
+     - direct bisection of every setup and hold table of the written
+       flip-flops at points that no table saw, seeded from the written value,
+       against the written table; one figure for the class, at most 2 ps
+   * - ``sample_cells_equal_the_full_corner``, ``sampled_constraint_edge_is_found``
+       (``tests/sample.rs``)
+     - the sample's setup table for rising D equals the full corner's

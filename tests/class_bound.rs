@@ -1,0 +1,232 @@
+// ---------------------------------------------------------------------------
+// class_bound.rs    setup and hold at points that no table saw
+// ---------------------------------------------------------------------------
+
+mod common;
+
+use btikit::cells::CellDescription;
+use btikit::char::Thresholds;
+use btikit::char::constraint::{ConstraintPoint, Mode, constraint_values};
+use btikit::char::deck::Bench;
+use btikit::char::table::constraint_at;
+use btikit::kit::{Kit, corner};
+use btikit::model::Table;
+use btikit::runner::Runner;
+use btikit::storage::{constraint_edges, constraint_stimulus};
+use common::{kit_cell, kit_header};
+use std::path::Path;
+
+// ---------------------------------------------------------------------------
+// Points and bound
+// ---------------------------------------------------------------------------
+
+// Constrained and related transition in ps. None lies on an index value, and
+// the fifth lies in the last interval of both axes. CI runs the second and
+// the fifth.
+const POINTS_PS: [(f64, f64); 6] =
+    [(30.1, 41.7), (97.3, 333.3), (512.9, 155.5), (1203.7, 877.1), (2301.9, 2222.2), (2450.2, 66.6)];
+const CI_POINTS: [usize; 2] = [1, 4];
+
+// Worst difference of setup and hold from the written value, one figure for
+// the class
+const CLASS_BOUND: f64 = 2e-12;
+
+// sg13g2_sdfbbp_1 joins when its constraint tables are characterised
+// (btikit:constraints:sdfbbp_1 on the pending list)
+const CELLS: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"];
+const CORNERS: [&str; 2] = ["typ_1p20V_25C", "tt_1p20V_125C"];
+
+// ---------------------------------------------------------------------------
+// Liberty tables
+// ---------------------------------------------------------------------------
+
+// Text of the group that opens at the first match of the pattern after the
+// start, to its matching brace
+fn group_at<'a>(text: &'a str, start: usize) -> &'a str {
+    let mut depth = 0usize;
+    for (offset, character) in text[start..].char_indices() {
+        match character {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return &text[start..start + offset + 1];
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("group at {start} is not closed");
+}
+
+fn numbers(text: &str) -> Vec<f64> {
+    text.split(|c: char| c == ',' || c == '"' || c == '\\' || c.is_whitespace())
+        .filter(|word| !word.is_empty())
+        .map(|word| word.parse::<f64>().unwrap_or_else(|_| panic!("'{word}' is not a number")))
+        .collect()
+}
+
+fn list_after(block: &str, name: &str) -> Vec<f64> {
+    let start = block.find(&format!("{name} (")).unwrap_or_else(|| panic!("no {name} in {block}"));
+    let open = start + name.len() + 2;
+    let close = open + block[open..].find(')').unwrap();
+    numbers(&block[open..close])
+}
+
+// One constraint table of a written library, in seconds (the header's time unit is 1 ns)
+fn liberty_table(library: &str, cell: &str, pin: &str, related: &str, timing_type: &str, table: &str) -> Option<Table> {
+    assert!(library.contains("time_unit : \"1ns\""), "the library's time unit is not 1ns");
+    let cell_group = group_at(library, library.find(&format!("cell ({cell})"))?);
+    let pin_group = group_at(cell_group, cell_group.find(&format!("pin ({pin})"))?);
+    let mut rest = pin_group;
+    while let Some(start) = rest.find("timing () {") {
+        let timing = group_at(rest, start);
+        if timing.contains(&format!("related_pin : \"{related}\"")) && timing.contains(&format!("timing_type : {timing_type} ;")) {
+            let block = group_at(timing, timing.find(&format!("{table} ("))?);
+            let index_1: Vec<f64> = list_after(block, "index_1").iter().map(|v| v * 1e-9).collect();
+            let index_2: Vec<f64> = list_after(block, "index_2").iter().map(|v| v * 1e-9).collect();
+            let flat: Vec<f64> = list_after(block, "values").iter().map(|v| v * 1e-9).collect();
+            assert_eq!(flat.len(), index_1.len() * index_2.len());
+            let values = flat.chunks(index_2.len()).map(|row| row.to_vec()).collect();
+            return Some(Table { index_1, index_2, values });
+        }
+        rest = &rest[start + timing.len()..];
+    }
+    None
+}
+
+// ---------------------------------------------------------------------------
+// Direct bisection
+// ---------------------------------------------------------------------------
+
+struct Difference {
+    label: String,
+    written: f64,
+    simulated: f64,
+}
+
+// Setup and hold of every constrained edge of one cell at the chosen points,
+// each the greatest over its side states, against the written tables
+fn differences(corner_name: &str, cell: &str, chosen: &[usize], workers: usize) -> Vec<Difference> {
+    let kit = Kit::from_env().unwrap();
+    let corner = corner(corner_name).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let description: CellDescription = kit_cell(cell);
+    let netlist = folder.path().join(format!("{cell}.sp"));
+    std::fs::write(&netlist, btikit::cells::netlist_text(&kit, &corner, cell, None).unwrap()).unwrap();
+    let bench = Bench::new(&kit, &corner, &netlist, &description).unwrap();
+    let thresholds = Thresholds::from_header(&kit_header()).unwrap();
+    let runner = Runner::new(&kit, folder.path().join("runs"), workers);
+    let library = std::fs::read_to_string(Path::new("liberty").join(format!("{corner_name}.lib"))).unwrap();
+
+    // A cell whose tables missed the bound is left out of the library, and
+    // the pending list names it with its measured error
+    let judged: Vec<_> = description.constraints.iter().filter(|c| c.timing_type == "setup_rising" || c.timing_type == "hold_rising").collect();
+    let written = judged.iter().filter(|c| liberty_table(&library, cell, &c.pin, &c.related_pin, &c.timing_type, "rise_constraint").is_some()).count();
+    if written == 0 {
+        assert!(withheld(cell), "{corner_name} {cell}: no setup or hold table is written, and the pending list does not name it");
+        println!("{corner_name} {cell}: no setup or hold table is written; the pending list names it");
+        return Vec::new();
+    }
+    assert_eq!(written, judged.len(), "{corner_name} {cell}: only some setup and hold tables are written");
+
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    let mut tables = Vec::new();
+    for constraint in judged {
+        for rises in [true, false] {
+            let table_name = if rises { "rise_constraint" } else { "fall_constraint" };
+            let table = liberty_table(&library, cell, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name)
+                .unwrap_or_else(|| panic!("{corner_name} {cell}: no {} {table_name} of {}", constraint.timing_type, constraint.pin));
+            let label = format!("{corner_name} {cell} {} {} {table_name}", constraint.timing_type, constraint.pin);
+            let last = |axis: &[f64], value: f64| value > axis[axis.len() - 2] && value < axis[axis.len() - 1];
+            assert!(
+                chosen.iter().any(|&k| last(&table.index_1, POINTS_PS[k].0 * 1e-12) && last(&table.index_2, POINTS_PS[k].1 * 1e-12)),
+                "{label}: no chosen point lies in the last interval of both axes"
+            );
+            let points: Vec<ConstraintPoint> = chosen
+                .iter()
+                .map(|&k| {
+                    let (constrained, related) = (POINTS_PS[k].0 * 1e-12, POINTS_PS[k].1 * 1e-12);
+                    for (axis, value) in [(&table.index_1, constrained), (&table.index_2, related)] {
+                        assert!(!axis.iter().any(|v| (v - value).abs() < 0.05e-12), "{label}: {value:e} lies on the index");
+                    }
+                    ConstraintPoint { constrained, related, seed: Some(constraint_at(&table, constrained, related).unwrap()) }
+                })
+                .collect();
+            for state in &constraint.side_states {
+                if !constraint_edges(&description, constraint, state).unwrap().contains(&rises) {
+                    continue;
+                }
+                let stimulus = constraint_stimulus(&description, constraint, state, rises).unwrap().unwrap();
+                let name = format!("{}_{}_{}_{}", constraint.pin, constraint.timing_type, table_name, jobs.len());
+                jobs.push(bench.constraint_job(&name, &stimulus, &thresholds, &points, &Mode::Bisection).unwrap());
+                keys.push(tables.len());
+            }
+            tables.push((label, table, points));
+        }
+    }
+
+    let results = runner.run_all(&jobs).unwrap();
+    let mut greatest: Vec<Vec<f64>> = tables.iter().map(|(_, _, points)| vec![f64::MIN; points.len()]).collect();
+    for (results, &table) in results.iter().zip(&keys) {
+        let values = constraint_values(results, tables[table].2.len()).unwrap();
+        for (k, value) in values.into_iter().enumerate() {
+            let value = value.value.unwrap_or_else(|reason| panic!("{}: {reason}", tables[table].0));
+            greatest[table][k] = greatest[table][k].max(value);
+        }
+    }
+    let mut out = Vec::new();
+    for ((label, table, points), values) in tables.iter().zip(greatest) {
+        for (point, simulated) in points.iter().zip(values) {
+            out.push(Difference {
+                label: format!("{label} at {:.1} ps, {:.1} ps", point.constrained * 1e12, point.related * 1e12),
+                written: constraint_at(table, point.constrained, point.related).unwrap(),
+                simulated,
+            });
+        }
+    }
+    out
+}
+
+// Cells named by the pending list's row of constraint tables left out
+fn withheld(cell: &str) -> bool {
+    let pending = std::fs::read_to_string("signoff/pending").unwrap();
+    pending.lines().any(|line| line.starts_with("btikit:constraints:tables ") && line.contains(cell))
+}
+
+fn judge(chosen: &[usize], workers: usize) {
+    let mut all = Vec::new();
+    for corner in CORNERS {
+        for cell in CELLS {
+            all.extend(differences(corner, cell, chosen, workers));
+        }
+    }
+    if all.is_empty() {
+        println!("every flip-flop's setup and hold tables are left out and listed; nothing is written to judge");
+        return;
+    }
+    let worst = all.iter().max_by(|a, b| (a.written - a.simulated).abs().total_cmp(&(b.written - b.simulated).abs())).unwrap();
+    for difference in &all {
+        println!("{}: written {:.3} ps, bisected {:.3} ps", difference.label, difference.written * 1e12, difference.simulated * 1e12);
+    }
+    let figure = (worst.written - worst.simulated).abs();
+    println!("class figure {:.3} ps over {} values, at {}", figure * 1e12, all.len(), worst.label);
+    assert!(figure <= CLASS_BOUND, "setup and hold miss the class bound: {:.3} ps at {}", figure * 1e12, worst.label);
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[test]
+fn setup_and_hold_meet_the_class_bound_at_two_points() {
+    judge(&CI_POINTS, btikit::runner::default_workers());
+}
+
+// All six points of every cell and corner; run outside CI
+#[test]
+#[ignore]
+fn setup_and_hold_meet_the_class_bound_at_six_points() {
+    judge(&[0, 1, 2, 3, 4, 5], btikit::runner::default_workers());
+}

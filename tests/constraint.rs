@@ -1,0 +1,455 @@
+// ---------------------------------------------------------------------------
+// constraint.rs    constraint testbench, pass rules and bisection
+// ---------------------------------------------------------------------------
+
+mod common;
+
+use btikit::cells::{CellDescription, ConstraintDescription, SideState};
+use btikit::char::constraint::{
+    CONSTRAINT_STEP, ConstraintPoint, DELAY_FACTOR, KEPT_SHARE, Mode, PointResult, RESOLUTION, constraint_values, event_start,
+    offset_values,
+};
+use btikit::char::deck::number;
+use btikit::runner::parse_log;
+use btikit::storage::{CheckKind, ConstraintStimulus, Launch, constraint_stimulus};
+use common::{Rig, kit_cell, rig};
+
+// ---------------------------------------------------------------------------
+// Helpers
+// ---------------------------------------------------------------------------
+
+fn state(pairs: &[(&str, u8)]) -> SideState {
+    pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()
+}
+
+fn find<'a>(description: &'a CellDescription, timing_type: &str, pin: &str) -> &'a ConstraintDescription {
+    description.constraints.iter().find(|c| c.timing_type == timing_type && c.pin == pin).unwrap()
+}
+
+fn point(constrained_ps: f64, related_ps: f64) -> ConstraintPoint {
+    ConstraintPoint { constrained: constrained_ps * 1e-12, related: related_ps * 1e-12, seed: None }
+}
+
+fn bisect(rig: &Rig, stimulus: &ConstraintStimulus, points: &[ConstraintPoint]) -> Vec<PointResult> {
+    let job = rig.bench.constraint_job("bisection", stimulus, &rig.thresholds, points, &Mode::Bisection).unwrap();
+    constraint_values(&rig.runner.run(&job).unwrap(), points.len()).unwrap()
+}
+
+// One transient dumped by wrdata: time, judged level y, constrained and
+// related input
+struct Wave {
+    time: Vec<f64>,
+    y: Vec<f64>,
+    constrained: Vec<f64>,
+    related: Vec<f64>,
+}
+
+fn wave(text: &str) -> Wave {
+    let mut out = Wave { time: Vec::new(), y: Vec::new(), constrained: Vec::new(), related: Vec::new() };
+    for line in text.lines().filter(|line| !line.trim().is_empty()) {
+        let columns: Vec<f64> = line.split_whitespace().map(|word| word.parse().unwrap()).collect();
+        assert_eq!(columns.len(), 6, "wrdata line '{line}'");
+        out.time.push(columns[0]);
+        out.y.push(columns[1]);
+        out.constrained.push(columns[3]);
+        out.related.push(columns[5]);
+    }
+    out
+}
+
+// Times at which a trace crosses a level in the given direction, by linear
+// interpolation between samples
+fn crossings(time: &[f64], trace: &[f64], level: f64, rising: bool) -> Vec<f64> {
+    let mut out = Vec::new();
+    for k in 1..time.len() {
+        let (a, b) = (trace[k - 1] - level, trace[k] - level);
+        let crossed = if rising { a < 0.0 && b >= 0.0 } else { a > 0.0 && b <= 0.0 };
+        if crossed {
+            out.push(time[k - 1] + (time[k] - time[k - 1]) * a / (a - b));
+        }
+    }
+    out
+}
+
+// The pass rule, judged here from the waveform apart from the control loop.
+// A switching rule needs y past 50 % from 1.10 reference delays after the
+// launching input's 50 % crossing to the end, and within 10 % of its rail
+// from two reference 50-to-90 % times after that; a keeping rule needs y
+// within 10 % of its rail from the start of the events to the end.
+struct Verdict {
+    pass: bool,
+    delay: Option<f64>,
+    ended_high: bool,
+}
+
+// Reference delay and its 50-to-90 % time
+#[derive(Clone, Copy, Debug)]
+struct Reference {
+    delay: f64,
+    rise: f64,
+}
+
+fn launch_time(wave: &Wave, stimulus: &ConstraintStimulus, vdd: f64, start: f64) -> f64 {
+    let after = |times: Vec<f64>| times.into_iter().filter(|&t| t >= start).collect::<Vec<f64>>();
+    match stimulus.launch.unwrap() {
+        Launch::Related => after(crossings(&wave.time, &wave.related, 0.5 * vdd, stimulus.related_rises))[0],
+        Launch::Constrained => after(crossings(&wave.time, &wave.constrained, 0.5 * vdd, stimulus.constrained_rises))[0],
+        Launch::PulseEnd => after(crossings(&wave.time, &wave.constrained, 0.5 * vdd, !stimulus.constrained_rises))[0],
+    }
+}
+
+fn level_at(wave: &Wave, time: f64) -> f64 {
+    let k = wave.time.iter().position(|&t| t >= time).unwrap();
+    if k == 0 {
+        return wave.y[0];
+    }
+    let share = (time - wave.time[k - 1]) / (wave.time[k] - wave.time[k - 1]);
+    wave.y[k - 1] + share * (wave.y[k] - wave.y[k - 1])
+}
+
+fn all_from(wave: &Wave, time: f64, level: f64) -> bool {
+    level_at(wave, time) >= level && wave.time.iter().zip(&wave.y).filter(|(t, _)| **t >= time).all(|(_, y)| *y >= level)
+}
+
+fn reference_of(wave: &Wave, stimulus: &ConstraintStimulus, vdd: f64) -> Reference {
+    let start = event_start(stimulus);
+    let cross = *crossings(&wave.time, &wave.y, 0.5, true).last().unwrap();
+    let settled = crossings(&wave.time, &wave.y, 1.0 - KEPT_SHARE, true).into_iter().find(|&t| t > cross).unwrap();
+    Reference { delay: cross - launch_time(wave, stimulus, vdd, start), rise: settled - cross }
+}
+
+fn judge(wave: &Wave, stimulus: &ConstraintStimulus, vdd: f64, reference: Option<Reference>) -> Verdict {
+    let start = event_start(stimulus);
+    let high = 1.0 - KEPT_SHARE;
+    let Some(reference) = reference else {
+        return Verdict { pass: all_from(wave, start, high), delay: None, ended_high: *wave.y.last().unwrap() >= high };
+    };
+    let launch = launch_time(wave, stimulus, vdd, start);
+    let deadline = launch + DELAY_FACTOR * reference.delay;
+    let delay = crossings(&wave.time, &wave.y, 0.5, true).last().map(|cross| cross - launch);
+    let pass = all_from(wave, deadline, 0.5) && all_from(wave, deadline + 2.0 * reference.rise, high);
+    if std::env::var("DEBUG_WAVE").is_ok() {
+        let keep = deadline + 2.0 * reference.rise;
+        let low = wave.time.iter().zip(&wave.y).filter(|(t, _)| **t >= keep).map(|(t, y)| (*y, *t)).fold((f64::MAX, 0.0), |a, b| if b.0 < a.0 { b } else { a });
+        println!("launch {launch:e} deadline {deadline:e} at {} keep {keep:e} at {} lowest {low:?} end {:e}", level_at(wave, deadline), level_at(wave, keep), wave.time.last().unwrap());
+    }
+    Verdict { pass, delay, ended_high: *wave.y.last().unwrap() >= high }
+}
+
+// ---------------------------------------------------------------------------
+// Pass rules, one case per flip-flop row
+// ---------------------------------------------------------------------------
+
+// Each row of the pass-rule table on sg13g2_dfrbp_1 at 63.4 ps on both pins:
+// transients 1 ps past the failing end of the last bracket and 1 ps inside
+// the written value are run again with their waveforms, and the rule judged
+// from them must fail and pass as the control loop says.
+const MARGIN: f64 = 1e-12;
+
+// Offset between the two edges' 50 % crossings in a dumped transient, signed
+// as the check sweeps it
+fn placed_offset(wave: &Wave, stimulus: &ConstraintStimulus, vdd: f64) -> f64 {
+    let start = event_start(stimulus);
+    let first = |trace: &[f64], rising: bool| crossings(&wave.time, trace, 0.5 * vdd, rising).into_iter().find(|&t| t >= start).unwrap();
+    let constrained = first(&wave.constrained, stimulus.constrained_rises);
+    if stimulus.kind == CheckKind::PulseWidth {
+        let end = crossings(&wave.time, &wave.constrained, 0.5 * vdd, !stimulus.constrained_rises).into_iter().find(|&t| t > constrained).unwrap();
+        return end - constrained;
+    }
+    let related = first(&wave.related, stimulus.related_rises);
+    if stimulus.kind.constrained_first() { related - constrained } else { constrained - related }
+}
+
+fn row_case(cell: &str, timing_type: &str, pin: &str, side: &[(&str, u8)], rises: bool) -> (Vec<Verdict>, f64) {
+    let rig = rig(cell, 1);
+    let constraint = find(&rig.description, timing_type, pin);
+    let stimulus = constraint_stimulus(&rig.description, constraint, &state(side), rises).unwrap().unwrap();
+    let at = point(63.4, 63.4);
+    let result = &bisect(&rig, &stimulus, &[at])[0];
+    let value = result.value.clone().unwrap();
+    let low = result.trials.iter().filter(|(offset, pass)| !pass && *offset < value).map(|(offset, _)| *offset).fold(f64::MIN, f64::max);
+    assert!(value - low <= RESOLUTION * 1.001);
+
+    let offsets = [low - MARGIN, value + MARGIN];
+    let mode = Mode::Offsets { offsets: offsets.to_vec(), dump: Some("wave".to_string()) };
+    let job = rig.bench.constraint_job("offsets", &stimulus, &rig.thresholds, &[at], &mode).unwrap();
+    let results = rig.runner.run(&job).unwrap();
+    let vdd = rig.bench.vdd;
+    let reference = stimulus.launch.map(|_| reference_of(&wave(results.file("wave_1_0.txt").unwrap()), &stimulus, vdd));
+    let flags = offset_values(&results).unwrap();
+    assert_eq!(flags.value, Ok(0.0), "the output did not start from its known level");
+    assert_eq!(flags.trials.iter().map(|(_, pass)| *pass).collect::<Vec<_>>(), vec![false, true], "the control loop disagrees with its own bisection");
+    let mut verdicts = Vec::new();
+    for (tag, (offset, expected)) in offsets.iter().zip([false, true]).enumerate() {
+        let wave = wave(results.file(&format!("wave_1_{}.txt", tag + 1)).unwrap());
+        let placed = placed_offset(&wave, &stimulus, vdd);
+        assert!((placed - offset).abs() <= 0.02e-12, "{timing_type} {pin}: edges placed {placed:e} apart for an offset of {offset:e}");
+        let verdict = judge(&wave, &stimulus, vdd, reference);
+        assert_eq!(verdict.pass, expected, "{timing_type} {pin}: the waveform rule gives {} (delay {:?}, reference {reference:?})", verdict.pass, verdict.delay);
+        verdicts.push(verdict);
+    }
+    println!("{cell} {timing_type} {pin}: {:.3} ps, delays {:?}, reference {reference:?}", value * 1e12, verdicts.iter().map(|v| v.delay).collect::<Vec<_>>());
+    (verdicts, value)
+}
+
+#[test]
+fn setup_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dfrbp_1", "setup_rising", "D", &[("RESET_B", 1)], true);
+}
+
+// Past hold's failing end the output still reaches the captured value, late:
+// only the clock-to-Q limit refuses it.
+#[test]
+fn hold_rule_passes_inside_and_fails_past() {
+    let (verdicts, _) = row_case("sg13g2_dfrbp_1", "hold_rising", "D", &[("RESET_B", 1)], false);
+    assert!(verdicts[0].ended_high && verdicts[0].delay.is_some(), "past the hold the output should still take the captured value");
+}
+
+#[test]
+fn recovery_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dfrbp_1", "recovery_rising", "RESET_B", &[("D", 1)], true);
+}
+
+#[test]
+fn removal_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dfrbp_1", "removal_rising", "RESET_B", &[("D", 1)], true);
+}
+
+#[test]
+fn clock_pulse_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dfrbp_1", "min_pulse_width", "CLK", &[("D", 1), ("RESET_B", 1)], true);
+    row_case("sg13g2_dfrbp_1", "min_pulse_width", "CLK", &[("D", 1), ("RESET_B", 1)], false);
+}
+
+// The scan flip-flop's own rows: SET_B against RESET_B both ways, SET_B
+// recovery and the select pin storing a one
+#[test]
+fn scan_flip_flop_rows_pass_inside_and_fail_past() {
+    let side = [("CLK", 0), ("D", 0), ("SCD", 0), ("SCE", 0)];
+    row_case("sg13g2_sdfbbp_1", "non_seq_setup_rising", "SET_B", &side, true);
+    row_case("sg13g2_sdfbbp_1", "non_seq_hold_rising", "SET_B", &side, true);
+    row_case("sg13g2_sdfbbp_1", "recovery_rising", "SET_B", &[("D", 0), ("RESET_B", 1), ("SCD", 0), ("SCE", 0)], true);
+    row_case("sg13g2_sdfbbp_1", "setup_rising", "SCE", &[("D", 0), ("RESET_B", 1), ("SCD", 1), ("SET_B", 1)], true);
+}
+
+#[test]
+fn reset_pulse_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dfrbp_1", "min_pulse_width", "RESET_B", &[("CLK", 0), ("D", 0)], false);
+}
+
+// ---------------------------------------------------------------------------
+// Step
+// ---------------------------------------------------------------------------
+
+// A step four times finer moves no constraint by more than 0.5 ps. The full
+// set is a fast and a slow point of each kind of check on sg13g2_dfrbp_1; CI
+// runs three of them, among them the slow hold, which moved most.
+type StepCase = (&'static str, &'static str, &'static [(&'static str, u8)], bool, (f64, f64));
+
+const STEP_CASES: [StepCase; 12] = [
+    ("setup_rising", "D", &[("RESET_B", 1)], true, (18.6, 18.6)),
+    ("setup_rising", "D", &[("RESET_B", 1)], true, (1621.6, 735.9)),
+    ("hold_rising", "D", &[("RESET_B", 1)], false, (18.6, 18.6)),
+    ("hold_rising", "D", &[("RESET_B", 1)], false, (1621.6, 735.9)),
+    ("recovery_rising", "RESET_B", &[("D", 1)], true, (18.6, 18.6)),
+    ("recovery_rising", "RESET_B", &[("D", 1)], true, (1621.6, 735.9)),
+    ("removal_rising", "RESET_B", &[("D", 1)], true, (18.6, 18.6)),
+    ("removal_rising", "RESET_B", &[("D", 1)], true, (1621.6, 735.9)),
+    ("min_pulse_width", "CLK", &[("D", 1), ("RESET_B", 1)], true, (18.6, 18.6)),
+    ("min_pulse_width", "CLK", &[("D", 1), ("RESET_B", 1)], true, (1621.6, 735.9)),
+    ("min_pulse_width", "RESET_B", &[("CLK", 0), ("D", 0)], false, (18.6, 18.6)),
+    ("min_pulse_width", "RESET_B", &[("CLK", 0), ("D", 0)], false, (1621.6, 735.9)),
+];
+
+fn step_cases(chosen: &[usize]) {
+    let rig = rig("sg13g2_dfrbp_1", btikit::runner::default_workers());
+    let mut jobs = Vec::new();
+    let mut labels = Vec::new();
+    for &k in chosen {
+        let (timing_type, pin, side, rises, (constrained, related)) = STEP_CASES[k];
+        let stimulus = constraint_stimulus(&rig.description, find(&rig.description, timing_type, pin), &state(side), rises).unwrap().unwrap();
+        let at = point(constrained, related);
+        let job = rig.bench.constraint_job(&format!("step_{k}"), &stimulus, &rig.thresholds, &[at], &Mode::Bisection).unwrap();
+        let mut finer = job.clone();
+        finer.name.push_str("_finer");
+        finer.deck = job.deck.replace(&format!("tran {} ", number(CONSTRAINT_STEP)), &format!("tran {} ", number(CONSTRAINT_STEP / 4.0)));
+        assert_ne!(finer.deck, job.deck);
+        jobs.push(job);
+        jobs.push(finer);
+        labels.push(format!("{timing_type} {pin} at {constrained:.1} ps, {related:.1} ps"));
+    }
+    let results = rig.runner.run_all(&jobs).unwrap();
+    let mut worst: f64 = 0.0;
+    for (k, label) in labels.iter().enumerate() {
+        let coarse = constraint_values(&results[2 * k], 1).unwrap()[0].value.clone().unwrap();
+        let fine = constraint_values(&results[2 * k + 1], 1).unwrap()[0].value.clone().unwrap();
+        println!("{label}: {:.3} ps, {:.3} ps with the finer step", coarse * 1e12, fine * 1e12);
+        worst = worst.max((coarse - fine).abs());
+    }
+    assert!(worst <= 0.5e-12, "a step four times finer moved a constraint by {:.3} ps", worst * 1e12);
+}
+
+#[test]
+fn constraint_step_is_converged() {
+    step_cases(&[0, 3, 10]);
+}
+
+#[test]
+#[ignore]
+fn constraint_step_is_converged_at_every_kind() {
+    step_cases(&(0..STEP_CASES.len()).collect::<Vec<usize>>());
+}
+
+// ---------------------------------------------------------------------------
+// Bracket
+// ---------------------------------------------------------------------------
+
+// The whole bracket of sg13g2_dfrbp_1 setup with one end moved, so that both
+// ends pass or both fail: the point fails with its reason and gives no value.
+fn moved_bracket(from: &str, to: &str) -> PointResult {
+    let rig = rig("sg13g2_dfrbp_1", 1);
+    let stimulus = constraint_stimulus(&rig.description, find(&rig.description, "setup_rising", "D"), &state(&[("RESET_B", 1)]), true).unwrap().unwrap();
+    let mut job = rig.bench.constraint_job("moved", &stimulus, &rig.thresholds, &[point(63.4, 63.4)], &Mode::Bisection).unwrap();
+    assert!(job.deck.contains(from));
+    job.deck = job.deck.replace(from, to);
+    constraint_values(&rig.runner.run(&job).unwrap(), 1).unwrap().remove(0)
+}
+
+#[test]
+fn bracket_whose_ends_both_pass_fails_the_point() {
+    let result = moved_bracket("set lo = -2.000000e-9", "set lo = 1.500000e-10");
+    assert_eq!(result.value, Err("both ends of the bracket pass".to_string()));
+    assert_eq!(result.trials.len(), 2);
+}
+
+#[test]
+fn bracket_whose_ends_both_fail_fails_the_point() {
+    let result = moved_bracket("set hi = 2.000000e-9", "set hi = 1.000000e-10");
+    assert_eq!(result.value, Err("both ends of the bracket fail".to_string()));
+}
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+fn expected() -> Vec<String> {
+    ["c_point", "c_status", "c_low", "c_high", "c_reference", "c_trial", "c_offset", "c_pass"].iter().map(|s| s.to_string()).collect()
+}
+
+fn log(status: &str, low: &str, high: &str, trials: &[(&str, &str)]) -> String {
+    let mut text = String::from("c_reference = 2.0E-10\n");
+    for (offset, pass) in trials {
+        text.push_str(&format!("c_trial = 1\nc_offset = {offset}\nc_pass = {pass}\n"));
+    }
+    text.push_str(&format!("c_point = 1\nc_status = {status}\nc_low = {low}\nc_high = {high}\n"));
+    text
+}
+
+fn read(text: &str) -> anyhow::Result<Vec<PointResult>> {
+    constraint_values(&parse_log(text, &expected())?, 1)
+}
+
+#[test]
+fn last_bracket_gives_the_passing_end() {
+    let text = log("0", "1.2E-10", "1.2024E-10", &[("-2E-9", "0"), ("2E-9", "1"), ("1.2E-10", "0"), ("1.2024E-10", "1")]);
+    assert_eq!(read(&text).unwrap()[0].value, Ok(1.2024e-10));
+}
+
+#[test]
+fn bracket_wider_than_the_resolution_fails() {
+    let text = log("0", "1.2E-10", "1.2026E-10", &[("1.2E-10", "0"), ("1.2026E-10", "1")]);
+    assert!(read(&text).unwrap_err().to_string().contains("is not within"));
+}
+
+#[test]
+fn bracket_end_that_was_not_tried_fails() {
+    let text = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "0")]);
+    assert!(read(&text).unwrap_err().to_string().contains("was not tried"));
+}
+
+#[test]
+fn pass_flag_other_than_one_or_zero_fails() {
+    let text = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "0.5")]);
+    assert!(read(&text).unwrap_err().to_string().contains("neither 1 nor 0"));
+}
+
+#[test]
+fn missing_result_line_fails() {
+    let text = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "1")]).replace("c_high = 1.2024E-10\n", "");
+    assert!(read(&text).is_err());
+}
+
+#[test]
+fn unknown_status_fails() {
+    let text = log("7", "0", "0", &[("1.2E-10", "0")]);
+    assert!(read(&text).unwrap_err().to_string().contains("point 1"));
+}
+
+#[test]
+fn status_gives_its_reason() {
+    let text = log("4", "0", "0", &[("1.2E-10", "0")]);
+    assert_eq!(read(&text).unwrap()[0].value, Err("the output did not start from its known level".to_string()));
+}
+
+// ---------------------------------------------------------------------------
+// Descriptions
+// ---------------------------------------------------------------------------
+
+fn with_constraint(extra: &str) -> anyhow::Result<CellDescription> {
+    let text = std::fs::read_to_string("cells/sg13g2_dfrbp_1.toml").unwrap();
+    let start = text.find("[[constraint]]").unwrap();
+    CellDescription::parse(&format!("{}{extra}", &text[..start]))
+}
+
+#[test]
+fn committed_flip_flop_constraints_are_accepted() {
+    for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1"] {
+        assert!(!kit_cell(cell).constraints.is_empty());
+    }
+}
+
+#[test]
+fn constraint_description_faults_are_refused() {
+    for (extra, message) in [
+        ("[[constraint]]\npin = \"D\"\nrelated_pin = \"D\"\ntiming_type = \"setup_rising\"\nside_states = [{ CLK = 0, RESET_B = 1 }]\n", "only min_pulse_width"),
+        ("[[constraint]]\npin = \"CLK\"\nrelated_pin = \"D\"\ntiming_type = \"min_pulse_width\"\nside_states = [{ RESET_B = 1 }]\n", "only min_pulse_width"),
+        ("[[constraint]]\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\nside_states = [{}]\n", "tie every other input"),
+        ("[[constraint]]\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\nside_states = [{ RESET_B = 0 }]\n", "no edge of D"),
+        ("[[constraint]]\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\nside_states = [{ RESET_B = 2 }]\n", "other than 0 or 1"),
+        ("[[constraint]]\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup\"\nside_states = [{ RESET_B = 1 }]\n", "not characterised"),
+        ("[[constraint]]\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\nside_states = [{ RESET_B = 1 }]\nedges = [\"both\"]\n", "only rise and fall"),
+        ("[[constraint]]\npin = \"Q\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\nside_states = [{ RESET_B = 1, D = 0 }]\n", "not an input"),
+    ] {
+        let error = format!("{:#}", with_constraint(extra).unwrap_err());
+        assert!(error.contains(message), "'{error}' does not say '{message}'");
+    }
+}
+
+// A removal with a data level that the clock does not change has no edge to
+// judge: both orders leave Q at the reset level.
+#[test]
+fn removal_without_a_data_change_is_refused() {
+    let extra = "[[constraint]]\npin = \"RESET_B\"\nrelated_pin = \"CLK\"\ntiming_type = \"removal_rising\"\nside_states = [{ D = 0 }]\n";
+    assert!(format!("{:#}", with_constraint(extra).unwrap_err()).contains("no edge of RESET_B"));
+}
+
+// Check kinds, passing order, launch and the stimulus of each flip-flop row
+#[test]
+fn flip_flop_rows_have_their_order_and_launch() {
+    let description = kit_cell("sg13g2_dfrbp_1");
+    for (timing_type, pin, side, rises, before, pass, launch) in [
+        ("setup_rising", "D", vec![("RESET_B", 1)], true, false, true, Some(Launch::Related)),
+        ("hold_rising", "D", vec![("RESET_B", 1)], false, false, true, Some(Launch::Related)),
+        ("recovery_rising", "RESET_B", vec![("D", 1)], true, false, true, Some(Launch::Related)),
+        ("removal_rising", "RESET_B", vec![("D", 1)], true, false, false, None),
+        ("min_pulse_width", "CLK", vec![("D", 1), ("RESET_B", 1)], true, false, true, Some(Launch::Constrained)),
+        ("min_pulse_width", "CLK", vec![("D", 1), ("RESET_B", 1)], false, false, true, Some(Launch::PulseEnd)),
+        ("min_pulse_width", "RESET_B", vec![("CLK", 0), ("D", 0)], false, true, false, Some(Launch::Constrained)),
+    ] {
+        let stimulus = constraint_stimulus(&description, find(&description, timing_type, pin), &state(&side), rises).unwrap().unwrap();
+        assert_eq!((stimulus.output_before, stimulus.output_pass, stimulus.launch), (before, pass, launch), "{timing_type} {pin} {rises}");
+        assert_eq!(stimulus.output, "Q");
+    }
+    let rising_reset_pulse = constraint_stimulus(&description, find(&description, "min_pulse_width", "RESET_B"), &state(&[("CLK", 0), ("D", 0)]), true).unwrap();
+    assert!(rising_reset_pulse.is_none(), "a high pulse on RESET_B changes nothing");
+}

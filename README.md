@@ -14,8 +14,12 @@ Built so far: cell netlists with gate-series threshold-shift sources, the
 threshold reference Vth0 of both device types, Liberty at the fresh corners
 typ_1p20V_25C and tt_1p20V_125C for the flip-flops sg13g2_dfrbp_1,
 sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
-sg13g2_dllrq_1 (delay, slew and capacitance; no constraint arcs yet) and the
-gates sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 (`doc/cells.rst`), and the three ring oscillators (inv11, nand11, nor11) with the
+sg13g2_dllrq_1 (delay, slew and capacitance) and the gates sg13g2_inv_1,
+sg13g2_nand2_1 and sg13g2_nor2_1 (`doc/cells.rst`), the bisection of the
+flip-flops' setup, hold, recovery, removal, non-sequential and pulse-width
+constraints with its pass rules (`doc/constraints.rst`; no constraint table is
+in the libraries yet, because the first tables missed the class bound), and
+the three ring oscillators (inv11, nand11, nor11) with the
 table of the degradation ratio Δf = (f(0) − f)/f(0) against the NMOS and PMOS
 shift at 1.2 V and 125 °C, its interpolation and its inversion
 (`doc/ring.rst`), and the inversion of ring logs to a threshold shift over
@@ -43,11 +47,11 @@ its own run folder, whatever the machine's default PDK is.
 
 ## 3 Commands
 
-The libraries are written from the committed indices (`models/index.toml` for the gates, `models/index_sequential.toml` for the flip-flops and latches) with
+The libraries are written from the committed indices (`models/index.toml` for the gates, `models/index_sequential.toml` for the flip-flops and latches, `models/index_constraint.toml` for the constraint tables) with
 
     make libraries
 
-which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` (sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs of sg13g2_dfrbp_1) at both fresh corners. The indices themselves are refined by `btikit grid`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
+which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` (sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs of sg13g2_dfrbp_1) at both fresh corners. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
 
     make check
 
@@ -59,7 +63,8 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit audit --corner NAME`     | nothing; checks every shift source of those netlists           |
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
 | `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md` |
-| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only |
+| `btikit grid --constraints`      | `models/index_constraint.toml`, section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
+| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints` adds every constraint of whole cells |
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |

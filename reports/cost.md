@@ -65,3 +65,24 @@ The five sequential cells take their own index, because each of their transients
 Two earlier refinements were stopped and are not reported. The first was stopped in its third round after 21 minutes, when the side states of the asynchronous arcs were changed to the slower level of D of a trial run and the release arc of sg13g2_dllrq_1 was added. The second took the slew of the side state with the greatest delay, which jumps where that state changes, and was in its fourth round, at about 21 × 15 points, when it was stopped after 41 minutes.
 
 The CI sample adds the two clock arcs of sg13g2_dfrbp_1 (four sessions a transition, 36 in all) to the three gates. At typ_1p20V_25C the sample took 111.5 s on eight cores, of which about 24 s are the gates (section 2).
+
+## 6 Flip-flop constraints
+
+A constraint point costs a reference transient, both ends of its bracket and about seven halvings, near 11 transients of 0.4 s (fast edges) to 1.9 s (2.5 ns edges) of one core at the 5 ps step. One table row of eight or nine points is one ngspice session. The runs are given in the following table, each on eight cores.
+
+| Run                                                                 | Command                                                                 | Sessions | Wall time |
+|---------------------------------------------------------------------|-------------------------------------------------------------------------|----------|-----------|
+| refinement of the constraint index, tables of sg13g2_dfrbp_1, one round | `btikit grid --constraints --corner tt_1p20V_125C --rounds 1 --cells sg13g2_dfrbp_1 -j 8` | 60 | 682.1 s |
+| constraints of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at typ_1p20V_25C, 8 × 8 | `make libraries JOBS=8`, first corner (btikit char's constraints line) | 108 | 1132.8 s |
+| the whole typ_1p20V_25C library with them                           | `make libraries JOBS=8`, first corner (btikit char's summary line)     | 577 runs | 1538.1 s |
+| CI sample at typ_1p20V_25C, with the setup table for rising D       | `make libraries JOBS=8`, first sample                                   | 112 runs | 220.2 s |
+| constraints of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt_1p20V_125C, 8 × 8 | `make libraries JOBS=8`, second corner (btikit char's constraints line) | 108 | 1101.0 s |
+| the whole tt_1p20V_125C library with them                           | `make libraries JOBS=8`, second corner (btikit char's summary line)    | 577 runs | 1478.9 s |
+| CI sample at tt_1p20V_125C, with the setup table for rising D       | `make libraries JOBS=8`, second sample                                  | 112 runs | 226.6 s |
+| the whole `make libraries JOBS=8`                                    | `time`                                                                  |          | 57 min 44 s |
+| class bound at all six points and at CI's two, both corners         | `cargo test --release --locked --test class_bound -- --include-ignored` | 32 | 5 min 09 s |
+
+The flip-flop constraints of one corner, sg13g2_dfrbp_1 and sg13g2_dfrbp_2 on the 8 × 8 index, thus cost about 18.5 minutes on eight cores. sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, was not run; from its share of the sessions it would add about 50 minutes a corner. The libraries and samples of this run missed the class bound and are not committed (`signoff/pending`, `btikit:constraints:tables`); the committed ones are those of the delay arcs, as before.
+
+Three refinements were stopped before the one above and are not reported beyond this paragraph. The first took the tables of all three flip-flops and was stopped after 9 minutes of its first round, when its finished sessions put that round near 1.5 hours. The second, on sg13g2_dfrbp_1, was stopped after 10 minutes, when a review of the testbench found that a 2 ns reference pulse does not reach the rail at the slowest transitions (the reference pulse is now wider by its full ramp) and that 14 halvings left no room for the 6-digit offsets of the loop (now 15). The third was stopped 14 minutes in, early in its second round (the first round took about 12.5 minutes), and the index was written by a one-round run instead (696.8 s). That run was repeated (the row above) after its report's text was corrected to name the number of rounds that the command was given; it wrote the same index and the same midpoint figures.
+
