@@ -177,8 +177,12 @@ Pulse-width tables use the constrained axis alone. The index was written by
 sg13g2_dfrbp_1``: one round on the tables of ``sg13g2_dfrbp_1`` from five
 geometric points a side, whose midpoints missed 1.5 ps at 233 of 348 places
 (worst 23.8 ps, in the last interval), split once more into eight points a
-side, 18.6 ps to 2.5074 ns. That index has not been simulated at its own
-midpoints, and the refinement stands on the pending list as
+side, 18.6 ps to 2.5074 ns. A check of that index at its own midpoints
+(``btikit grid --constraints --check --corner tt_1p20V_125C --cells
+sg13g2_dfrbp_1``) found 351 of 987 beyond 1.5 ps, worst 9.35 ps for the
+RESET_B pulse width at 1.18 ns and up to 7.9 ps for setup and hold; 246 of
+the misses lie at the constrained midpoints 0.346, 1.1787 and 2.0645 ns. The
+refinement stands on the pending list as
 ``btikit:grid:constraints``. The round, the index and the worst midpoint of
 each table are in ``reports/grid.md``, section 5. The accuracy between grid
 points is judged by the class bound (section 5).

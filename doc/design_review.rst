@@ -47,8 +47,9 @@ The findings of the plan review are listed in the following table.
      - Constraint indices refined until the midpoint error is at most 1.5 ps.
      - Held, and not met yet. One refinement round on ``sg13g2_dfrbp_1``'s
        tables from five points a side missed 1.5 ps at 233 of 348 midpoints
-       (worst 23.8 ps, ``reports/grid.md``, section 5). On the eight-point
-       index it wrote, ``setup_and_hold_meet_the_class_bound_at_six_points``
+       (worst 23.8 ps, ``reports/grid.md``, section 5), and the eight-point
+       index it wrote still misses at 351 of 987 (worst 9.35 ps). On that
+       index, ``setup_and_hold_meet_the_class_bound_at_six_points``
        (``tests/class_bound.rs``, outside CI) found the setup and hold of
        ``dfrbp_1`` and ``dfrbp_2`` up to 5.75 ps from direct bisection, against
        2 ps, so no constraint table is written. The tables stand on the

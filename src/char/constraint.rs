@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use super::deck::{Bench, FIRST_EDGE, SETTLE_FIXED, STOP_OFFSET, number};
-use super::sequential::{SEQUENTIAL_RESISTANCE, level_text, vector_points, vector_time};
+use super::sequential::{SEQUENTIAL_RESISTANCE, level_text, pin_levels, pwl_text, vector_points, vector_time};
 use super::{Edge, Thresholds};
 use crate::model::Table;
 use crate::runner::{Job, Results, Runner};
@@ -126,12 +126,7 @@ impl Bench {
         let mut sources = Vec::new();
         let last = stimulus.vectors.last().unwrap();
         for pin in self.cell.inputs() {
-            let levels: Vec<bool> = stimulus
-                .vectors
-                .iter()
-                .map(|vector| vector.get(&pin.name).copied())
-                .collect::<Option<Vec<bool>>>()
-                .with_context(|| format!("{name}: a vector leaves {} open", pin.name))?;
+            let levels = pin_levels(&stimulus.vectors, &pin.name).with_context(|| name.to_string())?;
             let mut points = vector_points(&levels);
             let moving = [(stimulus.pin.as_str(), stimulus.constrained_rises), (stimulus.related.as_str(), stimulus.related_rises)];
             if let Some((_, rises)) = moving.iter().find(|(moved, _)| *moved == pin.name)
@@ -151,8 +146,7 @@ impl Bench {
                 let (from, to) = (level_text(!stimulus.related_rises), level_text(stimulus.related_rises));
                 points.push(format!("{{r1}} {from} {{r2}} {to}"));
             }
-            let text = if points.len() == 1 { format!("0 {} 1 {}", level_text(levels[0]), level_text(levels[0])) } else { points.join(" ") };
-            sources.push(context! { node => Bench::node(&pin.name), points => text });
+            sources.push(context! { node => Bench::node(&pin.name), points => pwl_text(&levels, &points) });
         }
 
         // Per point ramps, and the slope that carries the neighbours' values on

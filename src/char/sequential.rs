@@ -9,8 +9,8 @@ use super::deck::{
 use super::{Edge, Thresholds};
 use crate::cells::ArcDescription;
 use crate::runner::{Job, Results};
-use crate::storage::Stimulus;
-use anyhow::{Result, bail};
+use crate::storage::{Levels, Stimulus};
+use anyhow::{Context, Result, bail};
 use minijinja::{Environment, Value, context};
 
 const SEQUENTIAL_TEMPLATE: &str = include_str!("../../decks/sequential.sp.j2");
@@ -55,6 +55,20 @@ fn edge_of(rises: bool) -> Edge {
 
 pub fn level_text(level: bool) -> &'static str {
     if level { "{vdd}" } else { "0" }
+}
+
+// Levels of one input through the vectors
+pub fn pin_levels(vectors: &[Levels], pin: &str) -> Result<Vec<bool>> {
+    vectors
+        .iter()
+        .map(|vector| vector.get(pin).copied())
+        .collect::<Option<Vec<bool>>>()
+        .with_context(|| format!("a vector leaves {pin} open"))
+}
+
+// Pwl text of a source; a pin that never moves holds its level to 1 s
+pub fn pwl_text(levels: &[bool], points: &[String]) -> String {
+    if points.len() == 1 { format!("0 {} 1 {}", level_text(levels[0]), level_text(levels[0])) } else { points.join(" ") }
 }
 
 // Pwl points of one input through the vectors: the DC level, then a 50 ps
@@ -114,12 +128,7 @@ impl Bench {
         // One source a pin; a pin that never moves holds its level to 1 s
         let mut sources = Vec::new();
         for pin in self.cell.inputs() {
-            let levels: Vec<bool> = stimulus
-                .vectors
-                .iter()
-                .map(|vector| vector.get(&pin.name).copied())
-                .collect::<Option<Vec<bool>>>()
-                .ok_or_else(|| anyhow::anyhow!("{name}: a vector leaves {} open", pin.name))?;
+            let levels = pin_levels(&stimulus.vectors, &pin.name).with_context(|| name.to_string())?;
             let mut points = vector_points(&levels);
             if pin.name == stimulus.related {
                 if last[&pin.name] == stimulus.related_rises {
@@ -129,8 +138,7 @@ impl Bench {
                 points.push(format!("{{{at}}} {}", level_text(!stimulus.related_rises)));
                 points.push(format!("{{{at}+ramp}} {}", level_text(stimulus.related_rises)));
             }
-            let text = if points.len() == 1 { format!("0 {} 1 {}", level_text(levels[0]), level_text(levels[0])) } else { points.join(" ") };
-            sources.push(context! { node => Bench::node(&pin.name), points => text });
+            sources.push(context! { node => Bench::node(&pin.name), points => pwl_text(&levels, &points) });
         }
 
         let (slew_from, slew_to) = thresholds.slew_levels(output, vdd);

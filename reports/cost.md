@@ -2,21 +2,24 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that added the flip-flops and latches it ended with `SIGNOFF OPEN` in 19 min 03 s of wall time, with 232 tests passed and none failed, while a grid check ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that added the flip-flop constraint bisection (28eeaf3) it ended with `SIGNOFF OPEN` in 22 min 44 s of wall time, with 268 tests passed, none failed and 2 ignored, while a constraint grid check ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 3 min 11 s         |
-| build of the tests                                      | cargo's `Finished` line              | 35.2 s             |
-| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 32.5 s             |
-| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 37.3 s          |
-| sequential tests: latch, known state, side-state order, capacitance against the small-signal average, step convergence | `tests/sequential.rs` result line | 29.0 s |
-| CI sample (three gates and the clock arcs of sg13g2_dfrbp_1), typ_1p20V_25C | btikit char's summary line, 104 ngspice runs | 301.0 s |
-| CI sample, tt_1p20V_125C                                | btikit char's summary line, 104 ngspice runs | 259.2 s |
-| sign-off logic, eight cells at two corners              | sign-off's check line                | 89.5 s             |
-| sign-off arcs, 364 items                                | sign-off's check line                | 113.3 s            |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 126.9 s |
-| whole CI                                                | `time`                               | 19 min 03 s        |
+| crate download and release build                        | cargo's `Finished` line              | 2 min 45 s         |
+| build of the tests                                      | cargo's `Finished` line              | 39.6 s             |
+| constraint tests: pass-rule cases, brackets, step convergence at three points | `tests/constraint.rs` result line | 167.5 s |
+| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 33.6 s             |
+| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 40.9 s          |
+| sequential tests: latch, known state, side-state order, capacitance against the small-signal average, step convergence | `tests/sequential.rs` result line | 30.3 s |
+| CI sample (three gates and the clock arcs of sg13g2_dfrbp_1), typ_1p20V_25C | btikit char's summary line, 104 ngspice runs | 303.2 s |
+| CI sample, tt_1p20V_125C                                | btikit char's summary line, 104 ngspice runs | 278.7 s |
+| sign-off logic, eight cells at two corners              | sign-off's check line                | 79 s               |
+| sign-off arcs, 364 items                                | sign-off's check line                | 131 s              |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 157 s |
+| whole CI                                                | `time`                               | 22 min 44 s        |
+
+The class-bound test took 0.01 s, because no setup or hold table is written to judge (`signoff/pending`, `btikit:constraints:tables`). With the setup table for rising D in the sample, each sample corner would add about 6 minutes on two cores (its eight sessions took 117 s to 125 s on eight cores, section 6). At the commit that added the flip-flops and latches the same whole CI took 19 min 03 s.
 
 The sample still takes the largest share of the CI time. Before the sequential cells the same whole CI took 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
 
@@ -80,6 +83,7 @@ A constraint point costs a reference transient, both ends of its bracket and abo
 | the whole tt_1p20V_125C library with them                           | `make libraries JOBS=8`, second corner (btikit char's summary line)    | 577 runs | 1478.9 s |
 | CI sample at tt_1p20V_125C, with the setup table for rising D       | `make libraries JOBS=8`, second sample                                  | 112 runs | 226.6 s |
 | the whole `make libraries JOBS=8`                                    | `time`                                                                  |          | 57 min 44 s |
+| check of the 8 × 8 index at its midpoints, tables of sg13g2_dfrbp_1, on six cores beside a two-core CI run | `taskset -c 2-7 btikit grid --constraints --check --corner tt_1p20V_125C --cells sg13g2_dfrbp_1 -j 6` | 96 | 2069.5 s |
 | class bound at all six points and at CI's two, both corners         | `cargo test --release --locked --test class_bound -- --include-ignored` | 32 | 5 min 09 s |
 
 The flip-flop constraints of one corner, sg13g2_dfrbp_1 and sg13g2_dfrbp_2 on the 8 × 8 index, thus cost about 18.5 minutes on eight cores. sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, was not run; from its share of the sessions it would add about 50 minutes a corner. The libraries and samples of this run missed the class bound and are not committed (`signoff/pending`, `btikit:constraints:tables`); the committed ones are those of the delay arcs, as before.

@@ -117,3 +117,19 @@ The worst midpoint of each cell, constraint and table in the last round is given
 | sg13g2_dfrbp_1  | min_pulse_width CLK      | rise_constraint | constrained midpoint |       1.6216 |       0.0000 |        446.755 |    -20.047 |
 | sg13g2_dfrbp_1  | min_pulse_width CLK      | fall_constraint | constrained midpoint |       1.6216 |       0.0000 |        336.801 |    -14.646 |
 | sg13g2_dfrbp_1  | min_pulse_width RESET_B  | fall_constraint | constrained midpoint |       1.6216 |       0.0000 |        633.478 |    -23.824 |
+
+### Check at tt_1p20V_125C
+
+`btikit grid --constraints --check --corner tt_1p20V_125C --cells sg13g2_dfrbp_1` simulated every midpoint of the written index at tt_1p20V_125C in 2069.5 s: 987 midpoints, 351 beyond 1.5 ps. The worst of each cell, constraint and table is given in the following table.
+
+| Cell            | Constraint               | Table           | Place                | index_1 (ns) | index_2 (ns) | Simulated (ps) | Error (ps) |
+|-----------------|--------------------------|-----------------|----------------------|--------------|--------------|----------------|------------|
+| sg13g2_dfrbp_1  | setup_rising D           | rise_constraint | constrained midpoint |       1.1787 |       0.0186 |        378.257 |     -6.716 |
+| sg13g2_dfrbp_1  | setup_rising D           | fall_constraint | constrained midpoint |       1.1787 |       0.4760 |        294.219 |     -7.140 |
+| sg13g2_dfrbp_1  | hold_rising D            | rise_constraint | centre               |       1.1787 |       0.3460 |       -199.081 |      7.876 |
+| sg13g2_dfrbp_1  | hold_rising D            | fall_constraint | constrained midpoint |       1.1787 |       0.7359 |       -155.683 |      6.187 |
+| sg13g2_dfrbp_1  | recovery_rising RESET_B  | rise_constraint | constrained midpoint |       1.1787 |       0.0186 |        395.015 |     -4.899 |
+| sg13g2_dfrbp_1  | removal_rising RESET_B   | rise_constraint | constrained midpoint |       1.1787 |       0.0186 |       -349.453 |      4.687 |
+| sg13g2_dfrbp_1  | min_pulse_width CLK      | rise_constraint | constrained midpoint |       1.1787 |       0.0000 |        389.822 |     -7.876 |
+| sg13g2_dfrbp_1  | min_pulse_width CLK      | fall_constraint | constrained midpoint |       1.1787 |       0.0000 |        305.474 |     -5.600 |
+| sg13g2_dfrbp_1  | min_pulse_width RESET_B  | fall_constraint | constrained midpoint |       1.1787 |       0.0000 |        552.874 |     -9.348 |
