@@ -5,7 +5,16 @@
 JOBS    ?= $(shell nproc)
 BTIKIT  := target/release/btikit
 FRESH   := typ_1p20V_25C tt_1p20V_125C
-SAMPLE  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK
+
+# CI sample of each corner. The setup table for rising D of sg13g2_dfrbp_1 is
+# sampled at typ_1p20V_25C alone, because at both corners it would take the
+# two-core CI run past its 60 minutes (Run cost, section 1).
+SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:setup_rising.D.rise
+SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK
+
+# Cells whose constraint tables the libraries hold. The others carry delay,
+# slew and capacitance only, and the pending list says why.
+CONSTRAINED := sg13g2_dfrbp_1
 
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)
@@ -19,13 +28,11 @@ test: build
 	cargo test --release --locked
 
 netlists: build
-	for corner in $(FRESH); do $(BTIKIT) netlist --corner $$corner; done
+	for corner in $(FRESH); do $(BTIKIT) netlist --corner $$corner || exit 1; done
 
 # CI sample, compared with liberty/sample/ by sign-off's rebuilt check
 sample: netlists
-	for corner in $(FRESH); do \
-	    $(BTIKIT) char --corner $$corner --cells $(SAMPLE) --out build/sample/$$corner.lib -j $(JOBS) || exit 1; \
-	done
+	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --out build/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Yosys maps a small design with every committed library and with the sample
 # just written; the paths are named one by one, so a missing one fails.
@@ -45,10 +52,8 @@ check: test map signoff
 
 # Full libraries and the committed sample, written from the committed index
 libraries: netlists
-	for corner in $(FRESH); do \
-	    $(BTIKIT) char --corner $$corner -j $(JOBS) || exit 1; \
-	    $(BTIKIT) char --corner $$corner --cells $(SAMPLE) --out liberty/sample/$$corner.lib -j $(JOBS) || exit 1; \
-	done
+	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Ring table at the study's operating point
 ring: build

@@ -78,13 +78,13 @@ table.
      - as for ``dfrbp_1``
      - as for ``dfrbp_1``
 
-No constraint table is in the committed libraries yet. The tables of
-``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` were characterised at both fresh
-corners, but their setup and hold missed the class bound (section 5), so they
-are left out and stand on the pending list as ``btikit:constraints:tables``;
-``btikit char`` writes the constraints of whole cells only with
-``--constraints``. The groups of ``sg13g2_sdfbbp_1`` are described and their
-rows tested, but their tables were not characterised
+The committed libraries hold the constraint tables of ``sg13g2_dfrbp_1`` at
+both fresh corners (section 5). ``btikit char`` writes the constraints of the
+whole cells that ``--constraints`` names, and the Makefile's ``CONSTRAINED``
+list names ``sg13g2_dfrbp_1`` alone. The tables of ``sg13g2_dfrbp_2`` were
+not characterised on the refined index (``btikit:constraints:tables`` on the
+pending list). The groups of ``sg13g2_sdfbbp_1`` are described and their rows
+tested, but their tables were not characterised
 (``btikit:constraints:sdfbbp_1``).
 
 A table holds the greatest value over its side states. The constrained
@@ -173,32 +173,68 @@ level, fails too.
 The constraint tables share one index, ``models/index_constraint.toml``,
 indexed by the constrained pin's transition and the related pin's transition.
 Pulse-width tables use the constrained axis alone. The index was written by
-``btikit grid --constraints --corner tt_1p20V_125C --rounds 1 --cells
-sg13g2_dfrbp_1``: one round on the tables of ``sg13g2_dfrbp_1`` from five
-geometric points a side, whose midpoints missed 1.5 ps at 233 of 348 places
-(worst 23.8 ps, in the last interval), split once more into eight points a
-side, 18.6 ps to 2.5074 ns. A check of that index at its own midpoints
-(``btikit grid --constraints --check --corner tt_1p20V_125C --cells
-sg13g2_dfrbp_1``) found 351 of 987 beyond 1.5 ps, worst 9.35 ps for the
-RESET_B pulse width at 1.18 ns and up to 7.9 ps for setup and hold; 246 of
-the misses lie at the constrained midpoints 0.346, 1.1787 and 2.0645 ns. The
-refinement stands on the pending list as
-``btikit:grid:constraints``. The round, the index and the worst midpoint of
-each table are in ``reports/grid.md``, section 5. The accuracy between grid
-points is judged by the class bound (section 5).
+``btikit grid --constraints --corner tt_1p20V_125C --rounds 4 --cells
+sg13g2_dfrbp_1`` (6863.7 s on seven workers, 456 sessions). It started from
+five geometric points a side, 18.6 ps to 2.5074 ns, and split every interval
+that held a midpoint more than 1.5 ps from the simulated value. The rounds
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Index (constrained by related)
+     - Midpoints
+     - Beyond 1.5 ps
+   * - 1
+     - 5 × 5
+     - 348
+     - 233 (worst 23.8 ps)
+   * - 2
+     - 8 × 8
+     - 987
+     - 350
+   * - 3
+     - 14 × 12
+     - 2757
+     - 83
+   * - 4
+     - 17 × 13
+     - 3672
+     - none (worst 1.493 ps)
+
+The written index thus has 17 constrained and 13 related transitions, and
+every midpoint of ``sg13g2_dfrbp_1``'s tables lies within 1.5 ps of direct
+bisection at tt_1p20V_125C. Against the eight-point index, the constrained
+axis gained points at 0.102, 0.178, 0.281, 0.346, 0.606, 0.957, 1.179, 1.400
+and 2.065 ns, and the related axis at 0.102, 0.346, 0.606, 1.179 and
+2.065 ns. The index was refined on
+``sg13g2_dfrbp_1`` at one corner, as the delay indices are. It was not
+checked at typ_1p20V_25C, nor on the tables of the other flip-flops; the
+class bound (section 5) judges the written tables between points at both
+corners. The rounds and the worst midpoint of each table are in
+``reports/grid.md``, section 5.
 
 5 Results
 =========
 
-The tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` were characterised on
-the eight-point index by ``make libraries JOBS=8``, with ``btikit char --cells``
-selecting them, at both fresh corners (108 sessions a corner). Sign-off's
-reference check on the typical library of that run put the constraints
-6.5431 % from the kit's typical tables at the median (``signoff run
-signoff/bti.toml --only reference,goals``, bound 25 %). The class bound was
-then run at all six of its points (``cargo test --release --locked --test
-class_bound -- --include-ignored``), with 96 setup and hold values in all. Its
-results are given in the following table.
+The tables of ``sg13g2_dfrbp_1`` were characterised on the 17 × 13 index by
+``btikit char --corner CORNER --constraints sg13g2_dfrbp_1 -j 8`` at both
+fresh corners (84 sessions a corner, 1779.5 s at typ_1p20V_25C and 1729.0 s
+at tt_1p20V_125C on eight cores), and are in the committed libraries.
+Sign-off's reference check puts them 5.823 % from the kit's typical tables at
+the median (``signoff run signoff/bti.toml --only
+liberty,arcs,reference,goals,logic``, goal at most 25 %). In the same run the
+arcs check passed all 382 items, among them one setup, hold, recovery,
+removal and pulse-width point of each ``sg13g2_dfrbp_1`` table at both
+corners. At each, the cell worked at the point that sign-off's check sets,
+7 ps to 22 ps on the safe side of the written value, and was disturbed 30 %
+short of it.
+
+The class bound was run at all six of its points at both corners
+(``cargo test --release --locked --test class_bound -- --include-ignored``),
+with 48 setup and hold values. Its results are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -207,22 +243,23 @@ results are given in the following table.
      - Worst difference from the written value
      - Where
    * - all six, typ_1p20V_25C
-     - 5.75 ps
-     - ``sg13g2_dfrbp_1`` hold, D falling, at 1203.7 ps and 877.1 ps
+     - 1.25 ps
+     - setup, D falling, at 1203.7 ps and 877.1 ps
    * - all six, tt_1p20V_125C
-     - 4.75 ps
-     - setup and hold of both cells at 1203.7 ps and 877.1 ps
+     - 1.00 ps
+     - setup, both edges, at 1203.7 ps and 877.1 ps, and at 30.1 ps and
+       41.7 ps
    * - CI's two, both corners
-     - 2.75 ps
-     - setup, D falling, at 97.3 ps and 333.3 ps, typ_1p20V_25C
+     - 0.50 ps
+     - setup, D falling, at 2301.9 ps and 2222.2 ps
 
-The worst differences lie in the middle of the 0.74 ns to 1.62 ns intervals of
-both axes, where one more split of the index is due. There the written setup
-lies 3.25 ps to 5.5 ps below the bisected one, which is the unsafe side.
-The bound is 2 ps, so the tables are left out of the libraries, and the
-sign-off arcs check has not judged them. The remaining tables of the run
-(recovery, removal and pulse width) were not judged between points and are
-left out with them.
+The class figure is 1.25 ps against the 2 ps bound. On the earlier
+eight-point index the same points gave 5.75 ps, so those tables were not
+committed. ``sg13g2_dfrbp_2``'s tables on the eight-point index missed the
+bound with ``sg13g2_dfrbp_1``'s, and were not characterised on the refined
+index. The cell is written without constraint groups and stands on the
+pending list, and the class bound judges ``sg13g2_dfrbp_1`` alone until its
+tables are run.
 
 6 Tests
 =======

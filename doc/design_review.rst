@@ -45,17 +45,17 @@ The findings of the plan review are listed in the following table.
        interval of the ``dfrbp_1`` setup curve).
      - high
      - Constraint indices refined until the midpoint error is at most 1.5 ps.
-     - Held, and not met yet. One refinement round on ``sg13g2_dfrbp_1``'s
-       tables from five points a side missed 1.5 ps at 233 of 348 midpoints
-       (worst 23.8 ps, ``reports/grid.md``, section 5), and the eight-point
-       index it wrote still misses at 351 of 987 (worst 9.35 ps). On that
-       index, ``setup_and_hold_meet_the_class_bound_at_six_points``
-       (``tests/class_bound.rs``, outside CI) found the setup and hold of
-       ``dfrbp_1`` and ``dfrbp_2`` up to 5.75 ps from direct bisection, against
-       2 ps, so no constraint table is written. The tables stand on the
-       pending list as ``btikit:constraints:tables`` and the refinement as
-       ``btikit:grid:constraints``; the CI test
-       ``…_at_two_points`` judges every table that is written.
+     - Held for ``sg13g2_dfrbp_1``. Four refinement rounds on its tables at
+       tt_1p20V_125C took the index from 5 × 5 to 17 × 13, and the last
+       round's 3672 midpoints all lie within 1.5 ps (worst 1.493 ps,
+       ``reports/grid.md``, section 5). On that index,
+       ``setup_and_hold_meet_the_class_bound_at_six_points``
+       (``tests/class_bound.rs``, outside CI) found its setup and hold at
+       most 1.25 ps from direct bisection at both corners, against 2 ps (the
+       eight-point index had missed by up to 5.75 ps), and the CI test
+       ``…_at_two_points`` judges every table that is written. The tables of
+       ``sg13g2_dfrbp_2`` and ``sg13g2_sdfbbp_1`` were not characterised on
+       the refined index and stand on the pending list.
    * - 3
      - Constraint derates as ratios. A setup of 1.6 ps ageing to 4.6 ps gives
        a cell derate of 2.9, and a negative hold gets easier under a
@@ -527,9 +527,12 @@ Its findings are listed in the following table.
      - The results accepted a point, status or trial number that is not a
        whole number, and a result line with trailing text.
      - low
-     - Whole numbers are required. Trailing text is still read past by the
-       shared log reader, which every deck uses; left as it is.
-     - ``constraint_values`` checks
+     - Whole numbers are required, and the shared log reader, which every
+       deck uses, refuses a result line with anything after its value but
+       one of the three tails that the decks' meas forms print (targ and
+       trig, at, from and to).
+     - ``constraint_values`` checks;
+       ``result_line_with_trailing_text_is_refused``
    * - C7
      - A comment on the step gave another step and bound than its test.
      - low

@@ -84,9 +84,10 @@ enum Command {
         /// Library path; liberty/<corner>.lib when none is given
         #[arg(long)]
         out: Option<PathBuf>,
-        /// Write the constraint tables of whole cells too
-        #[arg(long)]
-        constraints: bool,
+        /// Write the constraint tables of the whole cells named, or of every
+        /// whole cell when none is named
+        #[arg(long, num_args = 0.., value_name = "CELL")]
+        constraints: Option<Vec<String>>,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -198,7 +199,7 @@ fn main() -> Result<()> {
         }
         Command::Char { corner: name, cells, out, constraints, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints, workers)?;
+            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), workers)?;
         }
         Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
             if !resolution && !playback && !rings.is_empty() {

@@ -103,10 +103,20 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<Results> {
         if !is_name || !expected.iter().any(|wanted| wanted == name) {
             continue;
         }
-        let text = rest.split_whitespace().next().unwrap_or("");
+        let mut words = rest.split_whitespace();
+        let text = words.next().unwrap_or("");
         let value: f64 = text
             .parse()
             .map_err(|_| anyhow!("ngspice log line {}: '{name}' is not a number ({text})", number + 1))?;
+        // After the value, only what the decks' meas forms print:
+        // targ= t trig= t, at= t, or from= t to= t
+        let trailing: Vec<&str> = words.collect();
+        let keys: Vec<&str> = trailing.iter().step_by(2).copied().collect();
+        let numbers = trailing.iter().skip(1).step_by(2).all(|word| word.parse::<f64>().is_ok());
+        let shaped = matches!(keys.as_slice(), [] | ["targ=", "trig="] | ["at="] | ["from=", "to="]);
+        if !(shaped && numbers && trailing.len() == 2 * keys.len()) {
+            bail!("ngspice log line {}: '{name}' has trailing text: {}", number + 1, line.trim());
+        }
         if !value.is_finite() {
             bail!("ngspice log line {}: '{name}' is not finite", number + 1);
         }

@@ -78,10 +78,34 @@ fn one_failure_among_many_fails_the_batch() {
 #[test]
 fn log_parsing() {
     let names = vec!["tpd".to_string()];
-    let parsed = parse_log("tpd               =  7.445884e-11 targ=  1.1e-09\n", &names).unwrap();
+    let parsed = parse_log("tpd               =  7.445884e-11 targ=  1.1e-09 trig=  1.025541e-09\n", &names).unwrap();
     assert_eq!(parsed.get("tpd").unwrap(), 7.445884e-11);
     assert!(parse_log("tpd = nan\n", &names).is_err());
     assert!(parse_log("tpd = 1e-9\nError: something\n", &names).is_err());
     assert!(parse_log("tpd = garbled\n", &names).is_err());
     assert!(parse_log("Doing analysis at TEMP = 25\n", &names).is_err());
+}
+
+// A result line carries its value and at most the pairs that meas prints;
+// anything else after the value is refused
+#[test]
+fn result_line_with_trailing_text_is_refused() {
+    let names = vec!["tpd".to_string()];
+    for line in ["tpd = 7.4e-11 targ= 1.1e-09 trig= 1.0e-09", "tpd = 7.4e-11 at= 2e-9", "tpd = 7.4e-11 from= 1e-9 to= 2e-9", "tpd = 7.4e-11"] {
+        assert_eq!(parse_log(&format!("{line}\n"), &names).unwrap().get("tpd").unwrap(), 7.4e-11, "{line}");
+    }
+    for line in [
+        "tpd = 7.4e-11 ps",
+        "tpd = 7.4e-11 targ=",
+        "tpd = 7.4e-11 targ= late trig= 1e-9",
+        "tpd = 7.4e-11 2",
+        "tpd = 1 0",
+        "tpd = 1 to= 2",
+        "tpd = 1 at= 1 at= 2",
+        "tpd = 1 trig= 1 targ= 2",
+        "tpd = 1 at= 1e-9 with= 2e-9",
+    ] {
+        let error = parse_log(&format!("{line}\n"), &names).err().unwrap_or_else(|| panic!("{line} was read"));
+        assert!(error.to_string().contains("trailing text"), "{line}: {error}");
+    }
 }

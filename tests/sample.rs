@@ -74,10 +74,12 @@ enum Selector {
     Constraint { timing_type: String, pin: String, edge: String },
 }
 
-// Sample entries of the Makefile: a cell whole, or CELL:SELECTOR[:SELECTOR...]
-fn sample_entries() -> Vec<(String, Option<Vec<Selector>>)> {
+// Sample entries of the Makefile at one corner: a cell whole, or
+// CELL:SELECTOR[:SELECTOR...]
+fn sample_entries(corner: &str) -> Vec<(String, Option<Vec<Selector>>)> {
     let makefile = std::fs::read_to_string("Makefile").expect("Makefile");
-    let line = makefile.lines().find(|line| line.starts_with("SAMPLE ")).expect("SAMPLE line");
+    let name = format!("SAMPLE_{corner} ");
+    let line = makefile.lines().find(|line| line.starts_with(&name)).unwrap_or_else(|| panic!("no {name}line"));
     line.split(":=")
         .nth(1)
         .expect("SAMPLE value")
@@ -121,26 +123,35 @@ fn without_table(timing: &str, table: &str) -> String {
 
 // The full cell's timing groups that the selectors keep, as the sample must
 // hold them
-fn selected(timings: Vec<(String, String)>, selectors: &[Selector]) -> Vec<(String, String)> {
+fn selected(timings: Vec<(String, String)>, selectors: &[Selector]) -> Result<Vec<(String, String)>, String> {
     let mut out = Vec::new();
+    let mut used = vec![false; selectors.len()];
     for (pin, timing) in timings {
         let constraint = timing.contains("_constraint (");
-        for selector in selectors {
+        for (number, selector) in selectors.iter().enumerate() {
             match selector {
                 Selector::Arcs(related) if !constraint && timing.contains(&format!("related_pin : \"{related}\" ;")) => {
                     out.push((pin.clone(), timing.clone()));
+                    used[number] = true;
                 }
                 Selector::Constraint { timing_type, pin: constrained, edge }
                     if constraint && *constrained == pin && timing.contains(&format!("timing_type : {timing_type} ;")) =>
                 {
                     let other = if edge == "rise" { "fall_constraint" } else { "rise_constraint" };
                     out.push((pin.clone(), without_table(&timing, other)));
+                    used[number] = true;
                 }
                 _ => {}
             }
         }
     }
-    out
+
+    // A selector that keeps nothing of the full cell leaves the sample
+    // short of what the list names
+    if let Some(number) = used.iter().position(|kept| !kept) {
+        return Err(format!("selector {:?} keeps no timing group of the full cell", selectors[number]));
+    }
+    Ok(out)
 }
 
 // Cells of the sample whose group differs from, or is missing in, the full
@@ -170,7 +181,7 @@ fn differing_cells(sample: &str, full: &str, entries: &[(String, Option<Vec<Sele
             Some(selectors) => {
                 let (sampled_rest, sampled_timings) = split_timing(&sampled)?;
                 let (whole_rest, whole_timings) = split_timing(&whole)?;
-                let kept = selected(whole_timings, &selectors);
+                let kept = selected(whole_timings, &selectors)?;
                 let strip = |text: &str| text.lines().filter(|line| !line.trim().is_empty()).collect::<Vec<_>>().join("\n");
                 !kept.is_empty() && sampled_timings == kept && strip(&sampled_rest) == strip(&whole_rest)
             }
@@ -187,8 +198,8 @@ fn sample_cells_equal_the_full_corner() {
     for corner in FRESH {
         let sample = std::fs::read_to_string(format!("liberty/sample/{corner}.lib")).expect("sample library");
         let full = std::fs::read_to_string(format!("liberty/{corner}.lib")).expect("full library");
-        assert_eq!(differing_cells(&sample, &full, &sample_entries()).unwrap(), Vec::<String>::new(), "at {corner}");
-        let listed: Vec<String> = sample_entries().into_iter().map(|(cell, _)| cell).collect();
+        assert_eq!(differing_cells(&sample, &full, &sample_entries(corner)).unwrap(), Vec::<String>::new(), "at {corner}");
+        let listed: Vec<String> = sample_entries(corner).into_iter().map(|(cell, _)| cell).collect();
         assert_eq!(cells_of(&sample), listed, "at {corner}: the sample's cells are not the Makefile's");
     }
 }
@@ -206,7 +217,7 @@ fn cell_group_extraction() {
 fn changed_or_missing_cell_is_found() {
     let full = std::fs::read_to_string("liberty/typ_1p20V_25C.lib").unwrap();
     let sample = std::fs::read_to_string("liberty/sample/typ_1p20V_25C.lib").unwrap();
-    let entries = sample_entries();
+    let entries = sample_entries("typ_1p20V_25C");
 
     // One table value of the sample changed in its last digit
     let group = cell_group(&sample, "sg13g2_inv_1").unwrap();
@@ -261,4 +272,44 @@ fn sampled_constraint_edge_is_found() {
     assert_eq!(differing_cells(&full, &full, &entries).unwrap(), vec!["f".to_string()]);
     let fall_only = full.replace("        rise_constraint (t) {\n          values (\"1\") ;\n        }\n", "");
     assert_eq!(differing_cells(&fall_only, &full, &entries).unwrap(), vec!["f".to_string()]);
+
+    // A corner without the setup group: the selector keeps nothing, which
+    // is refused rather than read as an equal cell
+    let no_setup = full.replace(setup, "");
+    let error = differing_cells(&no_setup, &no_setup, &entries).unwrap_err();
+    assert!(error.contains("keeps no timing group"), "{error}");
+}
+
+// Which members of --cells keep their constraints: selectors always, whole
+// cells only when --constraints names them or names none; a named cell that is
+// not a whole cell of the run, that describes no constraint or that is named
+// twice is refused.
+#[test]
+fn constraints_option_keeps_the_named_cells() {
+    use btikit::char::constraint_keeper;
+    let cells: Vec<String> = ["sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1:CLK:setup_rising.D.rise"]
+        .iter()
+        .map(|cell| cell.to_string())
+        .collect();
+    let keeps = constraint_keeper(&cells, None).unwrap();
+    assert!(!keeps("sg13g2_dfrbp_1"));
+    assert!(keeps("sg13g2_sdfbbp_1:CLK:setup_rising.D.rise"));
+    let none: Vec<String> = Vec::new();
+    let keeps = constraint_keeper(&cells, Some(&none)).unwrap();
+    assert!(keeps("sg13g2_dfrbp_1") && keeps("sg13g2_dfrbp_2"));
+    let one = vec!["sg13g2_dfrbp_2".to_string()];
+    let keeps = constraint_keeper(&cells, Some(&one)).unwrap();
+    assert!(keeps("sg13g2_dfrbp_2"));
+    assert!(!keeps("sg13g2_dfrbp_1"));
+    assert!(keeps("sg13g2_sdfbbp_1:CLK:setup_rising.D.rise"));
+    for (named, word) in [
+        (vec!["sg13g2_inv_1".to_string()], "describes no constraint"),
+        (vec!["sg13g2_dlhq_1".to_string()], "not a whole cell"),
+        (vec!["sg13g2_sdfbbp_1".to_string()], "not a whole cell"),
+        (vec!["sg13g2_dfrbp_1".to_string(), "sg13g2_dfrbp_1".to_string()], "twice"),
+        (vec!["nocell".to_string()], "not a whole cell"),
+    ] {
+        let error = constraint_keeper(&cells, Some(&named)).err().expect("refused");
+        assert!(error.to_string().contains(word), "{named:?}: {error}");
+    }
 }

@@ -262,10 +262,12 @@ pub fn section(refinement: &ConstraintRefinement, corner: &str, command: &str, t
          every side state is simulated on the grid and at the midpoint of every interval, along each axis and at the \
          centre of every grid cell. The table of a constrained edge holds the greatest value over its side states, and \
          a midpoint misses when interpolation is more than {:.1} ps from that greatest value. Each interval holding a \
-         miss is split at its middle, for at most {} rounds. The rounds are given in the following table.\n",
+         miss is split at its middle, for at most {} round{}. The {} given in the following table.\n",
         RESOLUTION * 1e12,
         CONSTRAINT_LIMIT * 1e12,
-        refinement.limit
+        refinement.limit,
+        if refinement.limit == 1 { "" } else { "s" },
+        if refinement.rounds.len() == 1 { "round is" } else { "rounds are" }
     );
     let _ = writeln!(text, "| Round | index_1 points | index_2 points | Midpoints | Misses | ngspice sessions | Time (s) |");
     let _ = writeln!(text, "|-------|----------------|----------------|-----------|--------|------------------|----------|");
@@ -285,9 +287,10 @@ pub fn section(refinement: &ConstraintRefinement, corner: &str, command: &str, t
         let misses = refinement.checks.iter().filter(|check| check.ratio > 1.0).count();
         let _ = writeln!(
             text,
-            "The last round still holds {misses} misses. Its intervals were split once more as a round would split \
+            "The last round still holds {misses} miss{}. Its intervals were split once more as a round would split \
              them, and that index, given above and written, has not been simulated at its midpoints; \
-             `btikit grid --constraints --check` does that.\n"
+             `btikit grid --constraints --check` does that.\n",
+            if misses == 1 { "" } else { "es" }
         );
     }
     let _ = writeln!(

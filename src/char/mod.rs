@@ -239,14 +239,18 @@ pub fn grid_check_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<
 
 // Characterises the cells on their group's index and writes the corner's library.
 // Constraint tables are written for the constraints that a selector names,
-// and for every constraint of a whole cell only with --constraints.
-pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, constraints: bool, workers: usize) -> Result<()> {
+// and for every constraint of a whole cell only when --constraints names that
+// cell, or names none.
+pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, constraints: Option<&[String]>, workers: usize) -> Result<()> {
     let started = Instant::now();
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
     let mut generator = format!("btikit char --corner {}", corner.name);
-    if constraints {
+    if let Some(named) = constraints {
         generator.push_str(" --constraints");
+        for cell in named {
+            generator.push_str(&format!(" {cell}"));
+        }
     }
     if !cells.is_empty() {
         generator.push_str(&format!(" --cells {}", cells.join(" ")));
@@ -255,6 +259,7 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
         generator.push_str(&format!(" --out {}", out.display()));
     }
     let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
+    let keeps = constraint_keeper(&cells, constraints)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("char_{}", corner.name)), workers);
 
     let mut models = Vec::new();
@@ -263,7 +268,7 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
         let index = GridIndex::read(Path::new(group.file))?;
         let mut benches = prepare(kit, corner, Path::new(CELL_DIR), &members)?;
         for (bench, member) in benches.iter_mut().zip(&members) {
-            if !constraints && !member.contains(':') {
+            if !keeps(member) {
                 bench.cell.constraints.clear();
             }
         }
@@ -307,6 +312,26 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
         started.elapsed().as_secs_f64()
     );
     Ok(())
+}
+
+// Whether a member of --cells keeps its constraints: a selector keeps the
+// constraints that it names, a whole cell all of its own only when
+// --constraints names it or names no cell. A named cell that is not among the
+// whole cells, that describes no constraint or that is named twice is refused.
+pub fn constraint_keeper<'a>(cells: &'a [String], constraints: Option<&'a [String]>) -> Result<impl Fn(&str) -> bool + 'a> {
+    let named = constraints.unwrap_or_default();
+    for (position, name) in named.iter().enumerate() {
+        if named[..position].contains(name) {
+            bail!("--constraints names {name} twice");
+        }
+        if !cells.iter().any(|cell| cell == name) {
+            bail!("--constraints names {name}, which is not a whole cell of this run");
+        }
+        if CellDescription::load(Path::new(CELL_DIR), name)?.constraints.is_empty() {
+            bail!("--constraints names {name}, which describes no constraint");
+        }
+    }
+    Ok(move |member: &str| member.contains(':') || constraints.is_some_and(|named| named.is_empty() || named.iter().any(|name| name == member)))
 }
 
 // Cells of the sequential group that carry constraints, or the given ones

@@ -25,7 +25,7 @@ The sample still takes the largest share of the CI time. Before the sequential c
 
 ## 2 Libraries on eight cores
 
-The full libraries are not rebuilt in CI. Their commands were run once on an 8-core machine, with the worker count given, and are listed in the following table.
+The full libraries are not rebuilt in CI. Their commands were run once on an 8-core machine, with the worker count given, and are listed in the following table. These are the runs of the delay arcs alone; the committed libraries now also hold sg13g2_dfrbp_1's constraint tables, whose runs are in section 6.
 
 | Stage                                   | Command                                   | ngspice runs | Wall time |
 |-----------------------------------------|-------------------------------------------|--------------|-----------|
@@ -71,22 +71,18 @@ The CI sample adds the two clock arcs of sg13g2_dfrbp_1 (four sessions a transit
 
 ## 6 Flip-flop constraints
 
-A constraint point costs a reference transient, both ends of its bracket and about seven halvings, near 11 transients of 0.4 s (fast edges) to 1.9 s (2.5 ns edges) of one core at the 5 ps step. One table row of eight or nine points is one ngspice session. The runs are given in the following table, each on eight cores.
+A constraint point costs a reference transient, both ends of its bracket and about eight halvings, near 11 transients of 0.4 s (fast edges) to 1.9 s (2.5 ns edges) of one core at the 5 ps step. One table row is one ngspice session. The runs on the refined 17 × 13 index are given in the following table, each on eight cores unless it says otherwise.
 
 | Run                                                                 | Command                                                                 | Sessions | Wall time |
 |---------------------------------------------------------------------|-------------------------------------------------------------------------|----------|-----------|
-| refinement of the constraint index, tables of sg13g2_dfrbp_1, one round | `btikit grid --constraints --corner tt_1p20V_125C --rounds 1 --cells sg13g2_dfrbp_1 -j 8` | 60 | 682.1 s |
-| constraints of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at typ_1p20V_25C, 8 × 8 | `make libraries JOBS=8`, first corner (btikit char's constraints line) | 108 | 1132.8 s |
-| the whole typ_1p20V_25C library with them                           | `make libraries JOBS=8`, first corner (btikit char's summary line)     | 577 runs | 1538.1 s |
-| CI sample at typ_1p20V_25C, with the setup table for rising D       | `make libraries JOBS=8`, first sample                                   | 112 runs | 220.2 s |
-| constraints of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt_1p20V_125C, 8 × 8 | `make libraries JOBS=8`, second corner (btikit char's constraints line) | 108 | 1101.0 s |
-| the whole tt_1p20V_125C library with them                           | `make libraries JOBS=8`, second corner (btikit char's summary line)    | 577 runs | 1478.9 s |
-| CI sample at tt_1p20V_125C, with the setup table for rising D       | `make libraries JOBS=8`, second sample                                  | 112 runs | 226.6 s |
-| the whole `make libraries JOBS=8`                                    | `time`                                                                  |          | 57 min 44 s |
-| check of the 8 × 8 index at its midpoints, tables of sg13g2_dfrbp_1, on six cores beside a two-core CI run | `taskset -c 2-7 btikit grid --constraints --check --corner tt_1p20V_125C --cells sg13g2_dfrbp_1 -j 6` | 96 | 2069.5 s |
-| class bound at all six points and at CI's two, both corners         | `cargo test --release --locked --test class_bound -- --include-ignored` | 32 | 5 min 09 s |
+| refinement of the constraint index, tables of sg13g2_dfrbp_1, four rounds, seven cores | `btikit grid --constraints --corner tt_1p20V_125C --rounds 4 --cells sg13g2_dfrbp_1 -j 7` | 456 | 6863.7 s |
+| constraints of sg13g2_dfrbp_1 at typ_1p20V_25C                      | `btikit char --corner typ_1p20V_25C --constraints sg13g2_dfrbp_1 -j 8` (its constraints line) | 84 | 1779.5 s |
+| the whole typ_1p20V_25C library with them                           | the same command (its summary line)                                     | 553 runs | 2193.5 s |
+| CI sample at typ_1p20V_25C, with the setup table for rising D       | `btikit char --corner typ_1p20V_25C --cells <sample> -j 8` (setup table 13 sessions, 241.2 s) | 117 runs | 321.6 s |
+| constraints of sg13g2_dfrbp_1 at tt_1p20V_125C                      | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 -j 8` (its constraints line) | 84 | 1729.0 s |
+| the whole tt_1p20V_125C library with them                           | the same command (its summary line)                                     | 553 runs | 2167.2 s |
+| class bound at all six points and at CI's two, both corners, four cores | `taskset -c 0-3 cargo test --release --locked --test class_bound -- --include-ignored` | 16 | 133.3 s |
 
-The flip-flop constraints of one corner, sg13g2_dfrbp_1 and sg13g2_dfrbp_2 on the 8 × 8 index, thus cost about 18.5 minutes on eight cores. sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, was not run; from its share of the sessions it would add about 50 minutes a corner. The libraries and samples of this run missed the class bound and are not committed (`signoff/pending`, `btikit:constraints:tables`); the committed ones are those of the delay arcs, as before.
+The constraints of one flip-flop at one corner thus cost about half an hour on eight cores, and sg13g2_dfrbp_2 would cost the same; it was not run on this index. sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, would take about three hours a corner. The four refinement rounds took 806.1 s, 1278.5 s, 3066.0 s and 1713.1 s; a round simulates only the points that earlier rounds of the same command did not.
 
-Three refinements were stopped before the one above and are not reported beyond this paragraph. The first took the tables of all three flip-flops and was stopped after 9 minutes of its first round, when its finished sessions put that round near 1.5 hours. The second, on sg13g2_dfrbp_1, was stopped after 10 minutes, when a review of the testbench found that a 2 ns reference pulse does not reach the rail at the slowest transitions (the reference pulse is now wider by its full ramp) and that 14 halvings left no room for the 6-digit offsets of the loop (now 15). The third was stopped 14 minutes in, early in its second round (the first round took about 12.5 minutes), and the index was written by a one-round run instead (696.8 s). That run was repeated (the row above) after its report's text was corrected to name the number of rounds that the command was given; it wrote the same index and the same midpoint figures.
-
+The earlier 8 × 8 index (one refinement round, 682.1 s) gave tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that missed the class bound; their `make libraries JOBS=8` took 57 min 44 s with 1132.8 s and 1101.0 s of constraints a corner (108 sessions each), and a check of that index at its 987 midpoints took 2069.5 s on six cores. Three refinements before that one were stopped early: one on all three flip-flops, whose first round was heading for 1.5 hours, one stopped by a review of the testbench (the reference pulse now wider by its full ramp, 15 halvings in place of 14), and one stopped early in its second round. None of the three wrote a file.
