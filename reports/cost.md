@@ -2,26 +2,28 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that added the flip-flop constraint bisection (28eeaf3) it ended with `SIGNOFF OPEN` in 22 min 44 s of wall time, with 268 tests passed, none failed and 2 ignored, while a constraint grid check ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that wrote sg13g2_dfrbp_1's constraint tables (4720be0) it ended with `SIGNOFF OPEN` in 46 min 47 s of wall time, with 270 tests passed, none failed and 2 ignored. For its first 18 minutes a second CI run of the same commit ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
 | crate download and release build                        | cargo's `Finished` line              | 2 min 45 s         |
-| build of the tests                                      | cargo's `Finished` line              | 39.6 s             |
-| constraint tests: pass-rule cases, brackets, step convergence at three points | `tests/constraint.rs` result line | 167.5 s |
-| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 33.6 s             |
-| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 40.9 s          |
-| sequential tests: latch, known state, side-state order, capacitance against the small-signal average, step convergence | `tests/sequential.rs` result line | 30.3 s |
-| CI sample (three gates and the clock arcs of sg13g2_dfrbp_1), typ_1p20V_25C | btikit char's summary line, 104 ngspice runs | 303.2 s |
-| CI sample, tt_1p20V_125C                                | btikit char's summary line, 104 ngspice runs | 278.7 s |
-| sign-off logic, eight cells at two corners              | sign-off's check line                | 79 s               |
-| sign-off arcs, 364 items                                | sign-off's check line                | 131 s              |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 157 s |
-| whole CI                                                | `time`                               | 22 min 44 s        |
+| build of the tests                                      | cargo's `Finished` line              | 44.1 s             |
+| class bound at CI's two points, sg13g2_dfrbp_1 at both corners | `tests/class_bound.rs` result line | 72.1 s      |
+| constraint tests: pass-rule cases, brackets, step convergence at three points | `tests/constraint.rs` result line | 151.0 s |
+| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 32.7 s             |
+| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 41.4 s          |
+| sequential tests: latch, known state, side-state order, capacitance against the small-signal average, step convergence | `tests/sequential.rs` result line | 32.2 s |
+| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its setup table for rising D | btikit char's summary line, 117 ngspice runs | 1468.7 s |
+| of which the setup table (13 sessions of 17 points)     | btikit char's constraints line       | 1111.2 s           |
+| CI sample at tt_1p20V_125C: three gates and the clock arcs of sg13g2_dfrbp_1 | btikit char's summary line, 104 ngspice runs | 339.0 s |
+| sign-off logic, eight cells at two corners              | sign-off's check line                | 139 s              |
+| sign-off arcs, 382 items                                | sign-off's check line                | 222 s              |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 218 s |
+| whole CI                                                | `time`                               | 46 min 47 s        |
 
-The class-bound test took 0.01 s, because no setup or hold table is written to judge (`signoff/pending`, `btikit:constraints:tables`). With the setup table for rising D in the sample, each sample corner would add about 6 minutes on two cores (its eight sessions took 117 s to 125 s on eight cores, section 6). At the commit that added the flip-flops and latches the same whole CI took 19 min 03 s.
+The setup table for rising D is sampled at typ_1p20V_25C alone. At tt_1p20V_125C it would add about as much again, since sg13g2_dfrbp_1's constraints cost about the same at both corners (1779.5 s and 1729.0 s on eight cores, section 6), and that would take the whole run to about 65 minutes. The CI run before this one, without the setup table and the class-bound points (b4aace0), took 26 min 37 s, and at the commit that added the flip-flops and latches 19 min 03 s.
 
-The sample still takes the largest share of the CI time. Before the sequential cells the same whole CI took 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
+The sample takes the largest share of the CI time. Before the sequential cells the same whole CI took 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
 
 ## 2 Libraries on eight cores
 
