@@ -6,11 +6,12 @@ JOBS    ?= $(shell nproc)
 BTIKIT  := target/release/btikit
 FRESH   := typ_1p20V_25C tt_1p20V_125C
 
-# CI sample of each corner. The setup table for rising D of sg13g2_dfrbp_1 is
-# sampled at typ_1p20V_25C alone, because at both corners it would take the
-# two-core CI run past its 60 minutes (Run cost, section 1).
-SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:setup_rising.D.rise
-SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK
+# CI sample of each corner: the ring cells whole, and the clock arcs, the
+# setup table of rising D and the hold table of falling D of sg13g2_dfrbp_1.
+# Its constraint tables use the sample index (the first, every fourth and the
+# last transition of each axis).
+SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:setup_rising.D.rise:hold_rising.D.fall
+SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:setup_rising.D.rise:hold_rising.D.fall
 
 # Cells whose constraint tables the libraries hold. The others carry delay,
 # slew and capacitance only, and the pending list says why.
@@ -32,7 +33,7 @@ netlists: build
 
 # CI sample, compared with liberty/sample/ by sign-off's rebuilt check
 sample: netlists
-	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --out build/sample/$(corner).lib -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out build/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Yosys maps a small design with every committed library and with the sample
 # just written; the paths are named one by one, so a missing one fails.
@@ -53,7 +54,7 @@ check: test map signoff
 # Full libraries and the committed sample, written from the committed index
 libraries: netlists
 	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) -j $(JOBS) || exit 1;)
-	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Ring table at the study's operating point
 ring: build

@@ -1,7 +1,8 @@
 * {{ title }}
 * ---------------------------------------------------------------------------
-* constraint.sp.j2    bisection of a constraint along one table row
+* constraint.sp.j2    constraint search over the points of one table
 * ---------------------------------------------------------------------------
+{%- from "search.sp.j2" import search %}
 {{ header }}
 .include '{{ netlist }}'
 
@@ -21,8 +22,9 @@ v{{ source.node }} {{ source.node }} 0 pwl({{ source.points }})
 x{{ cell }} {{ connections }} {{ cell }}
 cload {{ output }} 0 {{ load }}
 {#- ----------------------------------------------------------------------
-    One transient at the offset in $offv. Leaves $pass (1 or 0) and sets
-    $unknown to 1 when the output did not start from its known level.
+    One transient at the offset in $offv. Leaves $pass (1 or 0), $margin and
+    $margined, and sets $unknown to 1 when the output did not start from its
+    known level.
     ---------------------------------------------------------------------- #}
 {%- macro transient(point, judged, tag) %}
 destroy all
@@ -94,29 +96,40 @@ let pass = (m_at ge {{ threshold }}) and (m_low ge {{ threshold }}) and (m_high 
 if m_start > {{ low }}
   set unknown = 1
 end
+
+* Margin from the last crossing of the launched output, found from the
+* samples because a failed meas would stop the run
+let n_y = length(y)
+let k_low = vecmax((y lt {{ threshold }})*vector(n_y))
+set margined = 0
+set margin = 0
+if (k_low < n_y - 1) and (y[0] lt {{ threshold }})
+  let y_a = y[k_low]
+  let y_b = y[k_low + 1]
+  let t_a = time[k_low]
+  let t_b = time[k_low + 1]
+  let t_x = t_a + ({{ threshold }} - y_a)*(t_b - t_a)/(y_b - y_a)
+  let margin = {{ delay_factor }}*($dref) - (t_x - t_l)
+  set margin = "$&margin"
+  set margined = 1
+end
 {%- else %}
 meas tran m_kept min y from={{ t0 }} to=$&t_end
 let pass = m_kept ge {{ high }}
 if m_start < {{ high }}
   set unknown = 1
 end
+set margined = 0
+set margin = 0
 {%- endif %}
 set pass = "$&pass"
 {%- if dump %}
 wrdata {{ dump_prefix }}_{{ point.number }}_{{ tag }}.txt y v({{ constrained_node }}) v({{ related_node }})
 {%- endif %}
-{%- if judged %}
-echo "c_trial = {{ point.number }}"
-echo "c_offset = $offv"
-echo "c_pass = $pass"
-{%- endif %}
 {%- endmacro %}
 
 .control
 set num_threads=1
-set good = 0
-set v0 = 0
-set v1 = 0
 {%- for point in points %}
 
 * ---------------------------------------------------------------------------
@@ -144,94 +157,19 @@ echo "c_reference = 0"
 {%- for offset in offsets %}
 set offv = {{ offset }}
 {{- transient(point, true, loop.index) }}
+echo "c_trial = {{ point.number }}"
+echo "c_offset = $offv"
+echo "c_pass = $pass"
+echo "c_margin = $margin"
+echo "c_margined = $margined"
 {%- endfor %}
 echo "c_point = {{ point.number }}"
 echo "c_status = $status"
 echo "c_unknown = $unknown"
 {%- else %}
-
-* Bracket from the neighbouring point, when it has a value
-set bracketed = 0
-{%- if point.seeded %}
-set v1 = {{ point.seed }}
-set good = 1
-{%- endif %}
-if $good > 0
-  let pred = $v1
-  let width = {{ window }} + 0.5*{{ point.step }}
-  if $good > 1
-    let pred = $v1 + {{ point.slope }}*($v1 - ($v0))
-    let width = {{ window }} + 0.5*abs(pred - $v1)
-  end
-  let lo = pred - width
-  let hi = pred + width
-  set lo = "$&lo"
-  set hi = "$&hi"
-  set offv = $lo
+{%- call search(searched[loop.index0], settings) %}
 {{- transient(point, true, 0) }}
-  set plo = $pass
-  set offv = $hi
-{{- transient(point, true, 0) }}
-  set phi = $pass
-  if ($plo = 0) and ($phi = 1)
-    set bracketed = 1
-  end
-end
-
-* Whole bracket
-if $bracketed = 0
-  set lo = {{ point.bracket_low }}
-  set hi = {{ point.bracket_high }}
-  set offv = $lo
-{{- transient(point, true, 0) }}
-  set plo = $pass
-  set offv = $hi
-{{- transient(point, true, 0) }}
-  set phi = $pass
-  if ($plo = 0) and ($phi = 1)
-    set bracketed = 1
-  else
-    if ($plo = 1) and ($phi = 1)
-      set status = 1
-    end
-    if ($plo = 0) and ($phi = 0)
-      set status = 2
-    end
-    if ($plo = 1) and ($phi = 0)
-      set status = 3
-    end
-  end
-end
-
-* Halving to {{ resolution }}
-if $bracketed = 1
-  repeat {{ halvings }}
-    let width = $hi - ($lo)
-    if width > {{ resolution_guard }}
-      let mid = ($lo + $hi)/2
-      set offv = "$&mid"
-{{- transient(point, true, 0) }}
-      if $pass = 1
-        set hi = $offv
-      else
-        set lo = $offv
-      end
-    end
-  end
-end
-if $unknown = 1
-  set status = 4
-end
-echo "c_point = {{ point.number }}"
-echo "c_status = $status"
-echo "c_low = $lo"
-echo "c_high = $hi"
-if $status = 0
-  set v0 = $v1
-  set v1 = $hi
-  let good = $good + 1
-  set good = "$&good"
-end
+{%- endcall %}
 {%- endif %}
 {%- endfor %}
 .endc

@@ -88,6 +88,10 @@ enum Command {
         /// whole cell when none is named
         #[arg(long, num_args = 0.., value_name = "CELL")]
         constraints: Option<Vec<String>>,
+        /// Constraint tables on the CI sample's index (the first, every fourth
+        /// and the last transition of each axis)
+        #[arg(long)]
+        sample_index: bool,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -197,9 +201,9 @@ fn main() -> Result<()> {
                 grid_command(&Kit::from_env()?, &corner(&name)?, workers)?;
             }
         }
-        Command::Char { corner: name, cells, out, constraints, jobs } => {
+        Command::Char { corner: name, cells, out, constraints, sample_index, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), workers)?;
+            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), sample_index, workers)?;
         }
         Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
             if !resolution && !playback && !rings.is_empty() {

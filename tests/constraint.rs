@@ -6,7 +6,7 @@ mod common;
 
 use btikit::cells::{CellDescription, ConstraintDescription, SideState};
 use btikit::char::constraint::{
-    CONSTRAINT_STEP, ConstraintPoint, DELAY_FACTOR, KEPT_SHARE, Mode, PointResult, RESOLUTION, constraint_values, event_start,
+    CONSTRAINT_STEP, ConstraintPoint, DELAY_FACTOR, KEPT_SHARE, Mode, PointResult, RESOLUTION, TRIAL_LIMIT, constraint_values, event_start,
     offset_values,
 };
 use btikit::char::deck::number;
@@ -237,6 +237,35 @@ fn reset_pulse_rule_passes_inside_and_fails_past() {
     row_case("sg13g2_dfrbp_1", "min_pulse_width", "RESET_B", &[("CLK", 0), ("D", 0)], false);
 }
 
+// Removal keeps a level and gives no margin, so its search halves: the second
+// point of a row, predicted from the first, ends within 11 trials, and every
+// trial inside the bracket is its midpoint.
+#[test]
+fn removal_is_halved_within_eleven_trials() {
+    let rig = rig("sg13g2_dfrbp_1", 1);
+    let stimulus =
+        constraint_stimulus(&rig.description, find(&rig.description, "removal_rising", "RESET_B"), &state(&[("D", 1)]), true).unwrap().unwrap();
+    let results = bisect(&rig, &stimulus, &[point(63.4, 63.4), point(101.6, 63.4)]);
+    for result in &results {
+        assert!(result.value.is_ok(), "{:?}", result.value);
+        assert!(result.margins.iter().all(Option::is_none), "a keep-level rule measured a margin");
+    }
+    let second = &results[1];
+    assert!(second.trials.len() <= 11, "{} trials: {:?}", second.trials.len(), second.trials);
+    let (mut low, mut high) = (f64::MIN, f64::MAX);
+    for &(offset, pass) in &second.trials {
+        if offset > low && offset < high && low > f64::MIN && high < f64::MAX {
+            assert!((offset - (low + high) / 2.0).abs() < 0.01e-12, "{offset:e} is not the midpoint of {low:e} and {high:e}");
+        }
+        if pass {
+            high = high.min(offset);
+        } else {
+            low = low.max(offset);
+        }
+    }
+    println!("removal at 101.6 ps: {:.3} ps in {} trials", second.value.clone().unwrap() * 1e12, second.trials.len());
+}
+
 // ---------------------------------------------------------------------------
 // Step
 // ---------------------------------------------------------------------------
@@ -333,13 +362,17 @@ fn bracket_whose_ends_both_fail_fails_the_point() {
 // ---------------------------------------------------------------------------
 
 fn expected() -> Vec<String> {
-    ["c_point", "c_status", "c_low", "c_high", "c_reference", "c_trial", "c_offset", "c_pass"].iter().map(|s| s.to_string()).collect()
+    ["c_point", "c_status", "c_low", "c_high", "c_reference", "c_trial", "c_offset", "c_pass", "c_margin", "c_margined"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect()
 }
 
 fn log(status: &str, low: &str, high: &str, trials: &[(&str, &str)]) -> String {
     let mut text = String::from("c_reference = 2.0E-10\n");
     for (offset, pass) in trials {
-        text.push_str(&format!("c_trial = 1\nc_offset = {offset}\nc_pass = {pass}\n"));
+        let margin = if *pass == "1" { "1.5E-12" } else { "-2.5E-12" };
+        text.push_str(&format!("c_trial = 1\nc_offset = {offset}\nc_pass = {pass}\nc_margin = {margin}\nc_margined = 1\n"));
     }
     text.push_str(&format!("c_point = 1\nc_status = {status}\nc_low = {low}\nc_high = {high}\n"));
     text
@@ -371,6 +404,39 @@ fn bracket_end_that_was_not_tried_fails() {
 fn pass_flag_other_than_one_or_zero_fails() {
     let text = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "0.5")]);
     assert!(read(&text).unwrap_err().to_string().contains("neither 1 nor 0"));
+}
+
+#[test]
+fn margins_are_read_with_their_trials() {
+    let text = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "1")]).replacen("c_margined = 1", "c_margined = 0", 1);
+    assert_eq!(read(&text).unwrap()[0].margins, vec![None, Some(1.5e-12)]);
+}
+
+#[test]
+fn missing_margin_line_fails() {
+    let text = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "1")]).replacen("c_margin = -2.5E-12\n", "", 1);
+    assert!(read(&text).unwrap_err().to_string().contains("c_margin"));
+}
+
+#[test]
+fn garbled_margin_line_fails() {
+    let garbled = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "1")]).replacen("c_margin = -2.5E-12", "c_margin = -2.5E-1x", 1);
+    assert!(read(&garbled).unwrap_err().to_string().contains("not a number"));
+    let flag = log("0", "1.2E-10", "1.2024E-10", &[("1.2E-10", "0"), ("1.2024E-10", "1")]).replacen("c_margined = 1", "c_margined = 2", 1);
+    assert!(read(&flag).unwrap_err().to_string().contains("margin flag"));
+}
+
+// Twenty trials are the limit; a log that shows more is refused.
+#[test]
+fn more_trials_than_the_limit_fail() {
+    let offsets: Vec<String> = (0..=TRIAL_LIMIT).map(|k| format!("{:e}", 1.2e-10 + k as f64 * 1e-15)).collect();
+    let mut trials: Vec<(&str, &str)> = offsets.iter().map(|offset| (offset.as_str(), "0")).collect();
+    let last = trials.len() - 1;
+    trials[last].1 = "1";
+    let text = log("0", &offsets[last - 1], &offsets[last], &trials);
+    assert!(read(&text).unwrap_err().to_string().contains("more than the limit"));
+    trials.remove(0);
+    assert!(read(&log("0", &offsets[last - 1], &offsets[last], &trials)).is_ok());
 }
 
 #[test]

@@ -2,7 +2,16 @@
 // sample.rs    CI sample equals its cells in the full corners
 // ---------------------------------------------------------------------------
 
+mod common;
+
+use common::{group_at, list_after};
+
 const FRESH: [&str; 2] = ["typ_1p20V_25C", "tt_1p20V_125C"];
+
+// Sampled constraint values agree with the full corner within the search's
+// resolution, with room for the six decimals of the written nanoseconds
+const CONSTRAINT_AGREEMENT_NS: f64 = 0.25e-3 + 1e-6;
+const SAMPLE_STRIDE: usize = 4;
 
 // Text of one cell group, from its opening line to the matching brace
 fn cell_group(text: &str, cell: &str) -> Option<String> {
@@ -154,6 +163,54 @@ fn selected(timings: Vec<(String, String)>, selectors: &[Selector]) -> Result<Ve
     Ok(out)
 }
 
+// The sample index of an axis: the first, every fourth and the last value
+fn sampled_axis(axis: &[f64]) -> Vec<f64> {
+    let mut kept: Vec<f64> = axis.iter().step_by(SAMPLE_STRIDE).copied().collect();
+    if (axis.len() - 1) % SAMPLE_STRIDE != 0 {
+        kept.push(axis[axis.len() - 1]);
+    }
+    kept
+}
+
+// The constraint table that a timing group holds: its name, and its text
+fn constraint_table(timing: &str) -> Option<(&'static str, String)> {
+    ["rise_constraint", "fall_constraint"]
+        .into_iter()
+        .find_map(|name| timing.find(&format!("{name} (")).map(|start| (name, group_at(timing, start).to_string())))
+}
+
+// A sampled constraint group against the full one, less its other edge: the
+// same text but for the table, whose index is the sample index of the full
+// table's and whose every value lies within the agreement of the full value
+fn constraint_agrees(sampled: &str, full: &str) -> Result<bool, String> {
+    let (name, sampled_block) = constraint_table(sampled).ok_or("a sampled constraint group holds no table")?;
+    let Some(start) = full.find(&format!("{name} (")) else { return Ok(false) };
+    let full_block = group_at(full, start).to_string();
+    if without_table(sampled, name) != without_table(full, name) {
+        return Ok(false);
+    }
+    if sampled_block == full_block {
+        return Ok(true);
+    }
+    let read = |block: &str| (list_after(block, "index_1"), list_after(block, "index_2"), list_after(block, "values"));
+    let (sampled_1, sampled_2, sampled_values) = read(&sampled_block);
+    let (full_1, full_2, full_values) = read(&full_block);
+    if sampled_1 != sampled_axis(&full_1) || sampled_2 != sampled_axis(&full_2) || sampled_values.len() != sampled_1.len() * sampled_2.len() {
+        return Ok(false);
+    }
+    for (i, first) in sampled_1.iter().enumerate() {
+        for (j, second) in sampled_2.iter().enumerate() {
+            let full_i = full_1.iter().position(|value| value == first).unwrap();
+            let full_j = full_2.iter().position(|value| value == second).unwrap();
+            let (value, reference) = (sampled_values[i * sampled_2.len() + j], full_values[full_i * full_2.len() + full_j]);
+            if (value - reference).abs() > CONSTRAINT_AGREEMENT_NS {
+                return Ok(false);
+            }
+        }
+    }
+    Ok(true)
+}
+
 // Cells of the sample whose group differs from, or is missing in, the full
 // corner. A cell sampled whole must equal the full one. A sampled cell must
 // hold exactly the full cell's timing groups that its selectors keep, in
@@ -183,7 +240,12 @@ fn differing_cells(sample: &str, full: &str, entries: &[(String, Option<Vec<Sele
                 let (whole_rest, whole_timings) = split_timing(&whole)?;
                 let kept = selected(whole_timings, &selectors)?;
                 let strip = |text: &str| text.lines().filter(|line| !line.trim().is_empty()).collect::<Vec<_>>().join("\n");
-                !kept.is_empty() && sampled_timings == kept && strip(&sampled_rest) == strip(&whole_rest)
+                let mut agree = !kept.is_empty() && sampled_timings.len() == kept.len() && strip(&sampled_rest) == strip(&whole_rest);
+                for ((sampled_pin, sampled), (kept_pin, kept)) in sampled_timings.iter().zip(&kept) {
+                    let constraint = kept.contains("_constraint (");
+                    agree &= sampled_pin == kept_pin && if constraint { constraint_agrees(sampled, kept)? } else { sampled == kept };
+                }
+                agree
             }
         };
         if !same {
@@ -278,6 +340,46 @@ fn sampled_constraint_edge_is_found() {
     let no_setup = full.replace(setup, "");
     let error = differing_cells(&no_setup, &no_setup, &entries).unwrap_err();
     assert!(error.contains("keeps no timing group"), "{error}");
+}
+
+// A sampled table on the sample index agrees with the full table within the
+// search's resolution; a value just past that, an index that is not the
+// sample index, and a changed attribute each differ.
+#[test]
+fn sampled_constraint_table_is_judged_by_value() {
+    let axis_1: Vec<String> = (0..9).map(|k| format!("0.{k}1")).collect();
+    let axis_2: Vec<String> = (0..5).map(|k| format!("0.{k}2")).collect();
+    let value = |i: usize, j: usize| 0.1 + 0.01 * i as f64 + 0.001 * j as f64;
+    let table = |index_1: &[String], index_2: &[String], values: Vec<f64>| {
+        let rows: Vec<String> = values.chunks(index_2.len()).map(|row| row.iter().map(|v| format!("{v:.6}")).collect::<Vec<_>>().join(", ")).collect();
+        format!(
+            "        rise_constraint (t) {{\n          index_1 (\"{}\") ;\n          index_2 (\"{}\") ;\n          values (\"{}\") ;\n        }}\n",
+            index_1.join(", "),
+            index_2.join(", "),
+            rows.join("\", \\\n\"")
+        )
+    };
+    let group = |table: &str| format!("library (x) {{\n  cell (f) {{\n    pin (D) {{\n      timing () {{\n        related_pin : \"CLK\" ;\n        timing_type : setup_rising ;\n{table}      }}\n    }}\n  }}\n}}\n");
+    let full_values: Vec<f64> = (0..9).flat_map(|i| (0..5).map(move |j| value(i, j))).collect();
+    let full = group(&table(&axis_1, &axis_2, full_values));
+    let entries = [("f".to_string(), Some(vec![selector("setup_rising.D.rise")]))];
+
+    let (rows, columns) = ([0, 4, 8], [0, 4]);
+    let pick = |axis: &[String], kept: &[usize]| kept.iter().map(|&k| axis[k].clone()).collect::<Vec<_>>();
+    let sampled = |shift: f64, at: (usize, usize)| {
+        let values = rows.iter().flat_map(|&i| columns.iter().map(move |&j| value(i, j) + if (i, j) == at { shift } else { 0.0 })).collect();
+        group(&table(&pick(&axis_1, &rows), &pick(&axis_2, &columns), values))
+    };
+    for shift in [0.24e-3, -0.24e-3] {
+        assert_eq!(differing_cells(&sampled(shift, (8, 4)), &full, &entries).unwrap(), Vec::<String>::new(), "shift {shift}");
+    }
+    for shift in [0.26e-3, -0.26e-3] {
+        assert_eq!(differing_cells(&sampled(shift, (4, 0)), &full, &entries).unwrap(), vec!["f".to_string()], "shift {shift}");
+    }
+    let off_index = sampled(0.0, (0, 0)).replace("index_2 (\"0.02, 0.42\")", "index_2 (\"0.02, 0.32\")");
+    assert_eq!(differing_cells(&off_index, &full, &entries).unwrap(), vec!["f".to_string()]);
+    let other_type = sampled(0.0, (0, 0)).replace("setup_rising", "hold_rising");
+    assert_eq!(differing_cells(&other_type, &full, &entries).unwrap(), vec!["f".to_string()]);
 }
 
 // Which members of --cells keep their constraints: selectors always, whole

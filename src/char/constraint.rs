@@ -13,6 +13,7 @@ use anyhow::{Context, Result, bail};
 use minijinja::{Environment, context};
 
 const CONSTRAINT_TEMPLATE: &str = include_str!("../../decks/constraint.sp.j2");
+pub const SEARCH_TEMPLATE: &str = include_str!("../../decks/search.sp.j2");
 
 // ---------------------------------------------------------------------------
 // Rules
@@ -34,16 +35,18 @@ pub const REFERENCE_GAP: f64 = 2e-9;
 pub const OFFSET_LOW: f64 = -2e-9;
 pub const WIDTH_LOW: f64 = 1e-12;
 
-// Halving stops at the resolution, and by count at the latest: 15 halvings take
-// a 6.2 ns bracket below 0.25 ps, with room for the 6-digit offsets of the loop.
+// The search stops when the bracket is at most the resolution wide, and
+// fails a point after the trial limit.
 pub const RESOLUTION: f64 = 0.25e-12;
-pub const HALVINGS: usize = 15;
+pub const TRIAL_LIMIT: usize = 20;
 
-// Half width of a bracket around the neighbour's prediction, plus half the
-// predicted change. With one neighbour the prediction is its value, and half
-// the transition step is added instead: setup of sg13g2_dfrbp_1 grows about
-// 0.4 ps for every picosecond of data transition.
-pub const NEIGHBOUR_WINDOW: f64 = 8e-12;
+// Half width of the bracket around a predicted value. An end that agrees with
+// the other moves outward, doubling its distance from the prediction.
+pub const PREDICTION_WINDOW: f64 = 1e-12;
+
+// An end within this of the whole bracket's limit counts as at the limit,
+// because the loop keeps its offsets to six digits.
+const LIMIT_GUARD: f64 = 1e-14;
 
 // Pass rule: delay from the launching edge at most 1.10 times the reference,
 // and the output within 10 % of VDD of its rail once settled
@@ -52,11 +55,11 @@ pub const KEPT_SHARE: f64 = 0.10;
 
 pub const CONSTRAINT_RESULTS: [&str; 5] = ["c_point", "c_status", "c_low", "c_high", "c_reference"];
 pub const OFFSET_RESULTS: [&str; 4] = ["c_point", "c_status", "c_unknown", "c_reference"];
-pub const TRIAL_RESULTS: [&str; 3] = ["c_trial", "c_offset", "c_pass"];
+pub const TRIAL_RESULTS: [&str; 5] = ["c_trial", "c_offset", "c_pass", "c_margin", "c_margined"];
 
 // One table point: the constrained and the related pin's transition (the
-// related one is unused by a pulse), and a value to start the bracket from
-// in place of a neighbour's
+// related one is unused by a pulse), and a value to centre the bracket on in
+// place of the prediction from its neighbours
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct ConstraintPoint {
     pub constrained: f64,
@@ -92,6 +95,138 @@ pub fn bracket(kind: CheckKind, ramp: f64) -> (f64, f64) {
 }
 
 // ---------------------------------------------------------------------------
+// Prediction
+// ---------------------------------------------------------------------------
+
+// A term of a prediction: the value of an earlier point of the same session
+// (counted from 0), or a value already known
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Term {
+    Point(usize),
+    Value(f64),
+}
+
+pub type Prediction = Vec<(Term, f64)>;
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() < 1e-16
+}
+
+// Predictions of the points of one session, which run in the order given.
+// A point is predicted from the plane through the point before it in its row
+// (same related transition) and the same two points of the row before; in
+// the first row from the two points before it, and in the first column from
+// the two rows before. A seeded point takes its seed. Known values (related,
+// constrained, value) stand in for points that the session does not run.
+pub fn predictions(points: &[ConstraintPoint], known: &[(f64, f64, f64)]) -> Vec<Prediction> {
+    let mut out = Vec::new();
+    for (k, point) in points.iter().enumerate() {
+        if let Some(seed) = point.seed {
+            out.push(vec![(Term::Value(seed), 1.0)]);
+            continue;
+        }
+        let mut candidates: Vec<(f64, f64, Term)> = points[..k].iter().enumerate().map(|(j, p)| (p.related, p.constrained, Term::Point(j))).collect();
+        candidates.extend(known.iter().map(|&(related, constrained, value)| (related, constrained, Term::Value(value))));
+        let at = |related: f64, constrained: f64| candidates.iter().find(|c| same(c.0, related) && same(c.1, constrained)).map(|c| c.2);
+
+        // Nearest two neighbours before the point along each axis
+        let before = |along_row: bool| -> Vec<(f64, Term)> {
+            let mut found: Vec<(f64, Term)> = candidates
+                .iter()
+                .filter(|c| if along_row { same(c.0, point.related) && c.1 < point.constrained } else { same(c.1, point.constrained) && c.0 < point.related })
+                .map(|c| (if along_row { c.1 } else { c.0 }, c.2))
+                .collect();
+            found.sort_by(|a, b| b.0.total_cmp(&a.0));
+            found.truncate(2);
+            found
+        };
+        let line = |found: &[(f64, Term)], position: f64| -> Prediction {
+            match found {
+                [] => Vec::new(),
+                [(_, one)] => vec![(*one, 1.0)],
+                [(x1, near), (x0, far), ..] => {
+                    let ratio = (position - x1) / (x1 - x0);
+                    vec![(*near, 1.0 + ratio), (*far, -ratio)]
+                }
+            }
+        };
+        let row = before(true);
+        let column = before(false);
+        let plane = match (row.first(), column.first()) {
+            (Some(&(left, left_term)), Some(&(up, up_term))) => at(up, left).map(|corner| vec![(left_term, 1.0), (up_term, 1.0), (corner, -1.0)]),
+            _ => None,
+        };
+        out.push(match plane {
+            Some(plane) => plane,
+            None if !row.is_empty() => line(&row, point.constrained),
+            None => line(&column, point.related),
+        });
+    }
+    out
+}
+
+// Deck text of a prediction: the condition that every point it needs has a
+// value, and the expression
+fn prediction_text(prediction: &Prediction) -> (String, String) {
+    let mut needs = Vec::new();
+    let mut terms = Vec::new();
+    for (term, weight) in prediction {
+        match term {
+            Term::Point(k) => {
+                needs.push(format!("($ok_{} = 1)", k + 1));
+                terms.push(format!("{}*($v_{})", number(*weight), k + 1));
+            }
+            Term::Value(value) => terms.push(format!("{}*({})", number(*weight), number(*value))),
+        }
+    }
+    let requirement = if needs.is_empty() { "1 = 1".to_string() } else { needs.join(" and ") };
+    (requirement, terms.join(" + "))
+}
+
+// Rendering context of the search of each point, and of its settings
+pub fn search_points(points: &[ConstraintPoint], predictions: &[Prediction], brackets: &[(f64, f64)]) -> Vec<minijinja::Value> {
+    points
+        .iter()
+        .zip(predictions)
+        .zip(brackets)
+        .enumerate()
+        .map(|(k, ((point, prediction), &(low, high)))| {
+            let (requirement, expression) = prediction_text(prediction);
+            context! {
+                number => k + 1,
+                constrained => number(point.constrained),
+                related => number(point.related),
+                terms => !prediction.is_empty(),
+                requirement => requirement,
+                expression => expression,
+                bracket_low => number(low),
+                bracket_high => number(high),
+                bracket_low_guard => number(low + LIMIT_GUARD),
+                bracket_high_guard => number(high - LIMIT_GUARD),
+            }
+        })
+        .collect()
+}
+
+pub fn search_settings(switch: bool) -> minijinja::Value {
+    context! {
+        window => number(PREDICTION_WINDOW),
+        guard => number(RESOLUTION * 1.0004),
+        nudge => number(RESOLUTION / 2.0),
+        limit => TRIAL_LIMIT,
+        switch => switch,
+    }
+}
+
+// Environment that holds the search macro, for the constraint deck and for
+// any deck that drives the search with a trial of its own
+pub fn search_environment() -> Result<Environment<'static>> {
+    let mut environment = Environment::new();
+    environment.add_template("search.sp.j2", SEARCH_TEMPLATE)?;
+    Ok(environment)
+}
+
+// ---------------------------------------------------------------------------
 // Deck
 // ---------------------------------------------------------------------------
 
@@ -110,6 +245,19 @@ impl Bench {
         stimulus: &ConstraintStimulus,
         thresholds: &Thresholds,
         points: &[ConstraintPoint],
+        mode: &Mode,
+    ) -> Result<Job> {
+        self.constraint_job_with(name, stimulus, thresholds, points, &[], mode)
+    }
+
+    // The same, with known values of points that the session does not run
+    pub fn constraint_job_with(
+        &self,
+        name: &str,
+        stimulus: &ConstraintStimulus,
+        thresholds: &Thresholds,
+        points: &[ConstraintPoint],
+        known: &[(f64, f64, f64)],
         mode: &Mode,
     ) -> Result<Job> {
         if points.is_empty() {
@@ -149,9 +297,10 @@ impl Bench {
             sources.push(context! { node => Bench::node(&pin.name), points => pwl_text(&levels, &points) });
         }
 
-        // Per point ramps, and the slope that carries the neighbours' values on
+        // Per point ramps, brackets and predictions
         let t0 = event_start(stimulus);
         let mut rendered = Vec::new();
+        let mut brackets = Vec::new();
         for (k, point) in points.iter().enumerate() {
             let (lead, tail) = lead_and_tail(thresholds, point.constrained, constrained, vdd);
             if pulse {
@@ -161,12 +310,7 @@ impl Bench {
                 }
             }
             let (related_lead, related_tail) = lead_and_tail(thresholds, point.related, edge_of(stimulus.related_rises), vdd);
-            let slope = if k >= 2 {
-                let (x0, x1, x2) = (points[k - 2].constrained, points[k - 1].constrained, point.constrained);
-                if x1 == x0 { 0.0 } else { (x2 - x1) / (x1 - x0) }
-            } else {
-                0.0
-            };
+            brackets.push(bracket(stimulus.kind, lead + tail));
             rendered.push(context! {
                 number => k + 1,
                 constrained => number(point.constrained),
@@ -175,14 +319,10 @@ impl Bench {
                 tail => number(tail),
                 related_lead => number(related_lead),
                 related_tail => number(related_tail),
-                slope => number(slope),
-                step => number(if k >= 1 && point.seed.is_none() { (point.constrained - points[k - 1].constrained).abs() } else { 0.0 }),
-                seeded => point.seed.is_some(),
-                bracket_low => number(bracket(stimulus.kind, lead + tail).0),
-                bracket_high => number(bracket(stimulus.kind, lead + tail).1),
-                seed => number(point.seed.unwrap_or(0.0)),
+                bracket_high => number(brackets[k].1),
             });
         }
+        let searched = search_points(points, &predictions(points, known), &brackets);
 
         // Judged output: y runs from 0 to 1 when the check passes by switching
         let output = Bench::node(&stimulus.output);
@@ -226,7 +366,7 @@ impl Bench {
             edge_of(stimulus.related_rises).word()
         );
 
-        let environment = Environment::new();
+        let environment = search_environment()?;
         let deck = environment.render_str(
             CONSTRAINT_TEMPLATE,
             context! {
@@ -254,11 +394,9 @@ impl Bench {
                 threshold => number(threshold),
                 high => number(1.0 - KEPT_SHARE),
                 low => number(KEPT_SHARE),
-                window => number(NEIGHBOUR_WINDOW),
-                resolution => number(RESOLUTION),
-                resolution_guard => number(RESOLUTION * 1.0004),
-                halvings => HALVINGS,
+                settings => search_settings(stimulus.launch.is_some()),
                 points => rendered,
+                searched => searched,
                 offsets => offsets,
                 dump => dump.is_some(),
                 dump_prefix => dump.unwrap_or_default(),
@@ -290,23 +428,34 @@ pub fn status_reason(status: f64) -> Result<&'static str> {
         3.0 => "the failing end of the bracket passes and the passing end fails",
         4.0 => "the output did not start from its known level",
         5.0 => "the reference transient does not switch and keep its level",
+        6.0 => "the search reached its limit of trials",
         other => bail!("status {other} is none that the deck prints"),
     })
 }
 
 // One point of a session: the constraint (the passing end of the last
-// bracket) or the reason that the point failed, with every transient tried
+// bracket) or the reason that the point failed, with every trial and the
+// margin of each trial that measured one
 #[derive(Clone, Debug, PartialEq)]
 pub struct PointResult {
     pub reference: f64,
     pub value: std::result::Result<f64, String>,
     pub trials: Vec<(f64, bool)>,
+    pub margins: Vec<Option<f64>>,
 }
 
-fn trials_of(results: &Results, point: usize) -> Result<Vec<(f64, bool)>> {
+fn trials_of(results: &Results, point: usize) -> Result<(Vec<(f64, bool)>, Vec<Option<f64>>)> {
     let count = results.all("c_trial").len();
     let columns = results.columns(&TRIAL_RESULTS, count)?;
+    let flag = |value: f64, what: &str| -> Result<bool> {
+        match value {
+            value if value == 1.0 => Ok(true),
+            value if value == 0.0 => Ok(false),
+            other => bail!("point {point}: {what} {other} is neither 1 nor 0"),
+        }
+    };
     let mut trials = Vec::new();
+    let mut margins = Vec::new();
     for k in 0..count {
         if columns[0][k].fract() != 0.0 {
             bail!("trial of point {} is not a whole point number", columns[0][k]);
@@ -314,14 +463,10 @@ fn trials_of(results: &Results, point: usize) -> Result<Vec<(f64, bool)>> {
         if columns[0][k] as usize != point {
             continue;
         }
-        let pass = match columns[2][k] {
-            value if value == 1.0 => true,
-            value if value == 0.0 => false,
-            other => bail!("point {point}: pass flag {other} is neither 1 nor 0"),
-        };
-        trials.push((columns[1][k], pass));
+        trials.push((columns[1][k], flag(columns[2][k], "pass flag")?));
+        margins.push(if flag(columns[4][k], "margin flag")? { Some(columns[3][k]) } else { None });
     }
-    Ok(trials)
+    Ok((trials, margins))
 }
 
 // Bisection results in the order of the points. A point with status 0 must
@@ -337,7 +482,10 @@ pub fn constraint_values(results: &Results, count: usize) -> Result<Vec<PointRes
         }
         let status = columns[1][k];
         let (low, high) = (columns[2][k], columns[3][k]);
-        let trials = trials_of(results, number)?;
+        let (trials, margins) = trials_of(results, number)?;
+        if trials.len() > TRIAL_LIMIT {
+            bail!("point {number}: {} trials, more than the limit of {TRIAL_LIMIT}", trials.len());
+        }
         let value = if status != 0.0 {
             Err(status_reason(status).with_context(|| format!("point {number}"))?.to_string())
         } else {
@@ -351,7 +499,7 @@ pub fn constraint_values(results: &Results, count: usize) -> Result<Vec<PointRes
             }
             Ok(high)
         };
-        out.push(PointResult { reference: columns[4][k], value, trials });
+        out.push(PointResult { reference: columns[4][k], value, trials, margins });
     }
     Ok(out)
 }
@@ -367,7 +515,8 @@ pub fn offset_values(results: &Results) -> Result<PointResult> {
     } else {
         Ok(0.0)
     };
-    Ok(PointResult { reference: columns[3][0], value, trials: trials_of(results, 1)? })
+    let (trials, margins) = trials_of(results, 1)?;
+    Ok(PointResult { reference: columns[3][0], value, trials, margins })
 }
 
 // ---------------------------------------------------------------------------
@@ -389,6 +538,22 @@ pub struct ConstraintSweep {
     pub sessions: Vec<ConstraintSession>,
     values: HashMap<(usize, i64, i64), PointResult>,
     pub runs: usize,
+    pub counts: Vec<SearchCount>,
+}
+
+// Sessions, points and transients of one cell's constraint searches; a
+// switching rule's point counts its reference too
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct SearchCount {
+    pub sessions: usize,
+    pub points: usize,
+    pub transients: usize,
+}
+
+impl SearchCount {
+    pub fn per_point(&self) -> f64 {
+        self.transients as f64 / self.points.max(1) as f64
+    }
 }
 
 // Points are keyed to the femtosecond
@@ -411,7 +576,8 @@ impl ConstraintSweep {
                 }
             }
         }
-        Ok(ConstraintSweep { benches, thresholds, sessions, values: HashMap::new(), runs: 0 })
+        let counts = vec![SearchCount::default(); benches.len()];
+        Ok(ConstraintSweep { benches, thresholds, sessions, values: HashMap::new(), runs: 0, counts })
     }
 
     pub fn is_pulse(&self, cell: usize, constraint: usize) -> bool {
@@ -433,53 +599,63 @@ impl ConstraintSweep {
             .filter(move |(_, session)| session.cell == cell && session.constraint == constraint && session.stimulus.constrained_rises == rises)
     }
 
-    // Bisects every point of the grid that no earlier call covered. A session
-    // runs one row: the constrained transitions in ascending order at one
-    // related transition, each bracket started from its neighbours.
+    // Searches every point of the grid that no earlier call covered. A session
+    // runs one whole table: the rows (one related transition each) in
+    // ascending order, and in each row the constrained transitions in
+    // ascending order, each predicted from its neighbours. Tables and side
+    // states run in parallel.
     pub fn measure(&mut self, runner: &Runner, constrained: &[f64], related: &[f64]) -> Result<()> {
         let mut jobs = Vec::new();
-        let mut rows = Vec::new();
+        let mut tables = Vec::new();
         for (number, session) in self.sessions.iter().enumerate() {
             let pulse = session.stimulus.kind == CheckKind::PulseWidth;
             let related_axis: &[f64] = if pulse { &[0.0] } else { related };
-            for (row, &related) in related_axis.iter().enumerate() {
-                let points: Vec<ConstraintPoint> = constrained
-                    .iter()
-                    .filter(|&&value| !self.values.contains_key(&(number, key(value), key(related))))
-                    .map(|&value| ConstraintPoint { constrained: value, related, seed: None })
-                    .collect();
-                if points.is_empty() {
-                    continue;
+            let mut points = Vec::new();
+            let mut known = Vec::new();
+            for &second in related_axis {
+                for &first in constrained {
+                    match self.values.get(&(number, key(first), key(second))) {
+                        Some(PointResult { value: Ok(value), .. }) => known.push((second, first, *value)),
+                        Some(_) => {}
+                        None => points.push(ConstraintPoint { constrained: first, related: second, seed: None }),
+                    }
                 }
-                let bench = &self.benches[session.cell];
-                let constraint = &bench.cell.constraints[session.constraint];
-                let name = format!(
-                    "{}_{}_{}_s{}_{}_r{row}_n{}",
-                    bench.cell.name,
-                    constraint.pin,
-                    constraint.timing_type,
-                    session.state,
-                    if session.stimulus.constrained_rises { "rise" } else { "fall" },
-                    points.len()
-                );
-                jobs.push(bench.constraint_job(&name, &session.stimulus, &self.thresholds, &points, &Mode::Bisection)?);
-                rows.push((number, points));
             }
+            if points.is_empty() {
+                continue;
+            }
+            let bench = &self.benches[session.cell];
+            let constraint = &bench.cell.constraints[session.constraint];
+            let name = format!(
+                "{}_{}_{}_s{}_{}_n{}",
+                bench.cell.name,
+                constraint.pin,
+                constraint.timing_type,
+                session.state,
+                if session.stimulus.constrained_rises { "rise" } else { "fall" },
+                points.len()
+            );
+            jobs.push(bench.constraint_job_with(&name, &session.stimulus, &self.thresholds, &points, &known, &Mode::Bisection)?);
+            tables.push((number, points));
         }
 
-        // Slow related edges and long rows first, so that no long session starts last
+        // Large tables first, so that no long session starts last
         let mut order: Vec<usize> = (0..jobs.len()).collect();
         order.sort_by(|&a, &b| {
-            let cost = |k: usize| rows[k].1.iter().map(|point| point.constrained + point.related).sum::<f64>();
+            let cost = |k: usize| tables[k].1.iter().map(|point| 1e-10 + point.constrained + point.related).sum::<f64>();
             cost(b).total_cmp(&cost(a))
         });
         let ordered: Vec<Job> = order.iter().map(|&k| jobs[k].clone()).collect();
         let results = runner.run_all(&ordered)?;
         self.runs += ordered.len();
         for (&k, results) in order.iter().zip(results) {
-            let (session, points) = &rows[k];
+            let (session, points) = &tables[k];
             let values = constraint_values(&results, points.len()).with_context(|| format!("session {}", jobs[k].name))?;
+            let count = &mut self.counts[self.sessions[*session].cell];
+            count.sessions += 1;
             for (point, value) in points.iter().zip(values) {
+                count.transients += value.trials.len() + usize::from(self.sessions[*session].stimulus.launch.is_some());
+                count.points += 1;
                 self.values.insert((*session, key(point.constrained), key(point.related)), value);
             }
         }

@@ -2,7 +2,7 @@
 // constraint_grid.rs    constraint index and its refinement
 // ---------------------------------------------------------------------------
 
-use super::constraint::{ConstraintSweep, HALVINGS, RESOLUTION};
+use super::constraint::{ConstraintSweep, RESOLUTION, TRIAL_LIMIT};
 use super::grid::{Check, Place, check_axis, choose_splits, middles, round_transition, split, transition_from_ps, transition_ps, union};
 use super::table::{CONSTRAINT_LIMIT, constraint_at, constraint_ratio};
 use crate::runner::Runner;
@@ -20,6 +20,7 @@ pub const FIRST_PS: f64 = 18.6;
 pub const LAST_PS: f64 = 2507.4;
 pub const INITIAL_CONSTRAINT_POINTS: usize = 5;
 pub const MAX_CONSTRAINT_ROUNDS: usize = 5;
+pub const SAMPLE_STRIDE: usize = 4;
 
 // ---------------------------------------------------------------------------
 // Index
@@ -79,6 +80,18 @@ impl ConstraintIndex {
             list(&self.constrained),
             list(&self.related)
         )
+    }
+
+    // The CI sample's index: the first, every fourth and the last value of each axis
+    pub fn sample(&self) -> ConstraintIndex {
+        let every_fourth = |axis: &[f64]| -> Vec<f64> {
+            let mut kept: Vec<f64> = axis.iter().step_by(SAMPLE_STRIDE).copied().collect();
+            if (axis.len() - 1) % SAMPLE_STRIDE != 0 {
+                kept.push(axis[axis.len() - 1]);
+            }
+            kept
+        };
+        ConstraintIndex { constrained: every_fourth(&self.constrained), related: every_fourth(&self.related) }
     }
 
     pub fn write(&self, path: &Path, corner: &str, command: &str) -> Result<()> {
@@ -258,7 +271,7 @@ pub fn section(refinement: &ConstraintRefinement, corner: &str, command: &str, t
     let _ = writeln!(
         text,
         "The index starts with {INITIAL_CONSTRAINT_POINTS} geometric points on each axis from {FIRST_PS} ps to {LAST_PS} ps and is \
-         refined at {corner}. Each point is bisected to {:.2} ps (at most {HALVINGS} halvings), and every table of \
+         refined at {corner}. Each point is bisected to {:.2} ps (at most {TRIAL_LIMIT} trials), and every table of \
          every side state is simulated on the grid and at the midpoint of every interval, along each axis and at the \
          centre of every grid cell. The table of a constrained edge holds the greatest value over its side states, and \
          a midpoint misses when interpolation is more than {:.1} ps from that greatest value. Each interval holding a \

@@ -241,7 +241,15 @@ pub fn grid_check_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<
 // Constraint tables are written for the constraints that a selector names,
 // and for every constraint of a whole cell only when --constraints names that
 // cell, or names none.
-pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&Path>, constraints: Option<&[String]>, workers: usize) -> Result<()> {
+pub fn char_command(
+    kit: &Kit,
+    corner: &Corner,
+    cells: &[String],
+    out: Option<&Path>,
+    constraints: Option<&[String]>,
+    sample_index: bool,
+    workers: usize,
+) -> Result<()> {
     let started = Instant::now();
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
@@ -254,6 +262,9 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
     }
     if !cells.is_empty() {
         generator.push_str(&format!(" --cells {}", cells.join(" ")));
+    }
+    if sample_index {
+        generator.push_str(" --sample-index");
     }
     if let Some(out) = out {
         generator.push_str(&format!(" --out {}", out.display()));
@@ -282,11 +293,27 @@ pub fn char_command(kit: &Kit, corner: &Corner, cells: &[String], out: Option<&P
         let constrained = sweep.benches.iter().any(|bench| !bench.cell.constraints.is_empty());
         let mut constraint_sweep = None;
         if constrained {
-            let constraint_index = ConstraintIndex::read(Path::new(CONSTRAINT_INDEX))?;
+            let mut constraint_index = ConstraintIndex::read(Path::new(CONSTRAINT_INDEX))?;
+            if sample_index {
+                constraint_index = constraint_index.sample();
+            }
             let constraint_started = Instant::now();
             let mut measured = ConstraintSweep::new(sweep.benches.clone(), thresholds.clone())?;
             measured.measure(&runner, &constraint_index.constrained, &constraint_index.related)?;
-            println!("constraints: {} ngspice sessions in {:.1} s", measured.runs, constraint_started.elapsed().as_secs_f64());
+            let seconds = constraint_started.elapsed().as_secs_f64();
+            for (bench, count) in measured.benches.iter().zip(&measured.counts) {
+                if count.points > 0 {
+                    println!(
+                        "constraints of {}: {} sessions, {} points, {} transients, {:.2} a point",
+                        bench.cell.name,
+                        count.sessions,
+                        count.points,
+                        count.transients,
+                        count.per_point()
+                    );
+                }
+            }
+            println!("constraints: {} ngspice sessions in {seconds:.1} s", measured.runs);
             runs += measured.runs;
             constraint_sweep = Some((measured, constraint_index));
         }

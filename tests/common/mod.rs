@@ -8,7 +8,7 @@ use btikit::cells::CellDescription;
 use btikit::char::Thresholds;
 use btikit::char::deck::Bench;
 use btikit::kit::{Kit, corner};
-use btikit::model::{Header, Unit};
+use btikit::model::{Header, Table, Unit};
 use btikit::runner::Runner;
 use std::path::{Path, PathBuf};
 
@@ -80,4 +80,62 @@ pub fn rig(cell: &str, workers: usize) -> Rig {
     let thresholds = Thresholds::from_header(&kit_header()).unwrap();
     let runner = Runner::new(&kit, folder.path().join("runs"), workers);
     Rig { _folder: folder, description, netlist, bench, thresholds, runner }
+}
+
+// ---------------------------------------------------------------------------
+// Liberty tables
+// ---------------------------------------------------------------------------
+
+// Text of the group that opens at the start, to its matching brace
+pub fn group_at<'a>(text: &'a str, start: usize) -> &'a str {
+    let mut depth = 0usize;
+    for (offset, character) in text[start..].char_indices() {
+        match character {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return &text[start..start + offset + 1];
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("group at {start} is not closed");
+}
+
+pub fn numbers(text: &str) -> Vec<f64> {
+    text.split(|c: char| c == ',' || c == '"' || c == '\\' || c.is_whitespace())
+        .filter(|word| !word.is_empty())
+        .map(|word| word.parse::<f64>().unwrap_or_else(|_| panic!("'{word}' is not a number")))
+        .collect()
+}
+
+pub fn list_after(block: &str, name: &str) -> Vec<f64> {
+    let start = block.find(&format!("{name} (")).unwrap_or_else(|| panic!("no {name} in {block}"));
+    let open = start + name.len() + 2;
+    let close = open + block[open..].find(')').unwrap();
+    numbers(&block[open..close])
+}
+
+// One constraint table of a written library, in seconds (the header's time unit is 1 ns)
+pub fn liberty_table(library: &str, cell: &str, pin: &str, related: &str, timing_type: &str, table: &str) -> Option<Table> {
+    assert!(library.contains("time_unit : \"1ns\""), "the library's time unit is not 1ns");
+    let cell_group = group_at(library, library.find(&format!("cell ({cell})"))?);
+    let pin_group = group_at(cell_group, cell_group.find(&format!("pin ({pin})"))?);
+    let mut rest = pin_group;
+    while let Some(start) = rest.find("timing () {") {
+        let timing = group_at(rest, start);
+        if timing.contains(&format!("related_pin : \"{related}\"")) && timing.contains(&format!("timing_type : {timing_type} ;")) {
+            let block = group_at(timing, timing.find(&format!("{table} ("))?);
+            let index_1: Vec<f64> = list_after(block, "index_1").iter().map(|v| v * 1e-9).collect();
+            let index_2: Vec<f64> = list_after(block, "index_2").iter().map(|v| v * 1e-9).collect();
+            let flat: Vec<f64> = list_after(block, "values").iter().map(|v| v * 1e-9).collect();
+            assert_eq!(flat.len(), index_1.len() * index_2.len());
+            let values = flat.chunks(index_2.len()).map(|row| row.to_vec()).collect();
+            return Some(Table { index_1, index_2, values });
+        }
+        rest = &rest[start + timing.len()..];
+    }
+    None
 }
