@@ -137,8 +137,8 @@ deadline to the end, or, for a rule that keeps a level, from the start of the
 first ramp to the end. The transient ends 1 ns after the last ramp or the
 keeping window, whichever is later.
 
-3 Testbench and bisection
-=========================
+3 Testbench and search
+======================
 
 The deck template is ``decks/constraint.sp.j2``. The inputs follow the
 shortest run of single-input changes from a DC point with the state fixed to
@@ -153,19 +153,73 @@ outside CI, worst 0.248 ps for the CLK pulse at 18.6 ps), while in a trial run
 at a 10 ps step the finer step moved the hold at 1.62 ns and 0.74 ns by
 0.98 ps.
 
-One ngspice session bisects one table row: every constrained transition at
-one related transition, in ascending order, each point in a ``.control``
-loop. A point first runs its reference. Its bracket is then centred on the
-value extrapolated from the two points before it, with a half width of 8 ps
-plus half the predicted change (for the second point of a row, half the step
-in transition). When both ends of that bracket give the same verdict, or the
-row has no earlier value, the whole bracket from −2 ns to 2 ns (1 ps to 2 ns
-for a pulse) is simulated at both ends. Exactly one end must pass, and it must
-be the upper one, otherwise the point fails with that reason and no value is
-written. The bracket is then halved until it is at most 0.25 ps wide, 14
-times at most, and the passing end is written. A point whose output did not
-start from its known level, or whose reference does not switch and keep its
-level, fails too.
+One ngspice session searches one whole table, at one side state and one
+constrained edge, in a ``.control`` loop. The rows of the table (one related
+transition each) run in ascending order, and each row runs its constrained
+transitions in ascending order. Tables and side states run in parallel, one
+ngspice process and thread each. The search template is
+``decks/search.sp.j2``, and the constraint deck runs its trial, one transient
+at a given offset, inside it.
+
+A point first runs its reference, for a rule with a delay limit. It is then
+predicted from its neighbours, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Prediction
+   * - first point of the table
+     - none: the search starts from the whole bracket
+   * - first row, second point
+     - the point before it
+   * - first row, later points
+     - the line through the two points before it
+   * - later rows, first point
+     - the line through the same point of the two rows before (the point
+       above it in the second row)
+   * - later rows, later points
+     - the plane through the point before it in its row and the same two
+       points of the row before
+   * - seeded point
+     - its seed (a written value, for the class bound)
+
+A prediction that needs a point whose search failed is not made, and the point
+starts from the whole bracket. Otherwise the bracket is centred on the
+prediction with a half width of 1 ps. When both of its ends pass, the lower
+end becomes the new passing end and the lower end moves down, doubling its
+distance from the prediction, and when both fail the upper end moves up in the
+same way. The ends stop at the whole bracket (−2 ns to 2 ns, 1 ps to 2 ns plus
+the ramp for a pulse). If the whole bracket then still gives two passing or
+two failing ends, the point fails with that reason and no value is written. A
+passing lower end with a failing upper end sends the search to the whole
+bracket once, and fails the point there.
+
+Every trial of a rule with a delay limit prints its margin, 1.10 times the
+reference less the delay from the launching edge to the output's last 50 %
+crossing. The crossing is taken from the samples of the transient, because a
+failed ``meas`` would stop the run, and a trial whose output ends on the wrong
+side of 50 % has no margin. The bracket is narrowed by regula falsi on the
+margins of its two ends, with the Illinois correction: an end that stays in
+place for a second step in a row has its margin halved. After the first step,
+each step moves on by half the resolution towards the end that the last trial
+left in place, so that a step which lands just beside the boundary closes the
+bracket with the next trial. The search halves the bracket in place of a
+regula falsi step when an end has no margin, when a margin's sign disagrees
+with its trial's verdict (a passing trial with a negative margin), when the
+step would land on or outside an end, and for every rule that only keeps a
+level (removal and the non-sequential hold), which gives no margin. It stops
+when the bracket is at most 0.25 ps wide and writes the passing end. A point
+fails after 20 trials, and also when its output did not start from its known
+level or its reference does not switch and keep its level.
+
+The search was measured against the whole-bracket bisection that it replaced
+on the first three rows of the setup table of rising D and the hold table of
+falling D of ``sg13g2_dfrbp_1`` at typ_1p20V_25C (a trial run of 102 points,
+not committed). The move by half the resolution took the average from 7.76 to
+6.29 transients a point on setup and from 6.96 to 6.55 on hold, with every
+value within 0.25 ps of the one found without it. The first row is predicted
+from lines alone, so the later rows cost less (section 5).
 
 4 Index
 =======
@@ -220,10 +274,35 @@ corners. The rounds and the worst midpoint of each table are in
 
 The tables of ``sg13g2_dfrbp_1`` were characterised on the 17 × 13 index by
 ``btikit char --corner CORNER --constraints sg13g2_dfrbp_1 -j 8`` at both
-fresh corners (84 sessions a corner, 1779.5 s at typ_1p20V_25C and 1729.0 s
-at tt_1p20V_125C on eight cores), and are in the committed libraries.
-Sign-off's reference check puts them 5.823 % from the kit's typical tables at
-the median (``signoff run signoff/bti.toml --only
+fresh corners with the search of section 3, and are in the committed
+libraries. The runs are given in the following table, on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sessions
+     - Points
+     - Transients a point
+     - Wall time of the constraints
+   * - typ_1p20V_25C
+     - 12
+     - 1428
+     - 6.04
+     - 897.0 s
+   * - tt_1p20V_125C
+     - 12
+     - 1428
+     - 5.95
+     - 885.8 s
+
+The bisection that the search replaced took 11.1 transients a point and
+1729.0 s at tt_1p20V_125C. Every value of the new tables lies within 0.25 ps
+of that bisection's but two at typ_1p20V_25C, 0.256 ps and 0.281 ps away,
+which stand on the pending list
+(``constraint_tables_agree_with_the_earlier_search``, outside CI). Sign-off's
+reference check puts the tables 5.8315 % from the kit's typical tables at the
+median (``signoff run signoff/bti.toml --only
 liberty,arcs,reference,goals,logic``, goal at most 25 %). In the same run the
 arcs check passed all 382 items, among them one setup, hold, recovery,
 removal and pulse-width point of each ``sg13g2_dfrbp_1`` table at both
@@ -253,7 +332,9 @@ table.
      - 0.50 ps
      - setup, D falling, at 2301.9 ps and 2222.2 ps
 
-The class figure is 1.25 ps against the 2 ps bound. On the earlier
+The figures are those of the tables written by the search, and equal those
+of the tables of the earlier bisection. The class figure is 1.25 ps against
+the 2 ps bound. On the earlier
 eight-point index the same points gave 5.75 ps, so those tables were not
 committed. ``sg13g2_dfrbp_2``'s tables on the eight-point index missed the
 bound with ``sg13g2_dfrbp_1``'s, and were not characterised on the refined
@@ -309,6 +390,28 @@ in CI unless it says otherwise.
      - direct bisection of every setup and hold table of the written
        flip-flops at points that no table saw, seeded from the written value,
        against the written table; one figure for the class, at most 2 ps
-   * - ``sample_cells_equal_the_full_corner``, ``sampled_constraint_edge_is_found``
-       (``tests/sample.rs``)
-     - the sample's setup table for rising D equals the full corner's
+   * - ``sample_cells_equal_the_full_corner``, ``sampled_constraint_edge_is_found``,
+       ``sampled_constraint_table_is_judged_by_value`` (``tests/sample.rs``)
+     - the sample's setup table of rising D and hold table of falling D lie
+       on the sample index of the full tables' index, and every sampled
+       value lies within 0.25 ps of the full corner's; a value 0.26 ps away,
+       another index or another timing type differs
+   * - ``regula_falsi_step_lands_where_the_margins_put_it``,
+       ``regula_falsi_step_with_the_passing_end_found_first``,
+       ``step_without_a_usable_margin_halves``, ``keep_level_rule_halves``,
+       ``missed_prediction_recovers_by_widening``,
+       ``whole_bracket_that_agrees_fails_the_point``,
+       ``search_stops_at_its_trial_limit``,
+       ``points_are_predicted_from_their_neighbours`` (``tests/search.rs``)
+     - the search template driven by a model trial whose boundary and
+       margins are given: each step lands where the margins worked by hand
+       put it, halving takes over where no margin serves, a missed
+       prediction widens on either side, a whole bracket that agrees fails
+       its point with its reason, and the 20th trial ends the search
+   * - ``removal_is_halved_within_eleven_trials``
+     - the second point of a removal row on ``sg13g2_dfrbp_1``, predicted
+       from the first, is halved to 0.25 ps in at most 11 trials
+   * - ``margins_are_read_with_their_trials``, ``missing_margin_line_fails``,
+       ``garbled_margin_line_fails``, ``more_trials_than_the_limit_fail``
+     - a missing or garbled margin line, a margin flag other than 1 or 0 and
+       a log with 21 trials of one point each fail the run

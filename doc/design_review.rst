@@ -544,3 +544,72 @@ Its findings are listed in the following table.
      - The pass-rule cases measure the offset between the dumped edges,
        within 0.02 ps.
      - the pass-rule cases
+
+7 Amendment: constraint search and run cost
+===========================================
+
+The plan's search of setup, hold, recovery, removal and pulse width, and its
+costs, were amended after a review that ran the proposed search with real
+transients on ``sg13g2_dfrbp_1``, ``sg13g2_dlhq_1`` and ``sg13g2_sdfbbp_1``.
+The search is built as the constraint datasheet gives it in section 3. Its
+findings and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Five transients a point cannot be met: with a ±2 ps bracket around the
+       setup of rising D at 605.9 ps on both axes the curved margin puts the
+       first two regula falsi steps on the passing side.
+     - high
+     - Six transients a point budgeted, each point predicted from the plane
+       through its neighbours, and each step after the first moved on by half
+       the resolution towards the end left in place.
+     - ``regula_falsi_step_lands_where_the_margins_put_it`` and
+       ``regula_falsi_step_with_the_passing_end_found_first``
+       (``tests/search.rs``, with the margins worked by hand); the
+       transients a point counted by ``btikit char`` and kept in the run
+       cost report, section 6
+   * - 18
+     - A missed prediction fails the point: a ±3 ps bracket at the same point
+       passes at both ends.
+     - high
+     - The agreeing end moves outward, doubling its distance from the
+       prediction, up to the whole bracket, before the point fails.
+     - ``missed_prediction_recovers_by_widening`` (both sides) and
+       ``whole_bracket_that_agrees_fails_the_point`` (both passing and both
+       failing, from the whole bracket and after widening)
+   * - 19
+     - A keep-level margin is a step, so regula falsi crawls (removal of
+       RESET_B took 15 trials to 0.34 ps).
+     - high
+     - Rules that only keep a level print no margin and are halved, as is an
+       end with no margin or with a margin against its verdict.
+     - ``removal_is_halved_within_eleven_trials`` (``tests/constraint.rs``,
+       on ``sg13g2_dfrbp_1``), ``keep_level_rule_halves`` and
+       ``step_without_a_usable_margin_halves`` (``tests/search.rs``)
+   * - 20
+     - The CI sample's setup table on the full index costs 20 minutes on two
+       cores for two corners.
+     - medium
+     - The sample's constraint tables, setup of rising D and hold of falling
+       D, use the sample index (the first, every fourth and the last value of
+       each axis, 5 × 4).
+     - ``sample_cells_equal_the_full_corner`` (``tests/sample.rs``), which
+       holds every sampled value within 0.25 ps of the full corner, and
+       ``sampled_constraint_table_is_judged_by_value``; the two-core CI time
+       in the run cost report, section 1
+   * - 21
+     - Flip-flop hold as a keep-level rule never steers the search, because
+       its margin is negative at every offset.
+     - medium
+     - Hold carries clock-to-Q at most 1.10 × the reference, as built, and so
+       prints a margin.
+     - ``hold_rule_passes_inside_and_fails_past`` (``tests/constraint.rs``),
+       in which only the clock-to-Q limit refuses the failing offset

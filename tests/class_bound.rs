@@ -61,14 +61,23 @@ fn differences(corner_name: &str, cell: &str, chosen: &[usize], workers: usize) 
 
     // A cell whose tables missed the bound is left out of the library, and
     // the pending list names it with its measured error
-    let judged: Vec<_> = description.constraints.iter().filter(|c| c.timing_type == "setup_rising" || c.timing_type == "hold_rising").collect();
-    let written = judged.iter().filter(|c| liberty_table(&library, cell, &c.pin, &c.related_pin, &c.timing_type, "rise_constraint").is_some()).count();
-    if written == 0 {
-        assert!(withheld(cell), "{corner_name} {cell}: no setup or hold table is written, and the pending list does not name it");
-        println!("{corner_name} {cell}: no setup or hold table is written; the pending list names it");
+    let mut judged = Vec::new();
+    for constraint in description.constraints.iter().filter(|c| c.timing_type == "setup_rising" || c.timing_type == "hold_rising") {
+        if liberty_table(&library, cell, &constraint.pin, &constraint.related_pin, &constraint.timing_type, "rise_constraint").is_some() {
+            judged.push(constraint);
+        } else {
+            assert!(
+                withheld(corner_name, cell, &constraint.timing_type),
+                "{corner_name} {cell}: no {} table of {} is written, and the pending list does not name it",
+                constraint.timing_type,
+                constraint.pin
+            );
+            println!("{corner_name} {cell}: no {} table of {} is written; the pending list names it", constraint.timing_type, constraint.pin);
+        }
+    }
+    if judged.is_empty() {
         return Vec::new();
     }
-    assert_eq!(written, judged.len(), "{corner_name} {cell}: only some setup and hold tables are written");
 
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
@@ -129,10 +138,15 @@ fn differences(corner_name: &str, cell: &str, chosen: &[usize], workers: usize) 
     out
 }
 
-// Cells named by the pending list's row of constraint tables left out
-fn withheld(cell: &str) -> bool {
+// Tables left out and named on the pending list: every table of a cell on
+// the row of constraint tables, or one kind at one corner on the row of the
+// history check
+fn withheld(corner_name: &str, cell: &str, timing_type: &str) -> bool {
     let pending = std::fs::read_to_string("signoff/pending").unwrap();
-    pending.lines().any(|line| line.starts_with("btikit:constraints:tables ") && line.contains(cell))
+    pending.lines().any(|line| {
+        (line.starts_with("btikit:constraints:tables ") && line.contains(cell))
+            || (line.starts_with("btikit:constraints:history ") && line.contains(&format!("{cell} {timing_type} at {corner_name}")))
+    })
 }
 
 fn judge(chosen: &[usize], workers: usize) {
@@ -169,4 +183,60 @@ fn setup_and_hold_meet_the_class_bound_at_two_points() {
 #[ignore]
 fn setup_and_hold_meet_the_class_bound_at_six_points() {
     judge(&[0, 1, 2, 3, 4, 5], btikit::runner::default_workers());
+}
+
+// ---------------------------------------------------------------------------
+// Agreement with the earlier search
+// ---------------------------------------------------------------------------
+
+// Every constraint value of the written tables against the libraries of
+// 1581ec2, written by whole-bracket bisection: both searches end on a bracket
+// of at most 0.25 ps around the same boundary, and each value is written to
+// 0.001 ps. Reads the history of the repository; run outside CI.
+const EARLIER: &str = "1581ec2";
+const AGREEMENT: f64 = 0.25e-12 + 1e-15;
+
+#[test]
+#[ignore]
+fn constraint_tables_agree_with_the_earlier_search() {
+    let mut misses = Vec::new();
+    for corner in CORNERS {
+        let library = std::fs::read_to_string(Path::new("liberty").join(format!("{corner}.lib"))).unwrap();
+        let shown = std::process::Command::new("git").args(["show", &format!("{EARLIER}:liberty/{corner}.lib")]).output().unwrap();
+        assert!(shown.status.success(), "git show {EARLIER}: {}", String::from_utf8_lossy(&shown.stderr));
+        let earlier = String::from_utf8(shown.stdout).unwrap();
+        for cell in CELLS {
+            let description = kit_cell(cell);
+            for constraint in &description.constraints {
+                for table_name in ["rise_constraint", "fall_constraint"] {
+                    let find = |text: &str| liberty_table(text, cell, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name);
+                    let (Some(now), Some(before)) = (find(&library), find(&earlier)) else { continue };
+                    assert_eq!((&now.index_1, &now.index_2), (&before.index_1, &before.index_2), "{corner} {cell}: the index changed");
+                    let mut worst: f64 = 0.0;
+                    for (i, (row, earlier_row)) in now.values.iter().zip(&before.values).enumerate() {
+                        for (j, (value, earlier_value)) in row.iter().zip(earlier_row).enumerate() {
+                            let difference = (value - earlier_value).abs();
+                            worst = worst.max(difference);
+                            if difference > AGREEMENT {
+                                let related = now.index_2.get(j).map_or(String::new(), |r| format!(", {:.1} ps", r * 1e12));
+                                misses.push(format!(
+                                    "{corner} {cell} {} {} {table_name} at {:.1} ps{related}: {:.3} ps against {:.3} ps",
+                                    constraint.timing_type,
+                                    constraint.pin,
+                                    now.index_1[i] * 1e12,
+                                    value * 1e12,
+                                    earlier_value * 1e12
+                                ));
+                            }
+                        }
+                    }
+                    println!("{corner} {cell} {} {} {table_name}: worst {:.3} ps", constraint.timing_type, constraint.pin, worst * 1e12);
+                }
+            }
+        }
+    }
+    for miss in &misses {
+        println!("moved: {miss}");
+    }
+    assert!(misses.is_empty(), "{} values moved more than 0.25 ps", misses.len());
 }

@@ -52,7 +52,7 @@ The libraries are written from the committed indices (`models/index.toml` for th
 
     make libraries
 
-which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` (sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs of sg13g2_dfrbp_1) at both fresh corners, with sg13g2_dfrbp_1's setup table for rising D at typ_1p20V_25C. `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
+which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs, the setup table of rising D and the hold table of falling D of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`). `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
 
     make check
 
@@ -65,7 +65,7 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
 | `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md` |
 | `btikit grid --constraints`      | `models/index_constraint.toml`, section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
-| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named |
+| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--sample-index` puts the constraint tables on the sample index; it prints the transients a point of each cell's constraints |
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |

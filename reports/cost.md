@@ -73,18 +73,26 @@ The CI sample adds the two clock arcs of sg13g2_dfrbp_1 (four sessions a transit
 
 ## 6 Flip-flop constraints
 
-A constraint point costs a reference transient, both ends of its bracket and about eight halvings, near 11 transients of 0.4 s (fast edges) to 1.9 s (2.5 ns edges) of one core at the 5 ps step. One table row is one ngspice session. The runs on the refined 17 × 13 index are given in the following table, each on eight cores unless it says otherwise.
+One ngspice session searches one whole constraint table, its rows in order, with each point predicted from its neighbours (constraint datasheet, section 3). A point costs its reference transient, where the rule has a delay limit, and the trials of its search, at 0.4 s (fast edges) to 1.9 s (2.5 ns edges) of one core each at the 5 ps step. `btikit char` prints the sessions, points and transients of each cell's constraints. The runs of the search on the refined 17 × 13 index are given in the following table, each on eight cores.
+
+| Run                                                     | Command                                                                  | Sessions | Points | Transients (a point) | Wall time |
+|---------------------------------------------------------|--------------------------------------------------------------------------|----------|--------|----------------------|-----------|
+| constraints of sg13g2_dfrbp_1 at tt_1p20V_125C          | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 -j 8` (its constraints lines) | 12 | 1428 | 8499 (5.95) | 885.8 s |
+| the whole tt_1p20V_125C library with them               | the same command (its summary line)                                      | 481 runs | | | 1272.0 s |
+| constraints of sg13g2_dfrbp_1 at typ_1p20V_25C          | `btikit char --corner typ_1p20V_25C --constraints sg13g2_dfrbp_1 -j 8` (its constraints lines) | 12 | 1428 | 8620 (6.04) | 897.0 s |
+| the whole typ_1p20V_25C library with them               | the same command (its summary line)                                      | 481 runs | | | 1153.1 s |
+
+Six of the twelve sessions are whole 221-point tables, so the wall time of the constraints is that of the slowest table and two of the eight cores idle after the pulse-width tables end. The search that these runs replace bisected each row from the whole bracket or from an 8 ps bracket around the row's extrapolation, and took 11.1 transients a point on the setup table of rising D at tt_1p20V_125C (2,457 for 221 points), 84 sessions and 1729.0 s for the constraints at tt_1p20V_125C and 1779.5 s at typ_1p20V_25C.
+
+Every value of the new tables lies within 0.25 ps of the earlier search's but two at typ_1p20V_25C (`cargo test --release --locked --test class_bound constraint_tables_agree_with_the_earlier_search -- --ignored`, which compares with the libraries of 1581ec2): setup of rising D at 1621.6 ps and 18.6 ps moved from 468.321 ps to 468.577 ps (0.256 ps), and hold of rising D at 1178.7 ps and 63.4 ps from −203.943 ps to −203.662 ps (0.281 ps). Both stand on the pending list. The worst of every other table lies between 0.127 ps and 0.242 ps.
+
+Earlier runs on the same index are given in the following table. They used the search that these runs replace.
 
 | Run                                                                 | Command                                                                 | Sessions | Wall time |
 |---------------------------------------------------------------------|-------------------------------------------------------------------------|----------|-----------|
 | refinement of the constraint index, tables of sg13g2_dfrbp_1, four rounds, seven cores | `btikit grid --constraints --corner tt_1p20V_125C --rounds 4 --cells sg13g2_dfrbp_1 -j 7` | 456 | 6863.7 s |
-| constraints of sg13g2_dfrbp_1 at typ_1p20V_25C                      | `btikit char --corner typ_1p20V_25C --constraints sg13g2_dfrbp_1 -j 8` (its constraints line) | 84 | 1779.5 s |
-| the whole typ_1p20V_25C library with them                           | the same command (its summary line)                                     | 553 runs | 2193.5 s |
-| CI sample at typ_1p20V_25C, with the setup table for rising D       | `btikit char --corner typ_1p20V_25C --cells <sample> -j 8` (setup table 13 sessions, 241.2 s) | 117 runs | 321.6 s |
-| constraints of sg13g2_dfrbp_1 at tt_1p20V_125C                      | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 -j 8` (its constraints line) | 84 | 1729.0 s |
-| the whole tt_1p20V_125C library with them                           | the same command (its summary line)                                     | 553 runs | 2167.2 s |
 | class bound at all six points and at CI's two, both corners, four cores | `taskset -c 0-3 cargo test --release --locked --test class_bound -- --include-ignored` | 16 | 133.3 s |
 
-The constraints of one flip-flop at one corner thus cost about half an hour on eight cores, and sg13g2_dfrbp_2 would cost the same; it was not run on this index. sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, would take about three hours a corner. The four refinement rounds took 806.1 s, 1278.5 s, 3066.0 s and 1713.1 s; a round simulates only the points that earlier rounds of the same command did not.
+The four refinement rounds took 806.1 s, 1278.5 s, 3066.0 s and 1713.1 s; a round simulates only the points that earlier rounds of the same command did not. The earlier 8 × 8 index (one refinement round, 682.1 s) gave tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that missed the class bound; their `make libraries JOBS=8` took 57 min 44 s with 1132.8 s and 1101.0 s of constraints a corner (108 sessions each), and a check of that index at its 987 midpoints took 2069.5 s on six cores. Three refinements before that one were stopped early: one on all three flip-flops, whose first round was heading for 1.5 hours, one stopped by a review of the testbench (the reference pulse now wider by its full ramp), and one stopped early in its second round. None of the three wrote a file.
 
-The earlier 8 × 8 index (one refinement round, 682.1 s) gave tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that missed the class bound; their `make libraries JOBS=8` took 57 min 44 s with 1132.8 s and 1101.0 s of constraints a corner (108 sessions each), and a check of that index at its 987 midpoints took 2069.5 s on six cores. Three refinements before that one were stopped early: one on all three flip-flops, whose first round was heading for 1.5 hours, one stopped by a review of the testbench (the reference pulse now wider by its full ramp, 15 halvings in place of 14), and one stopped early in its second round. None of the three wrote a file.
+At 6 transients a point, sg13g2_dfrbp_2 would cost about as much as sg13g2_dfrbp_1, near 15 minutes a corner on eight cores, and sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, about two hours a corner (some 60 table sessions of near 900 s of one core each).
