@@ -6,16 +6,18 @@ JOBS    ?= $(shell nproc)
 BTIKIT  := target/release/btikit
 FRESH   := typ_1p20V_25C tt_1p20V_125C
 
-# CI sample of each corner: the ring cells whole, and the clock arcs, the
-# setup table of rising D and the hold table of falling D of sg13g2_dfrbp_1.
-# Its constraint tables use the sample index (the first, every fourth and the
-# last transition of each axis).
-SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:setup_rising.D.rise:hold_rising.D.fall
-SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:setup_rising.D.rise:hold_rising.D.fall
+# CI sample of each corner: the ring cells whole, and the clock arcs and the
+# recovery and removal tables of RESET_B of sg13g2_dfrbp_1. Its constraint
+# tables use the sample index (the first, every fourth and the last
+# transition of each axis).
+SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:recovery_rising.RESET_B.rise:removal_rising.RESET_B.rise
+SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:recovery_rising.RESET_B.rise:removal_rising.RESET_B.rise
 
-# Cells whose constraint tables the libraries hold. The others carry delay,
-# slew and capacitance only, and the pending list says why.
+# Cells whose constraint tables the libraries hold, and the kinds of theirs
+# left out because their model misses. The others carry delay, slew and
+# capacitance only, and the pending list says why.
 CONSTRAINED := sg13g2_dfrbp_1
+LEFT_OUT    := sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising
 
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)
@@ -53,7 +55,7 @@ check: test map signoff
 
 # Full libraries and the committed sample, written from the committed index
 libraries: netlists
-	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) --leave-out $(LEFT_OUT) -j $(JOBS) || exit 1;)
 	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Ring table at the study's operating point

@@ -78,10 +78,13 @@ table.
      - as for ``dfrbp_1``
      - as for ``dfrbp_1``
 
-The committed libraries hold the constraint tables of ``sg13g2_dfrbp_1`` at
-both fresh corners (section 5). ``btikit char`` writes the constraints of the
-whole cells that ``--constraints`` names, and the Makefile's ``CONSTRAINED``
-list names ``sg13g2_dfrbp_1`` alone. The tables of ``sg13g2_dfrbp_2`` were
+The committed libraries hold the recovery, removal and pulse-width tables of
+``sg13g2_dfrbp_1`` at both fresh corners (section 5). Its setup and hold
+tables miss the history check and are left out (section 6). ``btikit char``
+writes the constraints of the whole cells that ``--constraints`` names, less
+the kinds that ``--leave-out`` names. The Makefile's ``CONSTRAINED`` list
+names ``sg13g2_dfrbp_1`` alone, and its ``LEFT_OUT`` list that cell's
+``setup_rising`` and ``hold_rising``. The tables of ``sg13g2_dfrbp_2`` were
 not characterised on the refined index (``btikit:constraints:tables`` on the
 pending list). The groups of ``sg13g2_sdfbbp_1`` are described and their rows
 tested, but their tables were not characterised
@@ -308,10 +311,17 @@ arcs check passed all 382 items, among them one setup, hold, recovery,
 removal and pulse-width point of each ``sg13g2_dfrbp_1`` table at both
 corners. At each, the cell worked at the point that sign-off's check sets,
 7 ps to 22 ps on the safe side of the written value, and was disturbed 30 %
-short of it.
+short of it. These figures are those of the libraries with all nine tables.
+The setup and hold tables were then left out (section 6) and both libraries
+written again with ``--leave-out sg13g2_dfrbp_1:setup_rising
+sg13g2_dfrbp_1:hold_rising`` (run cost report, section 7), and their other
+tables came out value for value as before. On the committed libraries the
+same sign-off run gives 5.2238 % at the median, and the arcs check passes all
+374 items, noting the setup and hold arcs of ``sg13g2_dfrbp_1`` as left out.
 
 The class bound was run at all six of its points at both corners
-(``cargo test --release --locked --test class_bound -- --include-ignored``),
+(``cargo test --release --locked --test class_bound -- --include-ignored``,
+on the libraries of the search's two runs above),
 with 48 setup and hold values. Its results are given in the following
 table.
 
@@ -332,17 +342,150 @@ table.
      - 0.50 ps
      - setup, D falling, at 2301.9 ps and 2222.2 ps
 
-The figures are those of the tables written by the search, and equal those
-of the tables of the earlier bisection. The class figure is 1.25 ps against
-the 2 ps bound. On the earlier
-eight-point index the same points gave 5.75 ps, so those tables were not
-committed. ``sg13g2_dfrbp_2``'s tables on the eight-point index missed the
-bound with ``sg13g2_dfrbp_1``'s, and were not characterised on the refined
-index. The cell is written without constraint groups and stands on the
-pending list, and the class bound judges ``sg13g2_dfrbp_1`` alone until its
-tables are run.
+The figures are those of the setup and hold tables written by the search,
+before they were left out (section 6), and equal those of the tables of the
+earlier bisection. The class figure is 1.25 ps against the 2 ps bound. On
+the earlier eight-point index the same points gave 5.75 ps, so those tables
+were not committed. ``sg13g2_dfrbp_2``'s tables on the eight-point index
+missed the bound with ``sg13g2_dfrbp_1``'s, and were not characterised on
+the refined index. The cell is written without constraint groups and stands
+on the pending list. With the setup and hold tables of ``sg13g2_dfrbp_1``
+left out as well, the class bound finds no table written: the CI test
+requires each table that it does not find to stand on the pending list, and
+judges none.
 
-6 Tests
+6 State before the edges
+========================
+
+The bench loads the state before the two edges from a DC point at which the
+state is forced, and for the D checks of ``sg13g2_dfrbp_1`` releases RESET_B
+0.42 ns before the timed edges. A flip-flop in use is loaded by its clock
+instead, so a second bench loads the same state by a clock cycle: the opposite
+value captured by a rising clock edge, the clock back low, D moved to its
+level before the edges where the check needs it, and the timed edges a gap
+after the falling clock (``clocked_history`` in ``src/storage.rs``, gap 1 ns).
+RESET_B stays released throughout. The history is found from the ff group by
+a search from DC points at which the levels leave the state open, through
+changes that never assert clear or preset, and a cell whose group gives no
+clocked way to the state is refused.
+
+At the six grid points at which the plan's review found the written tables
+and its own clocked bench apart by up to 2.5 ps, the two benches of this
+project agree within 0.28 ps, as given in the following table
+(``history_runs`` in ``tests/history.rs``, outside CI, at tt_1p20V_125C,
+128.7 s on two cores).
+The written tables therefore stay those of the DC start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - D, CLK transition (ns)
+     - DC start (ps)
+     - Clocked, 1 ns (ps)
+   * - hold, D falling
+     - 2.0645, 2.0645
+     - −190.243
+     - −190.383
+   * - hold, D falling
+     - 2.5074, 1.6216
+     - −246.948
+     - −247.098
+   * - hold, D falling
+     - 0.3460, 0.1397
+     - −88.909
+     - −89.191
+   * - hold, D rising
+     - 2.5074, 1.6216
+     - −260.810
+     - −260.810
+   * - setup, D falling
+     - 2.0645, 0.7359
+     - 378.750
+     - 378.750
+   * - setup, D rising
+     - 2.5074, 0.4760
+     - 413.737
+     - 414.020
+
+The difference that the review found comes from the time between the last
+input change and the timed edges, and not from the way the state was loaded.
+Runs that change that time alone move both benches alike, as given in the
+following table (the same test).
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - Hold, D falling, 2.0645 ns both (ps)
+     - Setup, D rising, 2.5074 and 0.4760 ns (ps)
+   * - DC start, as written (release 0.42 ns before)
+     - −190.243
+     - 413.737
+   * - DC start, edges 1 ns later
+     - −190.938
+     - 413.737
+   * - DC start, edges 3 ns later
+     - −191.811
+     - 413.737
+   * - DC start, edges 10 ns later
+     - −193.187
+     - 413.875
+   * - clocked, falling clock 1 ns before
+     - −190.383
+     - 414.020
+   * - clocked, falling clock 3 ns before
+     - −191.381
+     - 414.020
+   * - clocked, falling clock 10 ns before
+     - −192.863
+     - 414.014
+   * - clocked, falling clock 40 ns before
+     - −194.841
+     - 414.005
+
+The hold moves by 4.6 ps between 1 ns and 40 ns and has not settled at
+40 ns, while the setup moves by less than 0.3 ps. The cause is node net7 of
+the master latch, between the PMOS devices XP5 (gate net4) and XP6 (gate
+clkneg). With D high and CLK low both are off, so net7 floats. The change of
+net4 couples it above VDD, and it then decays by leakage. When CLK rises, XP6
+turns on and shares that charge with net6, which the hold of falling D
+depends on. The probe deck ``tests/cases/review/dfrbp_1_floating_node_125c.sp``
+holds both histories side by side at tt_1p20V_125C. It printed net7 at
+1.323 V, 1.281 V, 1.234 V, 1.184 V and 1.162 V at 2, 4, 11, 41 and 100 ns in
+the clocked history, and within 0.023 V of these in the DC start.
+
+A written value therefore holds for one time since the last clock edge only.
+The history check compares the written tables with the clocked bench whose
+falling clock lies 10 ns before the edges, at twelve points of each fresh
+corner: the six above and six off the grid in both axes, two of them in the
+last interval of both (``setup_and_hold_hold_with_a_later_history_at_twelve_points``,
+outside CI, limit 0.5 ps, run in 79.5 s on four cores on the libraries of the
+search's two runs in section 5, before their setup and hold tables were left
+out). Its worst differences are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - tt_1p20V_125C
+     - typ_1p20V_25C
+   * - hold
+     - 3.309 ps (D falling, 2.5074 and 1.6216 ns)
+     - 2.000 ps (the same point)
+   * - setup
+     - 0.671 ps (D rising, 2.3019 and 2.2222 ns)
+     - 0.750 ps (the same point)
+
+Both miss the limit, so the setup and hold tables of ``sg13g2_dfrbp_1`` are
+left out of both fresh libraries (``LEFT_OUT`` in the Makefile,
+``btikit char --leave-out``) and stand on the pending list with these errors.
+The setup misses only off the grid, where the interpolation of the table
+adds to the history: at the grid points the setup differs by at most
+0.26 ps at tt_1p20V_125C and 0.50 ps at typ_1p20V_25C. The CI test ``…_at_two_points`` judges one hold and one setup point at
+both corners, and finds both tables left out and listed.
+
+7 Tests
 =======
 
 The tests of the constraint part are given in the following table. Each runs
@@ -408,6 +551,26 @@ in CI unless it says otherwise.
        put it, halving takes over where no margin serves, a missed
        prediction widens on either side, a whole bracket that agrees fails
        its point with its reason, and the 20th trial ends the search
+   * - ``setup_and_hold_hold_with_a_later_history_at_two_points``
+       (``tests/history.rs``); ``…_at_twelve_points`` (outside CI)
+     - the written setup and hold of ``sg13g2_dfrbp_1`` against the clocked
+       bench with its falling clock 10 ns before the edges, at most 0.5 ps,
+       at both fresh corners; a table that is not written must stand on the
+       pending list
+   * - ``clocked_history_loads_the_state_by_a_clock_cycle``,
+       ``clocked_history_without_a_clocked_way_is_refused``
+     - the clocked history of setup and hold has its clock cycle, its D
+       change and its gap, a gap shorter than its changes is refused, and an
+       ff group whose clock always loads a one is refused with the cell named
+   * - ``worst_difference_is_found_in_either_order``,
+       ``history_limit_holds_just_inside_and_not_just_past``
+     - the greatest of two unequal differences is found in either order, a
+       value that is not a number is refused, and 0.49 ps passes the limit
+       while 0.51 ps does not
+   * - ``leave_out_option_drops_the_named_kind`` (``tests/sample.rs``)
+     - ``--leave-out`` drops one kind of one whole cell, and refuses an
+       entry of another shape, named twice, of a cell that is not whole in
+       the run or of a kind the cell does not describe
    * - ``removal_is_halved_within_eleven_trials``
      - the second point of a removal row on ``sg13g2_dfrbp_1``, predicted
        from the first, is halved to 0.25 ps in at most 11 trials

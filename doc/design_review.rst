@@ -551,8 +551,9 @@ Its findings are listed in the following table.
 The plan's search of setup, hold, recovery, removal and pulse width, and its
 costs, were amended after a review that ran the proposed search with real
 transients on ``sg13g2_dfrbp_1``, ``sg13g2_dlhq_1`` and ``sg13g2_sdfbbp_1``.
-The search is built as the constraint datasheet gives it in section 3. Its
-findings and their cover are listed in the following table.
+The search is built as the constraint datasheet gives it in section 3, and
+the clocked history of finding 22 as it gives it in section 6. The findings
+and their cover are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -613,3 +614,24 @@ findings and their cover are listed in the following table.
        prints a margin.
      - ``hold_rule_passes_inside_and_fails_past`` (``tests/constraint.rs``),
        in which only the clock-to-Q limit refuses the failing offset
+   * - 22
+     - Setup and hold depend on the bench's history: a clocked bench differed
+       from the written ``tt_1p20V_125C`` tables by up to 2.5 ps at grid
+       points, and the cause was not known.
+     - high
+     - A clocked history for the bench, and a check of the written tables
+       against it. The cause is the time since the last input change, not
+       the reset: the floating node net7 of the master latch decays for tens
+       of nanoseconds, and the hold of ``sg13g2_dfrbp_1`` moves by 4.6 ps
+       between 1 ns and 40 ns. At equal timing the two benches agree within
+       0.28 ps, so the tables stay those of the DC start. Against a falling
+       clock 10 ns before the edges the written setup and hold miss the
+       0.5 ps limit (3.309 ps hold, 0.671 ps setup at ``tt_1p20V_125C``), so
+       both are left out of the libraries and listed.
+     - ``setup_and_hold_hold_with_a_later_history_at_two_points`` and
+       ``…_at_twelve_points``, ``history_runs``,
+       ``clocked_history_loads_the_state_by_a_clock_cycle`` and
+       ``clocked_history_without_a_clocked_way_is_refused``
+       (``tests/history.rs``); the probe deck
+       ``tests/cases/review/dfrbp_1_floating_node_125c.sp``; the constraint
+       datasheet, section 6

@@ -88,6 +88,10 @@ enum Command {
         /// whole cell when none is named
         #[arg(long, num_args = 0.., value_name = "CELL")]
         constraints: Option<Vec<String>>,
+        /// Leave out the tables of one constraint kind of a whole cell
+        /// (CELL:TIMING_TYPE), whose model misses
+        #[arg(long, num_args = 1.., value_name = "CELL:TIMING_TYPE")]
+        leave_out: Vec<String>,
         /// Constraint tables on the CI sample's index (the first, every fourth
         /// and the last transition of each axis)
         #[arg(long)]
@@ -201,9 +205,9 @@ fn main() -> Result<()> {
                 grid_command(&Kit::from_env()?, &corner(&name)?, workers)?;
             }
         }
-        Command::Char { corner: name, cells, out, constraints, sample_index, jobs } => {
+        Command::Char { corner: name, cells, out, constraints, leave_out, sample_index, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), sample_index, workers)?;
+            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), &leave_out, sample_index, workers)?;
         }
         Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
             if !resolution && !playback && !rings.is_empty() {

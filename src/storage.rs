@@ -401,6 +401,8 @@ pub struct ConstraintStimulus {
     pub output_before: bool,
     pub output_pass: bool,
     pub launch: Option<Launch>,
+    pub before: State,
+    pub lead_in: f64,
 }
 
 fn with_level(levels: &Levels, pin: &str, level: bool) -> Levels {
@@ -509,7 +511,107 @@ pub fn constraint_stimulus(
             output_before,
             output_pass,
             launch,
+            before,
+            lead_in: 0.0,
         }));
     }
     Ok(None)
+}
+
+// ---------------------------------------------------------------------------
+// Clocked history
+// ---------------------------------------------------------------------------
+
+// Breadth first from every DC start whose levels leave the state open, to the
+// goal levels holding the target state, by single-input changes that never
+// assert clear or preset. The state is thus set by an edge of the clock, or
+// by the gate of a latch, as it is in use.
+pub fn clocked_search(cell: &CellDescription, goal: &Levels, target: State) -> Result<Option<Vec<Levels>>> {
+    let label = &cell.name;
+    let (storage, kind) = cell.storage().with_context(|| format!("{label}: the cell has no ff or latch group"))?;
+    let inputs: Vec<String> = cell.inputs().iter().map(|pin| pin.name.clone()).collect();
+    if inputs.len() > 16 {
+        bail!("{label}: {} inputs are too many to search", inputs.len());
+    }
+    if goal.len() != inputs.len() || inputs.iter().any(|name| !goal.contains_key(name)) {
+        bail!("{label}: the goal does not name every input once");
+    }
+    let goal_mask = inputs.iter().enumerate().filter(|(_, name)| goal[*name]).fold(0u32, |mask, (bit, _)| mask | 1 << bit);
+
+    let open = vec![State::holding(false), State::holding(true)];
+    let mut parent: HashMap<(u32, Vec<State>), Option<(u32, Vec<State>)>> = HashMap::new();
+    let mut queue = VecDeque::new();
+    for mask in 0..(1u32 << inputs.len()) {
+        if storage.settled(kind, &mask_levels(&inputs, mask))?.is_none() {
+            parent.insert((mask, open.clone()), None);
+            queue.push_back((mask, open.clone()));
+        }
+    }
+    while let Some((mask, states)) = queue.pop_front() {
+        if mask == goal_mask && states == [target] {
+            let mut masks = vec![mask];
+            let mut node = (mask, states);
+            while let Some(Some(previous)) = parent.get(&node) {
+                masks.push(previous.0);
+                node = previous.clone();
+            }
+            masks.reverse();
+            return Ok(Some(masks.into_iter().map(|mask| mask_levels(&inputs, mask)).collect()));
+        }
+        let levels = mask_levels(&inputs, mask);
+        for bit in 0..inputs.len() {
+            let next_mask = mask ^ (1 << bit);
+            let next_levels = mask_levels(&inputs, next_mask);
+            if storage.forced(&next_levels)?.is_some() {
+                continue;
+            }
+            let mut next: Vec<State> = Vec::new();
+            for state in &states {
+                let stepped = storage.step(kind, &levels, &next_levels, *state)?;
+                if !next.contains(&stepped) {
+                    next.push(stepped);
+                }
+            }
+            next.sort_by_key(|state| (state.q, state.qn));
+            if let std::collections::hash_map::Entry::Vacant(entry) = parent.entry((next_mask, next.clone())) {
+                entry.insert(Some((mask, states.clone())));
+                queue.push_back((next_mask, next));
+            }
+        }
+    }
+    Ok(None)
+}
+
+// The stimulus with its state loaded by a clock cycle in place of a DC start
+// with the state forced: the opposite value captured, the clock back at its
+// inactive level, and the timed edges the gap after that. A stimulus whose
+// levels before the edges force the state is returned as it is.
+pub fn clocked_history(cell: &CellDescription, stimulus: &ConstraintStimulus, gap: f64, vector_time: f64) -> Result<ConstraintStimulus> {
+    let (storage, kind) = cell.storage().with_context(|| format!("{}: no ff or latch group", cell.name))?;
+    let goal = stimulus.vectors.last().with_context(|| format!("{}: the stimulus has no vectors", cell.name))?;
+    if storage.settled(kind, goal)?.is_some() {
+        return Ok(stimulus.clone());
+    }
+    let level = if stimulus.before.q { "high" } else { "low" };
+    let vectors = clocked_search(cell, goal, stimulus.before)?.with_context(|| {
+        format!("{}: the {kind:?} group gives no clocked way to its state {level} before the edges of {}", cell.name, stimulus.pin)
+    })?;
+
+    // The last change of the clock (or gate) ends the history
+    let clock = match kind {
+        StorageKind::Ff => &storage.clocked_on,
+        StorageKind::Latch => &storage.enable,
+    };
+    let mut last_clock = None;
+    for k in 1..vectors.len() {
+        if asserted(clock, &vectors[k - 1])? != asserted(clock, &vectors[k])? {
+            last_clock = Some(k);
+        }
+    }
+    let last_clock = last_clock.with_context(|| format!("{}: the clocked history of {} has no clock edge", cell.name, stimulus.pin))?;
+    let lead_in = gap - (vectors.len() - last_clock) as f64 * vector_time;
+    if lead_in < 0.0 {
+        bail!("{}: a gap of {gap:e} s is shorter than the {} changes after the last clock edge", cell.name, vectors.len() - 1 - last_clock);
+    }
+    Ok(ConstraintStimulus { vectors, lead_in, ..stimulus.clone() })
 }

@@ -415,3 +415,27 @@ fn constraints_option_keeps_the_named_cells() {
         assert!(error.to_string().contains(word), "{named:?}: {error}");
     }
 }
+
+// Which constraint kinds --leave-out drops: a CELL:TIMING_TYPE of a whole
+// cell of the run; an entry of another shape, named twice, of a cell that is
+// not whole in the run, or of a kind that the cell does not describe is refused.
+#[test]
+fn leave_out_option_drops_the_named_kind() {
+    use btikit::char::constraint_leaver;
+    let cells: Vec<String> = ["sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_sdfbbp_1:CLK:setup_rising.D.rise"].iter().map(|cell| cell.to_string()).collect();
+    let named = vec!["sg13g2_dfrbp_1:hold_rising".to_string()];
+    let leaves = constraint_leaver(&cells, &named).unwrap();
+    assert!(leaves("sg13g2_dfrbp_1", "hold_rising"));
+    assert!(!leaves("sg13g2_dfrbp_1", "setup_rising"));
+    assert!(!leaves("sg13g2_sdfbbp_1", "hold_rising"));
+    for (entry, word) in [
+        (vec!["sg13g2_dfrbp_1".to_string()], "CELL:TIMING_TYPE"),
+        (vec!["sg13g2_dfrbp_1:hold_rising".to_string(), "sg13g2_dfrbp_1:hold_rising".to_string()], "twice"),
+        (vec!["sg13g2_sdfbbp_1:hold_rising".to_string()], "not a whole cell"),
+        (vec!["nocell:hold_rising".to_string()], "not a whole cell"),
+        (vec!["sg13g2_dfrbp_1:hold_falling".to_string()], "does not describe"),
+    ] {
+        let error = constraint_leaver(&cells, &entry).err().expect("refused");
+        assert!(error.to_string().contains(word), "{entry:?}: {error}");
+    }
+}

@@ -51,6 +51,12 @@ const LIMIT_GUARD: f64 = 1e-14;
 // Pass rule: delay from the launching edge at most 1.10 times the reference,
 // and the output within 10 % of VDD of its rail once settled
 pub const DELAY_FACTOR: f64 = 1.10;
+
+// A clocked history puts its last clock edge this long before the timed
+// edges; a written table must agree within the limit with a second
+// simulation whose last clock edge lies further back.
+pub const HISTORY_GAP: f64 = 1e-9;
+pub const HISTORY_LIMIT: f64 = 0.5e-12;
 pub const KEPT_SHARE: f64 = 0.10;
 
 pub const CONSTRAINT_RESULTS: [&str; 5] = ["c_point", "c_status", "c_low", "c_high", "c_reference"];
@@ -82,7 +88,7 @@ fn edge_of(rises: bool) -> Edge {
 }
 
 pub fn event_start(stimulus: &ConstraintStimulus) -> f64 {
-    FIRST_EDGE + stimulus.vectors.len().saturating_sub(1) as f64 * vector_time(CONSTRAINT_LOAD)
+    FIRST_EDGE + stimulus.vectors.len().saturating_sub(1) as f64 * vector_time(CONSTRAINT_LOAD) + stimulus.lead_in
 }
 
 // Offsets of the whole bracket, failing end first, for a pulse whose full ramp
@@ -420,6 +426,22 @@ impl Bench {
 // ---------------------------------------------------------------------------
 // Results
 // ---------------------------------------------------------------------------
+
+// Position and size of the greatest difference between written and
+// simulated values; a pair that is not a finite number is refused
+pub fn worst_difference(pairs: &[(f64, f64)]) -> Result<Option<(usize, f64)>> {
+    let mut worst: Option<(usize, f64)> = None;
+    for (k, &(written, simulated)) in pairs.iter().enumerate() {
+        if !(written.is_finite() && simulated.is_finite()) {
+            bail!("pair {k} holds {written:e} and {simulated:e}, not two finite values");
+        }
+        let difference = (written - simulated).abs();
+        if worst.is_none_or(|(_, kept)| difference > kept) {
+            worst = Some((k, difference));
+        }
+    }
+    Ok(worst)
+}
 
 pub fn status_reason(status: f64) -> Result<&'static str> {
     Ok(match status {

@@ -247,6 +247,7 @@ pub fn char_command(
     cells: &[String],
     out: Option<&Path>,
     constraints: Option<&[String]>,
+    left_out: &[String],
     sample_index: bool,
     workers: usize,
 ) -> Result<()> {
@@ -263,6 +264,9 @@ pub fn char_command(
     if !cells.is_empty() {
         generator.push_str(&format!(" --cells {}", cells.join(" ")));
     }
+    if !left_out.is_empty() {
+        generator.push_str(&format!(" --leave-out {}", left_out.join(" ")));
+    }
     if sample_index {
         generator.push_str(" --sample-index");
     }
@@ -271,6 +275,7 @@ pub fn char_command(
     }
     let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
     let keeps = constraint_keeper(&cells, constraints)?;
+    let leaves = constraint_leaver(&cells, left_out)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("char_{}", corner.name)), workers);
 
     let mut models = Vec::new();
@@ -282,6 +287,8 @@ pub fn char_command(
             if !keeps(member) {
                 bench.cell.constraints.clear();
             }
+            let name = bench.cell.name.clone();
+            bench.cell.constraints.retain(|constraint| !leaves(&name, &constraint.timing_type));
         }
         let capacitances = measure_capacitances(&benches, &thresholds, &runner)?;
         runs += capacitances.len();
@@ -359,6 +366,29 @@ pub fn constraint_keeper<'a>(cells: &'a [String], constraints: Option<&'a [Strin
         }
     }
     Ok(move |member: &str| member.contains(':') || constraints.is_some_and(|named| named.is_empty() || named.iter().any(|name| name == member)))
+}
+
+// Whether --leave-out names a constraint kind of a cell (CELL:TIMING_TYPE),
+// whose tables are then not written. An entry must name a whole cell of the
+// run whose constraints are kept and that describes the timing type, once.
+pub fn constraint_leaver<'a>(cells: &'a [String], left_out: &'a [String]) -> Result<impl Fn(&str, &str) -> bool + 'a> {
+    let mut named: Vec<(&str, &str)> = Vec::new();
+    for entry in left_out {
+        let Some((cell, timing_type)) = entry.split_once(':') else {
+            bail!("--leave-out takes CELL:TIMING_TYPE, not {entry}");
+        };
+        if named.contains(&(cell, timing_type)) {
+            bail!("--leave-out names {entry} twice");
+        }
+        if !cells.iter().any(|member| member == cell) {
+            bail!("--leave-out names {cell}, which is not a whole cell of this run");
+        }
+        if !CellDescription::load(Path::new(CELL_DIR), cell)?.constraints.iter().any(|constraint| constraint.timing_type == timing_type) {
+            bail!("--leave-out names {entry}, which {cell} does not describe");
+        }
+        named.push((cell, timing_type));
+    }
+    Ok(move |cell: &str, timing_type: &str| named.contains(&(cell, timing_type)))
 }
 
 // Cells of the sequential group that carry constraints, or the given ones

@@ -17,9 +17,11 @@ sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
 sg13g2_dllrq_1 (delay, slew and capacitance) and the gates sg13g2_inv_1,
 sg13g2_nand2_1 and sg13g2_nor2_1 (`doc/cells.rst`), the bisection of the
 flip-flops' setup, hold, recovery, removal, non-sequential and pulse-width
-constraints with its pass rules and the constraint tables of sg13g2_dfrbp_1
-at both fresh corners (`doc/constraints.rst`; sg13g2_dfrbp_2 and
-sg13g2_sdfbbp_1 carry no constraint tables yet), and
+constraints with its pass rules and the recovery, removal and pulse-width
+tables of sg13g2_dfrbp_1 at both fresh corners (`doc/constraints.rst`; its
+setup and hold tables are left out, because they move with the time since
+the last clock edge by more than the history check allows, and
+sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 carry no constraint tables yet), and
 the three ring oscillators (inv11, nand11, nor11) with the
 table of the degradation ratio Δf = (f(0) − f)/f(0) against the NMOS and PMOS
 shift at 1.2 V and 125 °C, its interpolation and its inversion
@@ -52,7 +54,7 @@ The libraries are written from the committed indices (`models/index.toml` for th
 
     make libraries
 
-which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs, the setup table of rising D and the hold table of falling D of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`). `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
+which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`). `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
 
     make check
 
@@ -65,7 +67,7 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
 | `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md` |
 | `btikit grid --constraints`      | `models/index_constraint.toml`, section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
-| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--sample-index` puts the constraint tables on the sample index; it prints the transients a point of each cell's constraints |
+| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--leave-out CELL:TIMING_TYPE` leaves one kind out, `--sample-index` puts the constraint tables on the sample index; it prints the transients a point of each cell's constraints |
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |

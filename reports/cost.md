@@ -96,3 +96,17 @@ Earlier runs on the same index are given in the following table. They used the s
 The four refinement rounds took 806.1 s, 1278.5 s, 3066.0 s and 1713.1 s; a round simulates only the points that earlier rounds of the same command did not. The earlier 8 × 8 index (one refinement round, 682.1 s) gave tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that missed the class bound; their `make libraries JOBS=8` took 57 min 44 s with 1132.8 s and 1101.0 s of constraints a corner (108 sessions each), and a check of that index at its 987 midpoints took 2069.5 s on six cores. Three refinements before that one were stopped early: one on all three flip-flops, whose first round was heading for 1.5 hours, one stopped by a review of the testbench (the reference pulse now wider by its full ramp), and one stopped early in its second round. None of the three wrote a file.
 
 At 6 transients a point, sg13g2_dfrbp_2 would cost about as much as sg13g2_dfrbp_1, near 15 minutes a corner on eight cores, and sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, about two hours a corner (some 60 table sessions of near 900 s of one core each).
+
+## 7 State before the edges
+
+The runs of the history check of sg13g2_dfrbp_1 are given in the following table. The setup and hold tables of sg13g2_dfrbp_1 missed the check and were left out, so both fresh libraries were written again without them.
+
+| Run                                                              | Command                                                                  | Cores | Wall time |
+|------------------------------------------------------------------|--------------------------------------------------------------------------|-------|-----------|
+| six grid points with both benches, two points under seven histories, tt_1p20V_125C | `cargo test --release --locked --test history history_runs -- --ignored` | 2 | 128.7 s |
+| history check at twelve points of each fresh corner, on the libraries of section 6 | `cargo test --release --locked --test history twelve -- --ignored` | 4 | 79.5 s |
+| tt_1p20V_125C without the setup and hold of sg13g2_dfrbp_1, beside the tables of typ_1p20V_25C | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 --leave-out sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising -j 6` | 6 | 1088.2 s (constraints 705.5 s, 8 sessions, 5.97 transients a point) |
+| typ_1p20V_25C without them, started while the tt_1p20V_125C run was in its constraints | `btikit char --corner typ_1p20V_25C --constraints sg13g2_dfrbp_1 --leave-out sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising -j 6` | 6 | 1082.4 s (constraints 604.3 s, 8 sessions, 6.10 transients a point) |
+| CI sample at tt_1p20V_125C with the recovery and removal tables of RESET_B | `btikit char --corner tt_1p20V_125C --cells <sample> --sample-index -j 2` | 2 | 302.0 s (constraints 102.4 s, 9.72 transients a point) |
+
+The remaining tables of both runs equal those of section 6 value for value, since the search of each table runs alone in its own session.

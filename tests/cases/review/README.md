@@ -1,6 +1,6 @@
-# Second-review probe decks
+# Probe decks
 
-These decks are the probe runs of the second plan review (section 2 of the design review document). Each runs alone with `PDK=ihp-sg13g2 ngspice -b DECK` in a folder that holds a copy of the kit's `.spiceinit`. CI does not run them. The figures they printed are given in the following table.
+These decks are the probe runs of the second plan review (section 2 of the design review document) and of the history check of the constraints. Each runs alone with `PDK=ihp-sg13g2 ngspice -b DECK` in a folder that holds a copy of the kit's `.spiceinit`. CI does not run them. The figures they printed are given in the following table.
 
 | Deck                              | Case | Printed                                                        |
 |-----------------------------------|------|----------------------------------------------------------------|
@@ -13,3 +13,9 @@ These decks are the probe runs of the second plan review (section 2 of the desig
 | `dllrq_1_recovery_m47p75.sp`      | R3   | released 47.75 ps after GATE_N rises: Q peaks at 0.334 V and ends at 0 |
 | `nor2_1_slow_input_25c.sp`        | R2   | A→Y falling, 2.5074 ns input, 1 fF, 25 °C: 215.1 ps            |
 | `nor2_1_slow_input_125c.sp`       | R2   | the same at 125 °C: 173.0 ps                                   |
+
+The probe deck of the history check (the constraint datasheet, section 6) is given in the following table. It ran at tt_1p20V_125C.
+
+| Deck                               | Case | Printed                                                        |
+|------------------------------------|------|----------------------------------------------------------------|
+| `dfrbp_1_floating_node_125c.sp`    | 22   | net7 at 2, 4, 11, 41 and 100 ns after the last change: 1.323, 1.281, 1.234, 1.184 and 1.162 V with a clocked history, 1.301, 1.272, 1.230, 1.184 and 1.162 V with a DC start |
