@@ -78,17 +78,17 @@ table.
      - as for ``dfrbp_1``
      - as for ``dfrbp_1``
 
-The committed libraries hold the recovery, removal and pulse-width tables of
-``sg13g2_dfrbp_1`` at both fresh corners (section 5). Its setup and hold
-tables miss the history check and are left out (section 6). ``btikit char``
+The committed libraries hold, at both fresh corners, the recovery, removal
+and pulse-width tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2``, and the
+recovery, removal, non-sequential and pulse-width tables of
+``sg13g2_sdfbbp_1`` (section 5). The setup and hold tables of the two
+``dfrbp`` flip-flops miss the history check and are left out (section 6).
+Those of ``sg13g2_sdfbbp_1`` (D, SCD and SCE) were not characterised, and
+stand on the pending list (``btikit:constraints:sdfbbp_1``). ``btikit char``
 writes the constraints of the whole cells that ``--constraints`` names, less
 the kinds that ``--leave-out`` names. The Makefile's ``CONSTRAINED`` list
-names ``sg13g2_dfrbp_1`` alone, and its ``LEFT_OUT`` list that cell's
-``setup_rising`` and ``hold_rising``. The tables of ``sg13g2_dfrbp_2`` were
-not characterised on the refined index (``btikit:constraints:tables`` on the
-pending list). The groups of ``sg13g2_sdfbbp_1`` are described and their rows
-tested, but their tables were not characterised
-(``btikit:constraints:sdfbbp_1``).
+names the three flip-flops, and its ``LEFT_OUT`` list their ``setup_rising``
+and ``hold_rising``.
 
 A table holds the greatest value over its side states. The constrained
 edges of each group are those that the ff group decides: a passing and a
@@ -315,9 +315,20 @@ short of it. These figures are those of the libraries with all nine tables.
 The setup and hold tables were then left out (section 6) and both libraries
 written again with ``--leave-out sg13g2_dfrbp_1:setup_rising
 sg13g2_dfrbp_1:hold_rising`` (run cost report, section 7), and their other
-tables came out value for value as before. On the committed libraries the
-same sign-off run gives 5.2238 % at the median, and the arcs check passes all
-374 items, noting the setup and hold arcs of ``sg13g2_dfrbp_1`` as left out.
+tables came out value for value as before. On those libraries the same
+sign-off run gave 5.2238 % at the median, and the arcs check passed all 374
+items.
+
+The committed libraries were then written with the tables of all three
+flip-flops but their setup and hold (run cost report, section 7). At
+tt_1p20V_125C ``sg13g2_dfrbp_1`` took 5.97 transients a point,
+``sg13g2_dfrbp_2`` 5.98 and ``sg13g2_sdfbbp_1`` 6.01, and at typ_1p20V_25C
+6.10, 6.08 and 6.09. The tables of ``sg13g2_dfrbp_1`` came out value for
+value as before. On the committed libraries the same sign-off run gives
+7.5693 % at the median, and the arcs check passes all 400 items, among them
+one point of each recovery, removal, non-sequential and pulse-width table of
+the three flip-flops at both corners, noting the setup and hold arcs of the
+three as left out.
 
 The class bound was run at all six of its points at both corners
 (``cargo test --release --locked --test class_bound -- --include-ignored``,
@@ -485,6 +496,21 @@ adds to the history: at the grid points the setup differs by at most
 0.26 ps at tt_1p20V_125C and 0.50 ps at typ_1p20V_25C. The CI test ``…_at_two_points`` judges one hold and one setup point at
 both corners, and finds both tables left out and listed.
 
+``sg13g2_dfrbp_2`` has the same master latch. At the six grid points its
+hold moves by up to 3.232 ps at tt_1p20V_125C and 2.206 ps at typ_1p20V_25C
+when the falling clock lies 10 ns before the edges
+(``history_runs_of_dfrbp_2``, outside CI, 243.7 s on two cores), and a
+written table holds the bench as written within 0.25 ps there. Its setup
+tables were written in a trial run to a scratch library (``btikit char
+--cells sg13g2_dfrbp_2:CLK:setup_rising.D.rise:setup_rising.D.fall --out``
+a scratch path, 875.9 s and 880.2 s of constraints on three cores at the two
+corners, not committed) and judged at the six setup points of the check with
+its code: they missed by 0.645 ps at tt_1p20V_125C and 0.669 ps at
+typ_1p20V_25C, both off the grid. Its setup and hold tables are therefore
+left out too, and both cells stand on the pending list with these errors.
+The check judges both cells, and finds every table of theirs left out and
+listed.
+
 7 Tests
 =======
 
@@ -553,10 +579,10 @@ in CI unless it says otherwise.
        its point with its reason, and the 20th trial ends the search
    * - ``setup_and_hold_hold_with_a_later_history_at_two_points``
        (``tests/history.rs``); ``…_at_twelve_points`` (outside CI)
-     - the written setup and hold of ``sg13g2_dfrbp_1`` against the clocked
-       bench with its falling clock 10 ns before the edges, at most 0.5 ps,
-       at both fresh corners; a table that is not written must stand on the
-       pending list
+     - the written setup and hold of ``sg13g2_dfrbp_1`` and
+       ``sg13g2_dfrbp_2`` against the clocked bench with its falling clock
+       10 ns before the edges, at most 0.5 ps, at both fresh corners; a table
+       that is not written must stand on the pending list
    * - ``clocked_history_loads_the_state_by_a_clock_cycle``,
        ``clocked_history_without_a_clocked_way_is_refused``
      - the clocked history of setup and hold has its clock cycle, its D

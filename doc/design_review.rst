@@ -53,9 +53,11 @@ The findings of the plan review are listed in the following table.
        (``tests/class_bound.rs``, outside CI) found its setup and hold at
        most 1.25 ps from direct bisection at both corners, against 2 ps (the
        eight-point index had missed by up to 5.75 ps), and the CI test
-       ``…_at_two_points`` judges every table that is written. The tables of
-       ``sg13g2_dfrbp_2`` and ``sg13g2_sdfbbp_1`` were not characterised on
-       the refined index and stand on the pending list.
+       ``…_at_two_points`` judges every table that is written. The setup and
+       hold tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` have since
+       been left out after missing the history check (row 22), and those of
+       ``sg13g2_sdfbbp_1`` were not characterised, so the class bound now
+       finds no table to judge; each stands on the pending list.
    * - 3
      - Constraint derates as ratios. A setup of 1.6 ps ageing to 4.6 ps gives
        a cell derate of 2.9, and a negative hold gets easier under a

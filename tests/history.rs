@@ -23,6 +23,7 @@ use std::path::Path;
 // ---------------------------------------------------------------------------
 
 const CELL: &str = "sg13g2_dfrbp_1";
+const CELLS: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"];
 const CORNER: &str = "tt_1p20V_125C";
 const CORNERS: [&str; 2] = ["tt_1p20V_125C", "typ_1p20V_25C"];
 
@@ -31,7 +32,7 @@ const SECOND_GAP: f64 = 10e-9;
 
 // Timing type, D rising, D and CLK transition in ps. The first six are the
 // grid points at which the review's clocked bench differed from the written
-// tables; the last six lie off the grid in both axes, the second and fourth
+// tables; the last six lie off the grid in both axes, the first and fourth
 // of them in the last interval of both. CI runs the second and the seventh.
 const POINTS: [(&str, bool, f64, f64); 12] = [
     ("hold_rising", false, 2064.5, 2064.5),
@@ -62,12 +63,16 @@ struct Rig {
 }
 
 fn rig_at(corner_name: &str, workers: usize) -> Rig {
+    rig_of(CELL, corner_name, workers)
+}
+
+fn rig_of(cell: &str, corner_name: &str, workers: usize) -> Rig {
     let kit = Kit::from_env().unwrap();
     let corner = corner(corner_name).unwrap();
     let folder = tempfile::tempdir().unwrap();
-    let description = kit_cell(CELL);
-    let netlist = folder.path().join(format!("{CELL}.sp"));
-    std::fs::write(&netlist, btikit::cells::netlist_text(&kit, &corner, CELL, None).unwrap()).unwrap();
+    let description = kit_cell(cell);
+    let netlist = folder.path().join(format!("{cell}.sp"));
+    std::fs::write(&netlist, btikit::cells::netlist_text(&kit, &corner, cell, None).unwrap()).unwrap();
     let bench = Bench::new(&kit, &corner, &netlist, &description).unwrap();
     let thresholds = Thresholds::from_header(&kit_header()).unwrap();
     let runner = Runner::new(&kit, folder.path().join("runs"), workers);
@@ -106,27 +111,31 @@ fn table_name(rises: bool) -> &'static str {
 
 // Tables left out of the library because they miss this gate, as the
 // pending list names them with their measured error
-fn withheld(corner_name: &str, timing_type: &str) -> bool {
+fn withheld(cell: &str, corner_name: &str, timing_type: &str) -> bool {
     let pending = std::fs::read_to_string("signoff/pending").unwrap();
-    pending.lines().any(|line| line.starts_with("btikit:constraints:left_out/") && line.contains(&format!("{CELL} {timing_type} at {corner_name}")))
+    pending.lines().any(|line| {
+        (line.starts_with("btikit:constraints:left_out/") && line.contains(&format!("{cell} {timing_type} at {corner_name}")))
+            || (line.starts_with("btikit:constraints:tables ") && line.contains(cell))
+    })
 }
 
 // ---------------------------------------------------------------------------
 // Gate
 // ---------------------------------------------------------------------------
 
-// Differences at the chosen points of one corner, of the tables written there
-fn differences(corner_name: &str, chosen: &[usize], workers: usize) -> Vec<(String, f64, f64)> {
-    let rig = rig_at(corner_name, workers);
+// Differences at the chosen points of one cell and corner, of the tables
+// written there
+fn differences(cell: &str, corner_name: &str, chosen: &[usize], workers: usize) -> Vec<(String, f64, f64)> {
+    let rig = rig_of(cell, corner_name, workers);
     let library = std::fs::read_to_string(Path::new("liberty").join(format!("{corner_name}.lib"))).unwrap();
     let mut cases = Vec::new();
     let mut labels = Vec::new();
     let mut written = Vec::new();
     for &k in chosen {
         let (timing_type, rises, constrained_ps, related_ps) = POINTS[k];
-        let label = format!("{corner_name} {CELL} {timing_type} D {} at {constrained_ps:.1} ps, {related_ps:.1} ps", table_name(rises));
-        let Some(table) = liberty_table(&library, CELL, "D", "CLK", timing_type, table_name(rises)) else {
-            assert!(withheld(corner_name, timing_type), "{label}: no table is written, and the pending list does not name it");
+        let label = format!("{corner_name} {cell} {timing_type} D {} at {constrained_ps:.1} ps, {related_ps:.1} ps", table_name(rises));
+        let Some(table) = liberty_table(&library, cell, "D", "CLK", timing_type, table_name(rises)) else {
+            assert!(withheld(cell, corner_name, timing_type), "{label}: no table is written, and the pending list does not name it");
             println!("{label}: left out of the library and listed");
             continue;
         };
@@ -151,8 +160,10 @@ fn differences(corner_name: &str, chosen: &[usize], workers: usize) -> Vec<(Stri
 
 fn judge(chosen: &[usize], workers: usize) {
     let mut all = Vec::new();
-    for corner_name in CORNERS {
-        all.extend(differences(corner_name, chosen, workers));
+    for cell in CELLS {
+        for corner_name in CORNERS {
+            all.extend(differences(cell, corner_name, chosen, workers));
+        }
     }
     if all.is_empty() {
         println!("every chosen table is left out and listed; nothing is written to judge");
@@ -215,6 +226,36 @@ fn history_runs() {
         }
         for gap in [3e-9, 10e-9, 40e-9] {
             add(history(&rig, &written, Some(gap)), point, format!("clocked, falling clock {:.0} ns before", gap * 1e9));
+        }
+    }
+    for (label, value) in labels.iter().zip(searched(&rig, &cases)) {
+        println!("{label}: {:.3} ps", value * 1e12);
+    }
+}
+
+// The six grid points on sg13g2_dfrbp_2 at both fresh corners, with the
+// bench as written and with the falling clock 10 ns before the edges. A
+// written table holds the first within the search's resolution at these
+// points. Run outside CI.
+#[test]
+#[ignore]
+fn history_runs_of_dfrbp_2() {
+    for corner_name in CORNERS {
+        history_grid_runs("sg13g2_dfrbp_2", corner_name);
+    }
+}
+
+fn history_grid_runs(cell: &str, corner_name: &str) {
+    let rig = rig_of(cell, corner_name, btikit::runner::default_workers());
+    let mut cases = Vec::new();
+    let mut labels = Vec::new();
+    for point in &POINTS[..6] {
+        let (timing_type, rises, constrained_ps, related_ps) = *point;
+        let written = stimulus(&rig, timing_type, rises);
+        let seed = rig_seed(timing_type, rises, constrained_ps, related_ps);
+        for (name, stimulus) in [("DC start, as written", written.clone()), ("clocked, falling clock 10 ns before", history(&rig, &written, Some(SECOND_GAP)))] {
+            cases.push((stimulus, constrained_ps * 1e-12, related_ps * 1e-12, seed));
+            labels.push(format!("{corner_name} {cell} {timing_type} D {} at {constrained_ps:.1} ps, {related_ps:.1} ps, {name}", table_name(rises)));
         }
     }
     for (label, value) in labels.iter().zip(searched(&rig, &cases)) {

@@ -17,11 +17,12 @@ sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
 sg13g2_dllrq_1 (delay, slew and capacitance) and the gates sg13g2_inv_1,
 sg13g2_nand2_1 and sg13g2_nor2_1 (`doc/cells.rst`), the bisection of the
 flip-flops' setup, hold, recovery, removal, non-sequential and pulse-width
-constraints with its pass rules and the recovery, removal and pulse-width
-tables of sg13g2_dfrbp_1 at both fresh corners (`doc/constraints.rst`; its
-setup and hold tables are left out, because they move with the time since
-the last clock edge by more than the history check allows, and
-sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 carry no constraint tables yet), and
+constraints with its pass rules, the recovery, removal and pulse-width
+tables of the three flip-flops and the non-sequential tables of
+sg13g2_sdfbbp_1 at both fresh corners (`doc/constraints.rst`; the setup and
+hold tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 are left out, because they
+move with the time since the last clock edge by more than the history check
+allows, and those of sg13g2_sdfbbp_1 are not characterised yet), and
 the three ring oscillators (inv11, nand11, nor11) with the
 table of the degradation ratio Δf = (f(0) − f)/f(0) against the NMOS and PMOS
 shift at 1.2 V and 125 °C, its interpolation and its inversion

@@ -2,28 +2,29 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with the lock copied beside the clone). At the commit that wrote sg13g2_dfrbp_1's constraint tables (4720be0) it ended with `SIGNOFF OPEN` in 46 min 47 s of wall time, with 270 tests passed, none failed and 2 ignored. For its first 18 minutes a second CI run of the same commit ran on the machine's other six cores. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` with CI=true and the lock beside the clone), while runs of `btikit char` went on the machine's other six cores. At the commit that left out the setup and hold tables of sg13g2_dfrbp_1 (ce5aada) it ended with `SIGNOFF OPEN` in 19 min 40 s of wall time, with every test passed. The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 2 min 45 s         |
-| build of the tests                                      | cargo's `Finished` line              | 44.1 s             |
-| class bound at CI's two points, sg13g2_dfrbp_1 at both corners | `tests/class_bound.rs` result line | 72.1 s      |
-| constraint tests: pass-rule cases, brackets, step convergence at three points | `tests/constraint.rs` result line | 151.0 s |
-| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 32.7 s             |
-| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 41.4 s          |
-| sequential tests: latch, known state, side-state order, capacitance against the small-signal average, step convergence | `tests/sequential.rs` result line | 32.2 s |
-| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its setup table for rising D | btikit char's summary line, 117 ngspice runs | 1468.7 s |
-| of which the setup table (13 sessions of 17 points)     | btikit char's constraints line       | 1111.2 s           |
-| CI sample at tt_1p20V_125C: three gates and the clock arcs of sg13g2_dfrbp_1 | btikit char's summary line, 104 ngspice runs | 339.0 s |
-| sign-off logic, eight cells at two corners              | sign-off's check line                | 139 s              |
-| sign-off arcs, 382 items                                | sign-off's check line                | 222 s              |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 218 s |
-| whole CI                                                | `time`                               | 46 min 47 s        |
+| crate download and release build                        | cargo's `Finished` line              | 2 min 07 s         |
+| build of the tests                                      | cargo's `Finished` line              | 34.3 s             |
+| class bound at CI's two points, both corners (every setup and hold table left out and listed) | `tests/class_bound.rs` result line | 0.01 s |
+| constraint tests: pass-rule cases, brackets, removal halving, step convergence at three points | `tests/constraint.rs` result line | 109.3 s |
+| history check at CI's two points, both corners (tables left out and listed), clocked stimulus | `tests/history.rs` result line | 0.01 s |
+| search tests with a model trial                         | `tests/search.rs` result line        | 0.2 s              |
+| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 25.3 s             |
+| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 32.4 s          |
+| sequential tests                                        | `tests/sequential.rs` result line    | 20.3 s             |
+| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 332.9 s |
+| of which the two constraint tables                      | btikit char's constraints line       | 112.3 s            |
+| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 266.8 s    |
+| of which the two constraint tables                      | btikit char's constraints line       | 77.5 s             |
+| sign-off logic, eight cells at two corners              | sign-off's check line                | 50 s               |
+| sign-off arcs, 374 items                                | sign-off's check line                | 97 s               |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 122 s |
+| whole CI                                                | the run's own clock                  | 19 min 40 s        |
 
-The setup table for rising D is sampled at typ_1p20V_25C alone. At tt_1p20V_125C it would add about as much again, since sg13g2_dfrbp_1's constraints cost about the same at both corners (1779.5 s and 1729.0 s on eight cores, section 6), and that would take the whole run to about 65 minutes. The CI run before this one, without the setup table and the class-bound points (b4aace0), took 26 min 37 s, and at the commit that added the flip-flops and latches 19 min 03 s.
-
-The sample takes the largest share of the CI time. Before the sequential cells the same whole CI took 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
+At the commit before, which wrote the constraint tables of sg13g2_dfrbp_1 with the new search and sampled its setup table of rising D and hold table of falling D on the sample index (4713075), the same run took 19 min 32 s: its samples took 299.1 s and 282.0 s, of which the tables 105.0 s and 96.4 s, the class bound at CI's two points 25.0 s and sign-off's arcs 382 items in 122 s. The run before the new search (4720be0), which sampled the setup table of rising D on the full index at typ_1p20V_25C alone, took 46 min 47 s, 1111.2 s of it for that one table. The CI run before that, without the setup table and the class-bound points, took 26 min 37 s, at the commit that added the flip-flops and latches 19 min 03 s, before the sequential cells 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
 
 ## 2 Libraries on eight cores
 
@@ -95,7 +96,7 @@ Earlier runs on the same index are given in the following table. They used the s
 
 The four refinement rounds took 806.1 s, 1278.5 s, 3066.0 s and 1713.1 s; a round simulates only the points that earlier rounds of the same command did not. The earlier 8 × 8 index (one refinement round, 682.1 s) gave tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that missed the class bound; their `make libraries JOBS=8` took 57 min 44 s with 1132.8 s and 1101.0 s of constraints a corner (108 sessions each), and a check of that index at its 987 midpoints took 2069.5 s on six cores. Three refinements before that one were stopped early: one on all three flip-flops, whose first round was heading for 1.5 hours, one stopped by a review of the testbench (the reference pulse now wider by its full ramp), and one stopped early in its second round. None of the three wrote a file.
 
-At 6 transients a point, sg13g2_dfrbp_2 would cost about as much as sg13g2_dfrbp_1, near 15 minutes a corner on eight cores, and sg13g2_sdfbbp_1, with 30 two-dimensional tables and two side states on most, about two hours a corner (some 60 table sessions of near 900 s of one core each).
+The tables of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 that the libraries hold were written later (section 7). The setup and hold tables of sg13g2_sdfbbp_1, 24 table sessions of D, SCD and SCE, would cost about an hour a corner on eight cores at the rate of section 7 and were not run.
 
 ## 7 State before the edges
 
@@ -105,8 +106,19 @@ The runs of the history check of sg13g2_dfrbp_1 are given in the following table
 |------------------------------------------------------------------|--------------------------------------------------------------------------|-------|-----------|
 | six grid points with both benches, two points under seven histories, tt_1p20V_125C | `cargo test --release --locked --test history history_runs -- --ignored` | 2 | 128.7 s |
 | history check at twelve points of each fresh corner, on the libraries of section 6 | `cargo test --release --locked --test history twelve -- --ignored` | 4 | 79.5 s |
-| tt_1p20V_125C without the setup and hold of sg13g2_dfrbp_1, beside the tables of typ_1p20V_25C | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 --leave-out sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising -j 6` | 6 | 1088.2 s (constraints 705.5 s, 8 sessions, 5.97 transients a point) |
+| tt_1p20V_125C without the setup and hold of sg13g2_dfrbp_1, beside a two-core CI run | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 --leave-out sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising -j 6` | 6 | 1088.2 s (constraints 705.5 s, 8 sessions, 5.97 transients a point) |
 | typ_1p20V_25C without them, started while the tt_1p20V_125C run was in its constraints | `btikit char --corner typ_1p20V_25C --constraints sg13g2_dfrbp_1 --leave-out sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising -j 6` | 6 | 1082.4 s (constraints 604.3 s, 8 sessions, 6.10 transients a point) |
 | CI sample at tt_1p20V_125C with the recovery and removal tables of RESET_B | `btikit char --corner tt_1p20V_125C --cells <sample> --sample-index -j 2` | 2 | 302.0 s (constraints 102.4 s, 9.72 transients a point) |
+| six grid points of sg13g2_dfrbp_2 at both fresh corners, with the bench as written and the falling clock 10 ns before | `cargo test --release --locked --test history history_runs_of_dfrbp_2 -- --ignored` | 2 | 243.7 s |
+| trial run, setup tables of sg13g2_dfrbp_2 in a scratch library at each fresh corner, both corners at once | `btikit char --corner CORNER --cells sg13g2_dfrbp_2:CLK:setup_rising.D.rise:setup_rising.D.fall --out <scratch> -j 3` | 3 each | 970.8 s and 974.4 s (constraints 875.9 s and 880.2 s, 5.92 and 5.96 transients a point) |
 
 The remaining tables of both runs equal those of section 6 value for value, since the search of each table runs alone in its own session.
+
+The libraries were then written with the tables of all three flip-flops but the setup and hold, as the Makefile's `make libraries` writes them, one corner after the other with the second started when the first had its last sessions running. The runs are given in the following table, on eight cores.
+
+| Corner        | Command | Constraints (sessions, points, transients a point) | Wall time of the constraints | Whole library |
+|---------------|---------|----------------------------------------------------|------------------------------|---------------|
+| tt_1p20V_125C | `btikit char --corner tt_1p20V_125C --constraints sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 --leave-out <LEFT_OUT> -j 8` | sg13g2_dfrbp_1 8, 544, 5.97; sg13g2_dfrbp_2 8, 544, 5.98; sg13g2_sdfbbp_1 14, 1462, 6.01 | 2050.9 s | 2395.4 s |
+| typ_1p20V_25C | the same at typ_1p20V_25C | sg13g2_dfrbp_1 8, 544, 6.10; sg13g2_dfrbp_2 8, 544, 6.08; sg13g2_sdfbbp_1 14, 1462, 6.09 | 1862.2 s | 2383.5 s |
+
+The two runs overlapped for about 27 minutes, so each ran on fewer than eight cores for part of its time. The non-sequential setup table of sg13g2_sdfbbp_1 was the slowest session of each run, near 17 and 18 minutes of one core.
