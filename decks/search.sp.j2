@@ -16,6 +16,14 @@ set predicted = 0
 {%- if point.terms %}
 if {{ point.requirement }}
   let pred = {{ point.expression }}
+
+  * A prediction outside the whole bracket is taken at its nearer end.
+  if pred < {{ point.bracket_low }}
+    let pred = {{ point.bracket_low }}
+  end
+  if pred > {{ point.bracket_high }}
+    let pred = {{ point.bracket_high }}
+  end
   set pred = "$&pred"
   set predicted = 1
 end

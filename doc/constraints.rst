@@ -189,7 +189,8 @@ predicted from its neighbours, as given in the following table.
 
 A prediction that needs a point whose search failed is not made, and the point
 starts from the whole bracket. Otherwise the bracket is centred on the
-prediction with a half width of 1 ps. When both of its ends pass, the lower
+prediction, taken at the nearer end of the whole bracket where it lies
+outside it, with a half width of 1 ps. When both of its ends pass, the lower
 end becomes the new passing end and the lower end moves down, doubling its
 distance from the prediction, and when both fail the upper end moves up in the
 same way. The ends stop at the whole bracket (−2 ns to 2 ns, 1 ps to 2 ns plus
@@ -571,6 +572,7 @@ in CI unless it says otherwise.
        ``missed_prediction_recovers_by_widening``,
        ``whole_bracket_that_agrees_fails_the_point``,
        ``search_stops_at_its_trial_limit``,
+       ``prediction_outside_the_whole_bracket_is_taken_at_its_end``,
        ``points_are_predicted_from_their_neighbours`` (``tests/search.rs``)
      - the search template driven by a model trial whose boundary and
        margins are given: each step lands where the margins worked by hand

@@ -611,7 +611,12 @@ pub fn clocked_history(cell: &CellDescription, stimulus: &ConstraintStimulus, ga
     let last_clock = last_clock.with_context(|| format!("{}: the clocked history of {} has no clock edge", cell.name, stimulus.pin))?;
     let lead_in = gap - (vectors.len() - last_clock) as f64 * vector_time;
     if lead_in < 0.0 {
-        bail!("{}: a gap of {gap:e} s is shorter than the {} changes after the last clock edge", cell.name, vectors.len() - 1 - last_clock);
+        bail!(
+            "{}: a gap of {gap:e} s is shorter than the {} vector times that the last clock edge and the {} changes after it need",
+            cell.name,
+            vectors.len() - last_clock,
+            vectors.len() - 1 - last_clock
+        );
     }
     Ok(ConstraintStimulus { vectors, lead_in, ..stimulus.clone() })
 }

@@ -138,14 +138,12 @@ fn differences(corner_name: &str, cell: &str, chosen: &[usize], workers: usize) 
     out
 }
 
-// Tables left out and named on the pending list: every table of a cell on
-// the row of constraint tables, or one kind at one corner on a row of tables
-// left out
+// Tables left out and named, kind and corner, on the pending list's row of
+// the cell's tables left out
 fn withheld(corner_name: &str, cell: &str, timing_type: &str) -> bool {
     let pending = std::fs::read_to_string("signoff/pending").unwrap();
     pending.lines().any(|line| {
-        (line.starts_with("btikit:constraints:tables ") && line.contains(cell))
-            || (line.starts_with("btikit:constraints:left_out/") && line.contains(&format!("{cell} {timing_type} at {corner_name}")))
+        line.starts_with(&format!("btikit:constraints:left_out/{cell} ")) && line.contains(&format!("{cell} {timing_type} at {corner_name}"))
     })
 }
 

@@ -114,8 +114,7 @@ fn table_name(rises: bool) -> &'static str {
 fn withheld(cell: &str, corner_name: &str, timing_type: &str) -> bool {
     let pending = std::fs::read_to_string("signoff/pending").unwrap();
     pending.lines().any(|line| {
-        (line.starts_with("btikit:constraints:left_out/") && line.contains(&format!("{cell} {timing_type} at {corner_name}")))
-            || (line.starts_with("btikit:constraints:tables ") && line.contains(cell))
+        line.starts_with(&format!("btikit:constraints:left_out/{cell} ")) && line.contains(&format!("{cell} {timing_type} at {corner_name}"))
     })
 }
 

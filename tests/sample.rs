@@ -417,14 +417,16 @@ fn constraints_option_keeps_the_named_cells() {
 }
 
 // Which constraint kinds --leave-out drops: a CELL:TIMING_TYPE of a whole
-// cell of the run; an entry of another shape, named twice, of a cell that is
-// not whole in the run, or of a kind that the cell does not describe is refused.
+// cell of the run whose constraints it writes; an entry of another shape,
+// named twice, of a cell that is not whole in the run or whose constraints it
+// does not write, or of a kind that the cell does not describe is refused.
 #[test]
 fn leave_out_option_drops_the_named_kind() {
     use btikit::char::constraint_leaver;
-    let cells: Vec<String> = ["sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_sdfbbp_1:CLK:setup_rising.D.rise"].iter().map(|cell| cell.to_string()).collect();
+    let cells: Vec<String> = ["sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1:CLK:setup_rising.D.rise"].iter().map(|cell| cell.to_string()).collect();
     let named = vec!["sg13g2_dfrbp_1:hold_rising".to_string()];
-    let leaves = constraint_leaver(&cells, &named).unwrap();
+    let all: Vec<String> = Vec::new();
+    let leaves = constraint_leaver(&cells, Some(&all), &named).unwrap();
     assert!(leaves("sg13g2_dfrbp_1", "hold_rising"));
     assert!(!leaves("sg13g2_dfrbp_1", "setup_rising"));
     assert!(!leaves("sg13g2_sdfbbp_1", "hold_rising"));
@@ -435,7 +437,14 @@ fn leave_out_option_drops_the_named_kind() {
         (vec!["nocell:hold_rising".to_string()], "not a whole cell"),
         (vec!["sg13g2_dfrbp_1:hold_falling".to_string()], "does not describe"),
     ] {
-        let error = constraint_leaver(&cells, &entry).err().expect("refused");
+        let error = constraint_leaver(&cells, Some(&all), &entry).err().expect("refused");
         assert!(error.to_string().contains(word), "{entry:?}: {error}");
     }
+
+    // A cell whose constraints the run does not write
+    let other = vec!["sg13g2_dfrbp_2".to_string()];
+    let error = constraint_leaver(&cells, Some(&other), &named).err().expect("refused");
+    assert!(error.to_string().contains("does not write"), "{error}");
+    let error = constraint_leaver(&cells, None, &named).err().expect("refused");
+    assert!(error.to_string().contains("does not write"), "{error}");
 }

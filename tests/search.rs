@@ -62,7 +62,7 @@ fn search(cases: &[(ConstraintPoint, Model)], switch: bool) -> Vec<PointResult> 
                         fail_slope => format!("{:e}", model.fail_slope),
                         pass_slope => format!("{:e}", model.pass_slope),
                         pass_sign => format!("{:e}", model.pass_sign),
-                        measured => u8::from(model.measured && switch),
+                        measured => u8::from(model.measured),
                         blind => format!("{:e}", model.blind * 1e-12),
                     }],
                     searched => searched,
@@ -85,7 +85,7 @@ fn near(a: f64, b: f64, tolerance: f64) -> bool {
 
 // The point ends on a passing end within the resolution above the boundary
 fn converged(result: &PointResult, model: &Model) {
-    let value = result.value.clone().unwrap();
+    let value = result.value.clone().unwrap_or_else(|reason| panic!("{reason}: {:?}", offsets_ps(result)));
     assert!(value >= model.boundary && value - model.boundary <= RESOLUTION * 1.001, "{value:e} against {:e}", model.boundary);
 }
 
@@ -143,14 +143,29 @@ fn step_without_a_usable_margin_halves() {
     }
 }
 
-// A keep-level rule gives no margin and is halved.
+// A keep-level rule is halved, even where its trial prints a margin.
 #[test]
 fn keep_level_rule_halves() {
-    let kept = model(0.3);
+    let kept = Model { fail_slope: 1.0, pass_slope: 3.0, ..model(0.3) };
     let result = &search(&[(seeded(0.0), kept)], false)[0];
+    assert!(result.margins.iter().all(Option::is_some), "the model trial printed no margin");
     assert_eq!(offsets_ps(result), vec![-1.0, 1.0, 0.0, 0.5, 0.25]);
-    assert!(result.margins.iter().all(Option::is_none));
     converged(result, &kept);
+}
+
+// A prediction 0.5 ns above the whole bracket is taken at its upper end: the
+// first ends are 1999 ps and 2000 ps, and the lower one moves down from there
+// to the boundary at 1900 ps.
+#[test]
+fn prediction_outside_the_whole_bracket_is_taken_at_its_end() {
+    let boundary = Model { fail_slope: 1.0, pass_slope: 3.0, ..model(1900.0) };
+    let result = &search(&[(seeded(2500.0), boundary)], true)[0];
+    let offsets = offsets_ps(result);
+    for (offset, expected) in offsets.iter().zip([1999.0, 2000.0, 1998.0, 1996.0]) {
+        assert!(near(*offset, expected, 1e-6), "{offsets:?}");
+    }
+    assert!(offsets.iter().all(|offset| (-2000.0 - 1e-6..=2000.0 + 1e-6).contains(offset)), "{offsets:?}");
+    converged(result, &boundary);
 }
 
 // ---------------------------------------------------------------------------

@@ -275,7 +275,7 @@ pub fn char_command(
     }
     let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
     let keeps = constraint_keeper(&cells, constraints)?;
-    let leaves = constraint_leaver(&cells, left_out)?;
+    let leaves = constraint_leaver(&cells, constraints, left_out)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("char_{}", corner.name)), workers);
 
     let mut models = Vec::new();
@@ -371,7 +371,8 @@ pub fn constraint_keeper<'a>(cells: &'a [String], constraints: Option<&'a [Strin
 // Whether --leave-out names a constraint kind of a cell (CELL:TIMING_TYPE),
 // whose tables are then not written. An entry must name a whole cell of the
 // run whose constraints are kept and that describes the timing type, once.
-pub fn constraint_leaver<'a>(cells: &'a [String], left_out: &'a [String]) -> Result<impl Fn(&str, &str) -> bool + 'a> {
+pub fn constraint_leaver<'a>(cells: &'a [String], constraints: Option<&'a [String]>, left_out: &'a [String]) -> Result<impl Fn(&str, &str) -> bool + 'a> {
+    let keeps = constraint_keeper(cells, constraints)?;
     let mut named: Vec<(&str, &str)> = Vec::new();
     for entry in left_out {
         let Some((cell, timing_type)) = entry.split_once(':') else {
@@ -382,6 +383,9 @@ pub fn constraint_leaver<'a>(cells: &'a [String], left_out: &'a [String]) -> Res
         }
         if !cells.iter().any(|member| member == cell) {
             bail!("--leave-out names {cell}, which is not a whole cell of this run");
+        }
+        if !keeps(cell) {
+            bail!("--leave-out names {cell}, whose constraints this run does not write");
         }
         if !CellDescription::load(Path::new(CELL_DIR), cell)?.constraints.iter().any(|constraint| constraint.timing_type == timing_type) {
             bail!("--leave-out names {entry}, which {cell} does not describe");

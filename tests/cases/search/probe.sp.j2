@@ -7,9 +7,10 @@ v1 a 0 1
 r1 a 0 1
 
 * Each point's model passes at and above its boundary. The margin is the
-* distance from the boundary times the slope of its side, and is left
-* unmeasured below the boundary less the blind width, or everywhere when the
-* slope is zero. A flip turns the margin's sign on one side against the verdict.
+* distance from the boundary times the slope of its side. It is left
+* unmeasured below the boundary less the blind width, and everywhere when the
+* point is not measured. The sign turns the passing side's margin against its
+* verdict.
 .control
 set num_threads=1
 op
