@@ -637,3 +637,71 @@ and their cover are listed in the following table.
        (``tests/history.rs``); the probe deck
        ``tests/cases/review/dfrbp_1_floating_node_125c.sp``; the constraint
        datasheet, section 6
+
+8 Review of the constraint search and history as built
+======================================================
+
+A helper with no part in the change read the search template, the constraint
+deck, the predictions, the clocked history, the ``--leave-out`` option and
+their tests, and traced the expected offsets of the search tests through the
+template. It ran no simulation. It found the trial limit, the widening, the
+regula falsi step with its Illinois correction and half-resolution move, the
+margin's sign and the predictions right. Its findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - H1
+     - With every setup and hold table left out, the class bound and the
+       history check at CI's points judge no value, and fail only when a
+       pending row is missing.
+     - medium
+     - None here. The tables miss the history check and are left out, as the
+       rules for a model that misses require. Both checks judge any setup or
+       hold table that a later run writes.
+     - the pending list's rows of tables left out
+   * - H2
+     - The tests took any pending row that named the cell as leaving out
+       every table of that cell at every corner.
+     - low
+     - A table counts as left out only on its own cell's row, with its kind
+       and corner.
+     - ``withheld`` in ``tests/history.rs`` and ``tests/class_bound.rs``
+   * - H3
+     - The keep-level search test could not see the switch that keeps margins
+       out of a keep-level rule, since its model printed no margin there.
+     - low
+     - The model prints its margins, and the test requires that they were
+       printed and that the search still halved.
+     - ``keep_level_rule_halves``
+   * - H4
+     - A comment of the probe deck said that a zero slope leaves the margin
+       unmeasured.
+     - low
+     - Reworded to what the deck does.
+     - ``tests/cases/search/probe.sp.j2``
+   * - H5
+     - ``--leave-out`` accepted a cell whose constraints the run does not
+       write, and then did nothing.
+     - low
+     - Refused.
+     - ``leave_out_option_drops_the_named_kind``
+   * - H6
+     - A prediction beyond the whole bracket gave a lower end above the upper
+       one, and widening then tried offsets outside the bracket.
+     - low
+     - The prediction is taken at the nearer end of the whole bracket.
+     - ``prediction_outside_the_whole_bracket_is_taken_at_its_end``
+   * - H7
+     - The refusal of a short gap quoted the count of changes where it meant
+       vector times.
+     - low
+     - The message gives both counts.
+     - ``clocked_history_loads_the_state_by_a_clock_cycle``
