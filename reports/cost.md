@@ -2,29 +2,37 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset -c 0,1`, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` with CI=true and the lock beside the clone), while runs of `btikit char` went on the machine's other six cores. At the commit that left out the setup and hold tables of sg13g2_dfrbp_1 (ce5aada) it ended with `SIGNOFF OPEN` in 19 min 40 s of wall time, with every test passed. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset` on two cores, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` with CI=true and the lock beside the clone), with nothing else running. At the commit that holds the constraint tables of the three flip-flops less their setup and hold (a68d4b2) it ended with `SIGNOFF OPEN` in 17 min 57 s of wall time, with 291 tests passed, none failed and 6 ignored. The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 2 min 07 s         |
-| build of the tests                                      | cargo's `Finished` line              | 34.3 s             |
+| crate download and release build                        | cargo's `Finished` line              | 1 min 41 s         |
+| build of the tests                                      | cargo's `Finished` line              | 28.1 s             |
 | class bound at CI's two points, both corners (every setup and hold table left out and listed) | `tests/class_bound.rs` result line | 0.01 s |
-| constraint tests: pass-rule cases, brackets, removal halving, step convergence at three points | `tests/constraint.rs` result line | 109.3 s |
-| history check at CI's two points, both corners (tables left out and listed), clocked stimulus | `tests/history.rs` result line | 0.01 s |
+| constraint tests: pass-rule cases, brackets, removal halving, step convergence at three points | `tests/constraint.rs` result line | 118.2 s |
+| history check at CI's two points, both corners and both dfrbp cells (tables left out and listed), clocked stimulus | `tests/history.rs` result line | 0.02 s |
 | search tests with a model trial                         | `tests/search.rs` result line        | 0.2 s              |
-| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 25.3 s             |
-| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 32.4 s          |
-| sequential tests                                        | `tests/sequential.rs` result line    | 20.3 s             |
-| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 332.9 s |
-| of which the two constraint tables                      | btikit char's constraints line       | 112.3 s            |
-| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 266.8 s    |
-| of which the two constraint tables                      | btikit char's constraints line       | 77.5 s             |
-| sign-off logic, eight cells at two corners              | sign-off's check line                | 50 s               |
-| sign-off arcs, 374 items                                | sign-off's check line                | 97 s               |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 122 s |
-| whole CI                                                | the run's own clock                  | 19 min 40 s        |
+| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 27.6 s             |
+| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 27.1 s          |
+| sequential tests                                        | `tests/sequential.rs` result line    | 21.6 s             |
+| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 266.1 s |
+| of which the two constraint tables                      | btikit char's constraints line       | 80.4 s             |
+| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 295.3 s    |
+| of which the two constraint tables                      | btikit char's constraints line       | 82.5 s             |
+| sign-off logic, eight cells at two corners              | sign-off's check line                | 49 s               |
+| sign-off arcs, 400 items                                | sign-off's check line                | 87 s               |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 94 s |
+| whole CI                                                | the run's own clock                  | 17 min 57 s        |
 
-At the commit before, which wrote the constraint tables of sg13g2_dfrbp_1 with the new search and sampled its setup table of rising D and hold table of falling D on the sample index (4713075), the same run took 19 min 32 s: its samples took 299.1 s and 282.0 s, of which the tables 105.0 s and 96.4 s, the class bound at CI's two points 25.0 s and sign-off's arcs 382 items in 122 s. The run before the new search (4720be0), which sampled the setup table of rising D on the full index at typ_1p20V_25C alone, took 46 min 47 s, 1111.2 s of it for that one table. The CI run before that, without the setup table and the class-bound points, took 26 min 37 s, at the commit that added the flip-flops and latches 19 min 03 s, before the sequential cells 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
+Earlier runs of the same kind, each under `taskset -c 0,1` while runs of `btikit char` went on the other six cores, are given in the following table.
+
+| Commit  | State                                                                                   | Wall time   |
+|---------|-----------------------------------------------------------------------------------------|-------------|
+| ce5aada | setup and hold of sg13g2_dfrbp_1 left out; sample with its recovery and removal tables (samples 332.9 s and 266.8 s) | 19 min 40 s |
+| 4713075 | constraint tables of sg13g2_dfrbp_1 written by the new search; sample with its setup table of rising D and hold table of falling D on the sample index (samples 299.1 s and 282.0 s, class bound at CI's two points 25.0 s) | 19 min 32 s |
+| 4720be0 | the earlier bisection; setup table of rising D sampled on the full index at typ_1p20V_25C alone (1111.2 s for that table) | 46 min 47 s |
+
+Before that, the CI run without the setup table and the class-bound points took 26 min 37 s, at the commit that added the flip-flops and latches 19 min 03 s, before the sequential cells 14 min 39 s and 16 min 01 s, and before the fit stage 10 min 50 s.
 
 ## 2 Libraries on eight cores
 

@@ -1,6 +1,6 @@
 # Sign-off figures
 
-The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` within the two-core CI run of ce5aada on a clean clone (run cost report, section 1). That run ended `SIGNOFF OPEN`, with liberty open only on the aged corner, which stands on `signoff/pending`.
+The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` within the two-core CI run of a68d4b2 on a clean clone (run cost report, section 1). That run ended `SIGNOFF OPEN`, with liberty open only on the aged corner, which stands on `signoff/pending`.
 
 ## 1 Checks
 
@@ -9,11 +9,11 @@ The verdict of each check is given in the following table.
 | Check     | Verdict | Items              | Note                                                          |
 |-----------|---------|--------------------|---------------------------------------------------------------|
 | lock      | pass    | 2 of 2             | the locked limits equal the project's copy                     |
-| liberty   | open    | 56 of 57 passed    | the failing item is the aged corner, pending; the constraint arcs that the libraries leave out are noted (setup and hold of sg13g2_dfrbp_1, and every constraint arc of sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and the latches) |
+| liberty   | open    | 56 of 57 passed    | the failing item is the aged corner, pending; the constraint arcs that the libraries leave out are noted (setup and hold of the three flip-flops, and every constraint arc of the latches) |
 | logic     | pass    | 22 of 22           | eight cells at both fresh corners                              |
-| arcs      | pass    | 374 of 374         | among them one recovery, removal and pulse-width point of each sg13g2_dfrbp_1 table at both corners; constraints and capacitance are compared only roughly by sign-off |
+| arcs      | pass    | 400 of 400         | among them one point of each recovery, removal, non-sequential and pulse-width table of the three flip-flops at both corners; constraints and capacitance are compared only roughly by sign-off |
 | reference | pass    | 1 of 1             | tt_1p20V_125C is not compared, because the kit ships no such corner |
-| goals     | pass    | 1 of 1             | constraints 5.2238 % from the kit's typical tables at the median, at most 25 % |
+| goals     | pass    | 1 of 1             | constraints 7.5693 % from the kit's typical tables at the median, at most 25 % |
 | rebuilt   | pass    | 2 of 2             | CI sample (three gates, the clock arcs and the recovery and removal tables of sg13g2_dfrbp_1) at both fresh corners |
 | faults    | pass    | 3 of 3             | `delta_f_over_ft`, `nbti_on_nmos`, `exponent_quarter`          |
 
