@@ -236,9 +236,6 @@ repeat {{ settings.limit + 1 }}
     end
   end
 end
-if $done = 0
-  set status = 6
-end
 if $unknown = 1
   set status = 4
 end
