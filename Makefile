@@ -14,13 +14,15 @@ SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1
 SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:recovery_rising.RESET_B.rise:removal_rising.RESET_B.rise
 
 # Cells whose constraint tables the libraries hold, and the kinds of theirs
-# that are not written: those whose model misses, and the setup and hold of
-# sg13g2_sdfbbp_1, which were not characterised. The other cells carry delay,
-# slew and capacitance only, and the pending list gives each reason.
-CONSTRAINED := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1
+# that are not written because they miss the history check. The ring cells
+# carry delay, slew and capacitance only, and the pending list gives each
+# reason.
+CONSTRAINED := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1
 LEFT_OUT    := sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising \
                sg13g2_dfrbp_2:setup_rising sg13g2_dfrbp_2:hold_rising \
-               sg13g2_sdfbbp_1:setup_rising sg13g2_sdfbbp_1:hold_rising
+               sg13g2_sdfbbp_1:setup_rising sg13g2_sdfbbp_1:hold_rising \
+               sg13g2_dlhq_1:setup_falling sg13g2_dlhq_1:hold_falling \
+               sg13g2_dllrq_1:setup_rising sg13g2_dllrq_1:hold_rising
 
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)

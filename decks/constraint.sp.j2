@@ -38,9 +38,12 @@ let p3 = t_e - {{ point.lead }}
 let p4 = t_e + {{ point.tail }}
 let pv = 1
 if p2 > p3
-  let pv = (p4 - p1)/(2*({{ point.lead }} + {{ point.tail }}))
-  let p2 = (p1 + p4)/2
+
+* A pulse shorter than its ramps: both ramps keep their slope and meet a
+* 0.1 ps top, so that the 50 % crossings stay where the width puts them
+  let p2 = (p1 + p4)/2 - 5e-14
   let p3 = p2 + 1e-13
+  let pv = (p2 - p1)/({{ point.lead }} + {{ point.tail }})
 end
 alterparam p3 = $&p3
 alterparam p4 = $&p4
@@ -81,13 +84,24 @@ tran {{ step }} $&t_stop
 let y = {{ judged_level }}
 meas tran m_start find y at={{ t0 }}
 {%- if not judged %}
-meas tran m_t50 when y={{ threshold }} rise=1 td={{ t0 }}
-meas tran m_t90 when y={{ high }} rise=1 td={{ t0 }}
-let dref = m_t50 - t_l
-let sref = m_t90 - m_t50
-let t_hold = m_t90 + sref
-meas tran m_held min y from=$&t_hold to=$&t_end
-let pass = (m_start le {{ low }}) and (m_held ge {{ high }}) and (dref gt 0)
+
+* A reference whose output does not start low and reach its band after the
+* events fails the point; the meas would fail the whole run
+let y_top = vecmax(y*(time ge {{ t0 }}))
+let dref = 0
+let sref = 0
+let pass = 0
+if (m_start le {{ low }}) and (y_top ge {{ high }})
+  meas tran m_t50 when y={{ threshold }} rise=1 td={{ t0 }}
+  meas tran m_t90 when y={{ high }} rise=1 td={{ t0 }}
+  let dref = m_t50 - t_l
+  let sref = m_t90 - m_t50
+  let t_hold = m_t90 + sref
+  if t_hold lt t_end
+    meas tran m_held min y from=$&t_hold to=$&t_end
+    let pass = (m_held ge {{ high }}) and (dref gt 0)
+  end
+end
 {%- elif switch %}
 meas tran m_at find y at=$&t_dead
 meas tran m_low min y from=$&t_dead to=$&t_end

@@ -1,13 +1,13 @@
 =====================================
-btikit flip-flop constraints
+btikit flip-flop and latch constraints
 =====================================
 
 1 Constraint groups
 ===================
 
 Setup, hold, recovery, removal, non-sequential and pulse-width checks of the
-three flip-flops are found by bisection on the offset between the constrained
-and the related edge, as the plan gives them in its section on setup, hold,
+three flip-flops and the two latches are found by bisection on the offset
+between the constrained and the related edge, as the plan gives them in its section on setup, hold,
 recovery, removal and pulse width. Each is described in ``cells/<cell>.toml``
 as a ``[[constraint]]`` with its pin, related pin, Liberty ``timing_type`` and
 the side states to try. The groups of each cell are given in the following
@@ -77,34 +77,74 @@ table.
      - ``min_pulse_width``
      - as for ``dfrbp_1``
      - as for ``dfrbp_1``
+   * - ``sg13g2_dlhq_1``
+     - D
+     - GATE
+     - ``setup_falling``, ``hold_falling``
+     - rise and fall
+     - none (D and GATE are its only inputs)
+   * -
+     - GATE
+     - GATE
+     - ``min_pulse_width``
+     - rise (high pulse)
+     - D high and D low
+   * - ``sg13g2_dllrq_1``
+     - D
+     - GATE_N
+     - ``setup_rising``, ``hold_rising``
+     - rise and fall
+     - RESET_B high
+   * -
+     - RESET_B
+     - GATE_N
+     - ``recovery_rising``, ``removal_rising``
+     - rise
+     - D high
+   * -
+     - GATE_N
+     - GATE_N
+     - ``min_pulse_width``
+     - fall (low pulse)
+     - D high and D low, RESET_B high
+   * -
+     - RESET_B
+     - RESET_B
+     - ``min_pulse_width``
+     - fall (low pulse)
+     - GATE_N high, D low
 
 The committed libraries hold, at both fresh corners, the recovery, removal
-and pulse-width tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2``, and the
-recovery, removal, non-sequential and pulse-width tables of
-``sg13g2_sdfbbp_1`` (section 5). The setup and hold tables of the two
-``dfrbp`` flip-flops miss the history check and are left out (section 6).
-Those of ``sg13g2_sdfbbp_1`` (D, SCD and SCE) were not characterised, and
-stand on the pending list (``btikit:constraints:sdfbbp_1``). ``btikit char``
-writes the constraints of the whole cells that ``--constraints`` names, less
-the kinds that ``--leave-out`` names. The Makefile's ``CONSTRAINED`` list
-names the three flip-flops, and its ``LEFT_OUT`` list their ``setup_rising``
-and ``hold_rising``.
+and pulse-width tables of ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2`` and
+``sg13g2_dllrq_1``, the recovery, removal, non-sequential and pulse-width
+tables of ``sg13g2_sdfbbp_1`` and the GATE pulse width of ``sg13g2_dlhq_1``
+(section 5). No setup or hold table is written. Those of the two ``dfrbp``
+flip-flops miss the history check and are left out. Those of
+``sg13g2_sdfbbp_1`` and of both latches were not characterised, because
+their benches miss the same check at grid points before any table is
+written (section 6). Each cell stands on the pending list with its measured
+error. ``btikit char`` writes the constraints of the whole cells that
+``--constraints`` names, less the kinds that ``--leave-out`` names. The
+Makefile's ``CONSTRAINED`` list names the five cells, and its ``LEFT_OUT``
+list their setup and hold kinds.
 
 A table holds the greatest value over its side states. The constrained
-edges of each group are those that the ff group decides: a passing and a
-failing offset must leave Q at different levels, so the rising pulse of
-RESET_B, for example, has no table. SET_B released before RESET_B hands Q to
+edges of each group are those that the ff or latch group decides: a passing
+and a failing offset must leave Q at different levels, so the rising pulse of
+RESET_B, for example, has no table, nor has a low pulse on the open gate of
+``sg13g2_dlhq_1``. SET_B released before RESET_B hands Q to
 the reset, which ``non_seq_setup_rising`` times, and SET_B released after
 RESET_B keeps Q high, which ``non_seq_hold_rising`` times.
 
 2 Pass rules
 ============
 
-The ff group gives, for each check, the state before the two edges, the
-output level of a passing offset, and the edge whose crossing launches the
-output. The judged output is Q. The rules are given in the following table,
-where the reference is the delay from the launching edge with the two edges
-2 ns apart.
+The ff or latch group gives, for each check, the state before the two
+edges, the output level of a passing offset, and the edge whose crossing
+launches the output. The judged output is Q. The rules are given in the
+following table, where the reference is the delay from the launching edge
+with the two edges 2 ns apart. The closing edge of a latch is GATE falling
+on ``sg13g2_dlhq_1`` and GATE_N rising on ``sg13g2_dllrq_1``.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +172,20 @@ where the reference is the delay from the launching edge with the two edges
    * - pulse width
      - width between the two 50 % crossings
      - Q switches with delay at most 1.10 × reference, and keeps its level
+   * - latch setup
+     - D edge before the closing edge
+     - Q follows D with D-to-Q at most 1.10 × reference, and keeps it after
+       closing
+   * - latch hold
+     - D change after the closing edge
+     - Q keeps the level captured before the change
+   * - latch recovery (``dllrq_1``)
+     - RESET_B release before the closing edge
+     - Q rises to D with RESET_B-to-Q at most 1.10 × reference, and keeps it
+       after closing
+   * - latch removal (``dllrq_1``)
+     - RESET_B release after the closing edge
+     - Q keeps the reset level
 
 "Takes" means that Q lies past 50 % from 1.10 reference delays after the
 launching edge to the end of the transient. "Keeps" means that Q lies within
@@ -139,6 +193,14 @@ launching edge to the end of the transient. "Keeps" means that Q lies within
 deadline to the end, or, for a rule that keeps a level, from the start of the
 first ramp to the end. The transient ends 1 ns after the last ramp or the
 keeping window, whichever is later.
+
+A latch's Q already follows D while its gate is open, so its hold launches
+no edge and keeps a level, as removal does. Its recovery is taken against the
+closing edge, and the whole bracket reaches 2 ns past it. At typ_1p20V_25C a
+release up to 27.2 ps after GATE_N starts to rise (both transitions 63.4 ps)
+still raises Q within 1.10 reference delays
+(``latch_recovery_rule_passes_inside_and_fails_past``), so the recovery of
+``sg13g2_dllrq_1`` is negative there.
 
 3 Testbench and search
 ======================
@@ -148,7 +210,10 @@ shortest run of single-input changes from a DC point with the state fixed to
 the levels before the two edges and the state that the rule needs, as the
 delay benches do. The edges are straight ramps whose time between the
 header's slew thresholds equals the index transition. For a pulse narrower
-than its ramps, the two ramps meet at the height they reach. Q carries 1 fF
+than its ramps, both ramps keep their slope and meet at a 0.1 ps top, so
+that their 50 % crossings lie the width apart (an earlier form that centred
+the top by stretching the falling ramp put them 0.055 ps too far apart on
+the GATE pulse of ``sg13g2_dlhq_1``). Q carries 1 fF
 and Q_N is unloaded. The maximum step is 5 ps. A step four times finer moved
 no constraint of ``sg13g2_dfrbp_1`` by more than 0.25 ps at a fast and a slow
 point of each kind (``constraint_step_is_converged_at_every_kind``, run
@@ -215,7 +280,12 @@ step would land on or outside an end, and for every rule that only keeps a
 level (removal and the non-sequential hold), which gives no margin. It stops
 when the bracket is at most 0.25 ps wide and writes the passing end. A point
 fails after 20 trials, and also when its output did not start from its known
-level or its reference does not switch and keep its level.
+level or its reference does not switch and keep its level. A reference whose
+output does not start low and reach its band is failed without a ``meas``,
+so that a point whose gate never opens, for example, fails with that reason
+and not with a failed run. A session whose every point fails before its first
+trial prints no trial line, and a point with a value must show its last
+bracket tried.
 
 The search was measured against the whole-bracket bisection that it replaced
 on the first three rows of the setup table of rising D and the hold table of
@@ -509,8 +579,66 @@ corners, not committed) and judged at the six setup points of the check with
 its code: they missed by 0.645 ps at tt_1p20V_125C and 0.669 ps at
 typ_1p20V_25C, both off the grid. Its setup and hold tables are therefore
 left out too, and both cells stand on the pending list with these errors.
-The check judges both cells, and finds every table of theirs left out and
-listed.
+
+``sg13g2_sdfbbp_1`` was probed before its 24 setup and hold sessions were
+run, with D on the functional path (SCD and SCE low) at the same six grid
+points (``history_runs_of_sdfbbp_1``, outside CI, 8 workers). A latch's
+state before its setup and hold is set through the open gate, so its bench
+starts from a DC point with the gate open, and its second bench holds the
+opposite value with the gate closed, moves D back and opens the gate 10 ns
+before the timed edges (``gate_history`` in ``src/storage.rs``). Both latches
+were probed so at six grid points each (``history_runs_of_latches``, outside
+CI, 8 workers). The worst moves of the bench's own value are given in the
+following table. No table was written, so interpolation adds nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and check
+     - tt_1p20V_125C
+     - typ_1p20V_25C
+     - Where (transitions in ns)
+   * - ``sg13g2_sdfbbp_1`` setup
+     - 10.092 ps
+     - 7.158 ps
+     - D falling, 2.0645 and 0.7359
+   * - ``sg13g2_sdfbbp_1`` hold
+     - 2.374 ps
+     - 1.327 ps
+     - D falling, 2.5074 and 1.6216
+   * - ``sg13g2_dlhq_1`` setup
+     - 2.231 ps
+     - 6.003 ps
+     - D falling, 2.5074 and 0.4760
+   * - ``sg13g2_dlhq_1`` hold
+     - 1.709 ps
+     - 7.325 ps
+     - D rising, 2.5074 and 1.6216
+   * - ``sg13g2_dllrq_1`` setup
+     - 1.697 ps
+     - 5.471 ps
+     - D rising, 2.0645 and 0.7359
+   * - ``sg13g2_dllrq_1`` hold
+     - 2.197 ps
+     - 7.080 ps
+     - D falling, 2.0645 and 2.0645
+
+Every cell misses the 0.5 ps limit by a factor of 2 to 20, so none of their
+setup and hold tables was characterised, and each cell stands on the pending
+list with these errors. The latches move further at 25 °C than at 125 °C,
+where leakage is higher, and with the gate opened 10 ns before their setup
+is lower and their hold higher than from the DC start. That is the pattern of
+a node still settling after the gate edge, as net7 does in the flip-flop, but
+the latches' internal nodes were not probed.
+
+The check as the plan gives it cannot be met by any single characterised
+history of these cells, because a written value holds for one time since
+the last clock or gate edge, and the values move by more than 0.5 ps
+between 1 ns and 40 ns. The clocked history that the plan puts in place of a
+failing DC start still differs from the 10 ns bench unless its own gap is
+10 ns, and off the grid the interpolation error of the refined index (up to
+1.25 ps by the class bound) adds to it. The check judges all five cells, and
+finds every table of theirs left out and listed.
 
 7 Tests
 =======
@@ -537,6 +665,24 @@ in CI unless it says otherwise.
    * - ``scan_flip_flop_rows_pass_inside_and_fail_past``
      - the same for ``sg13g2_sdfbbp_1``: SET_B against RESET_B both ways,
        SET_B recovery, and SCE storing a one
+   * - ``latch_setup_rule_passes_inside_and_fails_past`` (both edges of D),
+       ``latch_hold_rule_…`` (both edges), ``latch_gate_pulse_rule_…``,
+       ``latch_recovery_rule_…``, ``latch_removal_rule_…``
+     - the same for the latch rows on ``sg13g2_dlhq_1`` and the recovery and
+       removal of RESET_B against GATE_N rising on ``sg13g2_dllrq_1``; the
+       latch setup case is a second comparison of a setup value with a second
+       simulation
+   * - ``latch_setup_whose_gate_never_opens_fails_the_point``,
+       ``point_without_trials_fails_with_its_reason``
+     - a setup deck of ``sg13g2_dlhq_1`` with GATE held low fails its point
+       with the reason that the reference does not switch and keep its
+       level, and gives no value; a session whose point failed before its
+       first trial is read with that reason, and a point with a value but no
+       trials fails
+   * - ``latch_rows_have_their_order_and_launch``
+     - each latch row has its expected starting level, passing level and
+       launching edge; a latch hold and removal launch none, and a low pulse
+       on an open gate has no table
    * - ``bracket_whose_ends_both_pass_fails_the_point``,
        ``bracket_whose_ends_both_fail_fails_the_point``
      - a whole bracket with one end moved fails its point with its reason and
@@ -557,9 +703,10 @@ in CI unless it says otherwise.
        starting level, passing level and launching edge
    * - ``setup_and_hold_meet_the_class_bound_at_two_points``
        (``tests/class_bound.rs``); ``…_at_six_points`` (outside CI)
-     - direct bisection of every setup and hold table of the written
-       flip-flops at points that no table saw, seeded from the written value,
-       against the written table; one figure for the class, at most 2 ps
+     - direct bisection of every setup and hold table of the five
+       sequential cells at points that no table saw, seeded from the written
+       value, against the written table; one figure for the class, at most
+       2 ps; a table that is not written must stand on the pending list
    * - ``sample_cells_equal_the_full_corner``, ``sampled_constraint_edge_is_found``,
        ``sampled_constraint_table_is_judged_by_value`` (``tests/sample.rs``)
      - the sample's setup table of rising D and hold table of falling D lie
@@ -581,8 +728,8 @@ in CI unless it says otherwise.
        its point with its reason, and the 20th trial ends the search
    * - ``setup_and_hold_hold_with_a_later_history_at_two_points``
        (``tests/history.rs``); ``…_at_twelve_points`` (outside CI)
-     - the written setup and hold of ``sg13g2_dfrbp_1`` and
-       ``sg13g2_dfrbp_2`` against the clocked bench with its falling clock
+     - the written setup and hold of D of the five sequential cells against
+       the clocked bench with its falling clock (a latch: its opening gate)
        10 ns before the edges, at most 0.5 ps, at both fresh corners; a table
        that is not written must stand on the pending list
    * - ``clocked_history_loads_the_state_by_a_clock_cycle``,

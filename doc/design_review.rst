@@ -38,8 +38,15 @@ The findings of the plan review are listed in the following table.
        ``sdfbbp_1``, in ``tests/constraint.rs``); a bracket whose ends both
        pass or both fail fails its point with that reason
        (``bracket_whose_ends_both_pass_fails_the_point``,
-       ``bracket_whose_ends_both_fail_fails_the_point``). Latches: not built
-       yet, on the pending list as ``btikit:constraints:latches``.
+       ``bracket_whose_ends_both_fail_fails_the_point``). Latches: setup of
+       D to the closing edge launches Q from D, and hold keeps a level, as
+       removal does; one case per latch row on ``sg13g2_dlhq_1``, both
+       edges of D, judged the same way (``latch_setup_rule_passes_inside_and_fails_past``,
+       ``latch_hold_rule_…``, ``latch_gate_pulse_rule_…``), and a setup deck
+       whose gate never opens fails its point with the reference's reason
+       (``latch_setup_whose_gate_never_opens_fails_the_point``). The latch
+       setup and hold tables themselves are not written, because their
+       benches miss the history check (row 22).
    * - 2
      - 5 × 5 constraint tables miss 2 ps between points (12 ps in the first
        interval of the ``dfrbp_1`` setup curve).
@@ -207,8 +214,14 @@ The cases of the second review are listed in the following table.
      - Held in part. A release just before GATE_N rises did not fail (Q reached
        1 with 125 ps against a 122 ps reference), but the boundary does sit at
        the closing edge: Q still reached 1 for releases up to 47.5 ps after
-       GATE_N rose (2.48 × the reference) and stayed at 0 from 47.75 ps. Not
-       built yet, on the pending list as ``btikit:review:dllrq_recovery_edge``.
+       GATE_N rose (2.48 × the reference) and stayed at 0 from 47.75 ps.
+       Built so: ``latch_recovery_rule_passes_inside_and_fails_past`` and
+       ``latch_removal_rule_…`` (``tests/constraint.rs``) bisect both at
+       63.4 ps on both pins at typ_1p20V_25C and judge the waveforms 1 ps
+       past and 1 ps inside. The recovery came out at −27.2 ps, a release
+       after GATE_N starts to rise, and 1 ps past it Q rose 105.5 ps after
+       the release against a limit of 104.3 ps, so the delay limit refuses
+       it. The tables are written at both fresh corners.
 
 3 Review of the ring stage as built
 ===================================
@@ -629,10 +642,15 @@ and their cover are listed in the following table.
        0.28 ps, so the tables stay those of the DC start. Against a falling
        clock 10 ns before the edges the written setup and hold miss the
        0.5 ps limit (3.309 ps hold, 0.671 ps setup at ``tt_1p20V_125C``), so
-       both are left out of the libraries and listed.
+       both are left out of the libraries and listed. The benches of
+       ``sg13g2_sdfbbp_1`` and both latches (a latch's state loaded by
+       opening its gate) move by 1.3 ps to 10.1 ps at grid points, so their
+       setup and hold were not characterised and are listed too.
      - ``setup_and_hold_hold_with_a_later_history_at_two_points`` and
-       ``…_at_twelve_points``, ``history_runs``,
-       ``clocked_history_loads_the_state_by_a_clock_cycle`` and
+       ``…_at_twelve_points``, ``history_runs``, ``history_runs_of_sdfbbp_1``,
+       ``history_runs_of_latches``,
+       ``clocked_history_loads_the_state_by_a_clock_cycle``,
+       ``gate_history_loads_the_state_by_opening_the_gate`` and
        ``clocked_history_without_a_clocked_way_is_refused``
        (``tests/history.rs``); the probe deck
        ``tests/cases/review/dfrbp_1_floating_node_125c.sp``; the constraint

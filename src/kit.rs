@@ -95,6 +95,16 @@ pub fn corner(name: &str) -> Result<Corner> {
 }
 
 impl Corner {
+    // The fresh corner of an aged one: same process, supply and temperature,
+    // no shift file
+    pub fn fresh(&self) -> Result<Corner> {
+        CORNERS
+            .iter()
+            .find(|other| other.shift_file.is_none() && other.process == self.process && other.vdd == self.vdd && other.temp_c == self.temp_c)
+            .cloned()
+            .with_context(|| format!("corner {} has no fresh corner", self.name))
+    }
+
     pub fn model_section(&self) -> String {
         format!("mos_{}", self.process)
     }

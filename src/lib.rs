@@ -6,6 +6,7 @@ pub mod audit;
 pub mod cells;
 pub mod fit;
 pub mod char;
+pub mod derate;
 pub mod header;
 pub mod kit;
 pub mod lef;

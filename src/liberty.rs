@@ -650,3 +650,72 @@ pub fn number(value: f64) -> Result<String> {
     }
     Ok(text)
 }
+
+// ---------------------------------------------------------------------------
+// Table reader
+// ---------------------------------------------------------------------------
+
+// Text of the group that opens at the start, to its matching brace
+fn group_at(text: &str, start: usize) -> Result<&str> {
+    let mut depth = 0usize;
+    for (offset, character) in text[start..].char_indices() {
+        match character {
+            '{' => depth += 1,
+            '}' => {
+                depth = depth.checked_sub(1).context("a group closes before it opens")?;
+                if depth == 0 {
+                    return Ok(&text[start..start + offset + 1]);
+                }
+            }
+            _ => {}
+        }
+    }
+    bail!("the group at byte {start} is not closed")
+}
+
+fn list_after(block: &str, name: &str) -> Result<Vec<f64>> {
+    let start = block.find(&format!("{name} (")).with_context(|| format!("no {name} in the table"))?;
+    let open = start + name.len() + 2;
+    let close = open + block[open..].find(')').with_context(|| format!("{name} is not closed"))?;
+    block[open..close]
+        .split(|c: char| c == ',' || c == '"' || c == '\\' || c.is_whitespace())
+        .filter(|word| !word.is_empty())
+        .map(|word| word.parse::<f64>().with_context(|| format!("{name}: '{word}' is not a number")))
+        .collect()
+}
+
+// One table of a library that this crate wrote (time unit 1 ns), in seconds,
+// or None when the cell, pin or timing group does not hold it. A pulse-width
+// table has no second index.
+pub fn read_table(library: &str, cell: &str, pin: &str, related: &str, timing_type: &str, table: &str) -> Result<Option<Table>> {
+    if !library.contains("time_unit : \"1ns\"") {
+        bail!("the library's time unit is not 1ns");
+    }
+    let Some(cell_start) = library.find(&format!("cell ({cell})")) else { return Ok(None) };
+    let cell_group = group_at(library, cell_start)?;
+    let Some(pin_start) = cell_group.find(&format!("pin ({pin})")) else { return Ok(None) };
+    let pin_group = group_at(cell_group, pin_start)?;
+    let mut rest = pin_group;
+    while let Some(start) = rest.find("timing () {") {
+        let timing = group_at(rest, start)?;
+        if timing.contains(&format!("related_pin : \"{related}\"")) && timing.contains(&format!("timing_type : {timing_type} ;")) {
+            let Some(table_start) = timing.find(&format!("{table} (")) else { return Ok(None) };
+            let block = group_at(timing, table_start)?;
+            let label = || format!("{cell} {pin} {timing_type} {table}");
+            let index_1: Vec<f64> = list_after(block, "index_1").with_context(label)?.iter().map(|v| v * 1e-9).collect();
+            let index_2: Vec<f64> = if block.contains("index_2 (") {
+                list_after(block, "index_2").with_context(label)?.iter().map(|v| v * 1e-9).collect()
+            } else {
+                Vec::new()
+            };
+            let flat: Vec<f64> = list_after(block, "values").with_context(label)?.iter().map(|v| v * 1e-9).collect();
+            if flat.len() != index_1.len() * index_2.len().max(1) {
+                bail!("{}: {} values for a {} x {} index", label(), flat.len(), index_1.len(), index_2.len().max(1));
+            }
+            let values = flat.chunks(index_2.len().max(1)).map(|row| row.to_vec()).collect();
+            return Ok(Some(Table { index_1, index_2, values }));
+        }
+        rest = &rest[start + timing.len()..];
+    }
+    Ok(None)
+}

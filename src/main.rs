@@ -6,7 +6,9 @@ use anyhow::Result;
 use btikit::audit::audit_corner;
 use btikit::cells::{CELL_DIR, described_cells, write_netlists};
 use btikit::char::{char_command, grid_check_command, grid_command, grid_constraints_check_command, grid_constraints_command};
+use btikit::fit::age::{AGE_LOGS, age_command, shift_path};
 use btikit::fit::command::{Generator, REPORT_FOLDER, fit_command, synth_command};
+use btikit::fit::law::LIFETIME_S;
 use btikit::fit::synth::CASE_FOLDER;
 use btikit::kit::{Kit, corner};
 use btikit::mapping::{MAP_FOLDER, Mapper};
@@ -70,6 +72,14 @@ enum Command {
         rounds: Option<usize>,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+    /// Compare an aged corner with its fresh one: delay and slew ratios, constraint changes and the OpenSTA derate Tcl
+    Derate {
+        #[arg(long, default_value = "tt_1p20V_125C_bti10y")]
+        corner: String,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short, long)]
         jobs: Option<usize>,
     },
     /// Characterise cells on their group's index and write a Liberty corner
@@ -140,6 +150,18 @@ enum Command {
         #[arg(long, default_value = REPORT_FOLDER)]
         out: PathBuf,
     },
+    /// Fit stressed ring logs and write the end-of-life shift file of the aged corner
+    Age {
+        /// Stressed logs, one for each stress kind; the committed NBTI and
+        /// PBTI logs at 1.2 V when none is given
+        logs: Vec<PathBuf>,
+        /// Ring table; models/ring_<corner>.csv when none is given
+        #[arg(long)]
+        table: Option<PathBuf>,
+        /// Shift file; the aged corner's own when none is given
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Write synthetic ring logs of the committed cases from their given laws
     Synth {
         /// Direct ngspice runs, or delta f from the ring table
@@ -205,6 +227,12 @@ fn main() -> Result<()> {
                 grid_command(&Kit::from_env()?, &corner(&name)?, workers)?;
             }
         }
+        Command::Derate { corner: name, jobs } => {
+            let workers = jobs.unwrap_or_else(default_workers);
+            for path in btikit::char::aged::derate_corner_command(&Kit::from_env()?, &corner(&name)?, workers)? {
+                println!("{}", path.display());
+            }
+        }
         Command::Char { corner: name, cells, out, constraints, leave_out, sample_index, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
             char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), &leave_out, sample_index, workers)?;
@@ -249,6 +277,32 @@ fn main() -> Result<()> {
             for path in fit_command(&log, reference.as_deref(), &table, &out, &command)? {
                 println!("{}", path.display());
             }
+        }
+        Command::Age { logs, table, out } => {
+            let mut command = "btikit age".to_string();
+            for log in &logs {
+                command += &format!(" {}", log.display());
+            }
+            if let Some(table) = &table {
+                command += &format!(" --table {}", table.display());
+            }
+            if let Some(out) = &out {
+                command += &format!(" --out {}", out.display());
+            }
+            let logs = if logs.is_empty() { AGE_LOGS.iter().map(PathBuf::from).collect() } else { logs };
+            let table = table.unwrap_or_else(|| PathBuf::from(table_path(RING_CORNER)));
+            let out = match out {
+                Some(out) => out,
+                None => shift_path()?,
+            };
+            let file = age_command(&logs, &table, &out, &command)?;
+            for entry in &file.stress {
+                let (Some(log), Some(law)) = (&entry.log, &entry.law) else {
+                    unreachable!("btikit age names the log and law of every shift");
+                };
+                println!("{log}: {:.4} mV at {LIFETIME_S:e} s, {law}", entry.shift_mv);
+            }
+            println!("{}", out.display());
         }
         Command::Synth { generator, cases, out, jobs } => {
             let mut command = format!("btikit synth --generator {}", generator.to_possible_value().unwrap().get_name());

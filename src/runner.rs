@@ -21,6 +21,7 @@ pub struct Job {
     pub name: String,
     pub deck: String,
     pub results: Vec<String>,
+    pub optional: Vec<String>,
     pub files: Vec<String>,
 }
 
@@ -30,8 +31,15 @@ impl Job {
             name: name.into(),
             deck: deck.into(),
             results: results.iter().map(|name| name.to_string()).collect(),
+            optional: Vec::new(),
             files: Vec::new(),
         }
+    }
+
+    // Results read when printed, which the log may also lack
+    pub fn with_optional(mut self, names: &[&str]) -> Job {
+        self.optional = names.iter().map(|name| name.to_string()).collect();
+        self
     }
 
     // Files that the deck writes into its run folder, read back after the run
@@ -89,6 +97,11 @@ impl Results {
 
 // Reads "name = value" lines and refuses a log that shows any failure.
 pub fn parse_log(log: &str, expected: &[String]) -> Result<Results> {
+    parse_log_with(log, expected, &[])
+}
+
+// The same, also reading the optional names where they are printed
+pub fn parse_log_with(log: &str, expected: &[String], optional: &[String]) -> Result<Results> {
     let mut results = Results::default();
     for (number, line) in log.lines().enumerate() {
         let lower = line.to_ascii_lowercase();
@@ -100,7 +113,7 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<Results> {
         let is_name = !name.is_empty()
             && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
             && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-        if !is_name || !expected.iter().any(|wanted| wanted == name) {
+        if !is_name || !expected.iter().chain(optional).any(|wanted| wanted == name) {
             continue;
         }
         let mut words = rest.split_whitespace();
@@ -196,7 +209,7 @@ impl Runner {
         if !output.status.success() {
             bail!("ngspice exited with {}", output.status);
         }
-        let mut results = parse_log(&log, &job.results)?;
+        let mut results = parse_log_with(&log, &job.results, &job.optional)?;
         results.seconds = seconds;
         for file in &job.files {
             let path = folder.join(file);

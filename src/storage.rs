@@ -372,10 +372,12 @@ impl CheckKind {
         matches!(self, CheckKind::Setup | CheckKind::Recovery | CheckKind::NonSeqSetup | CheckKind::PulseWidth)
     }
 
-    // Removal and non-sequential hold pass when the output keeps its level;
-    // every other check passes when the output takes a new one.
-    pub fn switches(self) -> bool {
-        !matches!(self, CheckKind::Removal | CheckKind::NonSeqHold)
+    // Removal and non-sequential hold pass when the output keeps its level,
+    // and so does a latch's hold, whose output already follows the captured
+    // value before its gate closes; every other check passes when the output
+    // takes a new one.
+    pub fn switches(self, storage: StorageKind) -> bool {
+        !matches!((self, storage), (CheckKind::Removal | CheckKind::NonSeqHold, _) | (CheckKind::Hold, StorageKind::Latch))
     }
 }
 
@@ -487,13 +489,13 @@ pub fn constraint_stimulus(
         let output_before = cell.output_with_state(&output, &start, Some(before))?;
         let output_pass = cell.output_with_state(&output, &end, Some(passed))?;
         let output_fail = cell.output_with_state(&output, &end, Some(failed))?;
-        if output_pass == output_fail || (output_before != output_pass) != check.switches() {
+        if output_pass == output_fail || (output_before != output_pass) != check.switches(kind) {
             continue;
         }
         let first_launches = cell.output_with_state(&output, &middle, Some(between))? == output_pass;
         let launcher = if first_launches { first.0 } else { second.0 };
         let launch = match check {
-            _ if !check.switches() => None,
+            _ if !check.switches(kind) => None,
             CheckKind::PulseWidth if first_launches => Some(Launch::Constrained),
             CheckKind::PulseWidth => Some(Launch::PulseEnd),
             _ if launcher == pin => Some(Launch::Constrained),
@@ -582,20 +584,67 @@ pub fn clocked_search(cell: &CellDescription, goal: &Levels, target: State) -> R
     Ok(None)
 }
 
+// A transparent latch brought to the goal by its gate: D at the opposite
+// level with the gate open, the gate closed holding it, D back to the goal's
+// level, and the gate opened, so that the output takes the target state at
+// the last gate edge. Refused when the enable or data_in has no single input
+// that moves it, or the steps do not hold the opposite state until the gate
+// opens.
+fn gate_history(cell: &CellDescription, goal: &Levels, target: State) -> Result<Vec<Levels>> {
+    let label = &cell.name;
+    let (storage, kind) = cell.storage().with_context(|| format!("{label}: the cell has no ff or latch group"))?;
+    let moving = |expression: &Option<String>, what: &str| -> Result<String> {
+        let mut found = Vec::new();
+        for name in goal.keys() {
+            if asserted(expression, &with_level(goal, name, !goal[name]))? != asserted(expression, goal)? {
+                found.push(name.clone());
+            }
+        }
+        match found.as_slice() {
+            [one] => Ok(one.clone()),
+            _ => bail!("{label}: the latch's {what} is moved by {} inputs at the goal, not one", found.len()),
+        }
+    };
+    let gate = moving(&storage.enable, "enable")?;
+    let data = moving(&storage.data_in, "data_in")?;
+    let opposite = with_level(goal, &data, !goal[&data]);
+    let closed = with_level(&opposite, &gate, !goal[&gate]);
+    let reloaded = with_level(goal, &gate, !goal[&gate]);
+    let vectors = vec![opposite, closed, reloaded, goal.clone()];
+    let flipped = State { q: target.qn, qn: target.q };
+    let mut state = storage.settled(kind, &vectors[0])?.with_context(|| format!("{label}: the latch is not open with D moved"))?;
+    let mut states = vec![state];
+    for k in 1..vectors.len() {
+        state = storage.step(kind, &vectors[k - 1], &vectors[k], state)?;
+        states.push(state);
+    }
+    if states != [flipped, flipped, flipped, target] {
+        bail!("{label}: the gate does not load the state {} before the edges by opening", if target.q { "high" } else { "low" });
+    }
+    Ok(vectors)
+}
+
 // The stimulus with its state loaded by a clock cycle in place of a DC start
 // with the state forced: the opposite value captured, the clock back at its
-// inactive level, and the timed edges the gap after that. A stimulus whose
-// levels before the edges force the state is returned as it is.
+// inactive level, and the timed edges the gap after that. A latch open before
+// the edges takes its state by the gate opening the gap before them. A
+// stimulus whose levels before the edges assert clear or preset is returned
+// as it is.
 pub fn clocked_history(cell: &CellDescription, stimulus: &ConstraintStimulus, gap: f64, vector_time: f64) -> Result<ConstraintStimulus> {
     let (storage, kind) = cell.storage().with_context(|| format!("{}: no ff or latch group", cell.name))?;
     let goal = stimulus.vectors.last().with_context(|| format!("{}: the stimulus has no vectors", cell.name))?;
-    if storage.settled(kind, goal)?.is_some() {
+    if storage.forced(goal)?.is_some() {
         return Ok(stimulus.clone());
     }
     let level = if stimulus.before.q { "high" } else { "low" };
-    let vectors = clocked_search(cell, goal, stimulus.before)?.with_context(|| {
-        format!("{}: the {kind:?} group gives no clocked way to its state {level} before the edges of {}", cell.name, stimulus.pin)
-    })?;
+    let vectors = if storage.settled(kind, goal)?.is_some() {
+        // A transparent latch: its state follows D through the open gate
+        gate_history(cell, goal, stimulus.before)?
+    } else {
+        clocked_search(cell, goal, stimulus.before)?.with_context(|| {
+            format!("{}: the {kind:?} group gives no clocked way to its state {level} before the edges of {}", cell.name, stimulus.pin)
+        })?
+    };
 
     // The last change of the clock (or gate) ends the history
     let clock = match kind {

@@ -30,9 +30,7 @@ const CI_POINTS: [usize; 2] = [1, 4];
 // the class
 const CLASS_BOUND: f64 = 2e-12;
 
-// sg13g2_sdfbbp_1 joins when its constraint tables are characterised
-// (btikit:constraints:sdfbbp_1 on the pending list)
-const CELLS: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"];
+const CELLS: [&str; 5] = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"];
 const CORNERS: [&str; 2] = ["typ_1p20V_25C", "tt_1p20V_125C"];
 
 // ---------------------------------------------------------------------------
@@ -62,7 +60,7 @@ fn differences(corner_name: &str, cell: &str, chosen: &[usize], workers: usize) 
     // A cell whose tables missed the bound is left out of the library, and
     // the pending list names it with its measured error
     let mut judged = Vec::new();
-    for constraint in description.constraints.iter().filter(|c| c.timing_type == "setup_rising" || c.timing_type == "hold_rising") {
+    for constraint in description.constraints.iter().filter(|c| c.timing_type.starts_with("setup_") || c.timing_type.starts_with("hold_")) {
         if liberty_table(&library, cell, &constraint.pin, &constraint.related_pin, &constraint.timing_type, "rise_constraint").is_some() {
             judged.push(constraint);
         } else {
@@ -155,7 +153,7 @@ fn judge(chosen: &[usize], workers: usize) {
         }
     }
     if all.is_empty() {
-        println!("every flip-flop's setup and hold tables are left out and listed; nothing is written to judge");
+        println!("every setup and hold table is left out and listed; nothing is written to judge");
         return;
     }
     let worst = all.iter().max_by(|a, b| (a.written - a.simulated).abs().total_cmp(&(b.written - b.simulated).abs())).unwrap();

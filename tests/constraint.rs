@@ -519,3 +519,94 @@ fn flip_flop_rows_have_their_order_and_launch() {
     let rising_reset_pulse = constraint_stimulus(&description, find(&description, "min_pulse_width", "RESET_B"), &state(&[("CLK", 0), ("D", 0)]), true).unwrap();
     assert!(rising_reset_pulse.is_none(), "a high pulse on RESET_B changes nothing");
 }
+
+// Check kinds, passing order, launch and the stimulus of each latch row: a
+// latch's setup launches Q from D through the open gate, its hold and its
+// removal keep a level, and its recovery launches Q from RESET_B.
+#[test]
+fn latch_rows_have_their_order_and_launch() {
+    let dlhq = kit_cell("sg13g2_dlhq_1");
+    let dllrq = kit_cell("sg13g2_dllrq_1");
+    for (description, timing_type, pin, side, rises, before, pass, launch) in [
+        (&dlhq, "setup_falling", "D", vec![], true, false, true, Some(Launch::Constrained)),
+        (&dlhq, "setup_falling", "D", vec![], false, true, false, Some(Launch::Constrained)),
+        (&dlhq, "hold_falling", "D", vec![], true, false, false, None),
+        (&dlhq, "hold_falling", "D", vec![], false, true, true, None),
+        (&dlhq, "min_pulse_width", "GATE", vec![("D", 1)], true, false, true, Some(Launch::Constrained)),
+        (&dllrq, "setup_rising", "D", vec![("RESET_B", 1)], true, false, true, Some(Launch::Constrained)),
+        (&dllrq, "hold_rising", "D", vec![("RESET_B", 1)], false, true, true, None),
+        (&dllrq, "recovery_rising", "RESET_B", vec![("D", 1)], true, false, true, Some(Launch::Constrained)),
+        (&dllrq, "removal_rising", "RESET_B", vec![("D", 1)], true, false, false, None),
+        (&dllrq, "min_pulse_width", "GATE_N", vec![("D", 1), ("RESET_B", 1)], false, false, true, Some(Launch::Constrained)),
+        (&dllrq, "min_pulse_width", "RESET_B", vec![("D", 0), ("GATE_N", 1)], false, true, false, Some(Launch::Constrained)),
+    ] {
+        let stimulus = constraint_stimulus(description, find(description, timing_type, pin), &state(&side), rises).unwrap().unwrap();
+        assert_eq!((stimulus.output_before, stimulus.output_pass, stimulus.launch), (before, pass, launch), "{} {timing_type} {pin} {rises}", description.name);
+        assert_eq!(stimulus.output, "Q");
+    }
+    // A low pulse on an open latch's gate and a high pulse on GATE_N change nothing
+    assert!(constraint_stimulus(&dlhq, find(&dlhq, "min_pulse_width", "GATE"), &state(&[("D", 1)]), false).unwrap().is_none());
+    assert!(constraint_stimulus(&dllrq, find(&dllrq, "min_pulse_width", "GATE_N"), &state(&[("D", 1), ("RESET_B", 1)]), true).unwrap().is_none());
+}
+
+// ---------------------------------------------------------------------------
+// Pass rules, one case per latch row
+// ---------------------------------------------------------------------------
+
+// The latch rows on sg13g2_dlhq_1 and the reset rows on sg13g2_dllrq_1, as
+// the flip-flop rows above
+#[test]
+fn latch_setup_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dlhq_1", "setup_falling", "D", &[], true);
+    row_case("sg13g2_dlhq_1", "setup_falling", "D", &[], false);
+}
+
+#[test]
+fn latch_hold_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dlhq_1", "hold_falling", "D", &[], true);
+    row_case("sg13g2_dlhq_1", "hold_falling", "D", &[], false);
+}
+
+#[test]
+fn latch_gate_pulse_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dlhq_1", "min_pulse_width", "GATE", &[("D", 1)], true);
+}
+
+// Recovery against GATE_N rising: the release passes only before the gate
+// closes by enough for Q to rise within 1.10 reference delays.
+#[test]
+fn latch_recovery_rule_passes_inside_and_fails_past() {
+    let (_, value) = row_case("sg13g2_dllrq_1", "recovery_rising", "RESET_B", &[("D", 1)], true);
+    println!("sg13g2_dllrq_1 recovery_rising RESET_B at 63.4 ps, 63.4 ps: {:.3} ps", value * 1e12);
+}
+
+#[test]
+fn latch_removal_rule_passes_inside_and_fails_past() {
+    row_case("sg13g2_dllrq_1", "removal_rising", "RESET_B", &[("D", 1)], true);
+}
+
+// A setup deck whose gate never opens: GATE held low throughout, so Q never
+// follows D and the reference transient fails the point with its reason.
+#[test]
+fn latch_setup_whose_gate_never_opens_fails_the_point() {
+    let rig = rig("sg13g2_dlhq_1", 1);
+    let stimulus = constraint_stimulus(&rig.description, find(&rig.description, "setup_falling", "D"), &state(&[]), true).unwrap().unwrap();
+    let mut job = rig.bench.constraint_job("closed", &stimulus, &rig.thresholds, &[point(63.4, 63.4)], &Mode::Bisection).unwrap();
+    let source = job.deck.lines().find(|line| line.starts_with("vn_gate ")).expect("the deck drives GATE from one source").to_string();
+    job.deck = job.deck.replace(&source, "vn_gate n_gate 0 0");
+    let result = constraint_values(&rig.runner.run(&job).unwrap(), 1).unwrap().remove(0);
+    assert_eq!(result.value, Err("the reference transient does not switch and keep its level".to_string()));
+}
+
+// A session whose only point fails its reference prints no trial, and the
+// point fails with its reason.
+#[test]
+fn point_without_trials_fails_with_its_reason() {
+    let text = "c_reference = 0\nc_point = 1\nc_status = 5\nc_low = 0\nc_high = 0\n";
+    let names: Vec<String> = ["c_point", "c_status", "c_low", "c_high", "c_reference"].iter().map(|s| s.to_string()).collect();
+    let results = constraint_values(&parse_log(text, &names).unwrap(), 1).unwrap();
+    assert_eq!(results[0].value, Err("the reference transient does not switch and keep its level".to_string()));
+    assert!(results[0].trials.is_empty());
+    let valued = text.replace("c_status = 5", "c_status = 0").replace("c_low = 0", "c_low = 1.2E-10").replace("c_high = 0", "c_high = 1.2024E-10");
+    assert!(constraint_values(&parse_log(&valued, &names).unwrap(), 1).unwrap_err().to_string().contains("was not tried"));
+}

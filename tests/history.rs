@@ -23,7 +23,7 @@ use std::path::Path;
 // ---------------------------------------------------------------------------
 
 const CELL: &str = "sg13g2_dfrbp_1";
-const CELLS: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"];
+const CELLS: [&str; 5] = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"];
 const CORNER: &str = "tt_1p20V_125C";
 const CORNERS: [&str; 2] = ["tt_1p20V_125C", "typ_1p20V_25C"];
 
@@ -79,10 +79,13 @@ fn rig_of(cell: &str, corner_name: &str, workers: usize) -> Rig {
     Rig { _folder: folder, description, bench, thresholds, runner }
 }
 
+// The stimulus of D's check with its first side state; sg13g2_sdfbbp_1's
+// first holds the scan data and the scan enable low
 fn stimulus(rig: &Rig, timing_type: &str, rises: bool) -> ConstraintStimulus {
     let constraint = rig.description.constraints.iter().find(|c| c.timing_type == timing_type && c.pin == "D").unwrap();
-    assert_eq!(constraint.side_states.len(), 1, "{timing_type} has one side state");
-    constraint_stimulus(&rig.description, constraint, &constraint.side_states[0], rises).unwrap().unwrap()
+    let state = &constraint.side_states[0];
+    assert!(constraint.side_states.len() == 1 || (state.get("SCE") == Some(&0) && state.get("SCD") == Some(&0)), "{timing_type}: the first side state is not the functional path");
+    constraint_stimulus(&rig.description, constraint, state, rises).unwrap().unwrap()
 }
 
 // The bench as written, or with a clocked history whose falling clock lies
@@ -131,9 +134,14 @@ fn differences(cell: &str, corner_name: &str, chosen: &[usize], workers: usize) 
     let mut labels = Vec::new();
     let mut written = Vec::new();
     for &k in chosen {
-        let (timing_type, rises, constrained_ps, related_ps) = POINTS[k];
+        // The cell's own setup or hold of D: a latch's is taken against its
+        // closing edge
+        let (point_type, rises, constrained_ps, related_ps) = POINTS[k];
+        let kind = point_type.split('_').next().unwrap();
+        let constraint = rig.description.constraints.iter().find(|c| c.pin == "D" && c.timing_type.starts_with(&format!("{kind}_"))).unwrap();
+        let timing_type = constraint.timing_type.as_str();
         let label = format!("{corner_name} {cell} {timing_type} D {} at {constrained_ps:.1} ps, {related_ps:.1} ps", table_name(rises));
-        let Some(table) = liberty_table(&library, cell, "D", "CLK", timing_type, table_name(rises)) else {
+        let Some(table) = liberty_table(&library, cell, "D", &constraint.related_pin, timing_type, table_name(rises)) else {
             assert!(withheld(cell, corner_name, timing_type), "{label}: no table is written, and the pending list does not name it");
             println!("{label}: left out of the library and listed");
             continue;
@@ -244,6 +252,18 @@ fn history_runs_of_dfrbp_2() {
     }
 }
 
+// The same six points on sg13g2_sdfbbp_1, D with the functional path
+// selected (SCD and SCE low), at both fresh corners: a probe of whether its
+// setup and hold would meet this gate before they are characterised. Run
+// outside CI.
+#[test]
+#[ignore]
+fn history_runs_of_sdfbbp_1() {
+    for corner_name in CORNERS {
+        history_grid_runs("sg13g2_sdfbbp_1", corner_name);
+    }
+}
+
 fn history_grid_runs(cell: &str, corner_name: &str) {
     let rig = rig_of(cell, corner_name, btikit::runner::default_workers());
     let mut cases = Vec::new();
@@ -259,6 +279,42 @@ fn history_grid_runs(cell: &str, corner_name: &str) {
     }
     for (label, value) in labels.iter().zip(searched(&rig, &cases)) {
         println!("{label}: {:.3} ps", value * 1e12);
+    }
+}
+
+// Both latches at both fresh corners: setup and hold of D at six grid
+// points, with the bench as written (a DC start with the gate open) and with
+// the gate opened 10 ns before the timed edges after holding the opposite
+// value. Each search starts from the whole bracket. Run outside CI.
+#[test]
+#[ignore]
+fn history_runs_of_latches() {
+    const LATCH_POINTS: [(&str, bool, f64, f64); 6] = [
+        ("setup", true, 2064.5, 735.9),
+        ("setup", false, 2507.4, 476.0),
+        ("setup", true, 63.4, 63.4),
+        ("hold", false, 2064.5, 2064.5),
+        ("hold", true, 2507.4, 1621.6),
+        ("hold", false, 346.0, 139.7),
+    ];
+    for corner_name in CORNERS {
+        for cell in ["sg13g2_dlhq_1", "sg13g2_dllrq_1"] {
+            let rig = rig_of(cell, corner_name, btikit::runner::default_workers());
+            let mut jobs = Vec::new();
+            let mut labels = Vec::new();
+            for (kind, rises, constrained_ps, related_ps) in LATCH_POINTS {
+                let constraint = rig.description.constraints.iter().find(|c| c.timing_type.starts_with(kind) && c.pin == "D").unwrap();
+                let written = constraint_stimulus(&rig.description, constraint, &constraint.side_states[0], rises).unwrap().unwrap();
+                for (name, stimulus) in [("DC start, as written", written.clone()), ("gate opened 10 ns before", history(&rig, &written, Some(SECOND_GAP)))] {
+                    let point = ConstraintPoint { constrained: constrained_ps * 1e-12, related: related_ps * 1e-12, seed: None };
+                    jobs.push(rig.bench.constraint_job(&format!("latch_{}", jobs.len()), &stimulus, &rig.thresholds, &[point], &Mode::Bisection).unwrap());
+                    labels.push(format!("{corner_name} {cell} {} D {} at {constrained_ps:.1} ps, {related_ps:.1} ps, {name}", constraint.timing_type, table_name(rises)));
+                }
+            }
+            for (label, results) in labels.iter().zip(rig.runner.run_all(&jobs).unwrap()) {
+                println!("{label}: {:.3} ps", constraint_values(&results, 1).unwrap().remove(0).value.unwrap() * 1e12);
+            }
+        }
     }
 }
 
@@ -332,4 +388,39 @@ fn history_limit_holds_just_inside_and_not_just_past() {
     let past = worst_difference(&[(100.0e-12, 99.49e-12)]).unwrap().unwrap().1;
     assert!(inside <= HISTORY_LIMIT);
     assert!(past > HISTORY_LIMIT);
+}
+
+// A latch open before its edges takes its state by the gate: D at the
+// opposite level with the gate open, the gate closed, D back, and the gate
+// opened the gap before the edges.
+#[test]
+fn gate_history_loads_the_state_by_opening_the_gate() {
+    let rig = rig_of("sg13g2_dlhq_1", CORNER, 1);
+    let step = vector_time(CONSTRAINT_LOAD);
+    let level = |vectors: &[btikit::storage::Levels], pin: &str| vectors.iter().map(|levels| u8::from(levels[pin])).collect::<Vec<u8>>();
+    let setup = history(&rig, &stimulus(&rig, "setup_falling", true), Some(HISTORY_GAP));
+    assert_eq!(level(&setup.vectors, "GATE"), vec![1, 0, 0, 1]);
+    assert_eq!(level(&setup.vectors, "D"), vec![1, 1, 0, 0]);
+    assert!((setup.lead_in - (HISTORY_GAP - step)).abs() < 1e-15);
+
+    // GATE_N opens low; a reset asserted before the edges keeps the DC start
+    let dllrq = rig_of("sg13g2_dllrq_1", CORNER, 1);
+    let hold = history(&dllrq, &stimulus(&dllrq, "hold_rising", false), Some(HISTORY_GAP));
+    assert_eq!(level(&hold.vectors, "GATE_N"), vec![0, 1, 1, 0]);
+    assert_eq!(level(&hold.vectors, "D"), vec![0, 0, 1, 1]);
+    assert_eq!(level(&hold.vectors, "RESET_B"), vec![1, 1, 1, 1]);
+    let recovery = dllrq.description.constraints.iter().find(|c| c.timing_type == "recovery_rising").unwrap();
+    let reset = constraint_stimulus(&dllrq.description, recovery, &recovery.side_states[0], true).unwrap().unwrap();
+    assert_eq!(history(&dllrq, &reset, Some(HISTORY_GAP)), reset);
+}
+
+// A latch whose enable is moved by both its inputs has no single gate to
+// open.
+#[test]
+fn gate_history_without_a_single_gate_is_refused() {
+    let rig = rig_of("sg13g2_dlhq_1", CORNER, 1);
+    let mut doubled = rig.description.clone();
+    doubled.latch.as_mut().unwrap().enable = Some("(GATE & !D) | (!GATE & D)".to_string());
+    let error = clocked_history(&doubled, &stimulus(&rig, "setup_falling", true), HISTORY_GAP, vector_time(CONSTRAINT_LOAD)).unwrap_err();
+    assert!(error.to_string().contains("sg13g2_dlhq_1") && error.to_string().contains("not one"), "{error}");
 }

@@ -786,3 +786,23 @@ fn constraint_on_an_output_fails() {
     let error = refused(&[cell]);
     assert!(error.contains("pin Q") && error.contains("output pin takes no constraint group"), "{error}");
 }
+
+// ---------------------------------------------------------------------------
+// Table reader
+// ---------------------------------------------------------------------------
+
+const TIMING: &str = "library (x) {\n time_unit : \"1ns\" ;\n cell (c) {\n  pin (D) {\n   timing () {\n    related_pin : \"CLK\" ;\n    timing_type : setup_rising ;\n    rise_constraint (t) {\n     index_1 (\"0.1, 0.2\") ;\n     index_2 (\"0.3\") ;\n     values (\"0.011\", \\\n \"-0.012\") ;\n    }\n   }\n  }\n }\n}\n";
+
+#[test]
+fn table_reader_gives_seconds_and_refuses_garbled_tables() {
+    let table = btikit::liberty::read_table(TIMING, "c", "D", "CLK", "setup_rising", "rise_constraint").unwrap().unwrap();
+    let close = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-24);
+    assert!(close(&table.index_1, &[0.1e-9, 0.2e-9]), "{:?}", table.index_1);
+    assert!(close(&table.index_2, &[0.3e-9]), "{:?}", table.index_2);
+    assert!(close(&table.values.concat(), &[0.011e-9, -0.012e-9]), "{:?}", table.values);
+    assert!(btikit::liberty::read_table(TIMING, "c", "D", "CLK", "hold_rising", "rise_constraint").unwrap().is_none());
+    assert!(btikit::liberty::read_table(TIMING, "other", "D", "CLK", "setup_rising", "rise_constraint").unwrap().is_none());
+    for garbled in [TIMING.replace("-0.012", "-0.0x2"), TIMING.replace("\"0.1, 0.2\"", "\"0.1\""), TIMING.replace("1ns", "1ps"), TIMING.replacen("}\n", "\n", 3)] {
+        assert!(btikit::liberty::read_table(&garbled, "c", "D", "CLK", "setup_rising", "rise_constraint").is_err(), "{garbled}");
+    }
+}

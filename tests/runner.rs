@@ -109,3 +109,17 @@ fn result_line_with_trailing_text_is_refused() {
         assert!(error.to_string().contains("trailing text"), "{line}: {error}");
     }
 }
+
+// An optional result is read where it is printed and may be missing; a
+// required one may not.
+#[test]
+fn optional_results_are_read_but_not_required() {
+    let names = vec!["a".to_string()];
+    let optional = vec!["b".to_string()];
+    let both = btikit::runner::parse_log_with("a = 1\nb = 2\nc = 3\n", &names, &optional).unwrap();
+    assert_eq!(both.all("b"), &[2.0]);
+    assert!(both.all("c").is_empty());
+    assert!(btikit::runner::parse_log_with("a = 1\n", &names, &optional).unwrap().all("b").is_empty());
+    assert!(btikit::runner::parse_log_with("b = 2\n", &names, &optional).is_err());
+    assert!(btikit::runner::parse_log_with("a = 1\nb = 2x\n", &names, &optional).is_err());
+}

@@ -215,10 +215,14 @@ pub fn search_points(points: &[ConstraintPoint], predictions: &[Prediction], bra
 }
 
 pub fn search_settings(switch: bool) -> minijinja::Value {
+    search_settings_with(switch, PREDICTION_WINDOW, RESOLUTION)
+}
+
+pub fn search_settings_with(switch: bool, window: f64, resolution: f64) -> minijinja::Value {
     context! {
-        window => number(PREDICTION_WINDOW),
-        guard => number(RESOLUTION * 1.0004),
-        nudge => number(RESOLUTION / 2.0),
+        window => number(window),
+        guard => number(resolution * 1.0004),
+        nudge => number(resolution / 2.0),
         limit => TRIAL_LIMIT,
         switch => switch,
     }
@@ -236,12 +240,24 @@ pub fn search_environment() -> Result<Environment<'static>> {
 // Deck
 // ---------------------------------------------------------------------------
 
-// How a session is run: bisection of every point, or the given offsets with
-// an optional waveform dump of each transient
+// How a session is run: bisection of every point; bisection within a
+// bracket of the given half width around every point's seed, to a finer
+// resolution; or the given offsets with an optional waveform dump of each
+// transient
 #[derive(Clone, Debug, PartialEq)]
 pub enum Mode {
     Bisection,
+    Around { half_width: f64, resolution: f64 },
     Offsets { offsets: Vec<f64>, dump: Option<String> },
+}
+
+impl Mode {
+    pub fn resolution(&self) -> f64 {
+        match self {
+            Mode::Around { resolution, .. } => *resolution,
+            _ => RESOLUTION,
+        }
+    }
 }
 
 impl Bench {
@@ -316,7 +332,16 @@ impl Bench {
                 }
             }
             let (related_lead, related_tail) = lead_and_tail(thresholds, point.related, edge_of(stimulus.related_rises), vdd);
-            brackets.push(bracket(stimulus.kind, lead + tail));
+            // The reference keeps the whole bracket's passing end, whatever
+            // bracket the search takes
+            let whole = bracket(stimulus.kind, lead + tail);
+            brackets.push(match mode {
+                Mode::Around { half_width, .. } => {
+                    let seed = point.seed.with_context(|| format!("{name}: point {} has no value to search around", k + 1))?;
+                    ((seed - half_width).max(whole.0), (seed + half_width).min(whole.1))
+                }
+                _ => whole,
+            });
             rendered.push(context! {
                 number => k + 1,
                 constrained => number(point.constrained),
@@ -325,7 +350,7 @@ impl Bench {
                 tail => number(tail),
                 related_lead => number(related_lead),
                 related_tail => number(related_tail),
-                bracket_high => number(brackets[k].1),
+                bracket_high => number(whole.1),
             });
         }
         let searched = search_points(points, &predictions(points, known), &brackets);
@@ -351,7 +376,7 @@ impl Bench {
             .chain(["pv=1".to_string()])
             .collect();
         let (offsets, dump): (Vec<String>, Option<String>) = match mode {
-            Mode::Bisection => (Vec::new(), None),
+            Mode::Bisection | Mode::Around { .. } => (Vec::new(), None),
             Mode::Offsets { offsets, dump } => {
                 if offsets.is_empty() || points.len() != 1 {
                     bail!("{name}: fixed offsets need one point and at least one offset");
@@ -400,7 +425,10 @@ impl Bench {
                 threshold => number(threshold),
                 high => number(1.0 - KEPT_SHARE),
                 low => number(KEPT_SHARE),
-                settings => search_settings(stimulus.launch.is_some()),
+                settings => match mode {
+                    Mode::Around { half_width, resolution } => search_settings_with(stimulus.launch.is_some(), *half_width, *resolution),
+                    _ => search_settings(stimulus.launch.is_some()),
+                },
                 points => rendered,
                 searched => searched,
                 offsets => offsets,
@@ -410,11 +438,17 @@ impl Bench {
                 related_node => Bench::node(&stimulus.related),
             },
         )?;
+        // A session whose every point fails before its first trial prints no
+        // trial line; a point with a value must show its last bracket tried
+        // (constraint_values)
         let results: Vec<&str> = match mode {
-            Mode::Bisection => CONSTRAINT_RESULTS.iter().chain(&TRIAL_RESULTS).copied().collect(),
+            Mode::Bisection | Mode::Around { .. } => CONSTRAINT_RESULTS.to_vec(),
             Mode::Offsets { .. } => OFFSET_RESULTS.iter().chain(&TRIAL_RESULTS).copied().collect(),
         };
         let mut job = Job::new(name, deck, &results);
+        if !matches!(mode, Mode::Offsets { .. }) {
+            job = job.with_optional(&TRIAL_RESULTS);
+        }
         if let Mode::Offsets { offsets, dump: Some(prefix) } = mode {
             let first_tag = if stimulus.launch.is_some() { 0 } else { 1 };
             job = job.with_files((first_tag..=offsets.len()).map(|tag| format!("{prefix}_1_{tag}.txt")).collect());
@@ -495,6 +529,11 @@ fn trials_of(results: &Results, point: usize) -> Result<(Vec<(f64, bool)>, Vec<O
 // show its last bracket: the low end tried and failed, the high end tried and
 // passed, at most the resolution apart.
 pub fn constraint_values(results: &Results, count: usize) -> Result<Vec<PointResult>> {
+    constraint_values_at(results, count, RESOLUTION)
+}
+
+// The same for a search to another resolution
+pub fn constraint_values_at(results: &Results, count: usize, resolution: f64) -> Result<Vec<PointResult>> {
     let columns = results.columns(&CONSTRAINT_RESULTS, count)?;
     let mut out = Vec::new();
     for k in 0..count {
@@ -516,8 +555,8 @@ pub fn constraint_values(results: &Results, count: usize) -> Result<Vec<PointRes
             if !(failed && passed) {
                 bail!("point {number}: the last bracket {low:e} to {high:e} was not tried with a failing low and a passing high end");
             }
-            if !(high > low && high - low <= RESOLUTION * 1.001) {
-                bail!("point {number}: the last bracket {low:e} to {high:e} is not within {RESOLUTION:e}");
+            if !(high > low && high - low <= resolution * 1.001) {
+                bail!("point {number}: the last bracket {low:e} to {high:e} is not within {resolution:e}");
             }
             Ok(high)
         };
@@ -559,6 +598,7 @@ pub struct ConstraintSweep {
     pub thresholds: Thresholds,
     pub sessions: Vec<ConstraintSession>,
     values: HashMap<(usize, i64, i64), PointResult>,
+    seeds: HashMap<(usize, i64, i64), f64>,
     pub runs: usize,
     pub counts: Vec<SearchCount>,
 }
@@ -599,7 +639,28 @@ impl ConstraintSweep {
             }
         }
         let counts = vec![SearchCount::default(); benches.len()];
-        Ok(ConstraintSweep { benches, thresholds, sessions, values: HashMap::new(), runs: 0, counts })
+        Ok(ConstraintSweep { benches, thresholds, sessions, values: HashMap::new(), seeds: HashMap::new(), runs: 0, counts })
+    }
+
+    // Seeds every point from the table of another corner's library, as the
+    // aged corner is searched around the fresh one. A session whose table
+    // that library lacks is refused; a point off its index is not seeded.
+    pub fn seed_from(&mut self, library: &str, name: &str) -> Result<usize> {
+        let mut seeded = 0;
+        for (number, session) in self.sessions.iter().enumerate() {
+            let constraint = &self.benches[session.cell].cell.constraints[session.constraint];
+            let table_name = if session.stimulus.constrained_rises { "rise_constraint" } else { "fall_constraint" };
+            let table = crate::liberty::read_table(library, &self.benches[session.cell].cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name)?
+                .with_context(|| format!("{name} holds no {table_name} for {}", self.describe(number)))?;
+            let related: &[f64] = if table.index_2.is_empty() { &[0.0] } else { &table.index_2 };
+            for (i, first) in table.index_1.iter().enumerate() {
+                for (j, second) in related.iter().enumerate() {
+                    self.seeds.insert((number, key(*first), key(*second)), table.values[i][j]);
+                    seeded += 1;
+                }
+            }
+        }
+        Ok(seeded)
     }
 
     pub fn is_pulse(&self, cell: usize, constraint: usize) -> bool {
@@ -639,7 +700,11 @@ impl ConstraintSweep {
                     match self.values.get(&(number, key(first), key(second))) {
                         Some(PointResult { value: Ok(value), .. }) => known.push((second, first, *value)),
                         Some(_) => {}
-                        None => points.push(ConstraintPoint { constrained: first, related: second, seed: None }),
+                        None => points.push(ConstraintPoint {
+                            constrained: first,
+                            related: second,
+                            seed: self.seeds.get(&(number, key(first), key(second))).copied(),
+                        }),
                     }
                 }
             }

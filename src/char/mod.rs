@@ -2,6 +2,7 @@
 // mod.rs    delay, slew and capacitance characterisation
 // ---------------------------------------------------------------------------
 
+pub mod aged;
 pub mod constraint;
 pub mod constraint_grid;
 pub mod deck;
@@ -29,6 +30,7 @@ use constraint::ConstraintSweep;
 use constraint_grid::{CONSTRAINT_INDEX, ConstraintIndex, MAX_CONSTRAINT_ROUNDS, check_section, refine_constraints, section, with_section};
 
 pub const RUN_FOLDER: &str = "build/runs";
+pub const LIBERTY_DIR: &str = "liberty";
 
 // ---------------------------------------------------------------------------
 // Edges and thresholds
@@ -306,6 +308,14 @@ pub fn char_command(
             }
             let constraint_started = Instant::now();
             let mut measured = ConstraintSweep::new(sweep.benches.clone(), thresholds.clone())?;
+
+            // An aged corner searches around the fresh corner's written values
+            if corner.shift_file.is_some() {
+                let fresh = Path::new(LIBERTY_DIR).join(format!("{}.lib", corner.fresh()?.name));
+                let text = std::fs::read_to_string(&fresh).with_context(|| format!("reading {}", fresh.display()))?;
+                let seeded = measured.seed_from(&text, &fresh.display().to_string())?;
+                println!("constraints: {seeded} points seeded from {}", fresh.display());
+            }
             measured.measure(&runner, &constraint_index.constrained, &constraint_index.related)?;
             let seconds = constraint_started.elapsed().as_secs_f64();
             for (bench, count) in measured.benches.iter().zip(&measured.counts) {
@@ -336,7 +346,7 @@ pub fn char_command(
     // Cells in the order given
     let order: Vec<&str> = cells.iter().map(|cell| cell.split(':').next().unwrap_or_default()).collect();
     models.sort_by_key(|model| order.iter().position(|name| *name == model.name));
-    let default_path = PathBuf::from("liberty").join(format!("{}.lib", corner.name));
+    let default_path = PathBuf::from(LIBERTY_DIR).join(format!("{}.lib", corner.name));
     let path = out.map(Path::to_path_buf).unwrap_or(default_path);
     write_library(&path, &format!("btikit_sg13g2_{}", corner.name), &generator, corner, &header, &models)?;
     println!(

@@ -2,6 +2,7 @@
 // fit/mod.rs    ageing laws fitted to inverted ring logs
 // ---------------------------------------------------------------------------
 
+pub mod age;
 pub mod check;
 pub mod command;
 pub mod invert;

@@ -121,22 +121,5 @@ pub fn list_after(block: &str, name: &str) -> Vec<f64> {
 // One constraint table of a written library, in seconds (the header's time
 // unit is 1 ns); a pulse-width table has no second index
 pub fn liberty_table(library: &str, cell: &str, pin: &str, related: &str, timing_type: &str, table: &str) -> Option<Table> {
-    assert!(library.contains("time_unit : \"1ns\""), "the library's time unit is not 1ns");
-    let cell_group = group_at(library, library.find(&format!("cell ({cell})"))?);
-    let pin_group = group_at(cell_group, cell_group.find(&format!("pin ({pin})"))?);
-    let mut rest = pin_group;
-    while let Some(start) = rest.find("timing () {") {
-        let timing = group_at(rest, start);
-        if timing.contains(&format!("related_pin : \"{related}\"")) && timing.contains(&format!("timing_type : {timing_type} ;")) {
-            let block = group_at(timing, timing.find(&format!("{table} ("))?);
-            let index_1: Vec<f64> = list_after(block, "index_1").iter().map(|v| v * 1e-9).collect();
-            let index_2: Vec<f64> = if block.contains("index_2 (") { list_after(block, "index_2").iter().map(|v| v * 1e-9).collect() } else { Vec::new() };
-            let flat: Vec<f64> = list_after(block, "values").iter().map(|v| v * 1e-9).collect();
-            assert_eq!(flat.len(), index_1.len() * index_2.len().max(1));
-            let values = flat.chunks(index_2.len().max(1)).map(|row| row.to_vec()).collect();
-            return Some(Table { index_1, index_2, values });
-        }
-        rest = &rest[start + timing.len()..];
-    }
-    None
+    btikit::liberty::read_table(library, cell, pin, related, timing_type, table).unwrap()
 }

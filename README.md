@@ -16,13 +16,12 @@ typ_1p20V_25C and tt_1p20V_125C for the flip-flops sg13g2_dfrbp_1,
 sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
 sg13g2_dllrq_1 (delay, slew and capacitance) and the gates sg13g2_inv_1,
 sg13g2_nand2_1 and sg13g2_nor2_1 (`doc/cells.rst`), the bisection of the
-flip-flops' setup, hold, recovery, removal, non-sequential and pulse-width
-constraints with its pass rules, the recovery, removal and pulse-width
-tables of the three flip-flops and the non-sequential tables of
-sg13g2_sdfbbp_1 at both fresh corners (`doc/constraints.rst`; the setup and
-hold tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 are left out, because they
-move with the time since the last clock edge by more than the history check
-allows, and those of sg13g2_sdfbbp_1 are not characterised yet), and
+setup, hold, recovery, removal, non-sequential and pulse-width constraints of
+the flip-flops and latches with their pass rules, the recovery, removal and
+pulse-width tables of the five sequential cells and the non-sequential tables
+of sg13g2_sdfbbp_1 at both fresh corners (`doc/constraints.rst`; no setup or
+hold table is written, because every cell's setup and hold move with the time
+since its last clock or gate edge by more than the history check allows), and
 the three ring oscillators (inv11, nand11, nor11) with the
 table of the degradation ratio Δf = (f(0) − f)/f(0) against the NMOS and PMOS
 shift at 1.2 V and 125 °C, its interpolation and its inversion
@@ -73,6 +72,7 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |
 | `btikit synth`                   | `tests/cases/logs/<case>.csv`, the six synthetic logs from direct ngspice runs (`--generator table` takes Δf from the ring table) |
+| `btikit age`                     | `models/shift_tt_1p20V_125C_bti10y.toml`: the best-ranked fitted laws of the M1X NBTI and PBTI logs at 1.2 V evaluated at ten years, without drift removal |
 | `btikit fit LOG [--reference NOSTR_LOG]` | `reports/fit/<log>.md`, `.csv` and `.svg`: the shift over time, the four laws, the interval of n and the best law (`make fits`) |
 | `btikit map --design V --top M LIB...` | nothing under liberty/; maps the design onto each library in `build/map/` and fails if any library is missing, cannot map or leaves a cell unmapped |
 
