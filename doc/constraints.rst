@@ -197,10 +197,11 @@ keeping window, whichever is later.
 A latch's Q already follows D while its gate is open, so its hold launches
 no edge and keeps a level, as removal does. Its recovery is taken against the
 closing edge, and the whole bracket reaches 2 ns past it. At typ_1p20V_25C a
-release up to 27.2 ps after GATE_N starts to rise (both transitions 63.4 ps)
-still raises Q within 1.10 reference delays
-(``latch_recovery_rule_passes_inside_and_fails_past``), so the recovery of
-``sg13g2_dllrq_1`` is negative there.
+release of RESET_B up to 27.2 ps after the 50 % crossing of GATE_N rising
+(both transitions 63.4 ps) still raises Q within 1.10 reference delays, as
+``latch_recovery_rule_passes_inside_and_fails_past`` printed it in this
+change's test runs, so the recovery of ``sg13g2_dllrq_1`` is negative
+there.
 
 3 Testbench and search
 ======================
@@ -337,11 +338,17 @@ bisection at tt_1p20V_125C. Against the eight-point index, the constrained
 axis gained points at 0.102, 0.178, 0.281, 0.346, 0.606, 0.957, 1.179, 1.400
 and 2.065 ns, and the related axis at 0.102, 0.346, 0.606, 1.179 and
 2.065 ns. The index was refined on
-``sg13g2_dfrbp_1`` at one corner, as the delay indices are. It was not
-checked at typ_1p20V_25C, nor on the tables of the other flip-flops; the
-class bound (section 5) judges the written tables between points at both
-corners. The rounds and the worst midpoint of each table are in
-``reports/grid.md``, section 5.
+``sg13g2_dfrbp_1`` at one corner, as the delay indices are. It was checked
+on the written recovery, removal and pulse-width tables of both latches at
+tt_1p20V_125C (``btikit grid --constraints --check`` with those tables
+selected, 1525.3 s on four workers beside the typ_1p20V_25C library run).
+Of 1256 midpoints, 1254 lie within 1.5 ps. The pulse widths of GATE_N
+(``sg13g2_dllrq_1``) and GATE (``sg13g2_dlhq_1``) miss at 41.0 ps, in the
+first interval of the constrained axis, by 2.970 ps and 2.301 ps, and stand
+on the pending list. The index was not checked at typ_1p20V_25C, nor on the
+tables of the other two flip-flops; the class bound (section 5) judges the
+written setup and hold tables between points at both corners. The rounds and
+the worst midpoint of each table are in ``reports/grid.md``, section 5.
 
 5 Results
 =========
@@ -631,14 +638,15 @@ is lower and their hold higher than from the DC start. That is the pattern of
 a node still settling after the gate edge, as net7 does in the flip-flop, but
 the latches' internal nodes were not probed.
 
-The check as the plan gives it cannot be met by any single characterised
-history of these cells, because a written value holds for one time since
-the last clock or gate edge, and the values move by more than 0.5 ps
-between 1 ns and 40 ns. The clocked history that the plan puts in place of a
-failing DC start still differs from the 10 ns bench unless its own gap is
-10 ns, and off the grid the interpolation error of the refined index (up to
-1.25 ps by the class bound) adds to it. The check judges all five cells, and
-finds every table of theirs left out and listed.
+On ``sg13g2_dfrbp_1`` the check as the plan gives it cannot be met by any
+single characterised history: its hold moved by 4.6 ps between a falling
+clock 1 ns and 40 ns before the edges (``history_runs``), so a clocked
+history, which the plan puts in place of a failing DC start, differs from
+the 10 ns bench unless its own gap is near 10 ns, and off the grid the
+interpolation error of the refined index (up to 1.25 ps by the class bound)
+adds to that. The other four cells were compared only between their DC start
+and the 10 ns history, so for them this is not shown. The check judges all
+five cells, and finds every table of theirs left out and listed.
 
 7 Tests
 =======

@@ -64,7 +64,11 @@ The findings of the plan review are listed in the following table.
        hold tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` have since
        been left out after missing the history check (row 22), and those of
        ``sg13g2_sdfbbp_1`` were not characterised, so the class bound now
-       finds no table to judge; each stands on the pending list.
+       finds no table to judge; each stands on the pending list. Checked
+       on the latches' written tables at tt_1p20V_125C (``reports/grid.md``,
+       check at tt_1p20V_125C): 1254 of 1256 midpoints lie within 1.5 ps,
+       and the GATE_N and GATE pulse widths miss at 41.0 ps by 2.970 ps and
+       2.301 ps, listed as ``btikit:grid:tt_1p20V_125C/latch_pulse_widths``.
    * - 3
      - Constraint derates as ratios. A setup of 1.6 ps ageing to 4.6 ps gives
        a cell derate of 2.9, and a negative hold gets easier under a
@@ -218,10 +222,11 @@ The cases of the second review are listed in the following table.
        Built so: ``latch_recovery_rule_passes_inside_and_fails_past`` and
        ``latch_removal_rule_…`` (``tests/constraint.rs``) bisect both at
        63.4 ps on both pins at typ_1p20V_25C and judge the waveforms 1 ps
-       past and 1 ps inside. The recovery came out at −27.2 ps, a release
-       after GATE_N starts to rise, and 1 ps past it Q rose 105.5 ps after
-       the release against a limit of 104.3 ps, so the delay limit refuses
-       it. The tables are written at both fresh corners.
+       past and 1 ps inside. In this change's test runs the recovery came
+       out at −27.2 ps, a release after the 50 % crossing of GATE_N rising,
+       and 1 ps past it Q rose 105.5 ps after the release against a limit of
+       104.3 ps, so the delay limit refuses it. The tables are written at
+       both fresh corners.
 
 3 Review of the ring stage as built
 ===================================

@@ -4,6 +4,8 @@
 
 use anyhow::{Result, bail};
 
+pub const PENDING_FILE: &str = "signoff/pending";
+
 // Sign-off checks and project figures that are accuracy gates. A missed gate
 // fails CI; it may never be parked on the pending list. A key segment that
 // contains any of the words below names such a gate.

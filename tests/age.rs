@@ -92,7 +92,9 @@ fn shift_file_is_up_to_date() {
 #[test]
 fn shift_below_zero_is_refused() {
     let at_zero = fits_of(LawKind::TrapDetrap, Law::TrapDetrap { intercept_mv: -LIFETIME_S.ln(), slope_mv: 1.0 });
-    assert_eq!(end_of_life(&at_zero, "zero.csv").unwrap().1, 0.0);
+    assert!(end_of_life(&at_zero, "zero.csv").unwrap_err().to_string().contains("zero.csv"));
+    let just_above = fits_of(LawKind::TrapDetrap, Law::TrapDetrap { intercept_mv: -LIFETIME_S.ln() + 1e-9, slope_mv: 1.0 });
+    assert!(end_of_life(&just_above, "above.csv").unwrap().1 > 0.0);
     let below = fits_of(LawKind::TrapDetrap, Law::TrapDetrap { intercept_mv: -LIFETIME_S.ln() - 1e-9, slope_mv: 1.0 });
     assert!(end_of_life(&below, "below.csv").unwrap_err().to_string().contains("below.csv"));
     let infinite = fits_of(LawKind::PowerFree, Law::power(f64::INFINITY, 0.2));
@@ -164,4 +166,24 @@ fn garbled_logs_are_named() {
         count += 1;
     }
     assert!(count > 0, "no garbled log found");
+}
+
+// Two laws within the AICc margin: the greater ten-year shift is taken in
+// either order of the outcomes; a law past the margin is not a candidate.
+#[test]
+fn undistinguished_ranking_takes_the_greater_shift() {
+    let sixth = Fitted { kind: LawKind::PowerSixth, law: Law::power(0.1, 1.0 / 6.0), rss: 1.0, aicc: 0.0, exponent_interval: None };
+    let free = |aicc: f64| Fitted { kind: LawKind::PowerFree, law: Law::power(0.06, 0.2), rss: 1.0, aicc, exponent_interval: None };
+    let greater = Law::power(0.06, 0.2).shift_mv(LIFETIME_S);
+    assert!(greater > Law::power(0.1, 1.0 / 6.0).shift_mv(LIFETIME_S));
+    for free_first in [false, true] {
+        for (aicc, expected) in [(1.99, greater), (2.01, Law::power(0.1, 1.0 / 6.0).shift_mv(LIFETIME_S))] {
+            let mut outcomes = vec![Outcome::Fitted(sixth.clone()), Outcome::Fitted(free(aicc))];
+            if free_first {
+                outcomes.reverse();
+            }
+            let fits = FitSet { records: 47, outcomes, ranking: Some(Ranking { best: LawKind::PowerSixth, margin: Some(aicc) }) };
+            assert_eq!(end_of_life(&fits, "two.csv").unwrap().1, expected, "AICc margin {aicc}, free law first {free_first}");
+        }
+    }
 }

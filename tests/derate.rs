@@ -698,7 +698,8 @@ fn sta_refuses_the_tcl_before_link_design() {
         design_file().display(),
         session.tcl.display()
     );
-    let (_, output) = run_sta(session.folder.path(), &script);
+    let (succeeded, output) = run_sta(session.folder.path(), &script);
+    assert!(!succeeded, "sta exited with success after the refusal: {output}");
     assert!(output.contains("must be sourced after link_design"), "{output}");
     assert!(!output.contains("btikit derate: "), "{output}");
 }

@@ -414,13 +414,19 @@ fn gate_history_loads_the_state_by_opening_the_gate() {
     assert_eq!(history(&dllrq, &reset, Some(HISTORY_GAP)), reset);
 }
 
-// A latch whose enable is moved by both its inputs has no single gate to
-// open.
+// A latch whose enable or data_in is moved by both its inputs has no single
+// gate to open or data input to move.
 #[test]
 fn gate_history_without_a_single_gate_is_refused() {
     let rig = rig_of("sg13g2_dlhq_1", CORNER, 1);
     let mut doubled = rig.description.clone();
     doubled.latch.as_mut().unwrap().enable = Some("(GATE & !D) | (!GATE & D)".to_string());
     let error = clocked_history(&doubled, &stimulus(&rig, "setup_falling", true), HISTORY_GAP, vector_time(CONSTRAINT_LOAD)).unwrap_err();
-    assert!(error.to_string().contains("sg13g2_dlhq_1") && error.to_string().contains("not one"), "{error}");
+    assert!(error.to_string().contains("sg13g2_dlhq_1") && error.to_string().contains("enable is moved by 2 inputs"), "{error}");
+
+    // Nor has one whose data_in both inputs move
+    let mut data = rig.description.clone();
+    data.latch.as_mut().unwrap().data_in = Some("(D & !GATE) | (!D & GATE)".to_string());
+    let error = clocked_history(&data, &stimulus(&rig, "setup_falling", true), HISTORY_GAP, vector_time(CONSTRAINT_LOAD)).unwrap_err();
+    assert!(error.to_string().contains("data_in is moved by 2 inputs"), "{error}");
 }

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use super::Thresholds;
-use super::constraint::{ConstraintPoint, ConstraintSweep, Mode, constraint_values_at};
+use super::constraint::{ConstraintPoint, ConstraintSweep, Mode, constraint_values, constraint_values_at};
 use super::library::prepare;
 use crate::cells::{CELL_DIR, CellDescription, described_cells};
 use crate::kit::{Corner, Kit};
@@ -12,8 +12,9 @@ use crate::runner::Runner;
 use anyhow::{Context, Result, bail};
 use std::path::Path;
 
-// The ten-year change (0.1 ps to 1 ps) is below the tables' own 0.25 ps, so
-// both corners are searched again within this of the fresh value, finer.
+// The ten-year change is of the order of the tables' own 0.25 ps, so each
+// corner's reported points are searched again within this of its own
+// written value, finer.
 pub const CHANGE_HALF_WIDTH: f64 = 2e-12;
 pub const CHANGE_RESOLUTION: f64 = 0.015e-12;
 
@@ -56,25 +57,33 @@ pub fn reported_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, Option<f64
     points.into_iter().map(|(a, b)| (a, Some(b))).collect()
 }
 
-// Greatest value over the side states that gave one. A state whose value
-// lies below the searched bracket (both ends pass) is not the greatest; any
-// other failure fails the point.
+// Greatest value over the side states; every state must give one
 pub fn greatest_of(values: &[std::result::Result<f64, String>], label: &str) -> Result<f64> {
     let mut greatest: Option<f64> = None;
     for value in values {
         match value {
             Ok(value) => greatest = Some(greatest.map_or(*value, |kept: f64| kept.max(*value))),
-            Err(reason) if reason == "both ends of the bracket pass" => {}
             Err(reason) => bail!("{label}: {reason}"),
         }
     }
-    greatest.with_context(|| format!("{label}: no side state has its value within the bracket"))
+    greatest.with_context(|| format!("{label}: no side state"))
+}
+
+// Whether the pending list names a table kind of a cell as left out at a
+// corner, as the history check's rows do
+pub fn listed_as_left_out(pending: &str, cell: &str, timing_type: &str, corner: &str) -> bool {
+    pending.lines().any(|line| line.starts_with(&format!("btikit:constraints:left_out/{cell} ")) && line.contains(&format!("{cell} {timing_type} at {corner}")))
 }
 
 // Every constraint table of the fresh library, at its reported points,
-// searched again at both corners around its fresh value
-pub fn constraint_changes(kit: &Kit, aged: &Corner, fresh_library: &str, thresholds: &Thresholds, runner: &Runner) -> Result<Vec<ConstraintChange>> {
+// searched again at both corners. A table with one side state is searched
+// around each corner's written value; the side states of a table with
+// several are first bisected on their own, because the table holds only the
+// greatest. A table that the fresh library lacks must stand on the pending
+// list as left out; it is returned by name.
+pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pending: &str, thresholds: &Thresholds, runner: &Runner) -> Result<(Vec<ConstraintChange>, Vec<String>)> {
     let fresh = aged.fresh()?;
+    let names = [fresh.name, aged.name];
     let mut cells = Vec::new();
     for cell in described_cells(Path::new(CELL_DIR))? {
         if !CellDescription::load(Path::new(CELL_DIR), &cell)?.constraints.is_empty() {
@@ -83,49 +92,97 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, fresh_library: &str, thresho
     }
     let sweeps = [ConstraintSweep::new(prepare(kit, &fresh, Path::new(CELL_DIR), &cells)?, thresholds.clone())?, ConstraintSweep::new(prepare(kit, aged, Path::new(CELL_DIR), &cells)?, thresholds.clone())?];
 
-    // One job a corner and session, over the reported points of its table
-    let mut jobs = Vec::new();
-    let mut keys = Vec::new();
-    let mut tables = Vec::new();
+    // Sessions of each written table, and its reported points
+    let mut tables: Vec<((String, String, String, String, &'static str), Vec<(f64, Option<f64>)>, Vec<usize>)> = Vec::new();
+    let mut left_out = Vec::new();
     for (number, session) in sweeps[0].sessions.iter().enumerate() {
         let bench = &sweeps[0].benches[session.cell];
         let constraint = &bench.cell.constraints[session.constraint];
         let table_name = if session.stimulus.constrained_rises { "rise_constraint" } else { "fall_constraint" };
-        let Some(table) = read_table(fresh_library, &bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name)? else {
+        let key = (bench.cell.name.clone(), constraint.pin.clone(), constraint.related_pin.clone(), constraint.timing_type.clone(), table_name);
+        let Some(table) = read_table(libraries[0], &key.0, &key.1, &key.2, &key.3, table_name)? else {
+            if !listed_as_left_out(pending, &key.0, &key.3, fresh.name) {
+                bail!("{} {} {} {table_name} is not in the fresh library, and the pending list does not name it as left out", key.0, key.3, key.1);
+            }
+            let name = format!("{} {} {} {table_name}", key.0, key.3, key.1);
+            if !left_out.contains(&name) {
+                left_out.push(name);
+            }
             continue;
         };
-        let key = (bench.cell.name.clone(), constraint.pin.clone(), constraint.related_pin.clone(), constraint.timing_type.clone(), table_name);
-        let position = match tables.iter().position(|(known, _)| *known == key) {
-            Some(position) => position,
-            None => {
-                tables.push((key, reported_points(&table.index_1, &table.index_2)));
-                tables.len() - 1
-            }
-        };
-        let mut points = Vec::new();
-        for &(constrained, related) in &tables[position].1 {
-            let i = table.index_1.iter().position(|v| *v == constrained).context("reported point off the index")?;
-            let j = match related {
-                Some(related) => table.index_2.iter().position(|v| *v == related).context("reported point off the index")?,
-                None => 0,
-            };
-            points.push(ConstraintPoint { constrained, related: related.unwrap_or(0.0), seed: Some(table.values[i][j]) });
-        }
-        let mode = Mode::Around { half_width: CHANGE_HALF_WIDTH, resolution: CHANGE_RESOLUTION };
-        for (corner_number, sweep) in sweeps.iter().enumerate() {
-            let stimulus = &sweep.sessions[number].stimulus;
-            let name = format!("{}_{}_{}_s{}_{}_{}", bench.cell.name, constraint.pin, constraint.timing_type, session.state, table_name, [fresh.name, aged.name][corner_number]);
-            jobs.push(sweep.benches[session.cell].constraint_job(&name, stimulus, thresholds, &points, &mode)?);
-            keys.push((position, corner_number));
+        match tables.iter_mut().find(|(known, _, _)| *known == key) {
+            Some((_, _, sessions)) => sessions.push(number),
+            None => tables.push((key, reported_points(&table.index_1, &table.index_2), vec![number])),
         }
     }
-    if jobs.is_empty() {
+    if tables.is_empty() {
         bail!("the fresh library holds no constraint table");
+    }
+
+    // Seeds: each corner's written value, or each side state's own value
+    let point_of = |(constrained, related): (f64, Option<f64>), seed: Option<f64>| ConstraintPoint { constrained, related: related.unwrap_or(0.0), seed };
+    let mut seeds: Vec<[Vec<Vec<f64>>; 2]> = Vec::new();
+    let mut own_jobs = Vec::new();
+    let mut own_keys = Vec::new();
+    for (position, ((cell, pin, related_pin, timing_type, table_name), points, sessions)) in tables.iter().enumerate() {
+        let mut written = [Vec::new(), Vec::new()];
+        for corner_number in 0..2 {
+            let table = read_table(libraries[corner_number], cell, pin, related_pin, timing_type, table_name)?
+                .with_context(|| format!("{} holds no {cell} {timing_type} {pin} {table_name}", names[corner_number]))?;
+            for &(constrained, related) in points {
+                let i = table.index_1.iter().position(|v| *v == constrained).context("reported point off the index")?;
+                let j = match related {
+                    Some(related) => table.index_2.iter().position(|v| *v == related).with_context(|| format!("{} {cell} {timing_type}: another index", names[corner_number]))?,
+                    None => 0,
+                };
+                written[corner_number].push(table.values[i][j]);
+            }
+        }
+        let mut by_session = [Vec::new(), Vec::new()];
+        for (k, &number) in sessions.iter().enumerate() {
+            for corner_number in 0..2 {
+                if sessions.len() == 1 {
+                    by_session[corner_number].push(written[corner_number].clone());
+                } else {
+                    by_session[corner_number].push(Vec::new());
+                    let entry = &sweeps[corner_number].sessions[number];
+                    let unseeded: Vec<ConstraintPoint> = points.iter().map(|&point| point_of(point, None)).collect();
+                    let name = format!("{cell}_{pin}_{timing_type}_s{}_{table_name}_{}_own", entry.state, names[corner_number]);
+                    own_jobs.push(sweeps[corner_number].benches[entry.cell].constraint_job(&name, &entry.stimulus, thresholds, &unseeded, &Mode::Bisection)?);
+                    own_keys.push((position, k, corner_number));
+                }
+            }
+        }
+        seeds.push(by_session);
+    }
+    if !own_jobs.is_empty() {
+        for ((job, results), &(position, k, corner_number)) in own_jobs.iter().zip(runner.run_all(&own_jobs)?).zip(&own_keys) {
+            for value in constraint_values(&results, tables[position].1.len()).with_context(|| format!("session {}", job.name))? {
+                let value = value.value.map_err(|reason| anyhow::anyhow!("session {}: {reason}", job.name))?;
+                seeds[position][corner_number][k].push(value);
+            }
+        }
+    }
+
+    // Fine search of every session at both corners
+    let mode = Mode::Around { half_width: CHANGE_HALF_WIDTH, resolution: CHANGE_RESOLUTION };
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    for (position, ((cell, pin, _, timing_type, table_name), points, sessions)) in tables.iter().enumerate() {
+        for (k, &number) in sessions.iter().enumerate() {
+            for corner_number in 0..2 {
+                let entry = &sweeps[corner_number].sessions[number];
+                let seeded: Vec<ConstraintPoint> = points.iter().zip(&seeds[position][corner_number][k]).map(|(&point, &seed)| point_of(point, Some(seed))).collect();
+                let name = format!("{cell}_{pin}_{timing_type}_s{}_{table_name}_{}", entry.state, names[corner_number]);
+                jobs.push(sweeps[corner_number].benches[entry.cell].constraint_job(&name, &entry.stimulus, thresholds, &seeded, &mode)?);
+                keys.push((position, corner_number));
+            }
+        }
     }
     let results = runner.run_all(&jobs)?;
 
     // Greatest over side states, at each corner and point
-    let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
+    let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points, _)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
     for ((job, results), &(position, corner_number)) in jobs.iter().zip(&results).zip(&keys) {
         let values = constraint_values_at(results, tables[position].1.len(), CHANGE_RESOLUTION).with_context(|| format!("session {}", job.name))?;
         for (k, value) in values.into_iter().enumerate() {
@@ -133,7 +190,7 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, fresh_library: &str, thresho
         }
     }
     let mut changes = Vec::new();
-    for (((cell, pin, related_pin, timing_type, table), points), [at_fresh, at_aged]) in tables.iter().zip(&found) {
+    for (((cell, pin, related_pin, timing_type, table), points, _), [at_fresh, at_aged]) in tables.iter().zip(&found) {
         for (k, &(constrained, related)) in points.iter().enumerate() {
             let label = format!("{cell} {timing_type} {pin} {table} at {:.1} ps{}", constrained * 1e12, related.map_or(String::new(), |r| format!(", {:.1} ps", r * 1e12)));
             changes.push(ConstraintChange {
@@ -144,12 +201,12 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, fresh_library: &str, thresho
                 table,
                 constrained,
                 related,
-                fresh: greatest_of(&at_fresh[k], &format!("{label}, {}", fresh.name))?,
-                aged: greatest_of(&at_aged[k], &format!("{label}, {}", aged.name))?,
+                fresh: greatest_of(&at_fresh[k], &format!("{label}, {}", names[0]))?,
+                aged: greatest_of(&at_aged[k], &format!("{label}, {}", names[1]))?,
             });
         }
     }
-    Ok(changes)
+    Ok((changes, left_out))
 }
 
 // ---------------------------------------------------------------------------
@@ -164,9 +221,17 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
     let header = crate::header::read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
     let runner = Runner::new(kit, Path::new(super::RUN_FOLDER).join(format!("derate_{}", aged.name)), workers);
-    let fresh_path = crate::derate::library_path(fresh.name);
-    let fresh_library = std::fs::read_to_string(&fresh_path).with_context(|| format!("reading {}", fresh_path.display()))?;
-    let changes = constraint_changes(kit, aged, &fresh_library, &thresholds, &runner)?;
+
+    // Both libraries are paired before any simulation
+    let paths = [crate::derate::library_path(fresh.name), crate::derate::library_path(aged.name)];
+    crate::derate::derate_tables(&paths[0], &paths[1])?;
+    let texts = [std::fs::read_to_string(&paths[0]).with_context(|| format!("reading {}", paths[0].display()))?, std::fs::read_to_string(&paths[1]).with_context(|| format!("reading {}", paths[1].display()))?];
+    let pending = std::fs::read_to_string(crate::pending::PENDING_FILE).with_context(|| format!("reading {}", crate::pending::PENDING_FILE))?;
+
+    let (changes, left_out) = constraint_changes(kit, aged, [&texts[0], &texts[1]], &pending, &thresholds, &runner)?;
+    for name in &left_out {
+        println!("derate: {name} is left out of the libraries and listed, so it is not compared");
+    }
     let rows: Vec<crate::derate::ConstraintRow> = changes
         .iter()
         .map(|change| crate::derate::ConstraintRow {
@@ -184,4 +249,43 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
     let written = crate::derate::derate_command(fresh.name, aged.name, Some(&rows), &command)?;
     println!("derate: {} constraint points searched again at both corners in {:.1} s", rows.len(), started.elapsed().as_secs_f64());
     Ok(written)
+}
+
+// ---------------------------------------------------------------------------
+// Second simulation
+// ---------------------------------------------------------------------------
+
+// Share of the characterised change within which the changes of each shift
+// alone must add up to it
+pub const SHIFT_AGREEMENT: f64 = 0.10;
+
+// The characterised aged-minus-fresh delay against the sum of the changes
+// that each shift gives alone; the characterised change must be a slowing
+pub fn shifts_add_up(characterised: f64, pmos_alone: f64, nmos_alone: f64) -> Result<()> {
+    if !(characterised.is_finite() && pmos_alone.is_finite() && nmos_alone.is_finite()) {
+        bail!("the changes are not all finite");
+    }
+    if characterised <= 0.0 {
+        bail!("the characterised change {:+.4} ps is no slowing", characterised * 1e12);
+    }
+    let sum = pmos_alone + nmos_alone;
+    if (sum - characterised).abs() > SHIFT_AGREEMENT * characterised {
+        bail!("the shifts alone add up to {:+.4} ps against {:+.4} ps characterised", sum * 1e12, characterised * 1e12);
+    }
+    Ok(())
+}
+
+// A PMOS shift moves a rising output more than a falling one, and an NMOS
+// shift a falling one more; each pair is (PMOS alone, NMOS alone)
+pub fn sense_is_right(rising: (f64, f64), falling: (f64, f64)) -> Result<()> {
+    if !(rising.0 > falling.0 && falling.1 > rising.1) {
+        bail!(
+            "PMOS shift {:+.4} ps rising, {:+.4} ps falling; NMOS shift {:+.4} ps rising, {:+.4} ps falling",
+            rising.0 * 1e12,
+            falling.0 * 1e12,
+            rising.1 * 1e12,
+            falling.1 * 1e12
+        );
+    }
+    Ok(())
 }

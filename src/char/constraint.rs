@@ -251,14 +251,6 @@ pub enum Mode {
     Offsets { offsets: Vec<f64>, dump: Option<String> },
 }
 
-impl Mode {
-    pub fn resolution(&self) -> f64 {
-        match self {
-            Mode::Around { resolution, .. } => *resolution,
-            _ => RESOLUTION,
-        }
-    }
-}
 
 impl Bench {
     pub fn constraint_job(
@@ -643,12 +635,17 @@ impl ConstraintSweep {
     }
 
     // Seeds every point from the table of another corner's library, as the
-    // aged corner is searched around the fresh one. A session whose table
-    // that library lacks is refused; a point off its index is not seeded.
+    // aged corner is searched around the fresh one. The table holds the
+    // greatest over the side states, so a constraint with several keeps the
+    // predictions from its neighbours. A session whose table that library
+    // lacks is refused; a point off its index is not seeded.
     pub fn seed_from(&mut self, library: &str, name: &str) -> Result<usize> {
         let mut seeded = 0;
         for (number, session) in self.sessions.iter().enumerate() {
             let constraint = &self.benches[session.cell].cell.constraints[session.constraint];
+            if constraint.side_states.len() > 1 {
+                continue;
+            }
             let table_name = if session.stimulus.constrained_rises { "rise_constraint" } else { "fall_constraint" };
             let table = crate::liberty::read_table(library, &self.benches[session.cell].cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name)?
                 .with_context(|| format!("{name} holds no {table_name} for {}", self.describe(number)))?;

@@ -6,7 +6,7 @@ use super::command::references;
 use super::law::{LIFETIME_S, Law};
 use super::log::{FrequencyLog, LogStress};
 use super::report::analyse;
-use super::solve::{FitSet, Fitted, LawKind, Ranking};
+use super::solve::{AICC_MARGIN, FitSet, Fitted, LawKind, Ranking};
 use crate::kit::{Corner, corner};
 use crate::netlist::{ShiftFile, StressShift};
 use crate::ring::table::TableFile;
@@ -56,17 +56,30 @@ pub fn repository_path(path: &Path) -> Result<String> {
     Ok(parts.join("/"))
 }
 
-// Best-ranked law and its shift at the lifetime
+// Shift at the lifetime of the best-ranked law, or, where the ranking does
+// not tell the best law apart, the greatest of the laws within the AICc
+// margin of the best, which is the safe side. A shift must be positive,
+// because a zero would leave the aged corner fresh.
 pub fn end_of_life<'a>(fits: &'a FitSet, origin: &str) -> Result<(&'a Fitted, f64)> {
     let Some(ranking) = &fits.ranking else {
         bail!("{origin}: no law fits, so there is no end-of-life shift");
     };
-    let fitted = fits.fitted(ranking.best).ok_or_else(|| anyhow!("{origin}: the best law {} is not fitted", ranking.best.name()))?;
-    let shift = fitted.law.shift_mv(LIFETIME_S);
-    if !(shift.is_finite() && shift >= 0.0) {
-        bail!("{origin}: the {} law gives {shift} mV at {LIFETIME_S} s, which is not a shift", ranking.best.name());
+    let best = fits.fitted(ranking.best).ok_or_else(|| anyhow!("{origin}: the best law {} is not fitted", ranking.best.name()))?;
+    let mut candidates = vec![best];
+    if !ranking.distinguished() {
+        candidates.extend(fits.outcomes.iter().filter_map(|outcome| outcome.fitted()).filter(|fitted| fitted.kind != best.kind && fitted.aicc - best.aicc < AICC_MARGIN));
     }
-    Ok((fitted, shift))
+    let mut chosen: Option<(&Fitted, f64)> = None;
+    for fitted in candidates {
+        let shift = fitted.law.shift_mv(LIFETIME_S);
+        if !(shift.is_finite() && shift > 0.0) {
+            bail!("{origin}: the {} law gives {shift} mV at {LIFETIME_S} s, which is not a positive shift", fitted.kind.name());
+        }
+        if chosen.is_none_or(|(_, kept)| shift > kept) {
+            chosen = Some((fitted, shift));
+        }
+    }
+    Ok(chosen.expect("the best law is a candidate"))
 }
 
 // ---------------------------------------------------------------------------
@@ -93,8 +106,12 @@ pub fn law_text(fitted: &Fitted, fits: &FitSet) -> String {
         Some(ranking @ Ranking { margin: Some(margin), .. }) if ranking.distinguished() => {
             format!("best of the four laws by AICc, {margin:.2} below the next")
         }
-        Some(Ranking { margin: Some(margin), .. }) => {
-            format!("lowest AICc of the four laws, but the next lies only {margin:.2} above it")
+        Some(Ranking { best, margin: Some(margin) }) if *best == fitted.kind => {
+            format!("lowest AICc of the four laws, the next only {margin:.2} above it, and the greatest ten-year shift of the laws within {AICC_MARGIN} of the lowest")
+        }
+        Some(Ranking { best, .. }) => {
+            let above = fits.fitted(*best).map_or(f64::NAN, |lowest| fitted.aicc - lowest.aicc);
+            format!("{above:.2} above the lowest AICc, and the greatest ten-year shift of the laws within {AICC_MARGIN} of the lowest")
         }
         _ => "the only law fitting".to_string(),
     };

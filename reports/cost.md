@@ -130,3 +130,21 @@ The libraries were then written with the tables of all three flip-flops but the 
 | typ_1p20V_25C | the same at typ_1p20V_25C | sg13g2_dfrbp_1 8, 544, 6.10; sg13g2_dfrbp_2 8, 544, 6.08; sg13g2_sdfbbp_1 14, 1462, 6.09 | 1862.2 s | 2383.5 s |
 
 The two runs overlapped for about 27 minutes, so each ran on fewer than eight cores for part of its time. The non-sequential setup table of sg13g2_sdfbbp_1 was the slowest session of each run, near 17 and 18 minutes of one core.
+
+## 8 Latches and the other setup and hold probes
+
+The setup and hold benches of sg13g2_sdfbbp_1 and both latches were probed against the history check before any of their tables was characterised (constraint datasheet, section 6). The probes are given in the following table, on eight cores.
+
+| Run                                                              | Command                                                                  | Wall time |
+|------------------------------------------------------------------|--------------------------------------------------------------------------|-----------|
+| six grid points of sg13g2_sdfbbp_1, D on the functional path, both benches, both fresh corners | `cargo test --release --locked --test history history_runs_of_sdfbbp_1 -- --ignored` | 114.2 s |
+| six grid points of each latch, both benches, both fresh corners, each search from the whole bracket | `cargo test --release --locked --test history history_runs_of_latches -- --ignored` | 98.8 s |
+
+Both missed, so none of the 32 setup and hold sessions of these cells (24 of sg13g2_sdfbbp_1, 4 of each latch) was run. Both fresh libraries were then written again with the recovery, removal and pulse-width tables of the latches added, one corner after the other, as `make libraries` writes them. The runs are given in the following table, on eight cores.
+
+| Corner        | Command | Constraints (sessions, points, transients a point) | Wall time of the constraints | Whole library |
+|---------------|---------|----------------------------------------------------|------------------------------|---------------|
+| tt_1p20V_125C | `btikit char --corner tt_1p20V_125C --constraints <CONSTRAINED> --leave-out <LEFT_OUT> -j 8` | sg13g2_dfrbp_1 8, 544, 5.97; sg13g2_dfrbp_2 8, 544, 5.99; sg13g2_sdfbbp_1 14, 1462, 6.01; sg13g2_dlhq_1 2, 34, 8.18; sg13g2_dllrq_1 5, 493, 5.60 | 1797.2 s (37 sessions) | 2142.9 s (506 ngspice runs) |
+| typ_1p20V_25C | the same at typ_1p20V_25C, started when the first had ended | sg13g2_dfrbp_1 8, 544, 6.10; sg13g2_dfrbp_2 8, 544, 6.07; sg13g2_sdfbbp_1 14, 1462, 6.09; sg13g2_dlhq_1 2, 34, 8.26; sg13g2_dllrq_1 5, 493, 5.63 | 1885.3 s (37 sessions) | 2285.2 s (506 ngspice runs) |
+
+The constraints of the flip-flops and latches of one fresh corner thus cost about 30 minutes on eight cores, of which the last 10 minutes run the non-sequential setup table of sg13g2_sdfbbp_1 alone (near 19 minutes of one core). The typ_1p20V_25C run shared the machine for its first 25 minutes with the check of the constraint index on the latches' tables at tt_1p20V_125C (`btikit grid --constraints --check --corner tt_1p20V_125C --cells <the latches' recovery, removal and pulse-width tables> -j 4`, 7 sessions, 1256 midpoints, 1525.3 s), so it ran on fewer than eight cores then. The recovery, removal and non-sequential tables of both runs equal those of section 7 value for value; the pulse-width tables moved by up to 0.250 ps at tt_1p20V_125C and 0.323 ps at typ_1p20V_25C (compared with the libraries of 7e5972c), because the deck now keeps both ramps of a pulse shorter than its ramps at their slope (constraint datasheet, section 3).

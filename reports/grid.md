@@ -120,3 +120,15 @@ The worst midpoint of each cell, constraint and table in the last round is given
 | sg13g2_dfrbp_1  | min_pulse_width CLK      | rise_constraint | constrained midpoint |       0.0410 |       0.0000 |        116.301 |      1.377 |
 | sg13g2_dfrbp_1  | min_pulse_width CLK      | fall_constraint | constrained midpoint |       0.0825 |       0.0000 |        144.574 |      0.800 |
 | sg13g2_dfrbp_1  | min_pulse_width RESET_B  | fall_constraint | constrained midpoint |       0.4110 |       0.0000 |        354.273 |     -1.316 |
+
+### Check at tt_1p20V_125C
+
+`btikit grid --constraints --check --corner tt_1p20V_125C --cells sg13g2_dllrq_1:recovery_rising.RESET_B.rise:removal_rising.RESET_B.rise:min_pulse_width.GATE_N.fall:min_pulse_width.RESET_B.fall sg13g2_dlhq_1:min_pulse_width.GATE.rise` simulated every midpoint of the written index at tt_1p20V_125C in 1525.3 s: 1256 midpoints, 2 beyond 1.5 ps. The worst of each cell, constraint and table is given in the following table.
+
+| Cell            | Constraint               | Table           | Place                | index_1 (ns) | index_2 (ns) | Simulated (ps) | Error (ps) |
+|-----------------|--------------------------|-----------------|----------------------|--------------|--------------|----------------|------------|
+| sg13g2_dllrq_1  | recovery_rising RESET_B  | rise_constraint | related midpoint     |       0.0186 |       0.9573 |       -143.684 |      1.382 |
+| sg13g2_dllrq_1  | removal_rising RESET_B   | rise_constraint | related midpoint     |       0.6059 |       0.9573 |        102.655 |     -1.375 |
+| sg13g2_dllrq_1  | min_pulse_width GATE_N   | fall_constraint | constrained midpoint |       0.0410 |       0.0000 |        102.147 |      2.970 |
+| sg13g2_dllrq_1  | min_pulse_width RESET_B  | fall_constraint | constrained midpoint |       0.0410 |       0.0000 |         89.564 |      1.500 |
+| sg13g2_dlhq_1   | min_pulse_width GATE     | rise_constraint | constrained midpoint |       0.0410 |       0.0000 |         83.245 |      2.301 |
