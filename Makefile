@@ -5,6 +5,7 @@
 JOBS    ?= $(shell nproc)
 BTIKIT  := target/release/btikit
 FRESH   := typ_1p20V_25C tt_1p20V_125C
+AGED    := tt_1p20V_125C_bti10y
 
 # CI sample of each corner: the ring cells whole, and the clock arcs and the
 # recovery and removal tables of RESET_B of sg13g2_dfrbp_1. Its constraint
@@ -12,6 +13,11 @@ FRESH   := typ_1p20V_25C tt_1p20V_125C
 # transition of each axis).
 SAMPLE_typ_1p20V_25C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:recovery_rising.RESET_B.rise:removal_rising.RESET_B.rise
 SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK:recovery_rising.RESET_B.rise:removal_rising.RESET_B.rise
+
+# The aged corner's sample: the ring cells whole, because ABC maps onto no
+# library of fewer than three gate kinds, and the clock arcs of
+# sg13g2_dfrbp_1
+SAMPLE_tt_1p20V_125C_bti10y := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK
 
 # Cells whose constraint tables the libraries hold, and the kinds of theirs
 # that are not written because they miss the history check. The ring cells
@@ -25,9 +31,9 @@ LEFT_OUT    := sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising \
                sg13g2_dllrq_1:setup_rising sg13g2_dllrq_1:hold_rising
 
 DESIGN  := tests/cases/yosys/parity_mux.v
-MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib)
+MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib) liberty/$(AGED).lib
 
-.PHONY: build test netlists sample map signoff pending check libraries ring synth fits
+.PHONY: build test netlists sample map signoff pending check libraries derate ring synth fits
 
 build:
 	cargo build --release --locked
@@ -36,11 +42,11 @@ test: build
 	cargo test --release --locked
 
 netlists: build
-	for corner in $(FRESH); do $(BTIKIT) netlist --corner $$corner || exit 1; done
+	for corner in $(FRESH) $(AGED); do $(BTIKIT) netlist --corner $$corner || exit 1; done
 
 # CI sample, compared with liberty/sample/ by sign-off's rebuilt check
 sample: netlists
-	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out build/sample/$(corner).lib -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH) $(AGED),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out build/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Yosys maps a small design with every committed library and with the sample
 # just written; the paths are named one by one, so a missing one fails.
@@ -58,10 +64,16 @@ pending:
 
 check: test map signoff
 
-# Full libraries and the committed sample, written from the committed index
+# Full libraries and the committed sample, written from the committed index.
+# The aged corner comes last, because its constraint search starts from the
+# fresh corner's values; its shift file is written by btikit age.
 libraries: netlists
-	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) --leave-out $(LEFT_OUT) -j $(JOBS) || exit 1;)
-	$(foreach corner,$(FRESH),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH) $(AGED),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) --leave-out $(LEFT_OUT) -j $(JOBS) || exit 1;)
+	$(foreach corner,$(FRESH) $(AGED),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
+
+# Derate report and OpenSTA Tcl of the aged corner against its fresh one
+derate: build
+	$(BTIKIT) derate --corner $(AGED) -j $(JOBS)
 
 # Ring table at the study's operating point
 ring: build

@@ -76,7 +76,13 @@ The findings of the plan review are listed in the following table.
      - high
      - Ratios for delay and slew only, constraints as aged minus fresh in ps,
        no check derate in the Tcl.
-     - Not built yet (derates).
+     - ``btikit derate`` takes ratios from delay and slew entries above a
+       10 ps floor only (``floor_splits_ratios_from_differences``,
+       ``least_greatest_and_mean_in_both_orders`` in ``tests/derate.rs``),
+       and gives each constraint as aged minus fresh in ps from a search of
+       both corners to 0.015 ps (``recovery_change_holds_against_aged_transients``
+       in ``tests/aged.rs``). The Tcl sets no ``-cell_check``
+       (``tcl_starts_with_its_generator_and_rules``).
    * - 4
      - Drift-corrected NBTI at 1.2 V falls below zero shift, outside an axis
        that starts at 0 mV.
@@ -129,8 +135,11 @@ The findings of the plan review are listed in the following table.
      - medium
      - A netlist audit that reads the device type from the kit model name, a
        derate second simulation, and the fault "aged netlist left unshifted".
-     - The netlist audit and its tests (``tests/audit.rs``) are built. The
-       derate second simulation and the fault are not built yet.
+     - The netlist audit and its tests (``tests/audit.rs``), and
+       ``aged_corner_netlists_pass_the_audit`` on every netlist of the aged
+       corner. The derate second simulation with each shift alone
+       (``aged_delays_agree_with_each_shift_alone``, ``tests/aged.rs``) and
+       the fault ``aged_unshifted``, which both catch.
    * - 9
      - A 30 ns ``nor11`` point took 19.6 s against 4 s budgeted.
      - medium
@@ -161,6 +170,48 @@ The findings of the plan review are listed in the following table.
        fit report takes each ratio over its log's own device type, and
        ``cases_reach_the_study_ratios`` (``tests/fit.rs``) checks 0.53 % of
        the PMOS reference.
+   * - 12
+     - A kit-mapped design takes almost no ageing from the derate Tcl, and
+       says nothing.
+     - high
+     - The README names the covered cells, and the Tcl prints how many of
+       the design's instances it derated.
+     - README, section 5; the printed count is required to equal the
+       design's covered instances in ``sta_beside_the_kit_library``,
+       ``sta_beside_a_project_library_lacking_a_cell`` and
+       ``sta_carries_the_ratio_into_both_fresh_corners``
+       (``tests/derate.rs``).
+   * - 13
+     - A library-cell derate applies in every corner of a session.
+     - medium
+     - The Tcl is for sessions whose corners are all fresh, never beside the
+       aged Liberty; its header and the README say so.
+     - ``sta_carries_the_ratio_into_both_fresh_corners``: the same ratio in
+       both fresh corners of one session.
+   * - 14
+     - A derate sourced before ``link_design`` is dropped without a message.
+     - medium
+     - The Tcl is sourced after linking and stops with an error before it.
+     - Every session test requires each instance delay to equal the fresh
+       delay times its derate; ``sta_refuses_the_tcl_before_link_design``
+       requires the error and a failing exit.
+   * - 15
+     - The Tcl warns beside a library that lacks a cell.
+     - medium
+     - Each line is guarded by ``get_lib_cells -quiet``.
+     - ``sta_beside_a_project_library_lacking_a_cell`` and
+       ``sta_beside_the_kit_library``: no line of OpenSTA's output holds a
+       warning or an error. The kit's library and a project library are run
+       in separate sessions, because OpenSTA warns when both are read into
+       one (Warning 1111, a timing group of the kit's cell that the
+       project's lacks, such as the setup and hold left out of every
+       sequential cell); the Tcl itself adds no warning.
+   * - 16
+     - An early derate above 1 makes hold slack easier.
+     - medium
+     - The early derate is the least ratio or 1, whichever is smaller.
+     - ``early_is_the_least_ratio_or_one`` and every session test, which
+       requires each written ``-early`` to be at most 1.
 
 2 Second review of the plan
 ===========================

@@ -610,3 +610,56 @@ fn point_without_trials_fails_with_its_reason() {
     let valued = text.replace("c_status = 5", "c_status = 0").replace("c_low = 0", "c_low = 1.2E-10").replace("c_high = 0", "c_high = 1.2024E-10");
     assert!(constraint_values(&parse_log(&valued, &names).unwrap(), 1).unwrap_err().to_string().contains("was not tried"));
 }
+
+// ---------------------------------------------------------------------------
+// Wider pulses
+// ---------------------------------------------------------------------------
+
+// A minimum pulse width holds only if every wider pulse passes too, which
+// the search assumes and does not try. Each pulse-width table's written
+// value at its largest transition at tt_1p20V_125C is run again with pulses
+// 0 to 8 ps wider; a table where one fails must stand on the pending list
+// with its figures.
+#[test]
+fn written_pulse_widths_hold_for_wider_pulses() {
+    use btikit::kit::{Kit, corner};
+    let corner_name = "tt_1p20V_125C";
+    let library = std::fs::read_to_string(format!("liberty/{corner_name}.lib")).unwrap();
+    let pending = std::fs::read_to_string("signoff/pending").unwrap();
+    let kit = Kit::from_env().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let runner = btikit::runner::Runner::new(&kit, folder.path().join("runs"), btikit::runner::default_workers().min(4));
+    let wider = [0.0, 0.5e-12, 1e-12, 2e-12, 4e-12, 8e-12];
+    let mut jobs = Vec::new();
+    let mut labels = Vec::new();
+    for (cell, pin, side, rises) in [
+        ("sg13g2_dfrbp_1", "CLK", vec![("D", 1), ("RESET_B", 1)], true),
+        ("sg13g2_dfrbp_1", "RESET_B", vec![("CLK", 0), ("D", 0)], false),
+        ("sg13g2_dlhq_1", "GATE", vec![("D", 1)], true),
+        ("sg13g2_dllrq_1", "GATE_N", vec![("D", 1), ("RESET_B", 1)], false),
+        ("sg13g2_dllrq_1", "RESET_B", vec![("D", 0), ("GATE_N", 1)], false),
+    ] {
+        let description = kit_cell(cell);
+        let netlist = folder.path().join(format!("{cell}.sp"));
+        std::fs::write(&netlist, btikit::cells::netlist_text(&kit, &corner(corner_name).unwrap(), cell, None).unwrap()).unwrap();
+        let bench = btikit::char::deck::Bench::new(&kit, &corner(corner_name).unwrap(), &netlist, &description).unwrap();
+        let stimulus = constraint_stimulus(&description, find(&description, "min_pulse_width", pin), &state(&side), rises).unwrap().unwrap();
+        let table = common::liberty_table(&library, cell, pin, pin, "min_pulse_width", if rises { "rise_constraint" } else { "fall_constraint" }).unwrap();
+        let (transition, written) = (*table.index_1.last().unwrap(), table.values.last().unwrap()[0]);
+        let at = ConstraintPoint { constrained: transition, related: 0.0, seed: None };
+        let offsets = wider.iter().map(|extra| written + extra).collect();
+        jobs.push(bench.constraint_job(&format!("wider_{}", jobs.len()), &stimulus, &rig(cell, 1).thresholds, &[at], &Mode::Offsets { offsets, dump: None }).unwrap());
+        labels.push((cell, format!("{pin} min_pulse_width at {corner_name}"), transition, written, side));
+    }
+    let mut misses = Vec::new();
+    for (results, (cell, name, transition, written, side)) in runner.run_all(&jobs).unwrap().iter().zip(labels) {
+        let flags = offset_values(results).unwrap();
+        assert_eq!(flags.value, Ok(0.0), "{cell} {name}: the output did not start from its known level");
+        let failing: Vec<String> = flags.trials.iter().filter(|(_, pass)| !pass).map(|(offset, _)| format!("{:.3} ps", offset * 1e12)).collect();
+        println!("{cell} {name} {side:?} at {:.1} ps: written {:.3} ps, failing widths {failing:?}", transition * 1e12, written * 1e12);
+        if !failing.is_empty() && !pending.lines().any(|line| line.starts_with(&format!("btikit:constraints:non_monotonic/{cell} ")) && line.contains(&name)) {
+            misses.push(format!("{cell} {name} at {:.1} ps: written {:.3} ps, yet {} fail", transition * 1e12, written * 1e12, failing.join(", ")));
+        }
+    }
+    assert!(misses.is_empty(), "{misses:?}");
+}

@@ -6,7 +6,7 @@ mod common;
 
 use common::group_at;
 use btikit::derate::{
-    ConstraintRow, Derates, RATIO_FLOOR_PS, TablePoint, derate_command, derate_tables, early_derate, report_text,
+    ConstraintRow, Derates, RATIO_FLOOR_PS, TablePoint, derate_command, derate_tables, early_derate, library_path, report_text, tcl_path,
     tcl_text, write_derates,
 };
 use btikit::kit::Kit;
@@ -702,4 +702,26 @@ fn sta_refuses_the_tcl_before_link_design() {
     assert!(!succeeded, "sta exited with success after the refusal: {output}");
     assert!(output.contains("must be sourced after link_design"), "{output}");
     assert!(!output.contains("btikit derate: "), "{output}");
+}
+
+// ---------------------------------------------------------------------------
+// Committed derates
+// ---------------------------------------------------------------------------
+
+// The committed Tcl is what the committed libraries give, and OpenSTA
+// sources it beside the fresh project library with no warning, derating each
+// covered instance by its written ratio.
+#[test]
+fn committed_tcl_matches_the_libraries_and_runs_in_sta() {
+    let aged = "tt_1p20V_125C_bti10y";
+    let derates = derate_tables(&library_path("tt_1p20V_125C"), &library_path(aged)).unwrap();
+    let committed = std::fs::read_to_string(tcl_path(aged)).unwrap();
+    assert_eq!(tcl_text(&derates, &format!("btikit derate --corner {aged}")), committed, "the committed Tcl is not what the libraries give");
+
+    let folder = tempfile::tempdir().unwrap();
+    let libraries = format!("read_liberty {}\n", root().join(library_path("tt_1p20V_125C")).display());
+    let output = run_clean_sta(folder.path(), &session_script(&libraries, "derate_core", &["default"], &root().join(tcl_path(aged))));
+    let cells: Vec<String> = derates.cells.iter().map(|cell| cell.cell.clone()).collect();
+    assert_eq!(printed_count(&output), covered_instances(&cells));
+    check_ratios(&output, &derates, &["default"]);
 }

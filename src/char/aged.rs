@@ -81,7 +81,7 @@ pub fn listed_as_left_out(pending: &str, cell: &str, timing_type: &str, corner: 
 // several are first bisected on their own, because the table holds only the
 // greatest. A table that the fresh library lacks must stand on the pending
 // list as left out; it is returned by name.
-pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pending: &str, thresholds: &Thresholds, runner: &Runner) -> Result<(Vec<ConstraintChange>, Vec<String>)> {
+pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pending: &str, thresholds: &Thresholds, runner: &Runner) -> Result<ConstraintChanges> {
     let fresh = aged.fresh()?;
     let names = [fresh.name, aged.name];
     let mut cells = Vec::new();
@@ -119,13 +119,16 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
         bail!("the fresh library holds no constraint table");
     }
 
-    // Seeds: each corner's written value, or each side state's own value
+    // Seeds: each corner's written value, or each side state's own value.
+    // A side state of its own is bisected over the whole table, as the
+    // library run does, so that each point is predicted from its neighbours.
     let point_of = |(constrained, related): (f64, Option<f64>), seed: Option<f64>| ConstraintPoint { constrained, related: related.unwrap_or(0.0), seed };
     let mut seeds: Vec<[Vec<Vec<f64>>; 2]> = Vec::new();
     let mut own_jobs = Vec::new();
     let mut own_keys = Vec::new();
     for (position, ((cell, pin, related_pin, timing_type, table_name), points, sessions)) in tables.iter().enumerate() {
         let mut written = [Vec::new(), Vec::new()];
+        let mut grid = Vec::new();
         for corner_number in 0..2 {
             let table = read_table(libraries[corner_number], cell, pin, related_pin, timing_type, table_name)?
                 .with_context(|| format!("{} holds no {cell} {timing_type} {pin} {table_name}", names[corner_number]))?;
@@ -137,6 +140,8 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
                 };
                 written[corner_number].push(table.values[i][j]);
             }
+            let related_axis: Vec<Option<f64>> = if table.index_2.is_empty() { vec![None] } else { table.index_2.iter().map(|&v| Some(v)).collect() };
+            grid = related_axis.iter().flat_map(|&related| table.index_1.iter().map(move |&constrained| (constrained, related))).collect();
         }
         let mut by_session = [Vec::new(), Vec::new()];
         for (k, &number) in sessions.iter().enumerate() {
@@ -146,20 +151,22 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
                 } else {
                     by_session[corner_number].push(Vec::new());
                     let entry = &sweeps[corner_number].sessions[number];
-                    let unseeded: Vec<ConstraintPoint> = points.iter().map(|&point| point_of(point, None)).collect();
+                    let unseeded: Vec<ConstraintPoint> = grid.iter().map(|&point| point_of(point, None)).collect();
                     let name = format!("{cell}_{pin}_{timing_type}_s{}_{table_name}_{}_own", entry.state, names[corner_number]);
                     own_jobs.push(sweeps[corner_number].benches[entry.cell].constraint_job(&name, &entry.stimulus, thresholds, &unseeded, &Mode::Bisection)?);
-                    own_keys.push((position, k, corner_number));
+                    own_keys.push((position, k, corner_number, grid.clone()));
                 }
             }
         }
         seeds.push(by_session);
     }
     if !own_jobs.is_empty() {
-        for ((job, results), &(position, k, corner_number)) in own_jobs.iter().zip(runner.run_all(&own_jobs)?).zip(&own_keys) {
-            for value in constraint_values(&results, tables[position].1.len()).with_context(|| format!("session {}", job.name))? {
-                let value = value.value.map_err(|reason| anyhow::anyhow!("session {}: {reason}", job.name))?;
-                seeds[position][corner_number][k].push(value);
+        for ((job, results), (position, k, corner_number, grid)) in own_jobs.iter().zip(runner.run_all(&own_jobs)?).zip(&own_keys) {
+            let values = constraint_values(&results, grid.len()).with_context(|| format!("session {}", job.name))?;
+            for point in &tables[*position].1 {
+                let at = grid.iter().position(|known| known == point).context("reported point off the grid")?;
+                let value = values[at].value.clone().map_err(|reason| anyhow::anyhow!("session {}: {reason}", job.name))?;
+                seeds[*position][*corner_number][*k].push(value);
             }
         }
     }
@@ -189,24 +196,39 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
             found[position][corner_number][k].push(value.value);
         }
     }
+    // A point that fails at either corner gives no change, and is returned
+    // with its reason
     let mut changes = Vec::new();
+    let mut failed = Vec::new();
     for (((cell, pin, related_pin, timing_type, table), points, _), [at_fresh, at_aged]) in tables.iter().zip(&found) {
         for (k, &(constrained, related)) in points.iter().enumerate() {
             let label = format!("{cell} {timing_type} {pin} {table} at {:.1} ps{}", constrained * 1e12, related.map_or(String::new(), |r| format!(", {:.1} ps", r * 1e12)));
-            changes.push(ConstraintChange {
-                cell: cell.clone(),
-                pin: pin.clone(),
-                related_pin: related_pin.clone(),
-                timing_type: timing_type.clone(),
-                table,
-                constrained,
-                related,
-                fresh: greatest_of(&at_fresh[k], &format!("{label}, {}", names[0]))?,
-                aged: greatest_of(&at_aged[k], &format!("{label}, {}", names[1]))?,
-            });
+            match (greatest_of(&at_fresh[k], &format!("{label}, {}", names[0])), greatest_of(&at_aged[k], &format!("{label}, {}", names[1]))) {
+                (Ok(fresh), Ok(aged)) => changes.push(ConstraintChange {
+                    cell: cell.clone(),
+                    pin: pin.clone(),
+                    related_pin: related_pin.clone(),
+                    timing_type: timing_type.clone(),
+                    table,
+                    constrained,
+                    related,
+                    fresh,
+                    aged,
+                }),
+                (Err(error), _) | (_, Err(error)) => failed.push(format!("{error:#}")),
+            }
         }
     }
-    Ok((changes, left_out))
+    Ok(ConstraintChanges { changes, left_out, failed })
+}
+
+// The changes found, the tables left out of the fresh library, and the
+// points that failed with their reasons
+#[derive(Clone, Debug, Default)]
+pub struct ConstraintChanges {
+    pub changes: Vec<ConstraintChange>,
+    pub left_out: Vec<String>,
+    pub failed: Vec<String>,
 }
 
 // ---------------------------------------------------------------------------
@@ -228,11 +250,15 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
     let texts = [std::fs::read_to_string(&paths[0]).with_context(|| format!("reading {}", paths[0].display()))?, std::fs::read_to_string(&paths[1]).with_context(|| format!("reading {}", paths[1].display()))?];
     let pending = std::fs::read_to_string(crate::pending::PENDING_FILE).with_context(|| format!("reading {}", crate::pending::PENDING_FILE))?;
 
-    let (changes, left_out) = constraint_changes(kit, aged, [&texts[0], &texts[1]], &pending, &thresholds, &runner)?;
-    for name in &left_out {
+    let found = constraint_changes(kit, aged, [&texts[0], &texts[1]], &pending, &thresholds, &runner)?;
+    for name in &found.left_out {
         println!("derate: {name} is left out of the libraries and listed, so it is not compared");
     }
-    let rows: Vec<crate::derate::ConstraintRow> = changes
+    for reason in &found.failed {
+        println!("derate: no change at {reason}");
+    }
+    let rows: Vec<crate::derate::ConstraintRow> = found
+        .changes
         .iter()
         .map(|change| crate::derate::ConstraintRow {
             cell: change.cell.clone(),
@@ -240,15 +266,40 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
             pin: change.pin.clone(),
             related_pin: change.related_pin.clone(),
             table: change.table.to_string(),
-            point: crate::derate::TablePoint { index_1: change.constrained * 1e9, index_2: change.related.map(|related| related * 1e9) },
+            point: crate::derate::TablePoint { index_1: in_ns(change.constrained), index_2: change.related.map(in_ns) },
             fresh_ps: change.fresh * 1e12,
             aged_ps: change.aged * 1e12,
         })
         .collect();
     let command = format!("btikit derate --corner {}", aged.name);
     let written = crate::derate::derate_command(fresh.name, aged.name, Some(&rows), &command)?;
+
+    // Tables and points without a change, said plainly in the report
+    let report = &written[0];
+    let mut text = std::fs::read_to_string(report).with_context(|| format!("reading {}", report.display()))?;
+    text.push_str("\n## 5 Constraints not compared\n\n");
+    if found.left_out.is_empty() && found.failed.is_empty() {
+        text.push_str("Every constraint table of the fresh library was compared at its reported points.\n");
+    } else {
+        text.push_str("The tables below are left out of the fresh library and stand on the pending list, so they are not compared:\n\n");
+        for name in &found.left_out {
+            text.push_str(&format!("- {name}\n"));
+        }
+        if !found.failed.is_empty() {
+            text.push_str("\nThe points below failed their search at a corner, so they give no change:\n\n");
+            for reason in &found.failed {
+                text.push_str(&format!("- {reason}\n"));
+            }
+        }
+    }
+    std::fs::write(report, text).with_context(|| format!("writing {}", report.display()))?;
     println!("derate: {} constraint points searched again at both corners in {:.1} s", rows.len(), started.elapsed().as_secs_f64());
     Ok(written)
+}
+
+// An index value in the library's ns, to the 0.1 fs that its index holds
+fn in_ns(seconds: f64) -> f64 {
+    (seconds * 1e16).round() / 1e7
 }
 
 // ---------------------------------------------------------------------------

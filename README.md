@@ -28,7 +28,10 @@ shift at 1.2 V and 125 °C, its interpolation and its inversion
 (`doc/ring.rst`), and the inversion of ring logs to a threshold shift over
 time with the fits of the study's power and trap–detrap laws, the exponent's
 95 % interval, the law ranking, and the six synthetic logs of the study's
-figures in `tests/cases/logs/` (`doc/fits.rst`). Everything else of the
+figures in `tests/cases/logs/` (`doc/fits.rst`), the ten-year shifts of
+`btikit age`, the aged corner tt_1p20V_125C_bti10y of all eight cells with the
+same tables as the fresh corners, and its derates: the report of `btikit
+derate` and the OpenSTA Tcl (`doc/aged_library.rst`). Everything else of the
 statement of work stands on `signoff/pending` with its reason.
 
 ## 2 Requirements
@@ -54,7 +57,7 @@ The libraries are written from the committed indices (`models/index.toml` for th
 
     make libraries
 
-which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`). `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
+which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners and then at the aged corner tt_1p20V_125C_bti10y, whose constraint search starts from the fresh values; `make derate` then writes its derates. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`); at the aged corner it holds the three gates and the clock-to-Q arcs of sg13g2_dfrbp_1, because Yosys's ABC step maps onto no library of fewer than three gate kinds. `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
 
     make check
 
@@ -73,6 +76,7 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |
 | `btikit synth`                   | `tests/cases/logs/<case>.csv`, the six synthetic logs from direct ngspice runs (`--generator table` takes Δf from the ring table) |
 | `btikit age`                     | `models/shift_tt_1p20V_125C_bti10y.toml`: the best-ranked fitted laws of the M1X NBTI and PBTI logs at 1.2 V evaluated at ten years, without drift removal |
+| `btikit derate --corner NAME`    | `reports/derate_<corner>.md` and `sta/derate_<corner>.tcl`: delay and slew ratios of the aged corner against its fresh one, its constraints searched again at both corners, and the OpenSTA derates (`make derate`) |
 | `btikit fit LOG [--reference NOSTR_LOG]` | `reports/fit/<log>.md`, `.csv` and `.svg`: the shift over time, the four laws, the interval of n and the best law (`make fits`) |
 | `btikit map --design V --top M LIB...` | nothing under liberty/; maps the design onto each library in `build/map/` and fails if any library is missing, cannot map or leaves a cell unmapped |
 
@@ -86,3 +90,26 @@ OpenSTA and Yosys, simulates the arcs again in ngspice and compares the tables
 with the kit's own. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means every failing item stands on
 `signoff/pending`, and `SIGNOFF FAIL` fails CI.
+
+## 5 Ageing derates in OpenSTA
+
+`sta/derate_tt_1p20V_125C_bti10y.tcl`, written by `btikit derate`, applies the
+ten-year ageing of the aged corner to a design timed with fresh libraries. It
+sets a late and an early `set_timing_derate -cell_delay` for each library cell
+that btikit characterises: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1,
+sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and
+sg13g2_dllrq_1. A design's other cells get no ageing, and the Tcl prints how
+many of the design's instances it derated. It sets no check derate, so
+constraint ageing is carried only by the aged Liberty.
+
+Source it after `link_design`, because linking drops earlier derates without a
+message. OpenSTA applies a library-cell derate in every corner of a session,
+so the Tcl is used only in sessions whose corners are all fresh, and never
+beside the aged Liberty `liberty/tt_1p20V_125C_bti10y.lib` or in a session
+with an aged corner. Each line skips a cell that no loaded library holds, so
+the Tcl can be sourced beside the kit's own libraries.
+
+    read_liberty liberty/tt_1p20V_125C.lib
+    read_verilog design.v
+    link_design top
+    source sta/derate_tt_1p20V_125C_bti10y.tcl

@@ -148,3 +148,17 @@ Both missed, so none of the 32 setup and hold sessions of these cells (24 of sg1
 | typ_1p20V_25C | the same at typ_1p20V_25C, started when the first had ended | sg13g2_dfrbp_1 8, 544, 6.10; sg13g2_dfrbp_2 8, 544, 6.07; sg13g2_sdfbbp_1 14, 1462, 6.09; sg13g2_dlhq_1 2, 34, 8.26; sg13g2_dllrq_1 5, 493, 5.63 | 1885.3 s (37 sessions) | 2285.2 s (506 ngspice runs) |
 
 The constraints of the flip-flops and latches of one fresh corner thus cost about 30 minutes on eight cores, of which the last 10 minutes run the non-sequential setup table of sg13g2_sdfbbp_1 alone (near 19 minutes of one core). The typ_1p20V_25C run shared the machine for its first 25 minutes with the check of the constraint index on the latches' tables at tt_1p20V_125C (`btikit grid --constraints --check --corner tt_1p20V_125C --cells <the latches' recovery, removal and pulse-width tables> -j 4`, 7 sessions, 1256 midpoints, 1525.3 s), so it ran on fewer than eight cores then. The recovery, removal and non-sequential tables of both runs equal those of section 7 value for value; the pulse-width tables moved by up to 0.250 ps at tt_1p20V_125C and 0.323 ps at typ_1p20V_25C (compared with the libraries of 7e5972c), because the deck now keeps both ramps of a pulse shorter than its ramps at their slope (constraint datasheet, section 3).
+
+## 9 Aged corner and derates
+
+The aged corner and its derates were run on eight cores after both fresh corners, as given in the following table.
+
+| Run | Command | Wall time |
+|-----|---------|-----------|
+| end-of-life shift file | `btikit age` | under 1 s |
+| aged library, constraints seeded from tt_1p20V_125C where a table has one side state | `btikit char --corner tt_1p20V_125C_bti10y --constraints <CONSTRAINED> --leave-out <LEFT_OUT> -j 8` | 1935.2 s (506 ngspice runs; constraints 1613.6 s, 37 sessions: sg13g2_dfrbp_1 8, 544, 6.24; sg13g2_dfrbp_2 8, 544, 6.24; sg13g2_sdfbbp_1 14, 1462, 6.00; sg13g2_dlhq_1 2, 34, 8.15; sg13g2_dllrq_1 5, 493, 5.76 sessions, points and transients a point) |
+| aged CI sample: the three gates and the clock arcs of sg13g2_dfrbp_1 | `btikit char --corner tt_1p20V_125C_bti10y --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK --sample-index --out liberty/sample/tt_1p20V_125C_bti10y.lib -j 8` | 62.3 s (104 ngspice runs); a first sample of sg13g2_inv_1 and the clock arcs alone (45.3 s) could not be mapped by Yosys, whose ABC step needs three gate kinds |
+| derate report and Tcl, 98 constraint points searched again at both corners | `btikit derate --corner tt_1p20V_125C_bti10y -j 8` | 705.6 s (an identical run before the report's index format was mended took 811.0 s beside the second simulation below) |
+| second simulation of each shift alone, 28 edges | `cargo test --release --test aged aged_delays_agree_with_each_shift_alone`, four workers beside the derate run | 30.9 s |
+
+Two earlier derate runs stopped: the first when the own bisection of a pulse-width side state, run on the three reported points alone, reached its trial limit (each side state is now bisected over its whole table), and the second when the fresh search of the RESET_B pulse width of sg13g2_dllrq_1 at 2.5074 ns failed (a failed point now gives no change and is listed in the report). The flip-flop and latch constraints of one corner thus cost about 27 to 31 minutes on eight cores, and a whole corner about 32 to 38 minutes.
