@@ -39,10 +39,13 @@ their logs. The shifts are given in the following table.
      - 2.7643 mV
 
 The NBTI law ranks first by 1.94 in AICc, less than the margin of 2 at which
-the ranking counts as distinguished. The free-exponent power law (n = 0.1607)
-would give 1.581 mV, so the written value is the larger of the two. The
-end-of-life value is checked by hand from the file's own law text
-(``end_of_life_shift_by_hand`` and the other tests of ``tests/age.rs``).
+the ranking counts as distinguished, so ``btikit age`` takes the greatest
+ten-year shift of the laws within that margin of the best. The next law, the
+free-exponent power law (n = 0.1607 in the fit report of the log), gives
+1.581 mV, so the written value is that of the n = 1/6 law. The end-of-life
+value is worked out again from the file's own law text, as A exp(n ln t), and
+must equal the written shift to 1e-9 (``end_of_life_shift_by_hand`` in
+``tests/age.rs``).
 
 Each device of a written netlist carries a gate-series source ``V<device>_dvth``
 of the shift of its type, −2.7643 mV on the NMOS and +1.6248 mV on the PMOS,

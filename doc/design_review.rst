@@ -779,3 +779,100 @@ following table.
      - low
      - The message gives both counts.
      - ``clocked_history_loads_the_state_by_a_clock_cycle``
+
+9 Review of the latch, age and derate work
+==========================================
+
+A helper with no part in the change read the latch rows, the gate history,
+the fine search around a seed, the constraint change, ``btikit age``, the
+derate module and their tests and documents, at the commit that held the
+latch tables of tt_1p20V_125C alone. It ran only fast unit tests and no
+ngspice. It found the latch pass rules, the gate history's vectors, the
+narrow-pulse deck, the reference guard and the derate's floor and early
+derate right. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - J1
+     - The documents said that the latch tables were written at both fresh
+       corners while only tt_1p20V_125C held them, and the two-corner
+       OpenSTA test failed on the missing tables.
+     - high
+     - typ_1p20V_25C was written next and committed with its cost row.
+     - ``sta_carries_the_ratio_into_both_fresh_corners``
+   * - J2
+     - The aged corner seeded every side state from the table's greatest
+       value, so a weaker state would widen far and could reach the trial
+       limit.
+     - medium
+     - Only tables with one side state are seeded from the fresh library.
+     - ``aged_search_is_seeded_from_the_fresh_library``
+   * - J3
+     - The constraint change passed over a side state whose search found
+       both ends passing, which could hide a stimulus that no longer
+       switches.
+     - medium
+     - Every side state must give a value. The side states of a table with
+       several are first bisected on their own over the whole table, and
+       each is then searched around its own value.
+     - ``greatest_side_state_is_found_in_either_order``
+   * - J4
+     - A ±2 ps window around the fresh value cannot hold changes of 2 ps to
+       5 ps at the 2.5 ns corners of the tables.
+     - medium
+     - Each corner is searched around its own written value; the changes
+       found reach 8.1 ps (aged library datasheet, section 4).
+     - ``recovery_change_holds_against_aged_transients``
+   * - J5
+     - A table missing from the fresh library was skipped without a word.
+     - medium
+     - It must stand on the pending list as left out, and the report names
+       it.
+     - ``left_out_tables_are_found_on_the_pending_list``; the derate
+       report, section 5
+   * - J6
+     - The constraint datasheet claimed for every cell that no single history
+       can meet the history check, from runs on ``sg13g2_dfrbp_1`` alone.
+     - medium
+     - The claim is confined to ``sg13g2_dfrbp_1``.
+     - constraint datasheet, section 6
+   * - J7
+     - ``btikit age`` took the best-ranked law even where the ranking does
+       not tell it apart, and accepted a shift of zero.
+     - medium
+     - It takes the greatest ten-year shift of the laws within the AICc
+       margin of the best, and refuses a shift that is not positive.
+     - ``undistinguished_ranking_takes_the_greater_shift``,
+       ``shift_below_zero_is_refused``
+   * - J8
+     - The uncommitted aged work depended on files not yet written.
+     - medium
+     - The aged library, sample, report and Tcl were written before the
+       commit that names them, and the derate command pairs both libraries
+       before any simulation.
+     - CI's ``make check``
+   * - J9
+     - The latch recovery figure named no run and its edge loosely.
+     - low
+     - It is measured from the 50 % crossing of GATE_N rising and names the
+       test that printed it.
+     - constraint datasheet, section 2
+   * - J10
+     - The gate history's refusal for a data input moved by two inputs had
+       no case, and ``Mode::resolution`` was never used.
+     - low
+     - The case was added and the method removed. The refusal for steps that
+       do not hold the opposite state still has no case.
+     - ``gate_history_without_a_single_gate_is_refused``
+   * - J11
+     - The test of a Tcl sourced before linking ignored sta's exit status.
+     - low
+     - It requires a failing exit.
+     - ``sta_refuses_the_tcl_before_link_design``

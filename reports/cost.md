@@ -2,32 +2,33 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset` on two cores, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` with CI=true and the lock beside the clone), with nothing else running. At the commit that holds the constraint tables of the three flip-flops less their setup and hold (a68d4b2) it ended with `SIGNOFF OPEN` in 17 min 57 s of wall time, with 291 tests passed, none failed and 6 ignored. The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset` on two cores, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` with CI=true and the lock beside the clone). At the commit that adds the aged corner and its derates (82253f1) it ended with `SIGNOFF PASS` in 28 min 49 s of wall time, with 345 tests passed, none failed and 8 ignored. For its first 11 minutes a local `make signoff` ran on the other six cores, which slowed its fresh samples (266 s and 295 s in the run of a68d4b2 below). The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 1 min 41 s         |
-| build of the tests                                      | cargo's `Finished` line              | 28.1 s             |
-| class bound at CI's two points, both corners (every setup and hold table left out and listed) | `tests/class_bound.rs` result line | 0.01 s |
-| constraint tests: pass-rule cases, brackets, removal halving, step convergence at three points | `tests/constraint.rs` result line | 118.2 s |
-| history check at CI's two points, both corners and both dfrbp cells (tables left out and listed), clocked stimulus | `tests/history.rs` result line | 0.02 s |
-| search tests with a model trial                         | `tests/search.rs` result line        | 0.2 s              |
-| fit tests: 2 mV NBTI run on nor11 and playback of six fitted laws | `tests/fit.rs` result line | 27.6 s             |
-| ring tests: resolution, playback and regeneration of the ring table | `tests/ring.rs` result line | 27.1 s          |
-| sequential tests                                        | `tests/sequential.rs` result line    | 21.6 s             |
-| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 266.1 s |
-| of which the two constraint tables                      | btikit char's constraints line       | 80.4 s             |
-| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 295.3 s    |
-| of which the two constraint tables                      | btikit char's constraints line       | 82.5 s             |
-| sign-off logic, eight cells at two corners              | sign-off's check line                | 49 s               |
-| sign-off arcs, 400 items                                | sign-off's check line                | 87 s               |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos` and `exponent_quarter`, each an incremental rebuild in a copy | sign-off's faults line | 94 s |
-| whole CI                                                | the run's own clock                  | 17 min 57 s        |
+| crate download and release build                        | cargo's `Finished` line              | 2 min 17 s         |
+| build of the tests                                      | cargo's `Finished` line              | 40.2 s             |
+| aged corner tests: audit, each shift alone at 28 edges, the recovery change against aged transients | `tests/aged.rs` result line | 35.0 s |
+| class bound at CI's two points, three corners' libraries (every setup and hold table left out and listed) | `tests/class_bound.rs` result line | 0.11 s |
+| constraint tests: flip-flop and latch pass-rule cases, brackets, removal halving, step convergence, wider pulses | `tests/constraint.rs` result line | 118.1 s |
+| derate tests with OpenSTA                               | `tests/derate.rs` result line        | 0.44 s             |
+| history check at CI's two points, five cells (tables left out and listed), clocked and gate histories | `tests/history.rs` result line | 0.12 s |
+| fit tests                                               | `tests/fit.rs` result line           | 17.2 s             |
+| ring tests                                              | `tests/ring.rs` result line          | 30.6 s             |
+| sequential tests                                        | `tests/sequential.rs` result line    | 21.3 s             |
+| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 391.3 s |
+| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 326.7 s    |
+| CI sample at tt_1p20V_125C_bti10y: three gates and the clock arcs of sg13g2_dfrbp_1 | btikit char's summary line, 104 ngspice runs | 221.4 s |
+| sign-off logic, eight cells at three corners            | sign-off's check line                | 113 s              |
+| sign-off arcs, 615 items                                | sign-off's check line                | 184 s              |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos`, `exponent_quarter` and `aged_unshifted`, each an incremental rebuild in a copy | sign-off's faults line | 189 s |
+| whole CI                                                | the run's own clock                  | 28 min 49 s        |
 
-Earlier runs of the same kind, each under `taskset -c 0,1` while runs of `btikit char` went on the other six cores, are given in the following table.
+Earlier runs of the same kind, under `taskset -c 0,1` and, but for a68d4b2, while runs of `btikit char` went on the other six cores, are given in the following table.
 
 | Commit  | State                                                                                   | Wall time   |
 |---------|-----------------------------------------------------------------------------------------|-------------|
+| a68d4b2 | constraint tables of the three flip-flops less their setup and hold; two corners (samples 266.1 s and 295.3 s, sign-off logic 49 s, arcs 400 items 87 s, three faults 94 s), on an otherwise idle machine | 17 min 57 s |
 | ce5aada | setup and hold of sg13g2_dfrbp_1 left out; sample with its recovery and removal tables (samples 332.9 s and 266.8 s) | 19 min 40 s |
 | 4713075 | constraint tables of sg13g2_dfrbp_1 written by the new search; sample with its setup table of rising D and hold table of falling D on the sample index (samples 299.1 s and 282.0 s, class bound at CI's two points 25.0 s) | 19 min 32 s |
 | 4720be0 | the earlier bisection; setup table of rising D sampled on the full index at typ_1p20V_25C alone (1111.2 s for that table) | 46 min 47 s |
