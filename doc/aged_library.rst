@@ -73,9 +73,9 @@ took 1935.2 s on eight cores, of which 1613.6 s were constraints at 6.24
 (``sg13g2_dfrbp_1``), 6.24 (``sg13g2_dfrbp_2``), 6.00 (``sg13g2_sdfbbp_1``),
 8.15 (``sg13g2_dlhq_1``) and 5.76 (``sg13g2_dllrq_1``) transients a point
 (run cost report, section 9). Starting from the fresh values saved no
-transients against the fresh corners' 5.6 to 8.3, because the ten-year change
-of the entries at 2.5 ns transitions exceeds the 1 ps half width and the
-bracket widens.
+transients against the fresh corners' 5.6 to 8.3. The ten-year change
+exceeds the 1 ps half width at the 2.5 ns corners of the tables (section 4),
+where the bracket must widen; the transients were not counted by point.
 
 4 Derates
 =========
@@ -128,11 +128,12 @@ that run.
      - 1.0143
      - 0.9997
 
-The mean delay ratios lie near 1.004 to 1.007, the range the plan expects.
-The extremes come from slow inputs, where the shift of the device that turns
-off moves the switching point of the input ramp: the gates' ratios reach
-1.05 on one edge and fall below 1 on the other. The report gives the least,
-greatest and mean ratio of every delay and slew table.
+The mean ratio of each delay table lies between 1.0020 and 1.0087, near the
+0.2 % to 0.5 % that the plan expects and above it on some tables.
+The gates' extremes lie far from their means, from 0.9816 to 1.0497. Where
+in the tables they lie was not traced, and their cause was not probed. The
+report gives the least, greatest and mean ratio of every delay and slew
+table.
 
 Constraints cross zero, so they give no ratio and no derate in the Tcl. Each
 constraint table of the fresh library is searched again at both corners at
