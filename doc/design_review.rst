@@ -63,8 +63,9 @@ The findings of the plan review are listed in the following table.
        ``…_at_two_points`` judges every table that is written. The setup and
        hold tables of ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` have since
        been left out after missing the history check (row 22), and those of
-       ``sg13g2_sdfbbp_1`` were not characterised, so the class bound now
-       finds no table to judge; each stands on the pending list. Checked
+       ``sg13g2_sdfbbp_1`` and both latches were not characterised, because
+       their benches miss the same check, so the class bound now finds no
+       table to judge; each stands on the pending list. Checked
        on the latches' written tables at tt_1p20V_125C (``reports/grid.md``,
        check at tt_1p20V_125C): 1254 of 1256 midpoints lie within 1.5 ps,
        and the GATE_N and GATE pulse widths miss at 41.0 ps by 2.970 ps and
@@ -256,8 +257,11 @@ The cases of the second review are listed in the following table.
        stated floor, other entries reported as aged minus fresh in ps.
      - Wrong for ``nor2_1``. A→Y falling with a 2.5074 ns input and 1 fF took
        215 ps at 25 °C and 173 ps at 125 °C (switching point at A = 0.602 V).
-       Latch D→Q was not run. The floor stays a rule of the derates, which
-       are not built yet (``btikit:derate:tables``).
+       Latch D→Q was not run. The floor is kept: ``btikit derate`` takes a
+       ratio only from entries above 10 ps and gives the others as aged
+       minus fresh (``floor_splits_ratios_from_differences`` in
+       ``tests/derate.rs``); in the committed report one entry lies below it
+       (``sg13g2_inv_1`` fall_transition at 18.6 ps and 1 fF, 9.253 ps).
    * - R3
      - ``sg13g2_dllrq_1`` recovery taken against the opening edge (GATE_N
        falling) never checks a release near the closing edge.

@@ -305,6 +305,13 @@ The checks of the fit stage are tests in ``tests/fit.rs``, ``tests/log.rs`` and
      - ``end_of_life_shift_by_hand``, 1578^(1/6) and (3.156e8)^(1/6) worked
        out to 40 digits
      - 1e-9 relative
+   * - shift file of the aged corner
+     - ``end_of_life_shift_by_hand`` in ``tests/age.rs``, A exp(n ln t) at
+       3.156e8 s from the parameters that ``models/shift_tt_1p20V_125C_bti10y.toml``
+       states, and ``shift_file_is_up_to_date``; ``btikit age`` takes the
+       greatest ten-year shift of the laws within the AICc margin of the best
+       (``undistinguished_ranking_takes_the_greater_shift``)
+     - 1e-9 relative; byte for byte
    * - NBTI on ``nor11``
      - ``nbti_shift_of_2_mv_on_nor11_matches_the_table``, a direct run of a
        2 mV ``nbti`` shift through the stress-to-device function against the
