@@ -19,21 +19,10 @@ SAMPLE_tt_1p20V_125C := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1
 # sg13g2_dfrbp_1
 SAMPLE_tt_1p20V_125C_bti10y := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_dfrbp_1:CLK
 
-# Cells whose constraint tables the libraries hold, and the kinds of theirs
-# that are not written because they miss the history check. The ring cells
-# carry delay, slew and capacitance only, and the pending list gives each
-# reason.
-CONSTRAINED := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1
-LEFT_OUT    := sg13g2_dfrbp_1:setup_rising sg13g2_dfrbp_1:hold_rising \
-               sg13g2_dfrbp_2:setup_rising sg13g2_dfrbp_2:hold_rising \
-               sg13g2_sdfbbp_1:setup_rising sg13g2_sdfbbp_1:hold_rising \
-               sg13g2_dlhq_1:setup_falling sg13g2_dlhq_1:hold_falling \
-               sg13g2_dllrq_1:setup_rising sg13g2_dllrq_1:hold_rising
-
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib) liberty/$(AGED).lib
 
-.PHONY: build test netlists sample map signoff pending check libraries derate ring synth fits
+.PHONY: build test netlists sample map signoff pending check flow libraries derate ring synth fits
 
 build:
 	cargo build --release --locked
@@ -64,11 +53,17 @@ pending:
 
 check: test map signoff
 
+# Every stage on the committed example logs, from the threshold references
+# to the derates
+flow: build
+	$(BTIKIT) flow -j $(JOBS)
+
 # Full libraries and the committed sample, written from the committed index.
-# The aged corner comes last, because its constraint search starts from the
-# fresh corner's values; its shift file is written by btikit age.
-libraries: netlists
-	$(foreach corner,$(FRESH) $(AGED),$(BTIKIT) char --corner $(corner) --constraints $(CONSTRAINED) --leave-out $(LEFT_OUT) -j $(JOBS) || exit 1;)
+# The flow's char stage writes the aged corner last, because its constraint
+# search starts from the fresh corner's values; its shift file is written by
+# btikit age.
+libraries: build
+	$(BTIKIT) flow --stages netlist char -j $(JOBS)
 	$(foreach corner,$(FRESH) $(AGED),$(BTIKIT) char --corner $(corner) --cells $(SAMPLE_$(corner)) --sample-index --out liberty/sample/$(corner).lib -j $(JOBS) || exit 1;)
 
 # Derate report and OpenSTA Tcl of the aged corner against its fresh one
@@ -84,7 +79,5 @@ synth: build
 	$(BTIKIT) synth -j $(JOBS)
 
 # Fit report of every committed case, and of the NBTI log less its drift
-CASES := $(wildcard tests/cases/logs/*.csv)
 fits: build
-	for log in $(CASES); do $(BTIKIT) fit $$log || exit 1; done
-	$(BTIKIT) fit tests/cases/logs/nor_nbti_m1x_1p2v.csv --reference tests/cases/logs/nor_nostr_m1x_1p2v.csv
+	$(BTIKIT) flow --stages fit

@@ -2,12 +2,13 @@
 // main.rs    btikit command line
 // ---------------------------------------------------------------------------
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 use btikit::audit::audit_corner;
 use btikit::cells::{CELL_DIR, described_cells, write_netlists};
 use btikit::char::{char_command, grid_check_command, grid_command, grid_constraints_check_command, grid_constraints_command};
 use btikit::fit::age::{AGE_LOGS, age_command, shift_path};
-use btikit::fit::command::{Generator, REPORT_FOLDER, fit_command, synth_command};
+use btikit::fit::command::{Generator, REPORT_FOLDER, fit_command, fit_command_text, synth_command};
+use btikit::flow::{Stage, flow_command};
 use btikit::fit::law::LIFETIME_S;
 use btikit::fit::synth::CASE_FOLDER;
 use btikit::kit::{Kit, corner};
@@ -16,6 +17,7 @@ use btikit::netlist::ShiftFile;
 use btikit::ring::command::{playback_command, resolution_command, table_command};
 use btikit::ring::table::table_path;
 use btikit::ring::{MEASUREMENT, Measurement, RING_CORNER, RINGS, ring};
+use btikit::root::{BUILD_ROOT, find_root, given, working_folder};
 use btikit::runner::default_workers;
 use btikit::vth::{MODEL_DIR, REPORT_PATH, write_references};
 use clap::{Parser, Subcommand, ValueEnum};
@@ -24,6 +26,10 @@ use std::path::{Path, PathBuf};
 #[derive(Parser)]
 #[command(name = "btikit", about = "BTI ageing derates and aged Liberty corners for IHP SG13G2")]
 struct Cli {
+    /// Repository whose models/, decks/ and cells/ are used; the one that holds
+    /// the working folder, else the one btikit was built in, when none is given
+    #[arg(long, global = true)]
+    root: Option<PathBuf>,
     #[command(subcommand)]
     command: Command,
 }
@@ -147,8 +153,9 @@ enum Command {
         /// Ring table; models/ring_<corner>.csv when none is given
         #[arg(long)]
         table: Option<PathBuf>,
-        #[arg(long, default_value = REPORT_FOLDER)]
-        out: PathBuf,
+        /// Report folder; reports/fit under the root when none is given
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Fit stressed ring logs and write the end-of-life shift file of the aged corner
     Age {
@@ -170,8 +177,19 @@ enum Command {
         /// Cases; all six when none is given
         #[arg(long, num_args = 1..)]
         cases: Vec<String>,
-        #[arg(long, default_value = CASE_FOLDER)]
-        out: PathBuf,
+        /// Log folder; the committed cases' folder under the root when none is given
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+    /// Run every stage on the committed example logs: threshold references,
+    /// ring table, fits, shift file, netlists, the three corners and the derates
+    Flow {
+        /// Stages to run, in the flow's order; all when none is given
+        #[arg(long, value_enum, num_args = 1..)]
+        stages: Vec<Stage>,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -192,7 +210,18 @@ enum Command {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
-    match cli.command {
+
+    // Paths given are read from the working folder, and everything else from
+    // the root, which becomes the working folder
+    let working = working_folder()?;
+    let root = find_root(cli.root.as_deref(), &working, Path::new(BUILD_ROOT))?;
+    let command = cli.command.given(&working, &root);
+    std::env::set_current_dir(&root).with_context(|| format!("cannot enter the root {}", root.display()))?;
+    run(command).with_context(|| format!("btikit root {}", root.display()))
+}
+
+fn run(command: Command) -> Result<()> {
+    match command {
         Command::Netlist { corner: name, shift, cells } => {
             let kit = Kit::from_env()?;
             let corner = corner(&name)?;
@@ -263,17 +292,9 @@ fn main() -> Result<()> {
             }
         }
         Command::Fit { log, reference, table, out } => {
-            let mut command = format!("btikit fit {}", log.display());
-            if let Some(reference) = &reference {
-                command += &format!(" --reference {}", reference.display());
-            }
-            if let Some(table) = &table {
-                command += &format!(" --table {}", table.display());
-            }
-            if out != Path::new(REPORT_FOLDER) {
-                command += &format!(" --out {}", out.display());
-            }
+            let command = fit_command_text(&log, reference.as_deref(), table.as_deref());
             let table = table.unwrap_or_else(|| PathBuf::from(table_path(RING_CORNER)));
+            let out = out.unwrap_or_else(|| PathBuf::from(REPORT_FOLDER));
             for path in fit_command(&log, reference.as_deref(), &table, &out, &command)? {
                 println!("{}", path.display());
             }
@@ -309,10 +330,20 @@ fn main() -> Result<()> {
             if !cases.is_empty() {
                 command += &format!(" --cases {}", cases.join(" "));
             }
-            if out != Path::new(CASE_FOLDER) {
+            if let Some(out) = &out {
                 command += &format!(" --out {}", out.display());
             }
+            let out = out.unwrap_or_else(|| PathBuf::from(CASE_FOLDER));
             synth_command(generator, &cases, &out, jobs.unwrap_or_else(default_workers), &command)?;
+        }
+        Command::Flow { stages, jobs } => {
+            let workers = jobs.unwrap_or_else(default_workers);
+            let started = std::time::Instant::now();
+            let times = flow_command(&Kit::from_env()?, &stages, workers)?;
+            for time in &times {
+                println!("{:<8} {:>9.1} s", time.stage.name(), time.seconds);
+            }
+            println!("{:<8} {:>9.1} s with {workers} workers", "flow", started.elapsed().as_secs_f64());
         }
         Command::Map { design, top, libraries } => {
             let mapper = Mapper::new(Path::new(MAP_FOLDER));
@@ -324,4 +355,32 @@ fn main() -> Result<()> {
         }
     }
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Paths given on the command line
+// ---------------------------------------------------------------------------
+
+impl Command {
+    fn given(self, working: &Path, root: &Path) -> Command {
+        let path = |path: PathBuf| given(&path, working, root);
+        let option = |path: Option<PathBuf>| path.map(|path| given(&path, working, root));
+        let paths = |paths: Vec<PathBuf>| paths.into_iter().map(|path| given(&path, working, root)).collect();
+        match self {
+            Command::Netlist { corner, shift, cells } => Command::Netlist { corner, shift: option(shift), cells },
+            Command::Char { corner, cells, out, constraints, leave_out, sample_index, jobs } => {
+                Command::Char { corner, cells, out: option(out), constraints, leave_out, sample_index, jobs }
+            }
+            Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
+                Command::Ring { resolution, playback, rings, skip, periods, step_ps, out: option(out), jobs }
+            }
+            Command::Fit { log, reference, table, out } => {
+                Command::Fit { log: path(log), reference: option(reference), table: option(table), out: option(out) }
+            }
+            Command::Age { logs, table, out } => Command::Age { logs: paths(logs), table: option(table), out: option(out) },
+            Command::Synth { generator, cases, out, jobs } => Command::Synth { generator, cases, out: option(out), jobs },
+            Command::Map { design, top, libraries } => Command::Map { design: path(design), top, libraries: paths(libraries) },
+            other => other,
+        }
+    }
 }

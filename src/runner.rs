@@ -4,7 +4,8 @@
 
 use crate::kit::{KIT_NAME, Kit};
 use anyhow::{Context, Result, anyhow, bail};
-use indicatif::{ProgressBar, ProgressStyle};
+use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
+use std::sync::OnceLock;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -231,7 +232,7 @@ impl Runner {
         let stop = AtomicBool::new(false);
         let done: Mutex<Vec<Option<Results>>> = Mutex::new(vec![None; jobs.len()]);
         let failure: Mutex<Option<anyhow::Error>> = Mutex::new(None);
-        let progress = ProgressBar::new(jobs.len() as u64);
+        let progress = bars().add(ProgressBar::new(jobs.len() as u64));
         progress.set_style(
             ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}").unwrap(),
         );
@@ -283,4 +284,10 @@ impl Runner {
             .map(|results| results.ok_or_else(|| anyhow!("a run was never started")))
             .collect()
     }
+}
+
+// Progress bars of the process, drawn together on a terminal and hidden elsewhere
+pub fn bars() -> &'static MultiProgress {
+    static BARS: OnceLock<MultiProgress> = OnceLock::new();
+    BARS.get_or_init(MultiProgress::new)
 }

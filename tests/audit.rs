@@ -233,7 +233,8 @@ fn audit_command_names_file_and_device() {
     let work = tempfile::tempdir().unwrap();
     let run = || {
         Command::new(env!("CARGO_BIN_EXE_btikit"))
-            .args(["audit", "--corner", AGED])
+            .args(["audit", "--corner", AGED, "--root"])
+            .arg(work.path())
             .current_dir(work.path())
             .output()
             .unwrap()

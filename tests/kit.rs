@@ -44,7 +44,8 @@ fn unknown_corner_fails() {
 fn vth_command_without_kit_fails_and_writes_nothing() {
     let work = tempfile::tempdir().unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_btikit"))
-        .args(["vth", "-j", "1"])
+        .args(["vth", "-j", "1", "--root"])
+        .arg(work.path())
         .env("PDK_ROOT", work.path().join("missing"))
         .current_dir(work.path())
         .output()

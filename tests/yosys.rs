@@ -164,6 +164,8 @@ fn map_command_fails_on_a_missing_library() {
             .arg(case("parity_mux.v"))
             .args(["--top", "parity_mux"])
             .args(libraries)
+            .arg("--root")
+            .arg(folder.path())
             .current_dir(folder.path())
             .env("TMPDIR", "/tmp")
             .output()
@@ -177,7 +179,10 @@ fn map_command_fails_on_a_missing_library() {
     let failed = run(&[&ring, &absent]);
     let stderr = String::from_utf8_lossy(&failed.stderr);
     assert!(!failed.status.success());
-    assert!(stderr.contains(&absent.display().to_string()), "{stderr}");
+
+    // Named relative to the root, which the first line names
+    assert!(stderr.contains("absent.lib"), "{stderr}");
+    assert!(stderr.contains(&folder.path().canonicalize().unwrap().display().to_string()), "{stderr}");
 }
 
 #[test]

@@ -66,6 +66,19 @@ fn with_generator(svg: &str, command: &str) -> String {
     }
 }
 
+// Command line that the report names: the inputs, not the report folder,
+// which changes no figure
+pub fn fit_command_text(log: &Path, reference: Option<&Path>, table: Option<&Path>) -> String {
+    let mut command = format!("btikit fit {}", log.display());
+    if let Some(reference) = reference {
+        command += &format!(" --reference {}", reference.display());
+    }
+    if let Some(table) = table {
+        command += &format!(" --table {}", table.display());
+    }
+    command
+}
+
 // Report, shift table and plot; returns their paths.
 pub fn fit_command(log: &Path, reference: Option<&Path>, table: &Path, out: &Path, command: &str) -> Result<Vec<std::path::PathBuf>> {
     let table_file = TableFile::read(table)?;
