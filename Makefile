@@ -22,7 +22,11 @@ SAMPLE_tt_1p20V_125C_bti10y := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_
 DESIGN  := tests/cases/yosys/parity_mux.v
 MAPPED  := $(foreach corner,$(FRESH),liberty/$(corner).lib liberty/sample/$(corner).lib build/sample/$(corner).lib) liberty/$(AGED).lib
 
-.PHONY: build test netlists sample map signoff pending check flow libraries derate ring synth fits
+# Libraries whose register-to-register paths CI times against ngspice: the
+# sample just written and the committed library of every corner
+TIMED   := $(foreach corner,$(FRESH) $(AGED),build/sample/$(corner).lib) $(foreach corner,$(FRESH) $(AGED),liberty/$(corner).lib)
+
+.PHONY: build test netlists sample map paths signoff pending check flow libraries derate ring synth fits
 
 build:
 	cargo build --release --locked
@@ -42,6 +46,10 @@ sample: netlists
 map: sample
 	$(BTIKIT) map --design $(DESIGN) --top parity_mux $(MAPPED)
 
+# Timed paths of the committed design, 10 % against ngspice
+paths: netlists sample
+	$(BTIKIT) paths $(TIMED) --out build/paths/report.md -j $(JOBS)
+
 # The pending list is printed whatever the verdict.
 signoff: netlists sample
 	status=0; signoff run signoff/bti.toml || status=$$?; \
@@ -51,7 +59,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: test map signoff
+check: test map paths signoff
 
 # Every stage on the committed example logs, from the threshold references
 # to the derates

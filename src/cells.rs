@@ -467,7 +467,7 @@ fn tokens(text: &str) -> Result<Vec<Token>> {
     Ok(out)
 }
 
-fn expression_names(text: &str) -> Result<Vec<String>> {
+pub fn expression_names(text: &str) -> Result<Vec<String>> {
     let names: Vec<String> = tokens(text)?
         .into_iter()
         .filter_map(|token| match token {

@@ -431,14 +431,14 @@ fn number_lists(group: &Group, name: &str) -> Result<Vec<Vec<f64>>> {
     Ok(lists)
 }
 
-fn single_attribute<'a>(group: &'a Group, name: &str) -> Option<&'a Vec<Value>> {
+pub(crate) fn single_attribute<'a>(group: &'a Group, name: &str) -> Option<&'a Vec<Value>> {
     match group.attributes.get(name).map(Vec::as_slice) {
         Some([values]) => Some(values),
         _ => None,
     }
 }
 
-fn text_attribute(group: &Group, name: &str) -> Result<String> {
+pub(crate) fn text_attribute(group: &Group, name: &str) -> Result<String> {
     match single_attribute(group, name).map(Vec::as_slice) {
         Some([value]) => value.as_str().map(str::to_string),
         _ => None,
@@ -446,7 +446,7 @@ fn text_attribute(group: &Group, name: &str) -> Result<String> {
     .with_context(|| format!("{name} is missing, given twice or not a name"))
 }
 
-fn group_name(group: &Group) -> Option<String> {
+pub(crate) fn group_name(group: &Group) -> Option<String> {
     match group.arguments.as_slice() {
         [argument] => argument.as_str().map(str::to_string),
         _ => None,

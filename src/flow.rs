@@ -9,6 +9,7 @@ use crate::fit::age::{AGE_LOGS, AGED_CORNER, age_command, shift_path};
 use crate::fit::command::{REPORT_FOLDER, fit_command, fit_command_text};
 use crate::kit::{CORNERS, Kit, corner};
 use crate::netlist::ShiftFile;
+use crate::paths;
 use crate::ring::RING_CORNER;
 use crate::ring::command::table_command;
 use crate::ring::table::table_path;
@@ -58,9 +59,10 @@ pub enum Stage {
     Netlist,
     Char,
     Derate,
+    Paths,
 }
 
-pub const STAGES: [Stage; 7] = [Stage::Vth, Stage::Ring, Stage::Fit, Stage::Age, Stage::Netlist, Stage::Char, Stage::Derate];
+pub const STAGES: [Stage; 8] = [Stage::Vth, Stage::Ring, Stage::Fit, Stage::Age, Stage::Netlist, Stage::Char, Stage::Derate, Stage::Paths];
 
 impl Stage {
     pub fn name(self) -> &'static str {
@@ -72,6 +74,7 @@ impl Stage {
             Stage::Netlist => "netlist",
             Stage::Char => "char",
             Stage::Derate => "derate",
+            Stage::Paths => "paths",
         }
     }
 }
@@ -97,16 +100,21 @@ pub fn flow_command(kit: &Kit, stages: &[Stage], workers: usize) -> Result<Vec<S
     let mut times = Vec::new();
     for stage in &chosen {
         bar.set_message(stage.name());
-        bar.println(format!("flow: {}", stage.name()));
+        say(&bar, format!("flow: {}", stage.name()));
         let started = Instant::now();
         run_stage(kit, *stage, workers).with_context(|| format!("flow stage {} failed", stage.name()))?;
         let seconds = started.elapsed().as_secs_f64();
-        bar.println(format!("flow: {} took {seconds:.1} s", stage.name()));
+        say(&bar, format!("flow: {} took {seconds:.1} s", stage.name()));
         times.push(StageTime { stage: *stage, seconds });
         bar.inc(1);
     }
     bar.finish_and_clear();
     Ok(times)
+}
+
+// A line above the bar on a terminal, else on standard error
+fn say(bar: &ProgressBar, line: String) {
+    if bar.is_hidden() { eprintln!("{line}") } else { bar.println(line) }
 }
 
 fn run_stage(kit: &Kit, stage: Stage, workers: usize) -> Result<()> {
@@ -143,6 +151,10 @@ fn run_stage(kit: &Kit, stage: Stage, workers: usize) -> Result<()> {
         }
         Stage::Derate => {
             derate_corner_command(kit, &corner(AGED_CORNER)?, workers)?;
+        }
+        Stage::Paths => {
+            let out = Path::new(paths::REPORT_PATH);
+            paths::paths_command(kit, &paths::default_libraries(), Path::new(paths::DESIGN), paths::TOP, out, "btikit paths", workers)?;
         }
     }
     Ok(())

@@ -15,6 +15,7 @@ pub mod liberty;
 pub mod mapping;
 pub mod model;
 pub mod netlist;
+pub mod paths;
 pub mod pending;
 pub mod root;
 pub mod ring;

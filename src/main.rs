@@ -194,6 +194,24 @@ enum Command {
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
+    /// Time the register-to-register paths of a mapped design with OpenSTA and
+    /// in ngspice, and fail when an arrival misses by more than 10 %
+    Paths {
+        /// Liberty files; the written library of every corner when none is given
+        libraries: Vec<PathBuf>,
+        /// Verilog design; the committed path design when none is given
+        #[arg(long)]
+        design: Option<PathBuf>,
+        /// Top module of the design
+        #[arg(long, requires = "design")]
+        top: Option<String>,
+        /// Report path; reports/paths.md when none is given
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Parallel ngspice runs; one a core when none is given
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
     /// Map a design with Yosys onto every library given; any failure fails all
     Map {
         /// Verilog design
@@ -345,6 +363,27 @@ fn run(command: Command) -> Result<()> {
             }
             println!("{:<8} {:>9.1} s with {workers} workers", "flow", started.elapsed().as_secs_f64());
         }
+        Command::Paths { libraries, design, top, out, jobs } => {
+            let mut command = "btikit paths".to_string();
+            for library in &libraries {
+                command += &format!(" {}", library.display());
+            }
+            if let Some(design) = &design {
+                command += &format!(" --design {}", design.display());
+            }
+            if let Some(top) = &top {
+                command += &format!(" --top {top}");
+            }
+            if let Some(out) = &out {
+                command += &format!(" --out {}", out.display());
+            }
+            let libraries = if libraries.is_empty() { btikit::paths::default_libraries() } else { libraries };
+            let design = design.unwrap_or_else(|| PathBuf::from(btikit::paths::DESIGN));
+            let top = top.unwrap_or_else(|| btikit::paths::TOP.to_string());
+            let out = out.unwrap_or_else(|| PathBuf::from(btikit::paths::REPORT_PATH));
+            let workers = jobs.unwrap_or_else(default_workers);
+            btikit::paths::paths_command(&Kit::from_env()?, &libraries, &design, &top, &out, &command, workers)?;
+        }
         Command::Map { design, top, libraries } => {
             let mapper = Mapper::new(Path::new(MAP_FOLDER));
             for mapping in mapper.check_all(&design, &top, &libraries)? {
@@ -380,6 +419,9 @@ impl Command {
             Command::Age { logs, table, out } => Command::Age { logs: paths(logs), table: option(table), out: option(out) },
             Command::Synth { generator, cases, out, jobs } => Command::Synth { generator, cases, out: option(out), jobs },
             Command::Map { design, top, libraries } => Command::Map { design: path(design), top, libraries: paths(libraries) },
+            Command::Paths { libraries, design, top, out, jobs } => {
+                Command::Paths { libraries: paths(libraries), design: option(design), top, out: option(out), jobs }
+            }
             other => other,
         }
     }

@@ -25,6 +25,11 @@ pub const MAP_FOLDER: &str = "build/map";
 pub struct Mapping {
     pub library: PathBuf,
     pub cells: BTreeMap<String, usize>,
+    // Mapped netlist in Verilog and in SPICE, and the library cells' pin
+    // order as Yosys wrote the SPICE instances
+    pub verilog: PathBuf,
+    pub spice: PathBuf,
+    pub pin_order: PathBuf,
 }
 
 impl Mapping {
@@ -86,9 +91,13 @@ impl Mapper {
 
         // Yosys script
         let mapped = work.join("mapped.v");
-        if mapped.exists() {
+        let spice = work.join("mapped.sp");
+        let pin_order = work.join("cells.v");
+        for output in [&mapped, &spice, &pin_order] {
             // A netlist of an earlier run is never read as this run's
-            std::fs::remove_file(&mapped).with_context(|| format!("cannot remove {}", mapped.display()))?;
+            if output.exists() {
+                std::fs::remove_file(output).with_context(|| format!("cannot remove {}", output.display()))?;
+            }
         }
         let mut steps = vec![
             format!("read_verilog {}", quoted_path(&design)?),
@@ -99,8 +108,15 @@ impl Mapper {
         }
         steps.push(format!("abc -script {ABC_SCRIPT} -liberty {library_text}"));
         steps.push("opt_clean".to_string());
+
+        // Cells and nets take public names, so that the SPICE netlist names
+        // every net as the Verilog one does
+        steps.push("rename -enumerate".to_string());
         steps.push(format!("stat -liberty {library_text}"));
         steps.push(format!("write_verilog -noattr -noexpr {}", quoted_path(&mapped)?));
+        steps.push(format!("read_liberty -lib {library_text}"));
+        steps.push(format!("write_verilog -noattr -blackboxes {}", quoted_path(&pin_order)?));
+        steps.push(format!("write_spice -neg 0 -pos vdd -top {top} {}", quoted_path(&spice)?));
         let script = work.join("map.ys");
         std::fs::write(&script, steps.join("\n") + "\n")
             .with_context(|| format!("cannot write {}", script.display()))?;
@@ -117,7 +133,7 @@ impl Mapper {
         check_cells(&cells, &library_cells.names)
             .with_context(|| format!("mapping onto {}", library.display()))?;
 
-        Ok(Mapping { library: library.to_path_buf(), cells })
+        Ok(Mapping { library: library.to_path_buf(), cells, verilog: mapped, spice, pin_order })
     }
 
     fn run_yosys(&self, work: &Path, script: &Path, log: &Path) -> Result<()> {

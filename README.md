@@ -31,8 +31,10 @@ time with the fits of the study's power and trap–detrap laws, the exponent's
 figures in `tests/cases/logs/` (`doc/fits.rst`), the ten-year shifts of
 `btikit age`, the aged corner tt_1p20V_125C_bti10y of all eight cells with the
 same tables as the fresh corners, and its derates: the report of `btikit
-derate` and the OpenSTA Tcl (`doc/aged_library.rst`). Everything else of the
-statement of work stands on `signoff/pending` with its reason.
+derate` and the OpenSTA Tcl (`doc/aged_library.rst`), the timed paths of a
+mapped design against ngspice at every corner (`btikit paths`,
+`doc/paths.rst`), and `btikit flow`, which runs every stage. Everything else
+of the statement of work stands on `signoff/pending` with its reason.
 
 ## 2 Requirements
 
@@ -53,18 +55,23 @@ its own run folder, whatever the machine's default PDK is.
 
 ## 3 Commands
 
-The libraries are written from the committed indices (`models/index.toml` for the gates, `models/index_sequential.toml` for the flip-flops and latches, `models/index_constraint.toml` for the constraint tables) with
+Every stage, from the threshold references to the derates and the timed paths, runs on the committed example logs with
 
-    make libraries
+    make flow
 
-which writes `liberty/<corner>.lib` and the CI sample `liberty/sample/<corner>.lib` at both fresh corners and then at the aged corner tt_1p20V_125C_bti10y, whose constraint search starts from the fresh values; `make derate` then writes its derates. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`); at the aged corner it holds the three gates and the clock-to-Q arcs of sg13g2_dfrbp_1, because Yosys's ABC step maps onto no library of fewer than three gate kinds. `CONSTRAINED` in the Makefile names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The indices themselves are refined by `btikit grid` and `btikit grid --constraints`, and the threshold reference by `btikit vth`. The tests, the CI sample library, its Yosys mapping and sign-off run with
+which builds btikit and calls `btikit flow`. It writes the threshold references, the ring table, the fit reports of every log in `tests/cases/logs/`, the shift file, the cell netlists, the three corners `liberty/<corner>.lib` (typ_1p20V_25C, tt_1p20V_125C, then the aged tt_1p20V_125C_bti10y, whose constraint search starts from the fresh values), the derate report and Tcl, and `reports/paths.md`, each in its committed place, so that `git status` shows what a run changed. `btikit flow --stages char derate` runs some stages only, always in the flow's order. The tests, the CI sample library, its Yosys mapping, the timed paths and sign-off run with
 
     make check
 
-which is what `.ci/run` calls. `make check` writes the sample again into `build/sample/`, maps `tests/cases/yosys/parity_mux.v` with Yosys onto each committed library and each library just written (`make map`), and then runs sign-off, whose rebuilt check compares the written sample with the committed one. The subcommands of `target/release/btikit` are given in the following table, and `--help` lists their options.
+which is what `.ci/run` calls. `make check` writes the sample again into `build/sample/`, maps `tests/cases/yosys/parity_mux.v` with Yosys onto each committed library and each library just written (`make map`), times the paths of `tests/cases/paths/reg_paths.v` with the sample just written and with every committed library (`make paths`, which fails past 10 %), and then runs sign-off, whose rebuilt check compares the written sample with the committed one.
+
+`make libraries` runs the netlist and char stages and writes the CI sample `liberty/sample/<corner>.lib`. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`); at the aged corner it holds the three gates and the clock-to-Q arcs of sg13g2_dfrbp_1, because Yosys's ABC step maps onto no library of fewer than three gate kinds. `CONSTRAINED` in `src/flow.rs` names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The libraries are written from the committed indices (`models/index.toml` for the gates, `models/index_sequential.toml` for the flip-flops and latches, `models/index_constraint.toml` for the constraint tables), which are refined by `btikit grid` and `btikit grid --constraints`.
+
+btikit reads its models, decks and cell descriptions from its repository: the one given by `--root`, else the btikit repository that holds the working folder, else the one it was built in. Paths on the command line are taken from the working folder, so `btikit fit ~/logs/ring.csv --out fits` works from any folder, and a path inside the repository is named in the reports as from its root. The subcommands of `target/release/btikit` are given in the following table, and `--help` lists their options.
 
 | Command                          | Writes                                                        |
 |----------------------------------|---------------------------------------------------------------|
+| `btikit flow`                    | every file of the stages below, in their order (`make flow`); `--stages` runs some of them |
 | `btikit netlist --corner NAME`   | `build/<corner>/<cell>.sp`, shifted where the corner has a shift file |
 | `btikit audit --corner NAME`     | nothing; checks every shift source of those netlists           |
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
@@ -78,6 +85,7 @@ which is what `.ci/run` calls. `make check` writes the sample again into `build/
 | `btikit age`                     | `models/shift_tt_1p20V_125C_bti10y.toml`: the best-ranked fitted laws of the M1X NBTI and PBTI logs at 1.2 V evaluated at ten years, without drift removal |
 | `btikit derate --corner NAME`    | `reports/derate_<corner>.md` and `sta/derate_<corner>.tcl`: delay and slew ratios of the aged corner against its fresh one, its constraints searched again at both corners, and the OpenSTA derates (`make derate`) |
 | `btikit fit LOG [--reference NOSTR_LOG]` | `reports/fit/<log>.md`, `.csv` and `.svg`: the shift over time, the four laws, the interval of n and the best law (`make fits`) |
+| `btikit paths [LIB...]`          | `reports/paths.md`: the register-to-register paths of `tests/cases/paths/reg_paths.v` mapped with each library (every corner's by default), OpenSTA's arrival against ngspice's; fails past 10 % (`--design`, `--top`, `--out`) |
 | `btikit map --design V --top M LIB...` | nothing under liberty/; maps the design onto each library in `build/map/` and fails if any library is missing, cannot map or leaves a cell unmapped |
 
 The figures of the last runs are in `reports/` (threshold reference, index refinement, ring measurement, sign-off figures and run cost), each naming the command that made it. `make check` also runs the ring tests, which measure the resolution of nor11 and inv11 and play the committed ring table back in ngspice, and the fit tests, which run a 2 mV NBTI shift on nor11 and play each committed case's fitted law back at four records that the fit did not see.
