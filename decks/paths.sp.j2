@@ -33,6 +33,7 @@ meas tran launch when v({{ clock }})={{ clock_level }} rise=2
 {%- for point in points %}
 meas tran before{{ loop.index }} find v({{ point.node }}) at={{ settled }}
 meas tran arrival{{ loop.index }} when v({{ point.node }})={{ point.level }} {{ point.edge }}=1 td={{ settled }}
+meas tran last{{ loop.index }} when v({{ point.node }})={{ point.level }} {{ point.edge }}=last td={{ settled }}
 meas tran after{{ loop.index }} find v({{ point.node }}) at={{ stop }}
 {%- endfor %}
 .endc

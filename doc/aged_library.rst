@@ -59,8 +59,9 @@ value and sign on every device.
 =========
 
 The aged library was written by ``btikit char --corner tt_1p20V_125C_bti10y
---constraints <CONSTRAINED> --leave-out <LEFT_OUT> -j 8``, as ``make
-libraries`` writes it after both fresh corners. It holds the same cells,
+--constraints <CONSTRAINED> --leave-out <LEFT_OUT> -j 8`` (the lists of
+``src/flow.rs``), as the char stage of ``btikit flow`` writes it after both
+fresh corners. It holds the same cells,
 arcs and tables as ``liberty/tt_1p20V_125C.lib``: the delay, slew and
 capacitance of all eight cells, and the recovery, removal, non-sequential and
 pulse-width tables of the five sequential cells. Their setup and hold tables

@@ -125,8 +125,9 @@ their benches miss the same check at grid points before any table is
 written (section 6). Each cell stands on the pending list with its measured
 error. ``btikit char`` writes the constraints of the whole cells that
 ``--constraints`` names, less the kinds that ``--leave-out`` names. The
-Makefile's ``CONSTRAINED`` list names the five cells, and its ``LEFT_OUT``
-list their setup and hold kinds.
+``CONSTRAINED`` list of ``src/flow.rs`` names the five cells, and its
+``LEFT_OUT`` list their setup and hold kinds; the char stage of ``btikit
+flow`` passes both.
 
 A table holds the greatest value over its side states. The constrained
 edges of each group are those that the ff or latch group decides: a passing
@@ -567,7 +568,7 @@ out). Its worst differences are given in the following table.
      - 0.750 ps (the same point)
 
 Both miss the limit, so the setup and hold tables of ``sg13g2_dfrbp_1`` are
-left out of both fresh libraries (``LEFT_OUT`` in the Makefile,
+left out of both fresh libraries (``LEFT_OUT`` in ``src/flow.rs``,
 ``btikit char --leave-out``) and stand on the pending list with these errors.
 The setup misses only off the grid, where the interpolation of the table
 adds to the history: at the grid points the setup differs by at most

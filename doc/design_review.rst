@@ -880,3 +880,101 @@ derate right. Its findings are listed in the following table.
      - low
      - It requires a failing exit.
      - ``sta_refuses_the_tcl_before_link_design``
+
+10 Review of the timed paths, the root and the flow
+===================================================
+
+A helper with no part in the change read ``btikit paths`` (its module, deck,
+tests, datasheet and report), the root finding of the command line and
+``btikit flow`` with its Makefile targets, at the commit that first held the
+path report. It ran one OpenSTA session on the written path folder and no
+ngspice. It found the flow's library lists equal to the committed generator
+lines and endpoint names that begin alike told apart. Its findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - K1
+     - OpenSTA timed the clock-to-Q arcs from a step, because an ideal clock
+       takes no input transition, while the deck ramped the clock; every
+       error was about 4 % too early and the report's clock text was false.
+     - high
+     - The script sets ``set_clock_transition``, each path's clock-pin slew
+       must equal it, and the report and datasheet were written again.
+     - ``path_holds_at_a_finer_step_and_differs_on_the_opposite_edge``
+   * - K2
+     - A constrained path would have been read with its capture clock pin
+       and required time as path points.
+     - medium
+     - Reading stops at the first data arrival line.
+     - ``constrained_report_reads_the_data_path_only``
+   * - K3
+     - A damaged line inside the path table was skipped.
+     - medium
+     - Every line between the table's rule and the arrival must be a pin
+       line, times may not fall, and each pin must follow the one before it
+       in the mapped netlist.
+     - ``garbled_or_missing_sta_report_fails``,
+       ``path_with_a_dropped_pin_fails``
+   * - K4
+     - A glitch on a path net would have given an early arrival.
+     - medium
+     - Each net must cross its threshold once in its edge's sense.
+     - ``glitch_rail_miss_or_opposite_edge_fails``
+   * - K5
+     - A register storing its pin as ``(D)`` was refused.
+     - low
+     - The stored pin is the single name of ``next_state``, checked at both
+       levels.
+     - ``stored_pin_is_read_from_next_state``
+   * - K6
+     - A register without its data pin connected panicked.
+     - low
+     - It is an error naming the register.
+     - none
+   * - K7
+     - ``..`` after a link in a given path was folded on the text, not as
+       the kernel follows it.
+     - low
+     - The existing part of a path is resolved through its links.
+     - ``given_paths_follow_links``
+   * - K8
+     - A relative ``PDK_ROOT`` was read from the root after the change of
+       folder, a root reached through a link was named as another folder,
+       and ``--root`` accepts any folder.
+     - low
+     - ``PDK_ROOT`` is made absolute first and given paths are compared
+       canonically. ``--root`` still accepts a folder that is not a btikit
+       repository, because tests give scratch roots; a missing file there
+       fails with the root named.
+     - ``given_paths_follow_links``,
+       ``fit_with_an_empty_root_fails_and_names_the_root``
+   * - K9
+     - Two datasheets still named the Makefile's library lists.
+     - low
+     - They name ``src/flow.rs``.
+     - constraint and aged library datasheets
+   * - K10
+     - No case lay just past the 10 % limit, the command's failure with a
+       written report had no case, and several parser and mapping cases were
+       missing.
+     - low
+     - Cases at 10.000001 % either way, a library 20 % slow run through
+       ``btikit paths``, endpoints that begin alike in both orders, a
+       missing design and a pin order unlike the netlist's were added. A
+       ``--root`` that is not a repository and a relative ``--out`` of
+       ``btikit paths`` have no case.
+     - ``tests/paths.rs``, ``tests/root.rs``
+   * - K11
+     - Style: the report's threshold text, the period's rounding in the
+       datasheet, the first of equal longest paths, the flow's banner.
+     - low
+     - Mended.
+     - none

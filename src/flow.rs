@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// flow.rs    every stage from ring logs to aged corners
+// flow.rs    every stage from ring logs to timed paths
 // ---------------------------------------------------------------------------
 
 use crate::cells::{CELL_DIR, described_cells, write_netlists};
@@ -154,7 +154,7 @@ fn run_stage(kit: &Kit, stage: Stage, workers: usize) -> Result<()> {
         }
         Stage::Paths => {
             let out = Path::new(paths::REPORT_PATH);
-            paths::paths_command(kit, &paths::default_libraries(), Path::new(paths::DESIGN), paths::TOP, out, "btikit paths", workers)?;
+            paths::paths_command(kit, &paths::default_libraries(), Path::new(paths::DESIGN), paths::TOP, None, out, "btikit paths", workers)?;
         }
     }
     Ok(())

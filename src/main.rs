@@ -205,6 +205,9 @@ enum Command {
         /// Top module of the design
         #[arg(long, requires = "design")]
         top: Option<String>,
+        /// Folder of the cells' netlists; build/<corner>/ of each library's corner when none is given
+        #[arg(long)]
+        netlists: Option<PathBuf>,
         /// Report path; reports/paths.md when none is given
         #[arg(long)]
         out: Option<PathBuf>,
@@ -234,6 +237,12 @@ fn main() -> Result<()> {
     let working = working_folder()?;
     let root = find_root(cli.root.as_deref(), &working, Path::new(BUILD_ROOT))?;
     let command = cli.command.given(&working, &root);
+
+    // A relative kit root names a folder below the working folder, not the root
+    if let Some(pdk_root) = std::env::var_os("PDK_ROOT").map(PathBuf::from).filter(|path| path.is_relative()) {
+        // SAFETY: no other thread has started yet
+        unsafe { std::env::set_var("PDK_ROOT", working.join(pdk_root)) };
+    }
     std::env::set_current_dir(&root).with_context(|| format!("cannot enter the root {}", root.display()))?;
     run(command).with_context(|| format!("btikit root {}", root.display()))
 }
@@ -363,7 +372,7 @@ fn run(command: Command) -> Result<()> {
             }
             println!("{:<8} {:>9.1} s with {workers} workers", "flow", started.elapsed().as_secs_f64());
         }
-        Command::Paths { libraries, design, top, out, jobs } => {
+        Command::Paths { libraries, design, top, netlists, out, jobs } => {
             let mut command = "btikit paths".to_string();
             for library in &libraries {
                 command += &format!(" {}", library.display());
@@ -374,6 +383,9 @@ fn run(command: Command) -> Result<()> {
             if let Some(top) = &top {
                 command += &format!(" --top {top}");
             }
+            if let Some(netlists) = &netlists {
+                command += &format!(" --netlists {}", netlists.display());
+            }
             if let Some(out) = &out {
                 command += &format!(" --out {}", out.display());
             }
@@ -382,7 +394,7 @@ fn run(command: Command) -> Result<()> {
             let top = top.unwrap_or_else(|| btikit::paths::TOP.to_string());
             let out = out.unwrap_or_else(|| PathBuf::from(btikit::paths::REPORT_PATH));
             let workers = jobs.unwrap_or_else(default_workers);
-            btikit::paths::paths_command(&Kit::from_env()?, &libraries, &design, &top, &out, &command, workers)?;
+            btikit::paths::paths_command(&Kit::from_env()?, &libraries, &design, &top, netlists.as_deref(), &out, &command, workers)?;
         }
         Command::Map { design, top, libraries } => {
             let mapper = Mapper::new(Path::new(MAP_FOLDER));
@@ -419,8 +431,8 @@ impl Command {
             Command::Age { logs, table, out } => Command::Age { logs: paths(logs), table: option(table), out: option(out) },
             Command::Synth { generator, cases, out, jobs } => Command::Synth { generator, cases, out: option(out), jobs },
             Command::Map { design, top, libraries } => Command::Map { design: path(design), top, libraries: paths(libraries) },
-            Command::Paths { libraries, design, top, out, jobs } => {
-                Command::Paths { libraries: paths(libraries), design: option(design), top, out: option(out), jobs }
+            Command::Paths { libraries, design, top, netlists, out, jobs } => {
+                Command::Paths { libraries: paths(libraries), design: option(design), top, netlists: option(netlists), out: option(out), jobs }
             }
             other => other,
         }

@@ -43,6 +43,10 @@ pub const MAX_STEP: f64 = 5e-12;
 const MIN_PERIOD: f64 = 2e-9;
 const RAIL_SHARE: f64 = 0.1;
 
+// A net crosses its threshold once in its edge's sense after the launch;
+// two crossings of that sense further apart than this are a glitch
+const GLITCH_SPAN: f64 = 1e-15;
+
 // Most registers whose states the sensitisation tries
 const MAX_FREE_REGISTERS: usize = 16;
 
@@ -110,14 +114,22 @@ pub fn read_path_library(path: &Path) -> Result<PathLibrary> {
                 bail!("ff group of {name} does not name two variables");
             };
             let data = text_attribute(ff, "next_state").with_context(|| format!("ff group of {name}"))?;
-            if expression_names(&data)?.len() != 1 || evaluate(&data, &BTreeMap::from([(data.clone(), true)])).ok() != Some(true) {
+            let names = expression_names(&data)?;
+            let stored = match names.as_slice() {
+                [pin] => {
+                    let stores = |level| evaluate(&data, &BTreeMap::from([(pin.clone(), level)])).ok() == Some(level);
+                    stores(true) && stores(false)
+                }
+                _ => false,
+            };
+            if !stored {
                 cell.refused = Some(format!("{name} stores '{data}', and the path bench loads only registers that store one pin as it is"));
             }
             cell.register = Some(Register {
                 state: state.as_str().context("ff state")?.to_string(),
                 inverted: inverted.as_str().context("ff state")?.to_string(),
                 clock: text_attribute(ff, "clocked_on").with_context(|| format!("ff group of {name}"))?,
-                data,
+                data: names.first().cloned().unwrap_or_default(),
             });
         }
         if cell_group.find_groups_by_name("latch").next().is_some() {
@@ -271,6 +283,7 @@ pub struct PathPoint {
     pub pin: String,
     pub edge: Edge,
     pub time_ns: f64,
+    pub slew_ns: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -318,7 +331,7 @@ pub fn sta_script(library: &Path, verilog: &Path, top: &str, endpoints: &[String
     let mut script = format!(
         "read_liberty {}\nread_verilog {}\nlink_design {top}\n\
          create_clock -name {CLOCK} -period {period_ns} [get_ports {CLOCK}]\n\
-         set_input_transition {CLOCK_TRANSITION_NS} [get_ports {CLOCK}]\n\
+         set_clock_transition {CLOCK_TRANSITION_NS} [get_clocks {CLOCK}]\n\
          set inputs [all_inputs -no_clocks]\n\
          set_input_transition {INPUT_TRANSITION_NS} $inputs\n\
          set_input_delay 0 -clock {CLOCK} $inputs\n\
@@ -329,7 +342,7 @@ pub fn sta_script(library: &Path, verilog: &Path, top: &str, endpoints: &[String
     for endpoint in endpoints {
         for edge in [Edge::Rise, Edge::Fall] {
             script += &format!(
-                "puts \"path {endpoint} {word}\"\nreport_checks -path_delay max -unconstrained -{word}_to [get_pins {{{endpoint}}}] -format full -fields {{input_pins}} -digits 6\n",
+                "puts \"path {endpoint} {word}\"\nreport_checks -path_delay max -unconstrained -{word}_to [get_pins {{{endpoint}}}] -format full -fields {{input_pins slew}} -digits 6\n",
                 word = edge.word()
             );
         }
@@ -364,24 +377,40 @@ pub fn parse_sta(output: &str, endpoints: &[String]) -> Result<Vec<TimedPath>> {
     Ok(paths)
 }
 
+// Pin lines run from the table's first rule to the data arrival line, each
+// with its slew, delay, time, edge, pin and cell; what follows the arrival
+// (required time and slack of a constrained path) is not read
 fn parse_path(block: &str, endpoint: &str, edge: Edge) -> Result<TimedPath> {
-    let mut points = Vec::new();
+    let mut lines = block.lines().skip_while(|line| !line.trim_start().starts_with("---"));
+    lines.next().context("no path table")?;
+
+    let mut points: Vec<PathPoint> = Vec::new();
     let mut arrival = None;
-    for line in block.lines() {
+    for line in lines {
         let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() >= 4 && words[words.len() - 3..words.len() - 2].iter().any(|word| *word == "^" || *word == "v") {
-            let [.., time, sense, pin, cell] = words.as_slice() else { unreachable!() };
-            if !(cell.starts_with('(') && cell.ends_with(')')) {
-                bail!("'{}' is not a pin line", line.trim());
-            }
-            let time_ns: f64 = time.parse().with_context(|| format!("'{}': time is not a number", line.trim()))?;
-            let edge = if *sense == "^" { Edge::Rise } else { Edge::Fall };
-            points.push(PathPoint { pin: pin.to_string(), edge, time_ns });
-        } else if line.trim_end().ends_with("data arrival time") {
-            let value = words.first().context("data arrival line without a value")?;
+        if let [value, "data", "arrival", "time"] = words.as_slice() {
             arrival = Some(value.parse::<f64>().with_context(|| format!("data arrival '{value}' is not a number"))?);
+            break;
         }
+        let [slew, _, time, sense, pin, cell] = words.as_slice() else {
+            bail!("'{}' is not a pin line", line.trim());
+        };
+        let edge = match *sense {
+            "^" => Edge::Rise,
+            "v" => Edge::Fall,
+            _ => bail!("'{}' has no edge", line.trim()),
+        };
+        if !(cell.starts_with('(') && cell.ends_with(')')) {
+            bail!("'{}' names no cell", line.trim());
+        }
+        let number = |text: &str| text.parse::<f64>().with_context(|| format!("'{}': '{text}' is not a number", line.trim()));
+        let (time_ns, slew_ns) = (number(time)?, number(slew)?);
+        if points.last().is_some_and(|last| time_ns < last.time_ns) {
+            bail!("'{}' is earlier than the pin before it", line.trim());
+        }
+        points.push(PathPoint { pin: pin.to_string(), edge, time_ns, slew_ns });
     }
+
     let arrival_ns = arrival.context("no data arrival time")?;
     let last = points.last().context("no pin line")?;
     if last.pin != endpoint || last.edge != edge {
@@ -529,6 +558,8 @@ pub fn sensitise(path: &TimedPath, netlist: &Netlist, library: &PathLibrary) -> 
         bail!("{} registers are more than the {MAX_FREE_REGISTERS} whose states the sensitisation tries", others.len());
     }
 
+    check_path_nets(path, netlist, library)?;
+
     // Nets of the path and the gate inputs that must hold
     let mut moving = Vec::new();
     let mut path_pins = BTreeSet::new();
@@ -570,6 +601,26 @@ pub fn sensitise(path: &TimedPath, netlist: &Netlist, library: &PathLibrary) -> 
     bail!("no state of the other registers sensitises {} with its side inputs held", path.label())
 }
 
+// Each input pin of the path sits on the net of the output pin before it,
+// and each output pin on the instance of the input pin before it
+fn check_path_nets(path: &TimedPath, netlist: &Netlist, library: &PathLibrary) -> Result<()> {
+    let mut previous: Option<(&str, &str, bool)> = None;
+    for point in &path.points {
+        let (name, pin) = point.pin.split_once('/').with_context(|| format!("pin {} has no instance", point.pin))?;
+        let instance = netlist.instance(name)?;
+        let output = library_cell(library, &instance.cell)?.functions.contains_key(pin);
+        let net = pin_net(instance, pin)?;
+        if let Some((previous_name, previous_net, previous_output)) = previous {
+            let joined = if output { !previous_output && previous_name == name } else { previous_output && previous_net == net };
+            if !joined {
+                bail!("{} does not follow the pin before it in the mapped netlist", point.pin);
+            }
+        }
+        previous = Some((name, net, output));
+    }
+    Ok(())
+}
+
 // Registers whose data pin is a primary input, sorted; a register loaded
 // through logic may drive no logic, because the bench cannot set its state
 fn loaded_registers(netlist: &Netlist, library: &PathLibrary) -> Result<Vec<String>> {
@@ -589,7 +640,8 @@ fn loaded_registers(netlist: &Netlist, library: &PathLibrary) -> Result<Vec<Stri
         if pin_net(instance, &register.clock)? != CLOCK {
             bail!("register {} is not clocked by {CLOCK}", instance.name);
         }
-        if netlist.inputs.iter().any(|input| input == pin_net(instance, &register.data).unwrap()) {
+        let data = pin_net(instance, &register.data)?;
+        if netlist.inputs.iter().any(|input| input == data) {
             loaded.push(instance.name.clone());
         } else {
             let feeds = cell.functions.keys().filter_map(|pin| instance.pins.get(pin)).any(|net| logic_inputs.contains(net));
@@ -640,6 +692,8 @@ pub struct Comparison {
     pub corner: String,
     // Launching register's output net and capturing register's output net
     pub registers: String,
+    // Output pins of the path with OpenSTA's time and ngspice's arrival, ns
+    pub stages: Vec<(String, f64, f64)>,
     pub library: PathBuf,
     pub path: TimedPath,
     pub spice_ns: f64,
@@ -673,6 +727,13 @@ pub fn map_and_time(design: &Path, top: &str, library_path: &Path, cell_netlists
     let script = sta_script(&std::path::absolute(library_path)?, &std::path::absolute(&mapping.verilog)?, top, &endpoints, MIN_PERIOD * 1e9);
     let paths = parse_sta(&run_sta(&work, &script)?, &endpoints)
         .with_context(|| format!("timing {} with {}", design.display(), library_path.display()))?;
+    // An ideal clock's transition reaches the pins only through set_clock_transition
+    for path in &paths {
+        let slew = path.points[0].slew_ns;
+        if (slew - CLOCK_TRANSITION_NS).abs() > 1e-6 {
+            bail!("OpenSTA gives the clock pin {} a slew of {slew} ns, not the bench's {CLOCK_TRANSITION_NS} ns", path.points[0].pin);
+        }
+    }
     let longest = paths.iter().map(|path| path.arrival_ns * 1e-9).fold(0.0, f64::max);
     let period = (MIN_PERIOD.max(4.0 * longest) / 0.5e-9).ceil() * 0.5e-9;
     Ok(MappedDesign { library, cell_netlists, mapping, netlist, paths, period })
@@ -789,7 +850,7 @@ pub fn path_job(kit: &Kit, design: &MappedDesign, path: &TimedPath, stimulus: &S
 
     let mut results = vec!["launch".to_string()];
     for index in 1..=measured.len() {
-        results.extend([format!("before{index}"), format!("arrival{index}"), format!("after{index}")]);
+        results.extend([format!("before{index}"), format!("arrival{index}"), format!("last{index}"), format!("after{index}")]);
     }
     let names: Vec<&str> = results.iter().map(String::as_str).collect();
     Ok(Job::new(name, deck, &names))
@@ -814,11 +875,11 @@ pub fn measured_nets(design: &MappedDesign, path: &TimedPath) -> Result<Vec<(Str
     Ok(nets)
 }
 
-// ngspice's arrival at the endpoint, ns, after each net of the path is
-// checked to start and end on the rails of its edge
-pub fn spice_arrival(results: &Results, measured: &[(String, Edge)], vdd: f64) -> Result<f64> {
+// ngspice's arrival at each measured net of the path, ns, after each is
+// checked to start and end on the rails of its edge and to cross once
+pub fn spice_arrivals(results: &Results, measured: &[(String, Edge)], vdd: f64) -> Result<Vec<f64>> {
     let launch = results.get("launch")?;
-    let mut arrival = None;
+    let mut arrivals = Vec::new();
     for (index, (node, edge)) in measured.iter().enumerate() {
         let number = index + 1;
         let (before, after) = (results.get(&format!("before{number}"))?, results.get(&format!("after{number}"))?);
@@ -826,10 +887,34 @@ pub fn spice_arrival(results: &Results, measured: &[(String, Edge)], vdd: f64) -
         if low > RAIL_SHARE * vdd || high < (1.0 - RAIL_SHARE) * vdd {
             bail!("net {node} moved from {before:.3} V to {after:.3} V, not as a {} edge from rail to rail", edge.word());
         }
-        arrival = Some(results.get(&format!("arrival{number}"))? - launch);
+        let (first, last) = (results.get(&format!("arrival{number}"))?, results.get(&format!("last{number}"))?);
+        if (last - first).abs() > GLITCH_SPAN {
+            bail!("net {node} crosses its threshold as a {} edge at {first:.4e} s and again at {last:.4e} s", edge.word());
+        }
+        arrivals.push((first - launch) * 1e9);
     }
-    let arrival = arrival.context("no net of the path was measured")?;
-    Ok(arrival * 1e9)
+    if arrivals.is_empty() {
+        bail!("no net of the path was measured");
+    }
+    Ok(arrivals)
+}
+
+// The endpoint's arrival, ns
+pub fn spice_arrival(results: &Results, measured: &[(String, Edge)], vdd: f64) -> Result<f64> {
+    Ok(*spice_arrivals(results, measured, vdd)?.last().unwrap())
+}
+
+// OpenSTA's times at the path's output pins, in the order of measured_nets
+pub fn sta_output_times(design: &MappedDesign, path: &TimedPath) -> Result<Vec<(String, f64)>> {
+    let mut times = Vec::new();
+    for point in path.points.iter().skip(1) {
+        let (name, pin) = point.pin.split_once('/').with_context(|| format!("pin {} has no instance", point.pin))?;
+        let instance = design.netlist.instance(name)?;
+        if library_cell(&design.library, &instance.cell)?.functions.contains_key(pin) {
+            times.push((format!("{} ({})", point.pin, instance.cell), point.time_ns));
+        }
+    }
+    Ok(times)
 }
 
 // ---------------------------------------------------------------------------
@@ -844,7 +929,18 @@ pub fn default_libraries() -> Vec<PathBuf> {
 // Maps the design onto each library, times its register-to-register paths
 // with OpenSTA and simulates each in ngspice; writes the report, then fails
 // if any arrival misses the limit
-pub fn paths_command(kit: &Kit, libraries: &[PathBuf], design: &Path, top: &str, out: &Path, command: &str, workers: usize) -> Result<Vec<Comparison>> {
+// The cells' netlists come from the folder given, else from each library's
+// corner folder.
+pub fn paths_command(
+    kit: &Kit,
+    libraries: &[PathBuf],
+    design: &Path,
+    top: &str,
+    cell_netlists: Option<&Path>,
+    out: &Path,
+    command: &str,
+    workers: usize,
+) -> Result<Vec<Comparison>> {
     let started = Instant::now();
     if libraries.is_empty() {
         bail!("no library to time {} with", design.display());
@@ -858,7 +954,7 @@ pub fn paths_command(kit: &Kit, libraries: &[PathBuf], design: &Path, top: &str,
     for (number, library) in libraries.iter().enumerate() {
         let stem = library.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
         let work = Path::new(PATH_FOLDER).join(format!("{number}_{stem}"));
-        let mapped = map_and_time(design, top, library, None, &work)
+        let mapped = map_and_time(design, top, library, cell_netlists, &work)
             .with_context(|| format!("paths of {} with {}", design.display(), library.display()))?;
         designs.push(mapped);
     }
@@ -883,10 +979,17 @@ pub fn paths_command(kit: &Kit, libraries: &[PathBuf], design: &Path, top: &str,
         let mapped = &designs[number];
         let path = &mapped.paths[index];
         let measured = measured_nets(mapped, path)?;
-        let spice_ns = spice_arrival(results, &measured, mapped.library.corner.vdd).with_context(|| format!("run {}", job.name))?;
+        let arrivals = spice_arrivals(results, &measured, mapped.library.corner.vdd).with_context(|| format!("run {}", job.name))?;
+        let spice_ns = *arrivals.last().unwrap();
+        let stages = sta_output_times(mapped, path)?
+            .into_iter()
+            .zip(&arrivals)
+            .map(|((pin, sta), spice)| (pin, sta, *spice))
+            .collect();
         comparisons.push(Comparison {
             corner: mapped.library.corner.name.to_string(),
             registers: register_nets(mapped, path)?,
+            stages,
             library: mapped.library.path.clone(),
             path: path.clone(),
             spice_ns,
@@ -940,6 +1043,7 @@ fn register_nets(mapped: &MappedDesign, path: &TimedPath) -> Result<String> {
 // ---------------------------------------------------------------------------
 
 pub fn report_text(designs: &[MappedDesign], comparisons: &[Comparison], command: &str, design: &Path) -> String {
+    let threshold = designs.first().map_or(50.0, |mapped| mapped.library.thresholds.input_rise * 100.0);
     let mut text = format!(
         "# Timed paths against ngspice\n\n\
          This report is generated by `{command}`, and every figure in it comes from that run.\n\n\
@@ -948,7 +1052,7 @@ pub fn report_text(designs: &[MappedDesign], comparisons: &[Comparison], command
          Each register-to-register path is the worst that OpenSTA finds to its endpoint and edge. \
          The bench resets the registers, loads a state at the first clock edge and changes only the launching register at the second, \
          in the first state of the other registers that moves every net of the path while the other inputs of its gates hold. \
-         The arrival is taken from the clock's 50 % crossing to the endpoint's, at a maximum step of {} ps, \
+         The arrival is taken from the clock's {threshold} % crossing to the endpoint's, at a maximum step of {} ps, \
          and the error is OpenSTA's arrival less ngspice's, in percent of ngspice's; the limit is {LIMIT_PCT} %.\n\n",
         design.display(),
         MAX_STEP * 1e12
@@ -982,7 +1086,11 @@ pub fn report_text(designs: &[MappedDesign], comparisons: &[Comparison], command
              |---------|-------------|-----------|--------------|--------------|--------------|---------|\n";
     for mapped in designs {
         let own: Vec<Comparison> = comparisons.iter().filter(|comparison| comparison.library == mapped.library.path).cloned().collect();
-        let (Some(worst), Some(longest)) = (worst(&own), own.iter().max_by(|a, b| a.path.arrival_ns.total_cmp(&b.path.arrival_ns))) else {
+        let longest = own.iter().fold(None, |longest: Option<&Comparison>, comparison| match longest {
+            Some(longest) if longest.path.arrival_ns >= comparison.path.arrival_ns => Some(longest),
+            _ => Some(comparison),
+        });
+        let (Some(worst), Some(longest)) = (worst(&own), longest) else {
             continue;
         };
         let verdict = if own.iter().all(|comparison| within_limit(comparison.error_pct)) { "pass" } else { "miss" };
@@ -995,6 +1103,24 @@ pub fn report_text(designs: &[MappedDesign], comparisons: &[Comparison], command
             longest.path.arrival_ns,
             longest.spice_ns
         );
+    }
+
+    text += "\n## 4 Stages of the worst paths\n\nThe worst path of each library is given stage by stage in the following table: the time at each output pin from the clock's crossing, and the stage delay from the pin before.\n\n\
+             | Library | Output pin | OpenSTA time (ns) | ngspice time (ns) | OpenSTA stage (ns) | ngspice stage (ns) | Stage difference (ps) |\n\
+             |---------|------------|-------------------|-------------------|--------------------|--------------------|-----------------------|\n";
+    for mapped in designs {
+        let own: Vec<Comparison> = comparisons.iter().filter(|comparison| comparison.library == mapped.library.path).cloned().collect();
+        let Some(worst) = worst(&own) else { continue };
+        let mut previous = (0.0, 0.0);
+        for (pin, sta, spice) in &worst.stages {
+            let (sta_stage, spice_stage) = (sta - previous.0, spice - previous.1);
+            text += &format!(
+                "| {} | {pin} | {sta:.4} | {spice:.4} | {sta_stage:.4} | {spice_stage:.4} | {:+.1} |\n",
+                mapped.library.path.display(),
+                (sta_stage - spice_stage) * 1e3
+            );
+            previous = (*sta, *spice);
+        }
     }
     text
 }

@@ -52,9 +52,24 @@ pub fn is_repository(folder: &Path) -> bool {
 // Paths given on the command line
 // ---------------------------------------------------------------------------
 
+// The part of the path that exists is resolved as the kernel resolves it,
+// links and all, and the rest is folded on top of it
 pub fn absolute(path: &Path, working: &Path) -> PathBuf {
     let joined = if path.is_absolute() { path.to_path_buf() } else { working.join(path) };
-    lexical(&joined)
+    let components: Vec<Component> = joined.components().collect();
+    let mut existing = 0;
+    let mut prefix = PathBuf::new();
+    for component in &components {
+        prefix.push(component.as_os_str());
+        if !prefix.exists() {
+            break;
+        }
+        existing += 1;
+    }
+    let base: PathBuf = components[..existing].iter().collect();
+    let resolved = base.canonicalize().unwrap_or_else(|_| lexical(&base));
+    let rest: PathBuf = components[existing..].iter().collect();
+    lexical(&resolved.join(rest))
 }
 
 // A path given on the command line, relative to the root when it lies inside
@@ -68,8 +83,8 @@ pub fn given(path: &Path, working: &Path, root: &Path) -> PathBuf {
     }
 }
 
-// Drops "." and folds ".." without reading the file system, so that an output
-// that does not exist yet is placed as the shell would place it
+// Drops "." and folds ".." without reading the file system, for the part of
+// a path that does not exist yet
 fn lexical(path: &Path) -> PathBuf {
     let mut folded = PathBuf::new();
     for component in path.components() {

@@ -23,10 +23,11 @@ fn case(name: &str) -> PathBuf {
 }
 
 fn comparison(label: &str, error_pct: f64) -> Comparison {
-    let point = |pin: &str, time_ns| PathPoint { pin: pin.to_string(), edge: Edge::Rise, time_ns };
+    let point = |pin: &str, time_ns| PathPoint { pin: pin.to_string(), edge: Edge::Rise, time_ns, slew_ns: 0.05 };
     Comparison {
         corner: "tt_1p20V_125C".to_string(),
         registers: "r to q".to_string(),
+        stages: Vec::new(),
         library: PathBuf::from("a.lib"),
         path: TimedPath {
             endpoint: format!("{label}/D"),
@@ -70,6 +71,10 @@ fn error_figure_by_hand() {
     assert!((error - 10.1).abs() < 1e-9, "{error}");
     assert!(!within_limit(error));
 
+    // Just past the limit
+    assert!(!within_limit(error_pct(1.10000001, 1.000).unwrap()));
+    assert!(!within_limit(error_pct(0.89999999, 1.000).unwrap()));
+
     // Early by the same share
     assert!(within_limit(error_pct(0.900, 1.000).unwrap()));
     assert!(!within_limit(error_pct(0.899, 1.000).unwrap()));
@@ -105,15 +110,15 @@ Endpoint: r2/D (internal pin)
 Path Group: unconstrained
 Path Type: max
 
-     Delay       Time   Description
-------------------------------------------------------
-  0.000000   0.000000 ^ r1/CLK (sg13g2_dfrbp_1)
-  0.195230   0.195230 v r1/Q (sg13g2_dfrbp_1)
-  0.000000   0.195230 v g1/A (sg13g2_inv_1)
-  0.035040   0.230270 ^ g1/Y (sg13g2_inv_1)
-  0.000000   0.230270 ^ r2/D (sg13g2_dfrbp_1)
-             0.230270   data arrival time
-------------------------------------------------------
+      Slew      Delay       Time   Description
+-----------------------------------------------------------------
+  0.050000   0.000000   0.000000 ^ r1/CLK (sg13g2_dfrbp_1)
+  0.043140   0.195230   0.195230 v r1/Q (sg13g2_dfrbp_1)
+  0.043140   0.000000   0.195230 v g1/A (sg13g2_inv_1)
+  0.021350   0.035040   0.230270 ^ g1/Y (sg13g2_inv_1)
+  0.021350   0.000000   0.230270 ^ r2/D (sg13g2_dfrbp_1)
+                        0.230270   data arrival time
+-----------------------------------------------------------------
 (Path is unconstrained)
 
 path r2/D fall
@@ -122,15 +127,15 @@ Endpoint: r2/D (internal pin)
 Path Group: unconstrained
 Path Type: max
 
-     Delay       Time   Description
-------------------------------------------------------
-  0.000000   0.000000 ^ r1/CLK (sg13g2_dfrbp_1)
-  0.176980   0.176980 ^ r1/Q (sg13g2_dfrbp_1)
-  0.000000   0.176980 ^ g1/A (sg13g2_inv_1)
-  0.030000   0.206980 v g1/Y (sg13g2_inv_1)
-  0.000000   0.206980 v r2/D (sg13g2_dfrbp_1)
-             0.206980   data arrival time
-------------------------------------------------------
+      Slew      Delay       Time   Description
+-----------------------------------------------------------------
+  0.050000   0.000000   0.000000 ^ r1/CLK (sg13g2_dfrbp_1)
+  0.036270   0.176980   0.176980 ^ r1/Q (sg13g2_dfrbp_1)
+  0.036270   0.000000   0.176980 ^ g1/A (sg13g2_inv_1)
+  0.025560   0.030000   0.206980 v g1/Y (sg13g2_inv_1)
+  0.025560   0.000000   0.206980 v r2/D (sg13g2_dfrbp_1)
+                        0.206980   data arrival time
+-----------------------------------------------------------------
 (Path is unconstrained)
 ";
 
@@ -146,6 +151,39 @@ fn sta_report_is_read() {
     assert_eq!(paths[1].edge, Edge::Fall);
     assert!((paths[1].arrival_ns - 0.206980).abs() < 1e-12);
     assert_eq!(paths[0].launch().unwrap(), "r1");
+    assert!((paths[0].points[0].slew_ns - 0.05).abs() < 1e-12);
+}
+
+// Endpoints whose names begin alike, asked for in either order
+#[test]
+fn endpoints_with_common_prefixes_are_told_apart() {
+    let short = REPORT.replace("r2/D", "_3_/D");
+    let long = REPORT.replace("r2/D", "_35_/D").replace("0.230270", "0.240270").replace("0.206980", "0.216980");
+    let both = format!("{short}{long}");
+    for endpoints in [["_3_/D", "_35_/D"], ["_35_/D", "_3_/D"]] {
+        let endpoints: Vec<String> = endpoints.iter().map(|name| name.to_string()).collect();
+        let paths = parse_sta(&both, &endpoints).unwrap();
+        for path in &paths {
+            let expected = if path.endpoint == "_3_/D" { [0.230270, 0.206980] } else { [0.240270, 0.216980] };
+            let own = if path.edge == Edge::Rise { expected[0] } else { expected[1] };
+            assert!((path.arrival_ns - own).abs() < 1e-12, "{} {}", path.endpoint, path.arrival_ns);
+        }
+    }
+}
+
+// A constrained path reads the same: the capture clock and the slack after
+// the data arrival line are not path points
+#[test]
+fn constrained_report_reads_the_data_path_only() {
+    let constrained = REPORT.replacen(
+        "                        0.230270   data arrival time\n-----------------------------------------------------------------\n(Path is unconstrained)",
+        "                        0.230270   data arrival time\n\n  0.050000  10.000000  10.000000 ^ r2/CLK (sg13g2_dfrbp_1)\n            -0.050000   9.950000   library setup time\n                        9.950000   data required time\n                        9.719730   slack (MET)",
+        1,
+    );
+    assert_ne!(constrained, REPORT);
+    let paths = parse_sta(&constrained, &["r2/D".to_string()]).unwrap();
+    assert_eq!(paths[0].points.len(), 5);
+    assert!((paths[0].arrival_ns - 0.230270).abs() < 1e-12);
 }
 
 #[test]
@@ -161,6 +199,12 @@ fn garbled_or_missing_sta_report_fails() {
     assert!(parse_sta(&REPORT.replacen("0.230270   data arrival time", "", 1), &endpoints).is_err());
     assert!(parse_sta(&REPORT.replacen("0.195230   0.195230", "0.195230   0.19x230", 1), &endpoints).is_err());
     assert!(parse_sta(&REPORT.replacen("0.230270   data arrival time", "0.240270   data arrival time", 1), &endpoints).is_err());
+
+    // A cut pin line, a line without an edge, a time that goes back, no table rule
+    assert!(parse_sta(&REPORT.replacen("  0.043140   0.000000   0.195230 v g1/A (sg13g2_inv_1)", "  0.043140   0.000000   0.195230 v", 1), &endpoints).is_err());
+    assert!(parse_sta(&REPORT.replacen("0.195230 v g1/A", "0.195230 x g1/A", 1), &endpoints).is_err());
+    assert!(parse_sta(&REPORT.replacen("0.035040   0.230270 ^ g1/Y", "0.035040   0.190270 ^ g1/Y", 1), &endpoints).is_err());
+    assert!(parse_sta(&REPORT.replace("-----------------------------------------------------------------\n  0.050000", "  0.050000"), &endpoints).is_err());
 
     // The wrong edge at the endpoint, and a warning anywhere
     assert!(parse_sta(&REPORT.replacen("^ r2/D", "v r2/D", 1), &endpoints).is_err());
@@ -257,7 +301,7 @@ endmodule
 ";
 
 fn nand_path(side: &str) -> TimedPath {
-    let point = |pin: &str, edge, time_ns| PathPoint { pin: pin.to_string(), edge, time_ns };
+    let point = |pin: &str, edge, time_ns| PathPoint { pin: pin.to_string(), edge, time_ns, slew_ns: 0.05 };
     TimedPath {
         endpoint: "rc/D".to_string(),
         edge: Edge::Rise,
@@ -300,6 +344,35 @@ fn path_that_no_state_moves_fails() {
     assert!(sensitise(&nand_path("B"), &netlist, &library).is_err());
 }
 
+// A path with a pin left out does not follow the mapped netlist
+#[test]
+fn path_with_a_dropped_pin_fails() {
+    let library = read_path_library(Path::new(SAMPLE)).unwrap();
+    let netlist = read_mapped(NAND_STAGE).unwrap();
+    let mut path = nand_path("A");
+    path.points.remove(2);
+    let message = sensitise(&path, &netlist, &library).unwrap_err().to_string();
+    assert!(message.contains("does not follow"), "{message}");
+}
+
+// A register that stores its pin through parentheses is loaded; one that
+// stores it inverted is refused when used
+#[test]
+fn stored_pin_is_read_from_next_state() {
+    let text = std::fs::read_to_string(SAMPLE).unwrap();
+    assert!(text.contains("next_state : \"D\" ;"));
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("a.lib");
+    std::fs::write(&path, text.replace("next_state : \"D\" ;", "next_state : \"(D)\" ;")).unwrap();
+    let library = read_path_library(&path).unwrap();
+    let cell = &library.cells["sg13g2_dfrbp_1"];
+    assert!(cell.refused.is_none());
+    assert_eq!(cell.register.as_ref().unwrap().data, "D");
+
+    std::fs::write(&path, text.replace("next_state : \"D\" ;", "next_state : \"!D\" ;")).unwrap();
+    assert!(read_path_library(&path).unwrap().cells["sg13g2_dfrbp_1"].refused.is_some());
+}
+
 // A launching register loaded through logic cannot be set by the bench
 #[test]
 fn register_loaded_through_logic_fails() {
@@ -322,6 +395,40 @@ fn missing_or_garbled_library_fails() {
     let cut = folder.path().join("cut.lib");
     std::fs::write(&cut, &text[..text.len() / 2]).unwrap();
     assert!(read_path_library(&cut).is_err());
+}
+
+// ---------------------------------------------------------------------------
+// Bench results
+// ---------------------------------------------------------------------------
+
+fn bench_log(before: f64, arrival: f64, last: f64, after: f64) -> btikit::runner::Results {
+    let log = format!("launch = 4.0e-09\nbefore1 = {before}\narrival1 = {arrival}\nlast1 = {last}\nafter1 = {after}\n");
+    let names: Vec<String> = ["launch", "before1", "arrival1", "last1", "after1"].iter().map(|name| name.to_string()).collect();
+    btikit::runner::parse_log(&log, &names).unwrap()
+}
+
+#[test]
+fn bench_arrival_is_taken_from_the_clock() {
+    let measured = [("q".to_string(), Edge::Rise)];
+    let arrival = spice_arrival(&bench_log(0.001, 4.25e-9, 4.25e-9, 1.199), &measured, 1.2).unwrap();
+    assert!((arrival - 0.25).abs() < 1e-9, "{arrival}");
+}
+
+// A second crossing of the same sense, a net that does not reach its rail,
+// and a net that moves the other way each fail
+#[test]
+fn glitch_rail_miss_or_opposite_edge_fails() {
+    let rising = [("q".to_string(), Edge::Rise)];
+    assert!(spice_arrival(&bench_log(0.001, 4.25e-9, 4.40e-9, 1.199), &rising, 1.2).is_err());
+    assert!(spice_arrival(&bench_log(0.001, 4.25e-9, 4.25e-9, 1.079), &rising, 1.2).is_err());
+    assert!(spice_arrival(&bench_log(0.121, 4.25e-9, 4.25e-9, 1.199), &rising, 1.2).is_err());
+    assert!(spice_arrival(&bench_log(1.199, 4.25e-9, 4.25e-9, 0.001), &rising, 1.2).is_err());
+
+    // Just inside the rails
+    assert!(spice_arrival(&bench_log(0.119, 4.25e-9, 4.25e-9, 1.081), &rising, 1.2).is_ok());
+    let falling = [("q".to_string(), Edge::Fall)];
+    assert!(spice_arrival(&bench_log(1.199, 4.25e-9, 4.25e-9, 0.001), &falling, 1.2).is_ok());
+    assert!(spice_arrival(&bench_log(0.001, 4.25e-9, 4.25e-9, 1.199), &falling, 1.2).is_err());
 }
 
 // ---------------------------------------------------------------------------
@@ -363,6 +470,99 @@ fn path_holds_at_a_finer_step_and_differs_on_the_opposite_edge() {
 
     // Measured on the own edges, the opposite launch moves no net as timed
     assert!(spice_arrival(&results[2], &measured_nets(&mapped, &path).unwrap(), vdd).is_err());
+
+    // The clock's transition reached the launching pin in OpenSTA
+    assert!(mapped.paths.iter().all(|path| (path.points[0].slew_ns - 0.05).abs() < 1e-9));
+}
+
+// A cell whose Yosys pins differ from its netlist's ports gets no bench
+#[test]
+fn pin_order_that_differs_from_the_netlist_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let (kit, mapped) = mapped_sample(folder.path());
+    let path = mapped.paths[0].clone();
+    let stimulus = sensitise(&path, &mapped.netlist, &mapped.library).unwrap();
+    let order = std::fs::read_to_string(&mapped.mapping.pin_order).unwrap();
+    assert!(order.contains("module sg13g2_inv_1(A, Y);"));
+    std::fs::write(&mapped.mapping.pin_order, order.replace("module sg13g2_inv_1(A, Y);", "module sg13g2_inv_1(AN, Y);")).unwrap();
+    let message = path_job(&kit, &mapped, &path, &stimulus, MAX_STEP, "renamed").unwrap_err().to_string();
+    assert!(message.contains("sg13g2_inv_1"), "{message}");
+}
+
+// Every cell_rise and cell_fall value of a library text multiplied by the factor
+fn slowed(text: &str, factor: f64) -> String {
+    let mut out = String::new();
+    let mut in_delay = false;
+    let mut in_values = false;
+    for line in text.lines() {
+        let trimmed = line.trim_start();
+        if trimmed.starts_with("cell_rise (") || trimmed.starts_with("cell_fall (") {
+            in_delay = true;
+        }
+        if in_delay && trimmed.starts_with("values (") {
+            in_values = true;
+        }
+        if in_values {
+            let (head, rest) = line.split_once('"').unwrap();
+            let (numbers, tail) = rest.split_once('"').unwrap();
+            let scaled: Vec<String> = numbers.split(',').map(|number| format!("{}", number.trim().parse::<f64>().unwrap() * factor)).collect();
+            out += &format!("{head}\"{}\"{tail}\n", scaled.join(", "));
+            if tail.contains(')') {
+                in_values = false;
+                in_delay = false;
+            }
+            continue;
+        }
+        out += line;
+        out.push('\n');
+    }
+    out
+}
+
+// The sample library with every delay table 20 % slow: btikit paths must
+// write its report and then fail, so that the gate can fail at all
+#[test]
+fn library_with_slow_delay_tables_fails_the_command() {
+    let folder = tempfile::tempdir().unwrap();
+    let text = std::fs::read_to_string(SAMPLE).unwrap();
+    let slow_text = slowed(&text, 1.2);
+    assert_ne!(slow_text, text);
+    let slow = folder.path().join("slow.lib");
+    std::fs::write(&slow, &slow_text).unwrap();
+
+    let kit = Kit::from_env().unwrap();
+    let netlists = folder.path().join("netlists");
+    let cells: Vec<String> = CELLS.iter().map(|cell| cell.to_string()).collect();
+    write_netlists(&kit, &corner("tt_1p20V_125C").unwrap(), &cells, None, &netlists).unwrap();
+
+    let output = Command::new(env!("CARGO_BIN_EXE_btikit"))
+        .arg("paths")
+        .arg(&slow)
+        .arg("--netlists")
+        .arg(&netlists)
+        .arg("--out")
+        .arg(folder.path().join("paths.md"))
+        .args(["-j", "4"])
+        .env("PDK", "ihp-sg13g2")
+        .env("TMPDIR", "/tmp")
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    assert!(!output.status.success());
+    assert!(stderr.contains("4 of 4 paths miss the 10 % limit"), "{stderr}");
+    let report = std::fs::read_to_string(folder.path().join("paths.md")).unwrap();
+    assert!(report.contains("| miss |"), "{report}");
+}
+
+#[test]
+fn missing_design_fails_and_names_it() {
+    let folder = tempfile::tempdir().unwrap();
+    let absent = folder.path().join("absent.v");
+    let output = paths_command(folder.path(), &absent, "reg_paths", &[Path::new(SAMPLE)]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains(&absent.display().to_string()), "{stderr}");
 }
 
 // ---------------------------------------------------------------------------

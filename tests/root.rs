@@ -181,3 +181,22 @@ fn given_paths_inside_the_root_are_named_from_it() {
     assert_eq!(given(Path::new("a.csv"), outside, root), Path::new("/scratch/a.csv"));
     assert_eq!(given(Path::new("/repository2/a.csv"), working, root), Path::new("/repository2/a.csv"));
 }
+
+// A link in a given path is followed as the kernel follows it: link/.. is
+// the parent of the link's target
+#[test]
+fn given_paths_follow_links() {
+    let folder = tempfile::tempdir().unwrap();
+    let root = folder.path().canonicalize().unwrap();
+    std::fs::create_dir_all(root.join("real/sub")).unwrap();
+    std::fs::write(root.join("real/x.csv"), "").unwrap();
+    std::os::unix::fs::symlink(root.join("real/sub"), root.join("link")).unwrap();
+    assert_eq!(given(Path::new("link/../x.csv"), &root, &root), Path::new("real/x.csv"));
+
+    // An output below a link that does not exist yet
+    assert_eq!(given(Path::new("link/out/a.md"), &root, &root), Path::new("real/sub/out/a.md"));
+
+    // The root reached through a link is still the root
+    std::os::unix::fs::symlink(&root, root.join("alias")).unwrap();
+    assert_eq!(given(Path::new("alias/real/x.csv"), &root, &root), Path::new("real/x.csv"));
+}

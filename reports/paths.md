@@ -20,18 +20,18 @@ The arrival of each path is given in the following table. The run is the ngspice
 
 | Corner | Path | Registers | Gates | OpenSTA (ns) | ngspice (ns) | Error (%) | Run |
 |--------|------|-----------|-------|--------------|--------------|-----------|-----|
-| typ_1p20V_25C | _37_/CLK to _31_/D rise | held[4] to chain | 4 | 0.3725 | 0.3809 | -2.20 | path_0_typ_1p20V_25C_0 |
-| typ_1p20V_25C | _37_/CLK to _31_/D fall | held[4] to chain | 4 | 0.3473 | 0.3602 | -3.58 | path_0_typ_1p20V_25C_1 |
-| typ_1p20V_25C | _37_/CLK to _35_/D rise | held[4] to vote | 3 | 0.2999 | 0.3035 | -1.17 | path_0_typ_1p20V_25C_2 |
-| typ_1p20V_25C | _37_/CLK to _35_/D fall | held[4] to vote | 3 | 0.3103 | 0.3187 | -2.62 | path_0_typ_1p20V_25C_3 |
-| tt_1p20V_125C | _37_/CLK to _31_/D rise | held[4] to chain | 4 | 0.3801 | 0.3849 | -1.24 | path_1_tt_1p20V_125C_0 |
-| tt_1p20V_125C | _37_/CLK to _31_/D fall | held[4] to chain | 4 | 0.3595 | 0.3690 | -2.58 | path_1_tt_1p20V_125C_1 |
-| tt_1p20V_125C | _37_/CLK to _35_/D rise | held[4] to vote | 3 | 0.3125 | 0.3119 | +0.22 | path_1_tt_1p20V_125C_2 |
-| tt_1p20V_125C | _37_/CLK to _35_/D fall | held[4] to vote | 3 | 0.3162 | 0.3209 | -1.47 | path_1_tt_1p20V_125C_3 |
-| tt_1p20V_125C_bti10y | _37_/CLK to _31_/D rise | held[4] to chain | 4 | 0.3820 | 0.3868 | -1.25 | path_2_tt_1p20V_125C_bti10y_0 |
-| tt_1p20V_125C_bti10y | _37_/CLK to _31_/D fall | held[4] to chain | 4 | 0.3612 | 0.3709 | -2.61 | path_2_tt_1p20V_125C_bti10y_1 |
-| tt_1p20V_125C_bti10y | _37_/CLK to _35_/D rise | held[4] to vote | 3 | 0.3141 | 0.3134 | +0.22 | path_2_tt_1p20V_125C_bti10y_2 |
-| tt_1p20V_125C_bti10y | _37_/CLK to _35_/D fall | held[4] to vote | 3 | 0.3177 | 0.3225 | -1.49 | path_2_tt_1p20V_125C_bti10y_3 |
+| typ_1p20V_25C | _37_/CLK to _31_/D rise | held[4] to chain | 4 | 0.3945 | 0.3809 | +3.56 | path_0_typ_1p20V_25C_0 |
+| typ_1p20V_25C | _37_/CLK to _31_/D fall | held[4] to chain | 4 | 0.3693 | 0.3602 | +2.55 | path_0_typ_1p20V_25C_1 |
+| typ_1p20V_25C | _37_/CLK to _35_/D rise | held[4] to vote | 3 | 0.3220 | 0.3035 | +6.11 | path_0_typ_1p20V_25C_2 |
+| typ_1p20V_25C | _37_/CLK to _35_/D fall | held[4] to vote | 3 | 0.3322 | 0.3187 | +4.26 | path_0_typ_1p20V_25C_3 |
+| tt_1p20V_125C | _37_/CLK to _31_/D rise | held[4] to chain | 4 | 0.3999 | 0.3849 | +3.91 | path_1_tt_1p20V_125C_0 |
+| tt_1p20V_125C | _37_/CLK to _31_/D fall | held[4] to chain | 4 | 0.3795 | 0.3690 | +2.85 | path_1_tt_1p20V_125C_1 |
+| tt_1p20V_125C | _37_/CLK to _35_/D rise | held[4] to vote | 3 | 0.3326 | 0.3119 | +6.65 | path_1_tt_1p20V_125C_2 |
+| tt_1p20V_125C | _37_/CLK to _35_/D fall | held[4] to vote | 3 | 0.3360 | 0.3209 | +4.70 | path_1_tt_1p20V_125C_3 |
+| tt_1p20V_125C_bti10y | _37_/CLK to _31_/D rise | held[4] to chain | 4 | 0.4019 | 0.3868 | +3.90 | path_2_tt_1p20V_125C_bti10y_0 |
+| tt_1p20V_125C_bti10y | _37_/CLK to _31_/D fall | held[4] to chain | 4 | 0.3814 | 0.3709 | +2.83 | path_2_tt_1p20V_125C_bti10y_1 |
+| tt_1p20V_125C_bti10y | _37_/CLK to _35_/D rise | held[4] to vote | 3 | 0.3343 | 0.3134 | +6.65 | path_2_tt_1p20V_125C_bti10y_2 |
+| tt_1p20V_125C_bti10y | _37_/CLK to _35_/D fall | held[4] to vote | 3 | 0.3376 | 0.3225 | +4.69 | path_2_tt_1p20V_125C_bti10y_3 |
 
 ## 3 Worst path of each library
 
@@ -39,6 +39,25 @@ The path of greatest error and the longest path of each library are given in the
 
 | Library | Worst error | Error (%) | Longest path | OpenSTA (ns) | ngspice (ns) | Verdict |
 |---------|-------------|-----------|--------------|--------------|--------------|---------|
-| liberty/typ_1p20V_25C.lib | _37_/CLK to _31_/D fall | -3.58 | _37_/CLK to _31_/D rise | 0.3725 | 0.3809 | pass |
-| liberty/tt_1p20V_125C.lib | _37_/CLK to _31_/D fall | -2.58 | _37_/CLK to _31_/D rise | 0.3801 | 0.3849 | pass |
-| liberty/tt_1p20V_125C_bti10y.lib | _37_/CLK to _31_/D fall | -2.61 | _37_/CLK to _31_/D rise | 0.3820 | 0.3868 | pass |
+| liberty/typ_1p20V_25C.lib | _37_/CLK to _35_/D rise | +6.11 | _37_/CLK to _31_/D rise | 0.3945 | 0.3809 | pass |
+| liberty/tt_1p20V_125C.lib | _37_/CLK to _35_/D rise | +6.65 | _37_/CLK to _31_/D rise | 0.3999 | 0.3849 | pass |
+| liberty/tt_1p20V_125C_bti10y.lib | _37_/CLK to _35_/D rise | +6.65 | _37_/CLK to _31_/D rise | 0.4019 | 0.3868 | pass |
+
+## 4 Stages of the worst paths
+
+The worst path of each library is given stage by stage in the following table: the time at each output pin from the clock's crossing, and the stage delay from the pin before.
+
+| Library | Output pin | OpenSTA time (ns) | ngspice time (ns) | OpenSTA stage (ns) | ngspice stage (ns) | Stage difference (ps) |
+|---------|------------|-------------------|-------------------|--------------------|--------------------|-----------------------|
+| liberty/typ_1p20V_25C.lib | _37_/Q (sg13g2_dfrbp_1) | 0.1922 | 0.1865 | 0.1922 | 0.1865 | +5.7 |
+| liberty/typ_1p20V_25C.lib | _19_/Y (sg13g2_inv_1) | 0.2255 | 0.2176 | 0.0333 | 0.0311 | +2.2 |
+| liberty/typ_1p20V_25C.lib | _21_/Y (sg13g2_nand2_1) | 0.2842 | 0.2677 | 0.0586 | 0.0501 | +8.6 |
+| liberty/typ_1p20V_25C.lib | _23_/Y (sg13g2_nand2_1) | 0.3220 | 0.3035 | 0.0378 | 0.0358 | +2.0 |
+| liberty/tt_1p20V_125C.lib | _37_/Q (sg13g2_dfrbp_1) | 0.1971 | 0.1909 | 0.1971 | 0.1909 | +6.2 |
+| liberty/tt_1p20V_125C.lib | _19_/Y (sg13g2_inv_1) | 0.2314 | 0.2226 | 0.0343 | 0.0317 | +2.6 |
+| liberty/tt_1p20V_125C.lib | _21_/Y (sg13g2_nand2_1) | 0.2944 | 0.2762 | 0.0630 | 0.0537 | +9.4 |
+| liberty/tt_1p20V_125C.lib | _23_/Y (sg13g2_nand2_1) | 0.3326 | 0.3119 | 0.0382 | 0.0356 | +2.5 |
+| liberty/tt_1p20V_125C_bti10y.lib | _37_/Q (sg13g2_dfrbp_1) | 0.1981 | 0.1918 | 0.1981 | 0.1918 | +6.2 |
+| liberty/tt_1p20V_125C_bti10y.lib | _19_/Y (sg13g2_inv_1) | 0.2325 | 0.2237 | 0.0345 | 0.0318 | +2.6 |
+| liberty/tt_1p20V_125C_bti10y.lib | _21_/Y (sg13g2_nand2_1) | 0.2959 | 0.2776 | 0.0634 | 0.0540 | +9.4 |
+| liberty/tt_1p20V_125C_bti10y.lib | _23_/Y (sg13g2_nand2_1) | 0.3343 | 0.3134 | 0.0384 | 0.0358 | +2.6 |
