@@ -163,3 +163,23 @@ The aged corner and its derates were run on eight cores after both fresh corners
 | second simulation of each shift alone, 28 edges | `cargo test --release --test aged aged_delays_agree_with_each_shift_alone`, four workers beside the derate run | 30.9 s |
 
 Two earlier derate runs stopped: the first when the own bisection of a pulse-width side state, run on the three reported points alone, reached its trial limit (each side state is now bisected over its whole table), and the second when the fresh search of the RESET_B pulse width of sg13g2_dllrq_1 at 2.5074 ns failed (a failed point now gives no change and is listed in the report). The flip-flop and latch constraints of one corner thus cost about 27 to 31 minutes on eight cores, and a whole corner about 32 to 38 minutes.
+
+## 10 Flow and timed paths
+
+`btikit flow -j 8` was run on a fresh clone of 98547fc on the 8-core machine, after `make build`, with `/usr/bin/time`. That commit's flow had no paths stage yet, so the paths stage was run afterwards in the same clone at c516606 (`btikit flow --stages paths -j 8`). Development builds and tests, among them single ngspice runs of the path benches, ran beside the flow on two cores at low priority (nice 10 to 19). The stage times that the flow printed are given in the following table.
+
+| Stage | Writes | Wall time, 8 workers |
+|-------|--------|----------------------|
+| vth | `models/vth_<corner>.toml`, `reports/vth.md` | 0.7 s |
+| ring | `models/ring_tt_1p20V_125C.csv` | 74.7 s |
+| fit | `reports/fit/`, seven logs and the drift pair | under 0.1 s |
+| age | `models/shift_tt_1p20V_125C_bti10y.toml` | under 0.1 s |
+| netlist | `build/<corner>/`, eight cells at three corners | under 0.1 s |
+| char | `liberty/<corner>.lib`, three corners (1974.1 s, 1846.6 s and 1909.7 s; constraints 1665.4 s, 1578.7 s and 1648.2 s) | 5730.3 s |
+| derate | `reports/derate_tt_1p20V_125C_bti10y.md`, `sta/derate_tt_1p20V_125C_bti10y.tcl` | 829.7 s |
+| paths | `reports/paths.md`, twelve path benches | 18.5 s |
+| flow of 98547fc, stages vth to derate | | 6635.4 s (1 h 50 min 35 s) |
+
+With the paths stage the flow thus takes about 6654 s, or 1 h 51 min, on eight cores; the whole flow at one commit was not timed in one run. After both runs `git status` in the clone showed no change: the flow wrote every committed model, report, library, derate file and the path report byte for byte.
+
+`btikit paths -j 2` on the three committed libraries took 38.2 s to 56.3 s on two cores beside the flow (twelve benches of about 6 s of ngspice each, mapping and OpenSTA under 1 s a library).
