@@ -172,7 +172,7 @@ Two earlier derate runs stopped: the first when the own bisection of a pulse-wid
 |-------|--------|----------------------|
 | vth | `models/vth_<corner>.toml`, `reports/vth.md` | 0.7 s |
 | ring | `models/ring_tt_1p20V_125C.csv` | 74.7 s |
-| fit | `reports/fit/`, seven logs and the drift pair | under 0.1 s |
+| fit | `reports/fit/`, six logs and the drift pair | under 0.1 s |
 | age | `models/shift_tt_1p20V_125C_bti10y.toml` | under 0.1 s |
 | netlist | `build/<corner>/`, eight cells at three corners | under 0.1 s |
 | char | `liberty/<corner>.lib`, three corners (1974.1 s, 1846.6 s and 1909.7 s; constraints 1665.4 s, 1578.7 s and 1648.2 s) | 5730.3 s |
