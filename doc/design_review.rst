@@ -968,9 +968,9 @@ in the following table.
      - low
      - Cases at 10.000001 % either way, a library 20 % slow run through
        ``btikit paths``, endpoints that begin alike in both orders, a
-       missing design and a pin order unlike the netlist's were added. A
-       ``--root`` that is not a repository and a relative ``--out`` of
-       ``btikit paths`` have no case.
+       missing design and a pin order unlike the netlist's were added, the
+       slow library named from a scratch folder with a relative ``--out``.
+       A ``--root`` that is not a repository has no case.
      - ``tests/paths.rs``, ``tests/root.rs``
    * - K11
      - Style: the report's threshold text, the period's rounding in the

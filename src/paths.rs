@@ -1006,7 +1006,7 @@ pub fn paths_command(
     for comparison in &comparisons {
         println!(
             "{} {}: OpenSTA {:.4} ns, ngspice {:.4} ns, {:+.2} %",
-            comparison.corner,
+            comparison.library.display(),
             comparison.path.label(),
             comparison.path.arrival_ns,
             comparison.spice_ns,

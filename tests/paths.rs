@@ -535,14 +535,11 @@ fn library_with_slow_delay_tables_fails_the_command() {
     let cells: Vec<String> = CELLS.iter().map(|cell| cell.to_string()).collect();
     write_netlists(&kit, &corner("tt_1p20V_125C").unwrap(), &cells, None, &netlists).unwrap();
 
+    // The library, the netlist folder and the report are named from the
+    // scratch folder, outside the repository
     let output = Command::new(env!("CARGO_BIN_EXE_btikit"))
-        .arg("paths")
-        .arg(&slow)
-        .arg("--netlists")
-        .arg(&netlists)
-        .arg("--out")
-        .arg(folder.path().join("paths.md"))
-        .args(["-j", "4"])
+        .args(["paths", "slow.lib", "--netlists", "netlists", "--out", "paths.md", "-j", "4"])
+        .current_dir(folder.path())
         .env("PDK", "ihp-sg13g2")
         .env("TMPDIR", "/tmp")
         .output()

@@ -2,32 +2,36 @@
 
 ## 1 CI on two cores
 
-`.ci/run` was run on a clean clone of main under `taskset` on two cores, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` with CI=true and the lock beside the clone). At the commit that adds the aged corner and its derates (82253f1) it ended with `SIGNOFF PASS` in 28 min 49 s of wall time, with 345 tests passed, none failed and 8 ignored. For its first 11 minutes a local `make signoff` ran on the other six cores, which slowed its fresh samples (266 s and 295 s in the run of a68d4b2 below). The figures of its steps, as that run printed them, are given in the following table.
+`.ci/run` was run on a clean clone of main under `taskset` on two cores, with an empty HOME and no Cargo cache, so the crate downloads are included (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` with CI=true and the lock beside the clone). At the commit that adds the timed paths and the flow (113c284) it ended with `SIGNOFF PASS` in 31 min 42 s of wall time, with 383 tests passed, none failed and 8 ignored. For all of it `btikit flow -j 6` ran on the other six cores (section 10). The figures of its steps, as that run printed them, are given in the following table.
 
 | Step                                                    | Figure printed by the run            | Wall time, 2 cores |
 |---------------------------------------------------------|--------------------------------------|--------------------|
-| crate download and release build                        | cargo's `Finished` line              | 2 min 17 s         |
-| build of the tests                                      | cargo's `Finished` line              | 40.2 s             |
-| aged corner tests: audit, each shift alone at 28 edges, the recovery change against aged transients | `tests/aged.rs` result line | 35.0 s |
-| class bound at CI's two points, three corners' libraries (every setup and hold table left out and listed) | `tests/class_bound.rs` result line | 0.11 s |
-| constraint tests: flip-flop and latch pass-rule cases, brackets, removal halving, step convergence, wider pulses | `tests/constraint.rs` result line | 118.1 s |
-| derate tests with OpenSTA                               | `tests/derate.rs` result line        | 0.44 s             |
-| history check at CI's two points, five cells (tables left out and listed), clocked and gate histories | `tests/history.rs` result line | 0.12 s |
-| fit tests                                               | `tests/fit.rs` result line           | 17.2 s             |
-| ring tests                                              | `tests/ring.rs` result line          | 30.6 s             |
-| sequential tests                                        | `tests/sequential.rs` result line    | 21.3 s             |
-| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 391.3 s |
-| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 326.7 s    |
-| CI sample at tt_1p20V_125C_bti10y: three gates and the clock arcs of sg13g2_dfrbp_1 | btikit char's summary line, 104 ngspice runs | 221.4 s |
-| sign-off logic, eight cells at three corners            | sign-off's check line                | 113 s              |
-| sign-off arcs, 615 items                                | sign-off's check line                | 184 s              |
-| planted faults `delta_f_over_ft`, `nbti_on_nmos`, `exponent_quarter` and `aged_unshifted`, each an incremental rebuild in a copy | sign-off's faults line | 189 s |
-| whole CI                                                | the run's own clock                  | 28 min 49 s        |
+| crate download and release build                        | cargo's `Finished` line              | 2 min 29 s         |
+| build of the tests                                      | cargo's `Finished` line              | 47.0 s             |
+| aged corner tests: audit, each shift alone at 28 edges, the recovery change against aged transients | `tests/aged.rs` result line | 29.3 s |
+| class bound at CI's two points, three corners' libraries (every setup and hold table left out and listed) | `tests/class_bound.rs` result line | 0.12 s |
+| constraint tests: flip-flop and latch pass-rule cases, brackets, removal halving, step convergence, wider pulses | `tests/constraint.rs` result line | 132.4 s |
+| derate tests with OpenSTA                               | `tests/derate.rs` result line        | 0.57 s             |
+| history check at CI's two points, five cells (tables left out and listed), clocked and gate histories | `tests/history.rs` result line | 0.15 s |
+| fit tests                                               | `tests/fit.rs` result line           | 27.6 s             |
+| ring tests                                              | `tests/ring.rs` result line          | 33.4 s             |
+| sequential tests                                        | `tests/sequential.rs` result line    | 24.3 s             |
+| path tests: the 1 ps second simulation, the opposite edge, a library 20 % slow | `tests/paths.rs` result line | 55.4 s |
+| flow and root tests                                     | `tests/flow.rs` and `tests/root.rs` result lines | 0.33 s |
+| CI sample at typ_1p20V_25C: three gates, the clock arcs of sg13g2_dfrbp_1 and its recovery and removal tables on the sample index | btikit char's summary line, 106 ngspice runs | 339.0 s |
+| CI sample at tt_1p20V_125C, the same                    | btikit char's summary line, 106 ngspice runs | 333.8 s    |
+| CI sample at tt_1p20V_125C_bti10y: three gates and the clock arcs of sg13g2_dfrbp_1 | btikit char's summary line, 104 ngspice runs | 220.3 s |
+| timed paths: the sample just written and the committed library of each corner, 24 benches | btikit paths' summary line | 87.1 s |
+| sign-off logic, eight cells at three corners            | sign-off's check line                | 103 s              |
+| sign-off arcs, 615 items                                | sign-off's check line                | 187 s              |
+| planted faults `delta_f_over_ft`, `nbti_on_nmos`, `exponent_quarter` and `aged_unshifted`, each an incremental rebuild in a copy | sign-off's faults line | 220 s |
+| whole CI                                                | the run's own clock                  | 31 min 42 s        |
 
 Earlier runs of the same kind, under `taskset -c 0,1` and, but for a68d4b2, while runs of `btikit char` went on the other six cores, are given in the following table.
 
 | Commit  | State                                                                                   | Wall time   |
 |---------|-----------------------------------------------------------------------------------------|-------------|
+| 82253f1 | aged corner and derates, before the timed paths (samples 266 s and 295 s slowed by a local `make signoff` beside it for 11 minutes; sign-off arcs 184 s, four faults 189 s); a documents-only commit on top of it, 24e3b59, took 29 min 40 s on an otherwise idle machine | 28 min 49 s |
 | a68d4b2 | constraint tables of the three flip-flops less their setup and hold; two corners (samples 266.1 s and 295.3 s, sign-off logic 49 s, arcs 400 items 87 s, three faults 94 s), on an otherwise idle machine | 17 min 57 s |
 | ce5aada | setup and hold of sg13g2_dfrbp_1 left out; sample with its recovery and removal tables (samples 332.9 s and 266.8 s) | 19 min 40 s |
 | 4713075 | constraint tables of sg13g2_dfrbp_1 written by the new search; sample with its setup table of rising D and hold table of falling D on the sample index (samples 299.1 s and 282.0 s, class bound at CI's two points 25.0 s) | 19 min 32 s |

@@ -1,6 +1,6 @@
 # Sign-off figures
 
-The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` within the two-core CI run of 82253f1 on a clean clone (run cost report, section 1). That run ended `SIGNOFF PASS`. The project's own rows that stand on `signoff/pending` are outside sign-off's checks.
+The figures below are read from `build/signoff/bti/report.json`, written by `signoff run signoff/bti.toml` within the two-core CI run of 82253f1 on a clean clone. That run ended `SIGNOFF PASS`. The CI run of 113c284 (run cost report, section 1), with the same libraries, ended `SIGNOFF PASS` with the same item counts and the same two kit medians in its report (3.0445 % plain, 9.8202 % constraints); its other figures were not read again. The project's own rows that stand on `signoff/pending` are outside sign-off's checks.
 
 ## 1 Checks
 
