@@ -708,6 +708,8 @@ pub struct MappedDesign {
     pub cell_netlists: PathBuf,
     pub mapping: Mapping,
     pub netlist: Netlist,
+    // Pins of each cell in the order of Yosys's SPICE instances
+    pub pin_order: BTreeMap<String, Vec<String>>,
     pub paths: Vec<TimedPath>,
     pub period: f64,
 }
@@ -736,7 +738,8 @@ pub fn map_and_time(design: &Path, top: &str, library_path: &Path, cell_netlists
     }
     let longest = paths.iter().map(|path| path.arrival_ns * 1e-9).fold(0.0, f64::max);
     let period = (MIN_PERIOD.max(4.0 * longest) / 0.5e-9).ceil() * 0.5e-9;
-    Ok(MappedDesign { library, cell_netlists, mapping, netlist, paths, period })
+    let pin_order = read_pin_order(&std::fs::read_to_string(&mapping.pin_order)?).with_context(|| format!("{}", mapping.pin_order.display()))?;
+    Ok(MappedDesign { library, cell_netlists, mapping, netlist, pin_order, paths, period })
 }
 
 // The bench of one path with the launching edge of the stimulus
@@ -749,7 +752,6 @@ pub fn path_job(kit: &Kit, design: &MappedDesign, path: &TimedPath, stimulus: &S
     let number = |value: f64| format!("{value:.6e}");
 
     // Cells with the pins in Yosys's order around the corner's netlists
-    let orders = read_pin_order(&std::fs::read_to_string(&design.mapping.pin_order)?)?;
     let used: BTreeSet<&str> = design.netlist.instances.iter().map(|instance| instance.cell.as_str()).collect();
     let mut netlists = Vec::new();
     let mut wrappers = Vec::new();
@@ -758,7 +760,7 @@ pub fn path_job(kit: &Kit, design: &MappedDesign, path: &TimedPath, stimulus: &S
         let text = std::fs::read_to_string(&netlist_path)
             .with_context(|| format!("no netlist {} (run btikit netlist --corner {})", netlist_path.display(), corner.name))?;
         let ports = subcircuit_ports(&text, cell).with_context(|| format!("{}", netlist_path.display()))?;
-        let order = orders.get(*cell).with_context(|| format!("Yosys wrote no pin order of {cell}"))?;
+        let order = design.pin_order.get(*cell).with_context(|| format!("Yosys wrote no pin order of {cell}"))?;
         let mut connections = Vec::new();
         for port in &ports {
             connections.push(match port.as_str() {
@@ -856,16 +858,25 @@ pub fn path_job(kit: &Kit, design: &MappedDesign, path: &TimedPath, stimulus: &S
     Ok(Job::new(name, deck, &names))
 }
 
-// SPICE nodes driven by the path's output pins, with their edges; the last
-// is the endpoint's net
-pub fn measured_nets(design: &MappedDesign, path: &TimedPath) -> Result<Vec<(String, Edge)>> {
-    let mut nets = Vec::new();
+// The path's output pins after the clock pin, with their instances
+fn output_points<'a>(design: &'a MappedDesign, path: &'a TimedPath) -> Result<Vec<(&'a PathPoint, &'a Instance, &'a str)>> {
+    let mut outputs = Vec::new();
     for point in path.points.iter().skip(1) {
         let (name, pin) = point.pin.split_once('/').with_context(|| format!("pin {} has no instance", point.pin))?;
         let instance = design.netlist.instance(name)?;
         if library_cell(&design.library, &instance.cell)?.functions.contains_key(pin) {
-            nets.push((spice_node(pin_net(instance, pin)?), point.edge));
+            outputs.push((point, instance, pin));
         }
+    }
+    Ok(outputs)
+}
+
+// SPICE nodes driven by the path's output pins, with their edges; the last
+// is the endpoint's net
+pub fn measured_nets(design: &MappedDesign, path: &TimedPath) -> Result<Vec<(String, Edge)>> {
+    let mut nets = Vec::new();
+    for (point, instance, pin) in output_points(design, path)? {
+        nets.push((spice_node(pin_net(instance, pin)?), point.edge));
     }
     let (name, pin) = path.endpoint.split_once('/').context("endpoint without an instance")?;
     let endpoint = spice_node(pin_net(design.netlist.instance(name)?, pin)?);
@@ -906,15 +917,10 @@ pub fn spice_arrival(results: &Results, measured: &[(String, Edge)], vdd: f64) -
 
 // OpenSTA's times at the path's output pins, in the order of measured_nets
 pub fn sta_output_times(design: &MappedDesign, path: &TimedPath) -> Result<Vec<(String, f64)>> {
-    let mut times = Vec::new();
-    for point in path.points.iter().skip(1) {
-        let (name, pin) = point.pin.split_once('/').with_context(|| format!("pin {} has no instance", point.pin))?;
-        let instance = design.netlist.instance(name)?;
-        if library_cell(&design.library, &instance.cell)?.functions.contains_key(pin) {
-            times.push((format!("{} ({})", point.pin, instance.cell), point.time_ns));
-        }
-    }
-    Ok(times)
+    Ok(output_points(design, path)?
+        .into_iter()
+        .map(|(point, instance, _)| (format!("{} ({})", point.pin, instance.cell), point.time_ns))
+        .collect())
 }
 
 // ---------------------------------------------------------------------------

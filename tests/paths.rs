@@ -479,12 +479,11 @@ fn path_holds_at_a_finer_step_and_differs_on_the_opposite_edge() {
 #[test]
 fn pin_order_that_differs_from_the_netlist_fails() {
     let folder = tempfile::tempdir().unwrap();
-    let (kit, mapped) = mapped_sample(folder.path());
+    let (kit, mut mapped) = mapped_sample(folder.path());
     let path = mapped.paths[0].clone();
     let stimulus = sensitise(&path, &mapped.netlist, &mapped.library).unwrap();
-    let order = std::fs::read_to_string(&mapped.mapping.pin_order).unwrap();
-    assert!(order.contains("module sg13g2_inv_1(A, Y);"));
-    std::fs::write(&mapped.mapping.pin_order, order.replace("module sg13g2_inv_1(A, Y);", "module sg13g2_inv_1(AN, Y);")).unwrap();
+    assert_eq!(mapped.pin_order["sg13g2_inv_1"], ["A", "Y"]);
+    mapped.pin_order.insert("sg13g2_inv_1".to_string(), vec!["AN".to_string(), "Y".to_string()]);
     let message = path_job(&kit, &mapped, &path, &stimulus, MAX_STEP, "renamed").unwrap_err().to_string();
     assert!(message.contains("sg13g2_inv_1"), "{message}");
 }
