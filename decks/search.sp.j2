@@ -5,57 +5,7 @@
     (1 or 0), $margin and $margined (1 when the margin was measured). The
     search state lives in string variables, because every trial destroys the
     vectors. -#}
-{%- macro search(point, settings) %}
-
-* Prediction
-set done = 0
-if $status > 0
-  set done = 2
-end
-set predicted = 0
-{%- if point.terms %}
-if {{ point.requirement }}
-  let pred = {{ point.expression }}
-
-  * A prediction outside the whole bracket is taken at its nearer end.
-  if pred < {{ point.bracket_low }}
-    let pred = {{ point.bracket_low }}
-  end
-  if pred > {{ point.bracket_high }}
-    let pred = {{ point.bracket_high }}
-  end
-  set pred = "$&pred"
-  set predicted = 1
-end
-{%- endif %}
-if $predicted = 1
-  let lo = ($pred) - {{ settings.window }}
-  let hi = ($pred) + {{ settings.window }}
-  if lo < {{ point.bracket_low }}
-    let lo = {{ point.bracket_low }}
-  end
-  if hi > {{ point.bracket_high }}
-    let hi = {{ point.bracket_high }}
-  end
-  set lo = "$&lo"
-  set hi = "$&hi"
-  set dlo = {{ settings.window }}
-  set dhi = {{ settings.window }}
-  set whole = 0
-else
-  set lo = {{ point.bracket_low }}
-  set hi = {{ point.bracket_high }}
-  set whole = 1
-end
-set plo = -1
-set phi = -1
-set ulo = 0
-set uhi = 0
-set elo = 0
-set ehi = 0
-set kept = 0
-set trials = 0
-
+{%- macro narrowing(point, settings, trial) %}
 * Ends first, then widening and narrowing, one trial a pass
 repeat {{ settings.limit + 1 }}
   set go = 0
@@ -182,7 +132,7 @@ repeat {{ settings.limit + 1 }}
     end
   end
   if $go = 1
-{{- caller() }}
+{{ trial }}
     let trials = $trials + 1
     set trials = "$&trials"
     echo "c_trial = {{ point.number }}"
@@ -236,6 +186,131 @@ repeat {{ settings.limit + 1 }}
     end
   end
 end
+{%- endmacro %}
+
+{%- macro search(point, settings) %}
+{%- set trial = caller() %}
+
+* Prediction
+set done = 0
+if $status > 0
+  set done = 2
+end
+set predicted = 0
+{%- if point.terms %}
+if {{ point.requirement }}
+  let pred = {{ point.expression }}
+
+  * A prediction outside the whole bracket is taken at its nearer end.
+  if pred < {{ point.bracket_low }}
+    let pred = {{ point.bracket_low }}
+  end
+  if pred > {{ point.bracket_high }}
+    let pred = {{ point.bracket_high }}
+  end
+  set pred = "$&pred"
+  set predicted = 1
+end
+{%- endif %}
+if $predicted = 1
+  let lo = ($pred) - {{ settings.window }}
+  let hi = ($pred) + {{ settings.window }}
+  if lo < {{ point.bracket_low }}
+    let lo = {{ point.bracket_low }}
+  end
+  if hi > {{ point.bracket_high }}
+    let hi = {{ point.bracket_high }}
+  end
+  set lo = "$&lo"
+  set hi = "$&hi"
+  set dlo = {{ settings.window }}
+  set dhi = {{ settings.window }}
+  set whole = 0
+else
+  set lo = {{ point.bracket_low }}
+  set hi = {{ point.bracket_high }}
+  set whole = 1
+end
+set plo = -1
+set phi = -1
+set ulo = 0
+set uhi = 0
+set elo = 0
+set ehi = 0
+set kept = 0
+set trials = 0
+
+{{ narrowing(point, settings, trial) }}
+{%- if settings.wider %}
+
+* Wider pulses must pass too. Where one fails, the search goes on between it
+* and the next wider pulse that passes, or the passing end of the whole
+* bracket, at most twice.
+set restarts = 0
+repeat {{ settings.restarts + 1 }}
+  if ($status = 0) and ($done = 1)
+    set wfail = 0
+    set wseek = 0
+    set rlo = 0
+    set rhi = {{ point.bracket_high }}
+    set wk = 0
+    repeat {{ settings.wider_steps | length }}
+      let wk = $wk + 1
+      set wk = "$&wk"
+{%- for step in settings.wider_steps %}
+      if $wk = {{ loop.index }}
+        set wstep = {{ step }}
+      end
+{%- endfor %}
+      let offw = $hi + $wstep
+      set offv = "$&offw"
+{{ trial }}
+      echo "c_wider = {{ point.number }}"
+      echo "c_wider_offset = $offv"
+      echo "c_wider_pass = $pass"
+      if $wseek = 1
+        if $pass = 1
+          set rhi = $offv
+          set wseek = 2
+        end
+      end
+      if $wfail = 0
+        if $pass = 0
+          set wfail = 1
+          set rlo = $offv
+          set wseek = 1
+        end
+      end
+    end
+    if $wfail = 0
+      set done = 3
+    else
+      if $restarts >= {{ settings.restarts }}
+        set status = 7
+        set done = 2
+      else
+        let restarts = $restarts + 1
+        set restarts = "$&restarts"
+        set lo = $rlo
+        set hi = $rhi
+        set plo = 0
+        set phi = 1
+        set ulo = 0
+        set uhi = 0
+        set elo = 0
+        set ehi = 0
+        set kept = 0
+        set whole = 1
+        set trials = 0
+        set done = 0
+      end
+    end
+  end
+  if $done = 0
+{{ narrowing(point, settings, trial) }}
+  end
+end
+{%- endif %}
 if $unknown = 1
   set status = 4
 end

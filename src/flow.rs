@@ -146,7 +146,7 @@ fn run_stage(kit: &Kit, stage: Stage, workers: usize) -> Result<()> {
             let constrained: Vec<String> = CONSTRAINED.iter().map(|cell| cell.to_string()).collect();
             let left_out: Vec<String> = LEFT_OUT.iter().map(|kind| kind.to_string()).collect();
             for corner in &CORNERS {
-                char_command(kit, corner, &[], None, Some(&constrained), &left_out, false, workers)?;
+                char_command(kit, corner, &[], None, Some(&constrained), &left_out, false, None, workers)?;
             }
         }
         Stage::Derate => {

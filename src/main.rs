@@ -76,6 +76,9 @@ enum Command {
         /// its split is written unchecked
         #[arg(long, requires = "constraints")]
         rounds: Option<usize>,
+        /// Refine the pulse-width axis alone, over both fresh corners
+        #[arg(long, requires = "constraints", conflicts_with = "check")]
+        pulse: bool,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -112,6 +115,11 @@ enum Command {
         /// and the last transition of each axis)
         #[arg(long)]
         sample_index: bool,
+        /// Take the two-axis constraint tables of this earlier library of
+        /// the corner where its index equals the run's; pulse widths are
+        /// always searched
+        #[arg(long, value_name = "LIBRARY")]
+        reuse: Option<PathBuf>,
         /// Parallel ngspice runs; one a core when none is given
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
@@ -270,9 +278,12 @@ fn run(command: Command) -> Result<()> {
             let audited = audit_corner(&Kit::from_env()?, &corner(&name)?)?;
             println!("audited {} netlists of {name}, no finding", audited.len());
         }
-        Command::Grid { corner: name, check, constraints, cells, rounds, jobs } => {
+        Command::Grid { corner: name, check, constraints, cells, rounds, pulse, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            if constraints && check {
+            if pulse {
+                let rounds = rounds.unwrap_or(btikit::char::constraint_grid::MAX_CONSTRAINT_ROUNDS);
+                btikit::char::grid_pulse_command(&Kit::from_env()?, &cells, rounds, workers)?;
+            } else if constraints && check {
                 grid_constraints_check_command(&Kit::from_env()?, &corner(&name)?, &cells, workers)?;
             } else if constraints {
                 let rounds = rounds.unwrap_or(btikit::char::constraint_grid::MAX_CONSTRAINT_ROUNDS);
@@ -289,9 +300,9 @@ fn run(command: Command) -> Result<()> {
                 println!("{}", path.display());
             }
         }
-        Command::Char { corner: name, cells, out, constraints, leave_out, sample_index, jobs } => {
+        Command::Char { corner: name, cells, out, constraints, leave_out, sample_index, reuse, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
-            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), &leave_out, sample_index, workers)?;
+            char_command(&Kit::from_env()?, &corner(&name)?, &cells, out.as_deref(), constraints.as_deref(), &leave_out, sample_index, reuse.as_deref(), workers)?;
         }
         Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
             if !resolution && !playback && !rings.is_empty() {
@@ -419,8 +430,8 @@ impl Command {
         let paths = |paths: Vec<PathBuf>| paths.into_iter().map(|path| given(&path, working, root)).collect();
         match self {
             Command::Netlist { corner, shift, cells } => Command::Netlist { corner, shift: option(shift), cells },
-            Command::Char { corner, cells, out, constraints, leave_out, sample_index, jobs } => {
-                Command::Char { corner, cells, out: option(out), constraints, leave_out, sample_index, jobs }
+            Command::Char { corner, cells, out, constraints, leave_out, sample_index, reuse, jobs } => {
+                Command::Char { corner, cells, out: option(out), constraints, leave_out, sample_index, reuse: option(reuse), jobs }
             }
             Command::Ring { resolution, playback, rings, skip, periods, step_ps, out, jobs } => {
                 Command::Ring { resolution, playback, rings, skip, periods, step_ps, out: option(out), jobs }

@@ -6,8 +6,8 @@ mod common;
 
 use btikit::cells::{CellDescription, ConstraintDescription, SideState};
 use btikit::char::constraint::{
-    CONSTRAINT_STEP, ConstraintPoint, DELAY_FACTOR, KEPT_SHARE, Mode, PointResult, RESOLUTION, TRIAL_LIMIT, constraint_values, event_start,
-    offset_values,
+    CONSTRAINT_STEP, ConstraintPoint, DELAY_FACTOR, KEPT_SHARE, Mode, PointResult, RESOLUTION, TRIAL_LIMIT, WIDER_COUNT, constraint_values, event_start,
+    offset_values, search_values, wider_widths,
 };
 use btikit::char::deck::number;
 use btikit::runner::parse_log;
@@ -32,7 +32,12 @@ fn point(constrained_ps: f64, related_ps: f64) -> ConstraintPoint {
 
 fn bisect(rig: &Rig, stimulus: &ConstraintStimulus, points: &[ConstraintPoint]) -> Vec<PointResult> {
     let job = rig.bench.constraint_job("bisection", stimulus, &rig.thresholds, points, &Mode::Bisection).unwrap();
-    constraint_values(&rig.runner.run(&job).unwrap(), points.len()).unwrap()
+    values_of(&rig.runner.run(&job).unwrap(), points.len(), stimulus)
+}
+
+// Search results, a pulse width's with its wider pulses
+fn values_of(results: &btikit::runner::Results, count: usize, stimulus: &ConstraintStimulus) -> Vec<PointResult> {
+    search_values(results, count, RESOLUTION, stimulus.kind == CheckKind::PulseWidth).unwrap()
 }
 
 // One transient dumped by wrdata: time, judged level y, constrained and
@@ -294,9 +299,11 @@ fn step_cases(chosen: &[usize]) {
     let rig = rig("sg13g2_dfrbp_1", btikit::runner::default_workers());
     let mut jobs = Vec::new();
     let mut labels = Vec::new();
+    let mut stimuli = Vec::new();
     for &k in chosen {
         let (timing_type, pin, side, rises, (constrained, related)) = STEP_CASES[k];
         let stimulus = constraint_stimulus(&rig.description, find(&rig.description, timing_type, pin), &state(side), rises).unwrap().unwrap();
+        stimuli.push(stimulus.clone());
         let at = point(constrained, related);
         let job = rig.bench.constraint_job(&format!("step_{k}"), &stimulus, &rig.thresholds, &[at], &Mode::Bisection).unwrap();
         let mut finer = job.clone();
@@ -310,8 +317,8 @@ fn step_cases(chosen: &[usize]) {
     let results = rig.runner.run_all(&jobs).unwrap();
     let mut worst: f64 = 0.0;
     for (k, label) in labels.iter().enumerate() {
-        let coarse = constraint_values(&results[2 * k], 1).unwrap()[0].value.clone().unwrap();
-        let fine = constraint_values(&results[2 * k + 1], 1).unwrap()[0].value.clone().unwrap();
+        let coarse = values_of(&results[2 * k], 1, &stimuli[k])[0].value.clone().unwrap();
+        let fine = values_of(&results[2 * k + 1], 1, &stimuli[k])[0].value.clone().unwrap();
         println!("{label}: {:.3} ps, {:.3} ps with the finer step", coarse * 1e12, fine * 1e12);
         worst = worst.max((coarse - fine).abs());
     }
@@ -614,6 +621,30 @@ fn point_without_trials_fails_with_its_reason() {
 // ---------------------------------------------------------------------------
 // Wider pulses
 // ---------------------------------------------------------------------------
+
+// The RESET_B pulse of sg13g2_dllrq_1 at 2507.4 ps and tt_1p20V_125C passes
+// from about 431.4 ps, fails from about 432.6 ps to 433.6 ps and passes again
+// (design review, history amendment). The search must restart above the
+// failing band and write its upper end, and fixed widths around the value
+// must agree: 0.5 ps below it fails, it and every wider pulse pass.
+#[test]
+fn pulse_search_restarts_above_a_failing_band() {
+    let rig = common::rig_at("sg13g2_dllrq_1", "tt_1p20V_125C", 2);
+    let stimulus = constraint_stimulus(&rig.description, find(&rig.description, "min_pulse_width", "RESET_B"), &state(&[("D", 0), ("GATE_N", 1)]), false).unwrap().unwrap();
+    let result = bisect(&rig, &stimulus, &[point(2507.4, 0.0)]).remove(0);
+    let value = result.value.clone().unwrap_or_else(|reason| panic!("{reason}: {:?}", result.wider));
+    println!("RESET_B pulse at 2507.4 ps: {:.3} ps after {} restarts, wider pulses {:?}", value * 1e12, result.restarts(), result.wider);
+    assert!(result.restarts() >= 1, "no restart: {:?}", result.wider);
+    assert!((433.0e-12..=434.5e-12).contains(&value), "{:.3} ps", value * 1e12);
+    assert_eq!(result.wider.len() % WIDER_COUNT, 0);
+
+    let mut offsets = vec![value - 0.5e-12, value];
+    offsets.extend(wider_widths(value));
+    let job = rig.bench.constraint_job("around", &stimulus, &rig.thresholds, &[point(2507.4, 0.0)], &Mode::Offsets { offsets: offsets.clone(), dump: None }).unwrap();
+    let flags = offset_values(&rig.runner.run(&job).unwrap()).unwrap();
+    let passes: Vec<bool> = flags.trials.iter().map(|(_, pass)| *pass).collect();
+    assert_eq!(passes, vec![false, true, true, true, true, true, true, true], "{:?}", flags.trials);
+}
 
 // A minimum pulse width holds only if every wider pulse passes too, which
 // the search assumes and does not try. Each pulse-width table's written

@@ -3,12 +3,12 @@
 // ---------------------------------------------------------------------------
 
 use btikit::char::constraint::{
-    ConstraintPoint, OFFSET_LOW, PointResult, REFERENCE_GAP, RESOLUTION, TRIAL_LIMIT, constraint_values, predictions, search_environment,
-    search_points, search_settings,
+    ConstraintPoint, OFFSET_LOW, PREDICTION_WINDOW, PointResult, REFERENCE_GAP, RESOLUTION, TRIAL_LIMIT, WIDER_COUNT, predictions, search_environment,
+    search_points, search_settings_with, search_values, wider_widths,
 };
 use btikit::kit::Kit;
-use btikit::runner::{Job, Runner};
-use btikit::char::constraint::{CONSTRAINT_RESULTS, TRIAL_RESULTS};
+use btikit::runner::{Job, Runner, parse_log_with};
+use btikit::char::constraint::{CONSTRAINT_RESULTS, TRIAL_RESULTS, WIDER_RESULTS};
 use minijinja::context;
 
 // ---------------------------------------------------------------------------
@@ -17,7 +17,8 @@ use minijinja::context;
 
 // A point passes at and above its boundary. Its margin is the distance from
 // the boundary times the slope of that side; below the boundary less the
-// blind width it has none. The sign flips the passing side's margin.
+// blind width it has none. The sign flips the passing side's margin. Failing
+// bands (from, to in ps) above the boundary split the pass region.
 #[derive(Clone, Copy)]
 struct Model {
     boundary: f64,
@@ -26,10 +27,19 @@ struct Model {
     pass_sign: f64,
     measured: bool,
     blind: f64,
+    bands: [(f64, f64); 3],
 }
 
 fn model(boundary_ps: f64) -> Model {
-    Model { boundary: boundary_ps * 1e-12, fail_slope: 1.0, pass_slope: 1.0, pass_sign: 1.0, measured: true, blind: 1e6 }
+    Model { boundary: boundary_ps * 1e-12, fail_slope: 1.0, pass_slope: 1.0, pass_sign: 1.0, measured: true, blind: 1e6, bands: [(0.0, 0.0); 3] }
+}
+
+fn banded(boundary_ps: f64, bands: &[(f64, f64)]) -> Model {
+    let mut kept = model(boundary_ps);
+    for (slot, band) in kept.bands.iter_mut().zip(bands) {
+        *slot = *band;
+    }
+    kept
 }
 
 fn seeded(seed_ps: f64) -> ConstraintPoint {
@@ -43,12 +53,21 @@ fn unseeded() -> ConstraintPoint {
 // Runs the search over the points, each in its own session, with the whole
 // bracket of a setup or hold check
 fn search(cases: &[(ConstraintPoint, Model)], switch: bool) -> Vec<PointResult> {
+    run_search(cases, switch, false)
+}
+
+// The same with the check of wider pulses of a pulse width
+fn search_pulse(cases: &[(ConstraintPoint, Model)]) -> Vec<PointResult> {
+    run_search(cases, true, true)
+}
+
+fn run_search(cases: &[(ConstraintPoint, Model)], switch: bool, pulse: bool) -> Vec<PointResult> {
     let kit = Kit::from_env().unwrap();
     let folder = tempfile::tempdir().unwrap();
-    let runner = Runner::new(&kit, folder.path(), 1);
+    let runner = Runner::new(&kit, folder.path(), 2);
     let template = std::fs::read_to_string("tests/cases/search/probe.sp.j2").unwrap();
     let environment = search_environment().unwrap();
-    let results: Vec<&str> = CONSTRAINT_RESULTS.iter().chain(&TRIAL_RESULTS).copied().collect();
+    let optional: Vec<&str> = TRIAL_RESULTS.iter().chain(&WIDER_RESULTS).copied().collect();
     let mut jobs = Vec::new();
     for (k, (point, model)) in cases.iter().enumerate() {
         let points = [*point];
@@ -64,15 +83,16 @@ fn search(cases: &[(ConstraintPoint, Model)], switch: bool) -> Vec<PointResult> 
                         pass_sign => format!("{:e}", model.pass_sign),
                         measured => u8::from(model.measured),
                         blind => format!("{:e}", model.blind * 1e-12),
+                        bands => model.bands.iter().filter(|band| band.1 > band.0).map(|band| [format!("{:e}", band.0 * 1e-12), format!("{:e}", band.1 * 1e-12)]).collect::<Vec<_>>(),
                     }],
                     searched => searched,
-                    settings => search_settings(switch),
+                    settings => search_settings_with(switch, pulse, PREDICTION_WINDOW, RESOLUTION),
                 },
             )
             .unwrap();
-        jobs.push(Job::new(format!("probe_{k}"), deck, &results));
+        jobs.push(Job::new(format!("probe_{k}"), deck, &CONSTRAINT_RESULTS).with_optional(&optional));
     }
-    runner.run_all(&jobs).unwrap().iter().map(|results| constraint_values(results, 1).unwrap().remove(0)).collect()
+    runner.run_all(&jobs).unwrap().iter().map(|results| search_values(results, 1, RESOLUTION, pulse).unwrap().remove(0)).collect()
 }
 
 fn offsets_ps(result: &PointResult) -> Vec<f64> {
@@ -243,4 +263,111 @@ fn points_are_predicted_from_their_neighbours() {
     let predicted = predictions(&later, &known);
     assert_eq!(predicted[0], vec![(Value(1.6e-10), 1.0)]);
     assert_eq!(predicted[1], vec![(Value(2e-10), 1.0)]);
+}
+
+// ---------------------------------------------------------------------------
+// Wider pulses
+// ---------------------------------------------------------------------------
+
+fn ps(values: &[(f64, bool)]) -> Vec<(f64, bool)> {
+    values.iter().map(|&(offset, pass)| ((offset * 1e15).round() / 1e3, pass)).collect()
+}
+
+// Value of a point whose pulse widths all pass above 100 ps, searched from
+// 1 ps below, so that the search itself tries nothing above its value
+fn plain_value() -> f64 {
+    let result = &search_pulse(&[(seeded(99.0), model(100.0))])[0];
+    let value = result.value.clone().unwrap();
+    assert!(result.trials.iter().all(|(offset, _)| *offset <= value), "{:?}", ps(&result.trials));
+    value
+}
+
+// With every wider pulse passing the check changes nothing: the same trials
+// and value as the search without it, then four passing pulses 1, 2, 4 and
+// 8 ps wider.
+#[test]
+fn wider_pulses_that_pass_leave_the_value() {
+    let plain = model(100.0);
+    let without = &search(&[(seeded(100.0), plain)], true)[0];
+    let with = &search_pulse(&[(seeded(100.0), plain)])[0];
+    assert_eq!(with.value, without.value);
+    assert_eq!(with.trials, without.trials);
+    let value = with.value.clone().unwrap();
+    assert_eq!(with.wider.len(), WIDER_COUNT);
+    for ((offset, pass), width) in with.wider.iter().zip(wider_widths(value)) {
+        assert!(*pass && (offset - width).abs() < 1e-18, "{:?}", ps(&with.wider));
+    }
+    assert_eq!(with.restarts(), 0);
+}
+
+// Pass regions from 100 ps and from 103.2 ps: the pulses 1.5 and 2 ps wider
+// than the first value fail, 4 ps wider passes, and the search goes on
+// between the first failing one and it to the lower end of the upper region.
+#[test]
+fn two_pass_regions_write_the_lower_end_of_the_upper_one() {
+    let split = banded(100.0, &[(101.5, 103.2)]);
+    let result = &search_pulse(&[(seeded(100.0), split)])[0];
+    let value = result.value.clone().unwrap_or_else(|reason| panic!("{reason}: {:?}", ps(&result.wider)));
+    assert!(value >= 103.2e-12 && value - 103.2e-12 <= RESOLUTION * 1.001, "{value:e}");
+    assert_eq!(result.restarts(), 1);
+    let first: Vec<bool> = result.wider[..WIDER_COUNT].iter().map(|(_, pass)| *pass).collect();
+    assert_eq!(first, vec![true, true, false, false, true, true], "{:?}", ps(&result.wider));
+}
+
+// A third region beyond two restarts fails the point with its reason.
+#[test]
+fn third_pass_region_fails_the_point() {
+    let split = banded(100.0, &[(101.5, 103.2), (104.5, 106.0), (107.6, 109.0)]);
+    let result = &search_pulse(&[(seeded(100.0), split)])[0];
+    assert_eq!(result.value, Err("a wider pulse still fails after two restarts, so the pass region is not one interval".to_string()));
+    assert_eq!(result.wider.len(), 3 * WIDER_COUNT, "{:?}", ps(&result.wider));
+}
+
+// A failing band of 0.1 ps on each wider pulse is found and the value moves
+// above it; the same band just past the probe is not seen, so the value
+// stands. Islands narrower than the probes' spacing are the check's known
+// blind spot.
+const STEPS_PS: [f64; 6] = [0.5, 1.0, 1.5, 2.0, 4.0, 8.0];
+
+#[test]
+fn each_wider_pulse_catches_a_band_on_it_and_not_just_past_it() {
+    let value = plain_value() * 1e12;
+    let mut cases = Vec::new();
+    for step in STEPS_PS {
+        let probe = value + step;
+        cases.push((seeded(99.0), banded(100.0, &[(probe - 0.05, probe + 0.05)])));
+        cases.push((seeded(99.0), banded(100.0, &[(probe + 0.05, probe + 0.15)])));
+    }
+    let results = search_pulse(&cases);
+    for (k, step) in STEPS_PS.iter().enumerate() {
+        let probe = value + step;
+        let caught = &results[2 * k];
+        let written = caught.value.clone().unwrap() * 1e12;
+        assert!(caught.restarts() == 1 && written >= probe + 0.05 && written <= probe + 0.05 + 0.2501, "{step} ps: value {value} ps, {written} ps, {:?} {:?}", ps(&caught.wider), ps(&caught.trials));
+        let missed = &results[2 * k + 1];
+        assert_eq!(missed.restarts(), 0, "{step} ps");
+        assert!((missed.value.clone().unwrap() * 1e12 - value).abs() < 1e-9, "{step} ps");
+    }
+}
+
+// A pulse width's value must be followed by its four passing wider pulses;
+// a search of another kind must print none, and a round cut short fails.
+#[test]
+fn wider_pulse_lines_are_checked() {
+    let names: Vec<String> = CONSTRAINT_RESULTS.iter().map(|name| name.to_string()).collect();
+    let optional: Vec<String> = TRIAL_RESULTS.iter().chain(&WIDER_RESULTS).map(|name| name.to_string()).collect();
+    let trials = "c_trial = 1\nc_offset = 1.0E-10\nc_pass = 0\nc_margin = 0\nc_margined = 0\nc_trial = 1\nc_offset = 1.0025E-10\nc_pass = 1\nc_margin = 0\nc_margined = 0\n";
+    let wider = |flags: [u8; 6]| -> String {
+        [1.0075e-10, 1.0125e-10, 1.0175e-10, 1.0225e-10, 1.0425e-10, 1.0825e-10].iter().zip(flags).map(|(offset, pass)| format!("c_wider = 1\nc_wider_offset = {offset:e}\nc_wider_pass = {pass}\n")).collect()
+    };
+    let tail = "c_reference = 0\nc_point = 1\nc_status = 0\nc_low = 1.0E-10\nc_high = 1.0025E-10\n";
+    let read = |text: String, pulse: bool| search_values(&parse_log_with(&text, &names, &optional).unwrap(), 1, RESOLUTION, pulse);
+
+    assert_eq!(read(format!("{trials}{}{tail}", wider([1, 1, 1, 1, 1, 1])), true).unwrap()[0].value, Ok(1.0025e-10));
+    assert!(read(format!("{trials}{}{tail}", wider([1, 1, 1, 1, 0, 1])), true).unwrap_err().to_string().contains("passing wider pulses"));
+    assert!(read(format!("{trials}{tail}"), true).unwrap_err().to_string().contains("passing wider pulses"));
+    assert!(read(format!("{trials}{}{tail}", wider([1, 1, 1, 1, 1, 1])), false).unwrap_err().to_string().contains("no pulse width"));
+    let short: String = wider([1, 1, 1, 1, 1, 1]).lines().take(15).map(|line| format!("{line}\n")).collect();
+    assert!(read(format!("{trials}{short}{tail}"), true).unwrap_err().to_string().contains("whole rounds"));
+    assert!(read(format!("{trials}{tail}"), false).is_ok());
 }

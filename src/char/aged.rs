@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use super::Thresholds;
-use super::constraint::{ConstraintPoint, ConstraintSweep, Mode, constraint_values, constraint_values_at};
+use super::constraint::{ConstraintPoint, ConstraintSweep, Mode, RESOLUTION, search_values};
 use super::library::prepare;
 use crate::cells::{CELL_DIR, CellDescription, described_cells};
 use crate::kit::{Corner, Kit};
@@ -162,7 +162,8 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
     }
     if !own_jobs.is_empty() {
         for ((job, results), (position, k, corner_number, grid)) in own_jobs.iter().zip(runner.run_all(&own_jobs)?).zip(&own_keys) {
-            let values = constraint_values(&results, grid.len()).with_context(|| format!("session {}", job.name))?;
+            let pulse = tables[*position].0.3 == "min_pulse_width";
+            let values = search_values(&results, grid.len(), RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
             for point in &tables[*position].1 {
                 let at = grid.iter().position(|known| known == point).context("reported point off the grid")?;
                 let value = values[at].value.clone().map_err(|reason| anyhow::anyhow!("session {}: {reason}", job.name))?;
@@ -191,7 +192,8 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
     // Greatest over side states, at each corner and point
     let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points, _)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
     for ((job, results), &(position, corner_number)) in jobs.iter().zip(&results).zip(&keys) {
-        let values = constraint_values_at(results, tables[position].1.len(), CHANGE_RESOLUTION).with_context(|| format!("session {}", job.name))?;
+        let pulse = tables[position].0.3 == "min_pulse_width";
+        let values = search_values(results, tables[position].1.len(), CHANGE_RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
         for (k, value) in values.into_iter().enumerate() {
             found[position][corner_number][k].push(value.value);
         }

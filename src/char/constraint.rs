@@ -4,6 +4,7 @@
 
 use super::deck::{Bench, FIRST_EDGE, SETTLE_FIXED, STOP_OFFSET, number};
 use super::sequential::{SEQUENTIAL_RESISTANCE, level_text, pin_levels, pwl_text, vector_points, vector_time};
+use super::constraint_grid::ConstraintIndex;
 use super::{Edge, Thresholds};
 use crate::model::Table;
 use crate::runner::{Job, Results, Runner};
@@ -44,6 +45,17 @@ pub const TRIAL_LIMIT: usize = 20;
 // the other moves outward, doubling its distance from the prediction.
 pub const PREDICTION_WINDOW: f64 = 1e-12;
 
+// A pulse width holds only where wider pulses pass too. Where one fails, the
+// search restarts above it, at most twice, and each restart's narrowing has
+// the trial limit of its own. The steps of 0.5 ps below 2 ps are added to
+// the plan's 1, 2, 4 and 8 ps, because the failing band of the RESET_B pulse
+// of sg13g2_dllrq_1 at 2507.4 ps (about 432.6 to 433.55 ps at
+// tt_1p20V_125C) lay between the pulses 1 and 2 ps wider than a value of
+// 431.57 ps.
+pub const WIDER_STEPS: [f64; 6] = [0.5e-12, 1e-12, 1.5e-12, 2e-12, 4e-12, 8e-12];
+pub const WIDER_COUNT: usize = WIDER_STEPS.len();
+pub const RESTART_LIMIT: usize = 2;
+
 // An end within this of the whole bracket's limit counts as at the limit,
 // because the loop keeps its offsets to six digits.
 const LIMIT_GUARD: f64 = 1e-14;
@@ -62,6 +74,12 @@ pub const KEPT_SHARE: f64 = 0.10;
 pub const CONSTRAINT_RESULTS: [&str; 5] = ["c_point", "c_status", "c_low", "c_high", "c_reference"];
 pub const OFFSET_RESULTS: [&str; 4] = ["c_point", "c_status", "c_unknown", "c_reference"];
 pub const TRIAL_RESULTS: [&str; 5] = ["c_trial", "c_offset", "c_pass", "c_margin", "c_margined"];
+pub const WIDER_RESULTS: [&str; 3] = ["c_wider", "c_wider_offset", "c_wider_pass"];
+
+// Widths that the check of wider pulses tries above a value
+pub fn wider_widths(value: f64) -> Vec<f64> {
+    WIDER_STEPS.iter().map(|step| value + step).collect()
+}
 
 // One table point: the constrained and the related pin's transition (the
 // related one is unused by a pulse), and a value to centre the bracket on in
@@ -215,16 +233,20 @@ pub fn search_points(points: &[ConstraintPoint], predictions: &[Prediction], bra
 }
 
 pub fn search_settings(switch: bool) -> minijinja::Value {
-    search_settings_with(switch, PREDICTION_WINDOW, RESOLUTION)
+    search_settings_with(switch, false, PREDICTION_WINDOW, RESOLUTION)
 }
 
-pub fn search_settings_with(switch: bool, window: f64, resolution: f64) -> minijinja::Value {
+// Settings of a search; a pulse width also tries the wider pulses
+pub fn search_settings_with(switch: bool, wider: bool, window: f64, resolution: f64) -> minijinja::Value {
     context! {
         window => number(window),
         guard => number(resolution * 1.0004),
         nudge => number(resolution / 2.0),
         limit => TRIAL_LIMIT,
         switch => switch,
+        wider => wider,
+        wider_steps => WIDER_STEPS.iter().map(|&step| number(step)).collect::<Vec<String>>(),
+        restarts => RESTART_LIMIT,
     }
 }
 
@@ -418,8 +440,8 @@ impl Bench {
                 high => number(1.0 - KEPT_SHARE),
                 low => number(KEPT_SHARE),
                 settings => match mode {
-                    Mode::Around { half_width, resolution } => search_settings_with(stimulus.launch.is_some(), *half_width, *resolution),
-                    _ => search_settings(stimulus.launch.is_some()),
+                    Mode::Around { half_width, resolution } => search_settings_with(stimulus.launch.is_some(), pulse, *half_width, *resolution),
+                    _ => search_settings_with(stimulus.launch.is_some(), pulse, PREDICTION_WINDOW, RESOLUTION),
                 },
                 points => rendered,
                 searched => searched,
@@ -439,7 +461,8 @@ impl Bench {
         };
         let mut job = Job::new(name, deck, &results);
         if !matches!(mode, Mode::Offsets { .. }) {
-            job = job.with_optional(&TRIAL_RESULTS);
+            let optional: Vec<&str> = TRIAL_RESULTS.iter().chain(&WIDER_RESULTS).copied().collect();
+            job = job.with_optional(&optional);
         }
         if let Mode::Offsets { offsets, dump: Some(prefix) } = mode {
             let first_tag = if stimulus.launch.is_some() { 0 } else { 1 };
@@ -477,6 +500,7 @@ pub fn status_reason(status: f64) -> Result<&'static str> {
         4.0 => "the output did not start from its known level",
         5.0 => "the reference transient does not switch and keep its level",
         6.0 => "the search reached its limit of trials",
+        7.0 => "a wider pulse still fails after two restarts, so the pass region is not one interval",
         other => bail!("status {other} is none that the deck prints"),
     })
 }
@@ -490,6 +514,42 @@ pub struct PointResult {
     pub value: std::result::Result<f64, String>,
     pub trials: Vec<(f64, bool)>,
     pub margins: Vec<Option<f64>>,
+    pub wider: Vec<(f64, bool)>,
+}
+
+impl PointResult {
+    // Transients of the search, wider pulses included
+    pub fn transients(&self) -> usize {
+        self.trials.len() + self.wider.len()
+    }
+
+    // Restarts of a pulse width: every round of wider pulses but the last
+    // held a failing one
+    pub fn restarts(&self) -> usize {
+        (self.wider.len() / WIDER_COUNT).saturating_sub(1)
+    }
+}
+
+// Wider-pulse trials of one point, in the order run
+fn wider_of(results: &Results, point: usize) -> Result<Vec<(f64, bool)>> {
+    let count = results.all("c_wider").len();
+    let columns = results.columns(&WIDER_RESULTS, count)?;
+    let mut wider = Vec::new();
+    for k in 0..count {
+        if columns[0][k].fract() != 0.0 {
+            bail!("wider pulse of point {} is not a whole point number", columns[0][k]);
+        }
+        if columns[0][k] as usize != point {
+            continue;
+        }
+        let pass = match columns[2][k] {
+            value if value == 1.0 => true,
+            value if value == 0.0 => false,
+            other => bail!("point {point}: wider pulse pass flag {other} is neither 1 nor 0"),
+        };
+        wider.push((columns[1][k], pass));
+    }
+    Ok(wider)
 }
 
 fn trials_of(results: &Results, point: usize) -> Result<(Vec<(f64, bool)>, Vec<Option<f64>>)> {
@@ -526,6 +586,12 @@ pub fn constraint_values(results: &Results, count: usize) -> Result<Vec<PointRes
 
 // The same for a search to another resolution
 pub fn constraint_values_at(results: &Results, count: usize, resolution: f64) -> Result<Vec<PointResult>> {
+    search_values(results, count, resolution, false)
+}
+
+// Search results of a session. A pulse width's value must also show its last
+// round of wider pulses, all passing; any other search prints none.
+pub fn search_values(results: &Results, count: usize, resolution: f64, pulse: bool) -> Result<Vec<PointResult>> {
     let columns = results.columns(&CONSTRAINT_RESULTS, count)?;
     let mut out = Vec::new();
     for k in 0..count {
@@ -536,23 +602,41 @@ pub fn constraint_values_at(results: &Results, count: usize, resolution: f64) ->
         let status = columns[1][k];
         let (low, high) = (columns[2][k], columns[3][k]);
         let (trials, margins) = trials_of(results, number)?;
-        if trials.len() > TRIAL_LIMIT {
-            bail!("point {number}: {} trials, more than the limit of {TRIAL_LIMIT}", trials.len());
+        let wider = wider_of(results, number)?;
+        if !pulse && !wider.is_empty() {
+            bail!("point {number}: wider pulses printed by a search that is no pulse width");
+        }
+        if wider.len() % WIDER_COUNT != 0 || wider.len() > WIDER_COUNT * (RESTART_LIMIT + 1) {
+            bail!("point {number}: {} wider pulses, not whole rounds of {WIDER_COUNT} within {RESTART_LIMIT} restarts", wider.len());
+        }
+        let rounds = (wider.len() / WIDER_COUNT).max(1);
+        if trials.len() > TRIAL_LIMIT * rounds {
+            bail!("point {number}: {} trials, more than the limit of {TRIAL_LIMIT} a search", trials.len());
         }
         let value = if status != 0.0 {
             Err(status_reason(status).with_context(|| format!("point {number}"))?.to_string())
         } else {
-            let failed = trials.iter().any(|&(offset, pass)| offset == low && !pass);
-            let passed = trials.iter().any(|&(offset, pass)| offset == high && pass);
+            let tried = trials.iter().chain(&wider);
+            let failed = tried.clone().any(|&(offset, pass)| offset == low && !pass);
+            let passed = tried.clone().any(|&(offset, pass)| offset == high && pass);
             if !(failed && passed) {
                 bail!("point {number}: the last bracket {low:e} to {high:e} was not tried with a failing low and a passing high end");
             }
             if !(high > low && high - low <= resolution * 1.001) {
                 bail!("point {number}: the last bracket {low:e} to {high:e} is not within {resolution:e}");
             }
+            if pulse {
+                let last = &wider[wider.len().saturating_sub(WIDER_COUNT)..];
+                let expected = wider_widths(high);
+                let checked = last.len() == WIDER_COUNT
+                    && last.iter().zip(&expected).all(|(&(offset, pass), &width)| pass && (offset - width).abs() <= 1e-6 * width);
+                if !checked {
+                    bail!("point {number}: the value {high:e} was not followed by {WIDER_COUNT} passing wider pulses ({last:?})");
+                }
+            }
             Ok(high)
         };
-        out.push(PointResult { reference: columns[4][k], value, trials, margins });
+        out.push(PointResult { reference: columns[4][k], value, trials, margins, wider });
     }
     Ok(out)
 }
@@ -569,7 +653,7 @@ pub fn offset_values(results: &Results) -> Result<PointResult> {
         Ok(0.0)
     };
     let (trials, margins) = trials_of(results, 1)?;
-    Ok(PointResult { reference: columns[3][0], value, trials, margins })
+    Ok(PointResult { reference: columns[3][0], value, trials, margins, wider: Vec::new() })
 }
 
 // ---------------------------------------------------------------------------
@@ -591,6 +675,7 @@ pub struct ConstraintSweep {
     pub sessions: Vec<ConstraintSession>,
     values: HashMap<(usize, i64, i64), PointResult>,
     seeds: HashMap<(usize, i64, i64), f64>,
+    reused: HashMap<(usize, usize, bool), Table>,
     pub runs: usize,
     pub counts: Vec<SearchCount>,
 }
@@ -602,6 +687,7 @@ pub struct SearchCount {
     pub sessions: usize,
     pub points: usize,
     pub transients: usize,
+    pub restarts: usize,
 }
 
 impl SearchCount {
@@ -631,7 +717,7 @@ impl ConstraintSweep {
             }
         }
         let counts = vec![SearchCount::default(); benches.len()];
-        Ok(ConstraintSweep { benches, thresholds, sessions, values: HashMap::new(), seeds: HashMap::new(), runs: 0, counts })
+        Ok(ConstraintSweep { benches, thresholds, sessions, values: HashMap::new(), seeds: HashMap::new(), reused: HashMap::new(), runs: 0, counts })
     }
 
     // Seeds every point from the table of another corner's library, as the
@@ -660,6 +746,35 @@ impl ConstraintSweep {
         Ok(seeded)
     }
 
+    // Takes the two-axis tables of an earlier library of this corner whose
+    // index equals the run's, so that their sessions are not searched again.
+    // Pulse widths are always searched, because their search checks wider
+    // pulses, which a library written before that check lacks. Returns the
+    // tables taken.
+    pub fn reuse_from(&mut self, library: &str, name: &str, index: &ConstraintIndex) -> Result<usize> {
+        let mut taken = 0;
+        for cell in 0..self.benches.len() {
+            for constraint in 0..self.benches[cell].cell.constraints.len() {
+                if self.is_pulse(cell, constraint) {
+                    continue;
+                }
+                let described = &self.benches[cell].cell.constraints[constraint];
+                for rises in self.edges(cell, constraint) {
+                    let table_name = if rises { "rise_constraint" } else { "fall_constraint" };
+                    let found = crate::liberty::read_table(library, &self.benches[cell].cell.name, &described.pin, &described.related_pin, &described.timing_type, table_name)
+                        .with_context(|| format!("reading {name}"))?;
+                    let Some(table) = found else { continue };
+                    let equal = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| key(*x) == key(*y));
+                    if equal(&table.index_1, &index.constrained) && equal(&table.index_2, &index.related) {
+                        self.reused.insert((cell, constraint, rises), table);
+                        taken += 1;
+                    }
+                }
+            }
+        }
+        Ok(taken)
+    }
+
     pub fn is_pulse(&self, cell: usize, constraint: usize) -> bool {
         self.benches[cell].cell.constraints[constraint].timing_type == "min_pulse_width"
     }
@@ -684,16 +799,19 @@ impl ConstraintSweep {
     // ascending order, and in each row the constrained transitions in
     // ascending order, each predicted from its neighbours. Tables and side
     // states run in parallel.
-    pub fn measure(&mut self, runner: &Runner, constrained: &[f64], related: &[f64]) -> Result<()> {
+    pub fn measure(&mut self, runner: &Runner, index: &ConstraintIndex) -> Result<()> {
         let mut jobs = Vec::new();
         let mut tables = Vec::new();
         for (number, session) in self.sessions.iter().enumerate() {
+            if self.reused.contains_key(&(session.cell, session.constraint, session.stimulus.constrained_rises)) {
+                continue;
+            }
             let pulse = session.stimulus.kind == CheckKind::PulseWidth;
-            let related_axis: &[f64] = if pulse { &[0.0] } else { related };
+            let (first_axis, related_axis): (&[f64], &[f64]) = if pulse { (&index.pulse, &[0.0]) } else { (&index.constrained, &index.related) };
             let mut points = Vec::new();
             let mut known = Vec::new();
             for &second in related_axis {
-                for &first in constrained {
+                for &first in first_axis {
                     match self.values.get(&(number, key(first), key(second))) {
                         Some(PointResult { value: Ok(value), .. }) => known.push((second, first, *value)),
                         Some(_) => {}
@@ -734,11 +852,13 @@ impl ConstraintSweep {
         self.runs += ordered.len();
         for (&k, results) in order.iter().zip(results) {
             let (session, points) = &tables[k];
-            let values = constraint_values(&results, points.len()).with_context(|| format!("session {}", jobs[k].name))?;
+            let pulse = self.sessions[*session].stimulus.kind == CheckKind::PulseWidth;
+            let values = search_values(&results, points.len(), RESOLUTION, pulse).with_context(|| format!("session {}", jobs[k].name))?;
             let count = &mut self.counts[self.sessions[*session].cell];
             count.sessions += 1;
             for (point, value) in points.iter().zip(values) {
-                count.transients += value.trials.len() + usize::from(self.sessions[*session].stimulus.launch.is_some());
+                count.transients += value.transients() + usize::from(self.sessions[*session].stimulus.launch.is_some());
+                count.restarts += value.restarts();
                 count.points += 1;
                 self.values.insert((*session, key(point.constrained), key(point.related)), value);
             }
@@ -781,22 +901,27 @@ impl ConstraintSweep {
         greatest.with_context(|| format!("cell {cell} constraint {constraint}: no session for that edge"))
     }
 
-    pub fn table(&self, cell: usize, constraint: usize, rises: bool, constrained: &[f64], related: &[f64]) -> Result<Table> {
+    // Table of one constrained edge on the index; a pulse width takes the
+    // pulse axis
+    pub fn table(&self, cell: usize, constraint: usize, rises: bool, index: &ConstraintIndex) -> Result<Table> {
+        if let Some(table) = self.reused.get(&(cell, constraint, rises)) {
+            return Ok(table.clone());
+        }
         if self.is_pulse(cell, constraint) {
             let mut values = Vec::new();
-            for &value in constrained {
+            for &value in &index.pulse {
                 values.push(vec![self.greatest(cell, constraint, rises, value, 0.0)?]);
             }
-            return Ok(Table { index_1: constrained.to_vec(), index_2: Vec::new(), values });
+            return Ok(Table { index_1: index.pulse.clone(), index_2: Vec::new(), values });
         }
         let mut values = Vec::new();
-        for &first in constrained {
+        for &first in &index.constrained {
             let mut row = Vec::new();
-            for &second in related {
+            for &second in &index.related {
                 row.push(self.greatest(cell, constraint, rises, first, second)?);
             }
             values.push(row);
         }
-        Ok(Table { index_1: constrained.to_vec(), index_2: related.to_vec(), values })
+        Ok(Table { index_1: index.constrained.clone(), index_2: index.related.clone(), values })
     }
 }

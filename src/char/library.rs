@@ -154,7 +154,7 @@ pub fn cell_models(
                         fall_constraint: None,
                     };
                     for rises in constraint_sweep.edges(cell, number) {
-                        let table = constraint_sweep.table(cell, number, rises, &constraint_index.constrained, &constraint_index.related)?;
+                        let table = constraint_sweep.table(cell, number, rises, constraint_index)?;
                         *(if rises { &mut model_arc.rise_constraint } else { &mut model_arc.fall_constraint }) = Some(table);
                     }
                     model.constraints.push(model_arc);

@@ -27,7 +27,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 use sweep::Sweep;
 use constraint::ConstraintSweep;
-use constraint_grid::{CONSTRAINT_INDEX, ConstraintIndex, MAX_CONSTRAINT_ROUNDS, check_section, refine_constraints, section, with_section};
+use constraint_grid::{CONSTRAINT_INDEX, ConstraintIndex, MAX_CONSTRAINT_ROUNDS, PULSE_TYPE, check_section, constraint_checks, pulse_section, refine_constraints, refine_pulse, section, with_section};
 
 pub const RUN_FOLDER: &str = "build/runs";
 pub const LIBERTY_DIR: &str = "liberty";
@@ -251,6 +251,7 @@ pub fn char_command(
     constraints: Option<&[String]>,
     left_out: &[String],
     sample_index: bool,
+    reuse: Option<&Path>,
     workers: usize,
 ) -> Result<()> {
     let started = Instant::now();
@@ -271,6 +272,9 @@ pub fn char_command(
     }
     if sample_index {
         generator.push_str(" --sample-index");
+    }
+    if let Some(reuse) = reuse {
+        generator.push_str(&format!(" --reuse {}", reuse.display()));
     }
     if let Some(out) = out {
         generator.push_str(&format!(" --out {}", out.display()));
@@ -316,17 +320,24 @@ pub fn char_command(
                 let seeded = measured.seed_from(&text, &fresh.display().to_string())?;
                 println!("constraints: {seeded} points seeded from {}", fresh.display());
             }
-            measured.measure(&runner, &constraint_index.constrained, &constraint_index.related)?;
+            // Two-axis tables of an earlier library on the same index
+            if let Some(reuse) = reuse {
+                let text = std::fs::read_to_string(reuse).with_context(|| format!("reading {}", reuse.display()))?;
+                let taken = measured.reuse_from(&text, &reuse.display().to_string(), &constraint_index)?;
+                println!("constraints: {taken} tables taken from {} and not searched again", reuse.display());
+            }
+            measured.measure(&runner, &constraint_index)?;
             let seconds = constraint_started.elapsed().as_secs_f64();
             for (bench, count) in measured.benches.iter().zip(&measured.counts) {
                 if count.points > 0 {
                     println!(
-                        "constraints of {}: {} sessions, {} points, {} transients, {:.2} a point",
+                        "constraints of {}: {} sessions, {} points, {} transients, {:.2} a point, {} pulse-width restarts",
                         bench.cell.name,
                         count.sessions,
                         count.points,
                         count.transients,
-                        count.per_point()
+                        count.per_point(),
+                        count.restarts
                     );
                 }
             }
@@ -436,9 +447,18 @@ pub fn grid_constraints_command(kit: &Kit, corner: &Corner, cells: &[String], ro
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
     let runner = Runner::new(kit, Path::new(RUN_FOLDER).join("grid_constraints"), workers);
-    let benches = prepare(kit, corner, Path::new(CELL_DIR), &constrained_cells(cells)?)?;
+    let mut benches = prepare(kit, corner, Path::new(CELL_DIR), &constrained_cells(cells)?)?;
+    for bench in &mut benches {
+        bench.cell.constraints.retain(|constraint| constraint.timing_type != PULSE_TYPE);
+    }
+
+    // The pulse axis is refined on its own and kept
+    let mut start = ConstraintIndex::initial();
+    if let Ok(committed) = ConstraintIndex::read(Path::new(CONSTRAINT_INDEX)) {
+        start.pulse = committed.pulse;
+    }
     let mut sweep = ConstraintSweep::new(benches, thresholds)?;
-    let refinement = refine_constraints(&mut sweep, &runner, ConstraintIndex::initial(), rounds)?;
+    let refinement = refine_constraints(&mut sweep, &runner, start, rounds)?;
     let total = started.elapsed().as_secs_f64();
     let earlier = std::fs::read_to_string(GRID_REPORT).with_context(|| format!("reading {GRID_REPORT}; run btikit grid first"))?;
     write_text(Path::new(GRID_REPORT), &with_section(&earlier, &section(&refinement, corner.name, &command, total)))?;
@@ -465,9 +485,12 @@ pub fn grid_constraints_check_command(kit: &Kit, corner: &Corner, cells: &[Strin
     let index = ConstraintIndex::read(Path::new(CONSTRAINT_INDEX))?;
     let benches = prepare(kit, corner, Path::new(CELL_DIR), &constrained_cells(cells)?)?;
     let mut sweep = ConstraintSweep::new(benches, thresholds)?;
-    let refinement = refine_constraints(&mut sweep, &runner, index, 1)?;
+    let with_middles = |axis: &[f64]| grid::union(axis, &grid::middles(axis, grid::round_transition));
+    let measured = ConstraintIndex { constrained: with_middles(&index.constrained), related: with_middles(&index.related), pulse: with_middles(&index.pulse) };
+    sweep.measure(&runner, &measured)?;
+    let checks = constraint_checks(&sweep, &index)?;
     let mut missed = 0;
-    for check in &refinement.checks {
+    for check in &checks {
         if check.ratio > 1.0 {
             missed += 1;
             println!(
@@ -481,11 +504,11 @@ pub fn grid_constraints_check_command(kit: &Kit, corner: &Corner, cells: &[Strin
         command.push_str(&format!(" --cells {}", cells.join(" ")));
     }
     let earlier = std::fs::read_to_string(GRID_REPORT).with_context(|| format!("reading {GRID_REPORT}"))?;
-    write_text(Path::new(GRID_REPORT), &check_section(&earlier, &refinement.checks, corner.name, &command, started.elapsed().as_secs_f64()))?;
-    let worst = refinement.checks.iter().map(|check| check.ratio).fold(0.0, f64::max);
+    write_text(Path::new(GRID_REPORT), &check_section(&earlier, &checks, corner.name, &command, started.elapsed().as_secs_f64()))?;
+    let worst = checks.iter().map(|check| check.ratio).fold(0.0, f64::max);
     println!(
         "constraints: {} midpoints at {}, {missed} misses, worst {:.2} of the limit, {} sessions in {:.1} s",
-        refinement.checks.len(),
+        checks.len(),
         corner.name,
         worst,
         sweep.runs,
@@ -494,6 +517,56 @@ pub fn grid_constraints_check_command(kit: &Kit, corner: &Corner, cells: &[Strin
     if missed > 0 {
         bail!("the constraint index misses at {missed} midpoints of {}", corner.name);
     }
+    Ok(())
+}
+
+// Refines the pulse-width axis of the constraint index over the fresh
+// corners together, starting from the committed axis, and writes it beside
+// the committed two-axis index
+pub fn grid_pulse_command(kit: &Kit, cells: &[String], rounds: usize, workers: usize) -> Result<()> {
+    let started = Instant::now();
+    let mut command = "btikit grid --constraints --pulse".to_string();
+    if rounds != MAX_CONSTRAINT_ROUNDS {
+        command.push_str(&format!(" --rounds {rounds}"));
+    }
+    if !cells.is_empty() {
+        command.push_str(&format!(" --cells {}", cells.join(" ")));
+    }
+    let header = read_header(&kit.typical_liberty())?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let committed = std::fs::read_to_string(CONSTRAINT_INDEX).with_context(|| format!("reading {CONSTRAINT_INDEX}"))?;
+    let (index_corner, index) = ConstraintIndex::parse(&committed).with_context(|| format!("in {CONSTRAINT_INDEX}"))?;
+    let first_command = committed.lines().next().and_then(|line| line.strip_prefix("# Generated by: ")).context("index without its generator line")?.to_string();
+    let start = format!("the {} points of the committed axis", index.pulse.len());
+
+    // One sweep a fresh corner, pulse widths alone
+    let fresh: Vec<&Corner> = crate::kit::CORNERS.iter().filter(|corner| corner.shift_file.is_none()).collect();
+    let mut sweeps = Vec::new();
+    for corner in &fresh {
+        let mut benches = prepare(kit, corner, Path::new(CELL_DIR), &constrained_cells(cells)?)?;
+        for bench in &mut benches {
+            bench.cell.constraints.retain(|constraint| constraint.timing_type == PULSE_TYPE);
+        }
+        benches.retain(|bench| !bench.cell.constraints.is_empty());
+        sweeps.push((corner.name.to_string(), ConstraintSweep::new(benches, thresholds.clone())?));
+    }
+    let share = (workers / sweeps.len()).max(1);
+    let runners: Vec<Runner> = sweeps.iter().map(|(corner, _)| Runner::new(kit, Path::new(RUN_FOLDER).join(format!("grid_pulse_{corner}")), share)).collect();
+    let refinement = refine_pulse(&mut sweeps, &runners, &index, rounds)?;
+    let total = started.elapsed().as_secs_f64();
+    let earlier = std::fs::read_to_string(GRID_REPORT).with_context(|| format!("reading {GRID_REPORT}"))?;
+    write_text(Path::new(GRID_REPORT), &pulse_section(&earlier, &refinement, &command, &start, total))?;
+    for (corner, checks) in &refinement.checks {
+        for check in checks.iter().filter(|check| check.ratio > 1.0) {
+            println!("miss at {corner}: {} {} {} at {:.1} ps: simulated {:.3} ps, interpolated {:.3} ps", check.cell, check.arc, check.table, check.transition * 1e12, check.simulated * 1e12, check.interpolated * 1e12);
+        }
+    }
+    if !refinement.converged {
+        bail!("the pulse axis still misses after {rounds} rounds; the index is not written");
+    }
+    let written = ConstraintIndex { pulse: refinement.axis.clone(), ..index };
+    write_text(Path::new(CONSTRAINT_INDEX), &written.text_with(&index_corner, &first_command, Some(&command)))?;
+    println!("pulse axis: {} points written in {total:.1} s", refinement.axis.len());
     Ok(())
 }
 

@@ -72,11 +72,18 @@ pub struct Rig {
 }
 
 pub fn rig(cell: &str, workers: usize) -> Rig {
+    rig_at(cell, "typ_1p20V_25C", workers)
+}
+
+// The same at another fresh corner
+pub fn rig_at(cell: &str, corner_name: &str, workers: usize) -> Rig {
     let kit = Kit::from_env().unwrap();
     let folder = tempfile::tempdir().unwrap();
     let description = kit_cell(cell);
-    let netlist = kit_netlist(folder.path(), cell);
-    let bench = bench_of(&netlist, &description);
+    let at = corner(corner_name).unwrap();
+    let netlist = folder.path().join(format!("{cell}.sp"));
+    std::fs::write(&netlist, btikit::cells::netlist_text(&kit, &at, cell, None).unwrap()).unwrap();
+    let bench = Bench::new(&kit, &at, &netlist, &description).unwrap();
     let thresholds = Thresholds::from_header(&kit_header()).unwrap();
     let runner = Runner::new(&kit, folder.path().join("runs"), workers);
     Rig { _folder: folder, description, netlist, bench, thresholds, runner }

@@ -10,7 +10,8 @@ r1 a 0 1
 * distance from the boundary times the slope of its side. It is left
 * unmeasured below the boundary less the blind width, and everywhere when the
 * point is not measured. The sign turns the passing side's margin against its
-* verdict.
+* verdict. Inside a failing band above the boundary the point fails with no
+* margin, as a pulse whose ramps barely cross the threshold does.
 .control
 set num_threads=1
 op
@@ -29,6 +30,13 @@ echo "c_reference = 0"
     set pass = "$&pass"
     set margin = "$&margin"
     set margined = {{ point.measured }}
+{%- for band in point.bands %}
+    let inside = ($offv ge {{ band[0] }}) and ($offv lt {{ band[1] }})
+    if inside
+      set pass = 0
+      set margined = 0
+    end
+{%- endfor %}
     if $pass = 0
       let blind = $offv lt {{ point.boundary }} - {{ point.blind }}
       if blind
