@@ -60,9 +60,15 @@ enum Command {
     },
     /// Refine the delay and slew index of each cell group and write models/index*.toml
     Grid {
-        #[arg(long, default_value = "tt_1p20V_125C")]
-        corner: String,
-        /// Check the written indices at the corner and change nothing
+        /// One corner; the delay indices take both fresh corners and the
+        /// constraint index tt_1p20V_125C when none is given
+        #[arg(long)]
+        corner: Option<String>,
+        /// Start the delay indices from the committed index files instead of
+        /// five points a side
+        #[arg(long, conflicts_with_all = ["check", "constraints"])]
+        from_committed: bool,
+        /// Check the written indices at the corners and change nothing
         #[arg(long)]
         check: bool,
         /// The constraint index of the flip-flops and latches in place of the delay indices
@@ -270,17 +276,19 @@ fn run(command: Command) -> Result<()> {
             let audited = audit_corner(&Kit::from_env()?, &corner(&name)?)?;
             println!("audited {} netlists of {name}, no finding", audited.len());
         }
-        Command::Grid { corner: name, check, constraints, cells, rounds, jobs } => {
+        Command::Grid { corner: name, from_committed, check, constraints, cells, rounds, jobs } => {
             let workers = jobs.unwrap_or_else(default_workers);
+            let given = name.as_deref().map(corner).transpose()?;
+            let constraint_corner = || given.clone().map_or_else(|| corner("tt_1p20V_125C"), Ok);
             if constraints && check {
-                grid_constraints_check_command(&Kit::from_env()?, &corner(&name)?, &cells, workers)?;
+                grid_constraints_check_command(&Kit::from_env()?, &constraint_corner()?, &cells, workers)?;
             } else if constraints {
                 let rounds = rounds.unwrap_or(btikit::char::constraint_grid::MAX_CONSTRAINT_ROUNDS);
-                grid_constraints_command(&Kit::from_env()?, &corner(&name)?, &cells, rounds, workers)?;
+                grid_constraints_command(&Kit::from_env()?, &constraint_corner()?, &cells, rounds, workers)?;
             } else if check {
-                grid_check_command(&Kit::from_env()?, &corner(&name)?, workers)?;
+                grid_check_command(&Kit::from_env()?, given.as_ref(), workers)?;
             } else {
-                grid_command(&Kit::from_env()?, &corner(&name)?, workers)?;
+                grid_command(&Kit::from_env()?, given.as_ref(), from_committed, workers)?;
             }
         }
         Command::Derate { corner: name, jobs } => {

@@ -14,13 +14,13 @@ pub mod table;
 
 use crate::cells::{CELL_DIR, CellDescription, described_cells};
 use crate::header::read_header;
-use crate::kit::{Corner, Kit};
+use crate::kit::{CORNERS, Corner, Kit};
 use crate::lef::cell_area;
 use crate::liberty::write_library;
 use crate::model::Header;
 use crate::runner::Runner;
 use anyhow::{Context, Result, bail};
-use grid::{GRID_REPORT, GROUPS, GridIndex, IndexGroup, MAX_ROUNDS, Refinement, group_of, refine, report, worst_checks};
+use grid::{CornerSweep, GRID_REPORT, GROUPS, GridIndex, IndexGroup, MAX_ROUNDS, Refinement, group_of, refine, report, with_earlier_constraints, worst_checks};
 use library::{cell_models, measure_capacitances, prepare};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -160,44 +160,91 @@ fn grouped(cells: &[String]) -> Result<Vec<(IndexGroup, Vec<String>)>> {
     Ok(groups.into_iter().filter(|(_, cells)| !cells.is_empty()).collect())
 }
 
-// Refines the index of each group at one corner and writes the index files and report.
-pub fn grid_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
+// Fresh corners of the refinement, or the one given
+pub fn grid_corners(given: Option<&Corner>) -> Vec<Corner> {
+    match given {
+        Some(corner) => vec![corner.clone()],
+        None => CORNERS.iter().filter(|corner| corner.shift_file.is_none()).cloned().collect(),
+    }
+}
+
+// Generator line of btikit grid, which reproduces the written files
+pub fn grid_generator(given: Option<&Corner>, from_committed: bool) -> String {
+    let mut command = "btikit grid".to_string();
+    if let Some(corner) = given {
+        command.push_str(&format!(" --corner {}", corner.name));
+    }
+    if from_committed {
+        command.push_str(" --from-committed");
+    }
+    command
+}
+
+// Index that a group's refinement starts from
+pub fn grid_start(group: &IndexGroup, from_committed: bool) -> Result<GridIndex> {
+    if !from_committed {
+        return Ok(GridIndex::initial());
+    }
+    let index = GridIndex::read(Path::new(group.file))?;
+    index.check_ends().with_context(|| format!("in {}", group.file))?;
+    Ok(index)
+}
+
+fn corner_sweeps(kit: &Kit, corners: &[Corner], cells: &[String], thresholds: &Thresholds, folder: &str, workers: usize) -> Result<Vec<CornerSweep>> {
+    let mut sweeps = Vec::new();
+    for corner in corners {
+        let benches = prepare(kit, corner, Path::new(CELL_DIR), cells)?;
+        sweeps.push(CornerSweep {
+            corner: corner.name,
+            sweep: Sweep::new(benches, thresholds.clone())?,
+            runner: Runner::new(kit, Path::new(RUN_FOLDER).join(folder).join(corner.name), workers),
+        });
+    }
+    Ok(sweeps)
+}
+
+// Refines the index of each group at the fresh corners, or at the one given,
+// and writes the index files and report.
+pub fn grid_command(kit: &Kit, given: Option<&Corner>, from_committed: bool, workers: usize) -> Result<()> {
     let started = Instant::now();
-    let command = format!("btikit grid --corner {}", corner.name);
+    let command = grid_generator(given, from_committed);
+    let corners = grid_corners(given);
+    let names: Vec<&str> = corners.iter().map(|corner| corner.name).collect();
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join("grid"), workers);
+
+    // Every start is read before the first run, so a bad file costs no simulation
+    let mut groups = Vec::new();
+    for (group, cells) in grouped(&described_cells(Path::new(CELL_DIR))?)? {
+        let start = grid_start(&group, from_committed)?;
+        groups.push((group, cells, start));
+    }
 
     let mut refinements = Vec::new();
-    for (group, cells) in grouped(&described_cells(Path::new(CELL_DIR))?)? {
-        let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
-        let mut sweep = Sweep::new(benches, thresholds.clone())?;
-        let refinement = refine(&mut sweep, &runner, GridIndex::initial(), MAX_ROUNDS)?;
+    for (group, cells, start) in groups {
+        let mut sweeps = corner_sweeps(kit, &corners, &cells, &thresholds, "grid", workers)?;
+        let refinement = refine(&mut sweeps, start, MAX_ROUNDS)?;
+        let runs: usize = sweeps.iter().map(|corner| corner.sweep.runs).sum();
         println!(
-            "{}: {} transitions by {} loads, {} ngspice runs",
+            "{}: {} transitions by {} loads, {runs} ngspice runs",
             group.name,
             refinement.index.transitions.len(),
-            refinement.index.loads.len(),
-            sweep.runs
+            refinement.index.loads.len()
         );
         refinements.push((group, refinement));
     }
     let total = started.elapsed().as_secs_f64();
     let listed: Vec<(IndexGroup, &Refinement)> = refinements.iter().map(|(group, refinement)| (*group, refinement)).collect();
-    let mut text = report(&listed, corner.name, &command, total);
-    if let Ok(earlier) = std::fs::read_to_string(GRID_REPORT)
-        && let Some(position) = earlier.find(constraint_grid::CONSTRAINT_SECTION)
-    {
-        text = with_section(&text, &earlier[position..]);
-    }
+    let earlier = std::fs::read_to_string(GRID_REPORT).ok();
+    let text = with_earlier_constraints(&report(&listed, &names, from_committed, &command, total), earlier.as_deref());
     write_text(Path::new(GRID_REPORT), &text)?;
 
     let mut misses = Vec::new();
     for (group, refinement) in &refinements {
         if refinement.converged {
-            refinement.index.write(Path::new(group.file), corner.name, &command)?;
+            refinement.index.write(Path::new(group.file), &names, &command)?;
         } else {
-            misses.extend(refinement.misses().iter().map(|check| check.describe()));
+            misses.extend(refinement.misses().iter().map(|(corner, check)| format!("{corner}: {}", check.describe())));
         }
     }
     if !misses.is_empty() {
@@ -207,34 +254,44 @@ pub fn grid_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
     Ok(())
 }
 
-// Compares every midpoint of the written indices at a corner, changing nothing.
-pub fn grid_check_command(kit: &Kit, corner: &Corner, workers: usize) -> Result<()> {
+// Compares every midpoint of the written indices at the fresh corners, or at
+// the one given, changing nothing.
+pub fn grid_check_command(kit: &Kit, given: Option<&Corner>, workers: usize) -> Result<()> {
     let started = Instant::now();
+    let corners = grid_corners(given);
     let header = read_header(&kit.typical_liberty())?;
     let thresholds = Thresholds::from_header(&header)?;
-    let runner = Runner::new(kit, Path::new(RUN_FOLDER).join(format!("grid_check_{}", corner.name)), workers);
-    let mut missed = 0;
+
+    let mut groups = Vec::new();
     for (group, cells) in grouped(&described_cells(Path::new(CELL_DIR))?)? {
         let index = GridIndex::read(Path::new(group.file))?;
-        let benches = prepare(kit, corner, Path::new(CELL_DIR), &cells)?;
-        let mut sweep = Sweep::new(benches, thresholds.clone())?;
-        let refinement = refine(&mut sweep, &runner, index, 1)?;
-        for check in worst_checks(&refinement.checks) {
-            println!("{:.2} of its limit: {}", check.ratio, check.describe());
+        groups.push((group, cells, index));
+    }
+
+    let mut missed = Vec::new();
+    for (group, cells, index) in groups {
+        let mut sweeps = corner_sweeps(kit, &corners, &cells, &thresholds, "grid_check", workers)?;
+        let refinement = refine(&mut sweeps, index, 1)?;
+        for (corner, figure) in refinement.corners.iter().zip(&refinement.rounds[0].corners) {
+            for check in worst_checks(&corner.checks) {
+                println!("{}: {:.2} of its limit: {}", corner.corner, check.ratio, check.describe());
+            }
+            println!(
+                "{}: {} midpoints at {}, {} misses, {} ngspice runs",
+                group.name,
+                figure.checks,
+                corner.corner,
+                figure.misses,
+                figure.runs
+            );
+            if figure.misses > 0 {
+                missed.push(format!("{} at {} of {}", figure.misses, corner.corner, group.name));
+            }
         }
-        println!(
-            "{}: {} midpoints at {}, {} misses, {} ngspice runs",
-            group.name,
-            refinement.checks.len(),
-            corner.name,
-            refinement.misses().len(),
-            sweep.runs
-        );
-        missed += refinement.misses().len();
     }
     println!("checked in {:.1} s", started.elapsed().as_secs_f64());
-    if missed > 0 {
-        bail!("the indices miss at {missed} midpoints of {}", corner.name);
+    if !missed.is_empty() {
+        bail!("the indices miss at midpoints: {}", missed.join(", "));
     }
     Ok(())
 }

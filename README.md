@@ -75,7 +75,7 @@ btikit reads its models, decks and cell descriptions from its repository: the on
 | `btikit netlist --corner NAME`   | `build/<corner>/<cell>.sp`, shifted where the corner has a shift file |
 | `btikit audit --corner NAME`     | nothing; checks every shift source of those netlists           |
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
-| `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md` |
+| `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md`, refined at both fresh corners; `--from-committed` starts from the committed indices, `--corner NAME` takes one corner, and `--check` simulates every midpoint of the written indices and changes nothing |
 | `btikit grid --constraints`      | `models/index_constraint.toml`, section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
 | `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--leave-out CELL:TIMING_TYPE` leaves one kind out, `--sample-index` puts the constraint tables on the sample index; it prints the transients a point of each cell's constraints |
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
