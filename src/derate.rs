@@ -4,8 +4,9 @@
 
 use crate::header::parse_unit;
 use crate::kit::corner;
+use crate::liberty_reader::{CONSTRAINT_TABLES, LibertyFile, LibertyTable, read_table};
 use anyhow::{Context, Result, bail};
-use liberty_io::{Group, Value};
+use liberty_io::Value;
 use std::collections::BTreeMap;
 use std::fmt;
 use std::path::{Path, PathBuf};
@@ -19,9 +20,7 @@ pub const STA_FOLDER: &str = "sta";
 // than 1 %, so the ratio would show the measurement more than the ageing.
 pub const RATIO_FLOOR_PS: f64 = 10.0;
 
-pub const DELAY_TABLES: [&str; 2] = ["cell_rise", "cell_fall"];
-pub const SLEW_TABLES: [&str; 2] = ["rise_transition", "fall_transition"];
-const CONSTRAINT_TABLES: [&str; 2] = ["rise_constraint", "fall_constraint"];
+pub use crate::liberty_reader::{ArcTable, DELAY_TABLES, SLEW_TABLES};
 
 // Decimals of a derate in the Tcl
 const TCL_DECIMALS: usize = 6;
@@ -29,37 +28,6 @@ const TCL_DECIMALS: usize = 6;
 // ---------------------------------------------------------------------------
 // Results
 // ---------------------------------------------------------------------------
-
-// One delay or slew table of one timing group
-#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub struct ArcTable {
-    pub cell: String,
-    pub pin: String,
-    pub related_pin: String,
-    pub timing_type: String,
-    pub when: Option<String>,
-    pub table: String,
-}
-
-impl ArcTable {
-    pub fn is_delay(&self) -> bool {
-        DELAY_TABLES.contains(&self.table.as_str())
-    }
-
-    // "A→Y", with its condition where it has one
-    pub fn path(&self) -> String {
-        match &self.when {
-            Some(when) => format!("{}→{} when {when}", self.related_pin, self.pin),
-            None => format!("{}→{}", self.related_pin, self.pin),
-        }
-    }
-}
-
-impl fmt::Display for ArcTable {
-    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(formatter, "{} {} {} {}", self.cell, self.path(), self.timing_type, self.table)
-    }
-}
 
 // Index values of one table entry, in the library's own units
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -148,8 +116,13 @@ pub fn early_derate(least: f64) -> f64 {
 // ---------------------------------------------------------------------------
 
 pub fn derate_tables(fresh: &Path, aged: &Path) -> Result<Derates> {
-    let fresh_library = read_library(fresh)?;
-    let aged_library = read_library(aged)?;
+    derate_files(&LibertyFile::read(fresh)?, &LibertyFile::read(aged)?, fresh, aged)
+}
+
+// Both libraries read once by the caller
+pub fn derate_files(fresh_file: &LibertyFile, aged_file: &LibertyFile, fresh: &Path, aged: &Path) -> Result<Derates> {
+    let fresh_library = library_tables(fresh_file)?;
+    let aged_library = library_tables(aged_file)?;
 
     // Units of both libraries
     if fresh_library.time_unit != aged_library.time_unit {
@@ -182,7 +155,7 @@ pub fn derate_tables(fresh: &Path, aged: &Path) -> Result<Derates> {
     }
 
     // Pair the tables
-    let mut aged_tables: BTreeMap<ArcTable, TableData> = aged_library.tables.into_iter().collect();
+    let mut aged_tables: BTreeMap<ArcTable, LibertyTable> = aged_library.tables.into_iter().collect();
     let mut arcs = Vec::new();
     for (arc, fresh_table) in &fresh_library.tables {
         let aged_table = aged_tables
@@ -198,7 +171,7 @@ pub fn derate_tables(fresh: &Path, aged: &Path) -> Result<Derates> {
     Ok(Derates { fresh: fresh.to_path_buf(), aged: aged.to_path_buf(), arcs, cells })
 }
 
-fn arc_ratios(arc: &ArcTable, fresh: &TableData, aged: &TableData, to_ps: f64) -> Result<ArcRatios> {
+fn arc_ratios(arc: &ArcTable, fresh: &LibertyTable, aged: &LibertyTable, to_ps: f64) -> Result<ArcRatios> {
     if fresh.index_1 != aged.index_1 {
         bail!("{arc}: index_1 differs between the fresh and the aged library");
     }
@@ -276,181 +249,47 @@ fn cell_derates(cells: &[String], arcs: &[ArcRatios]) -> Result<Vec<CellDerate>>
 }
 
 // ---------------------------------------------------------------------------
-// Liberty reader
+// Library tables
 // ---------------------------------------------------------------------------
-
-#[derive(Clone, Debug)]
-struct TableData {
-    index_1: Vec<f64>,
-    index_2: Option<Vec<f64>>,
-    values: Vec<Vec<f64>>,
-}
-
-impl TableData {
-    fn columns(&self) -> usize {
-        self.index_2.as_ref().map_or(1, |index| index.len())
-    }
-}
 
 struct LibraryTables {
     time_unit: String,
     load_unit: String,
     cells: Vec<String>,
-    tables: Vec<(ArcTable, TableData)>,
+    tables: Vec<(ArcTable, LibertyTable)>,
 }
 
-fn read_library(path: &Path) -> Result<LibraryTables> {
-    let text = std::fs::read_to_string(path)
-        .with_context(|| format!("cannot read library {}", path.display()))?;
-    let library = liberty_io::read_liberty_chars(text.chars())
-        .map_err(|error| anyhow::anyhow!("{error}"))
-        .with_context(|| format!("cannot parse library {}", path.display()))?;
-    if library.name != "library" {
-        bail!("{} holds no library group", path.display());
-    }
+// Every delay and slew table; a constraint table is left to the constraint
+// comparison, and a table of any other kind is refused.
+fn library_tables(file: &LibertyFile) -> Result<LibraryTables> {
+    let library = file.library();
+    let time_unit = library.text("time_unit")?;
+    let load_unit = library
+        .values("capacitive_load_unit")?
+        .iter()
+        .map(Value::to_string)
+        .collect::<Vec<_>>()
+        .join(",");
+    let cells = file.cells()?.into_iter().map(|(name, _)| name).collect();
 
-    let time_unit = match single_attribute(&library, "time_unit").map(Vec::as_slice) {
-        Some([value]) => value.as_str().map(str::to_string),
-        _ => None,
-    }
-    .with_context(|| format!("{} has no single time_unit", path.display()))?;
-    let load_unit = single_attribute(&library, "capacitive_load_unit")
-        .map(|values| values.iter().map(Value::to_string).collect::<Vec<_>>().join(","))
-        .with_context(|| format!("{} has no single capacitive_load_unit", path.display()))?;
-
-    let mut cells = Vec::new();
-    let mut tables = Vec::new();
-    for cell_group in library.find_groups_by_name("cell") {
-        let cell = group_name(cell_group).with_context(|| format!("a cell of {} has no single name", path.display()))?;
-        if cells.contains(&cell) {
-            bail!("cell {cell} is given twice in {}", path.display());
+    let mut tables: Vec<(ArcTable, LibertyTable)> = Vec::new();
+    for timing in file.timing_groups()? {
+        for (name, table_group) in timing.tables() {
+            if CONSTRAINT_TABLES.contains(&name) {
+                continue;
+            }
+            let arc = timing.key(name);
+            if !DELAY_TABLES.contains(&name) && !SLEW_TABLES.contains(&name) {
+                bail!("{}: {arc}: a {name} group is not read", table_group.at());
+            }
+            if tables.iter().any(|(known, _)| known == &arc) {
+                bail!("{}: {arc} is given twice", table_group.at());
+            }
+            let table = read_table(table_group).with_context(|| arc.to_string())?;
+            tables.push((arc, table));
         }
-        read_cell(cell_group, &cell, &mut tables).with_context(|| format!("in {}", path.display()))?;
-        cells.push(cell);
     }
-    if cells.is_empty() {
-        bail!("{} holds no cell", path.display());
-    }
-
     Ok(LibraryTables { time_unit, load_unit, cells, tables })
-}
-
-fn read_cell(cell_group: &Group, cell: &str, tables: &mut Vec<(ArcTable, TableData)>) -> Result<()> {
-    if let Some(group) = cell_group.groups.iter().find(|group| group.name == "bus" || group.name == "bundle") {
-        bail!("cell {cell} holds a {} group, which is not read", group.name);
-    }
-
-    for pin_group in cell_group.find_groups_by_name("pin") {
-        let pin = group_name(pin_group).with_context(|| format!("a pin of cell {cell} has no single name"))?;
-        for timing in pin_group.find_groups_by_name("timing") {
-            let related_pin = text_attribute(timing, "related_pin")
-                .with_context(|| format!("a timing group of cell {cell} pin {pin}"))?;
-            let timing_type = text_attribute(timing, "timing_type")
-                .with_context(|| format!("cell {cell} {related_pin}→{pin}"))?;
-            let when = match timing.attributes.contains_key("when") {
-                true => Some(text_attribute(timing, "when").with_context(|| format!("cell {cell} {related_pin}→{pin}"))?),
-                false => None,
-            };
-
-            for table_group in &timing.groups {
-                let name = table_group.name.as_str();
-                if CONSTRAINT_TABLES.contains(&name) {
-                    continue;
-                }
-                let arc = ArcTable {
-                    cell: cell.to_string(),
-                    pin: pin.clone(),
-                    related_pin: related_pin.clone(),
-                    timing_type: timing_type.clone(),
-                    when: when.clone(),
-                    table: name.to_string(),
-                };
-                if !DELAY_TABLES.contains(&name) && !SLEW_TABLES.contains(&name) {
-                    bail!("{arc}: a {name} group is not read");
-                }
-                if tables.iter().any(|(known, _)| known == &arc) {
-                    bail!("{arc} is given twice");
-                }
-                let table = read_table(table_group).with_context(|| arc.to_string())?;
-                tables.push((arc, table));
-            }
-        }
-    }
-    Ok(())
-}
-
-fn read_table(group: &Group) -> Result<TableData> {
-    if group.attributes.contains_key("index_3") {
-        bail!("a table with index_3 is not read");
-    }
-    let index_1 = number_lists(group, "index_1")?;
-    let index_1 = match index_1.as_slice() {
-        [list] if !list.is_empty() => list.clone(),
-        _ => bail!("index_1 is not one list of numbers"),
-    };
-    let index_2 = match group.attributes.contains_key("index_2") {
-        true => match number_lists(group, "index_2")?.as_slice() {
-            [list] if !list.is_empty() => Some(list.clone()),
-            _ => bail!("index_2 is not one list of numbers"),
-        },
-        false => None,
-    };
-
-    // A table on one index holds a single row of values.
-    let rows = number_lists(group, "values")?;
-    let values = match &index_2 {
-        Some(index_2) => {
-            if rows.len() != index_1.len() || rows.iter().any(|row| row.len() != index_2.len()) {
-                bail!("values are not {} rows of {} numbers", index_1.len(), index_2.len());
-            }
-            rows
-        }
-        None => match rows.as_slice() {
-            [row] if row.len() == index_1.len() => row.iter().map(|value| vec![*value]).collect(),
-            _ => bail!("values are not one row of {} numbers", index_1.len()),
-        },
-    };
-
-    Ok(TableData { index_1, index_2, values })
-}
-
-// Quoted lists of numbers of a complex attribute given once
-fn number_lists(group: &Group, name: &str) -> Result<Vec<Vec<f64>>> {
-    let values = single_attribute(group, name).with_context(|| format!("{name} is missing or given twice"))?;
-    let mut lists = Vec::new();
-    for value in values {
-        let Value::QuotedString(text) = value else {
-            bail!("{name} holds {value}, not a quoted list of numbers");
-        };
-        let list = text
-            .split(',')
-            .map(|word| word.trim().parse::<f64>().with_context(|| format!("{name} holds '{}', not a number", word.trim())))
-            .collect::<Result<Vec<f64>>>()?;
-        lists.push(list);
-    }
-    Ok(lists)
-}
-
-pub(crate) fn single_attribute<'a>(group: &'a Group, name: &str) -> Option<&'a Vec<Value>> {
-    match group.attributes.get(name).map(Vec::as_slice) {
-        Some([values]) => Some(values),
-        _ => None,
-    }
-}
-
-pub(crate) fn text_attribute(group: &Group, name: &str) -> Result<String> {
-    match single_attribute(group, name).map(Vec::as_slice) {
-        Some([value]) => value.as_str().map(str::to_string),
-        _ => None,
-    }
-    .with_context(|| format!("{name} is missing, given twice or not a name"))
-}
-
-pub(crate) fn group_name(group: &Group) -> Option<String> {
-    match group.arguments.as_slice() {
-        [argument] => argument.as_str().map(str::to_string),
-        _ => None,
-    }
 }
 
 // ---------------------------------------------------------------------------
@@ -681,6 +520,12 @@ pub fn derate_command(
     constraints: Option<&[ConstraintRow]>,
     command: &str,
 ) -> Result<Vec<PathBuf>> {
+    check_roles(fresh_corner, aged_corner)?;
+    let derates = derate_tables(&library_path(fresh_corner), &library_path(aged_corner))?;
+    write_corner_files(&derates, aged_corner, constraints, command)
+}
+
+pub fn check_roles(fresh_corner: &str, aged_corner: &str) -> Result<()> {
     let fresh = corner(fresh_corner)?;
     let aged = corner(aged_corner)?;
     if fresh.shift_file.is_some() {
@@ -689,10 +534,19 @@ pub fn derate_command(
     if aged.shift_file.is_none() {
         bail!("corner {aged_corner} has no shift file, so it is not an aged corner");
     }
+    Ok(())
+}
 
+// The report and Tcl of derates already paired, at the aged corner's paths
+pub fn write_corner_files(
+    derates: &Derates,
+    aged_corner: &str,
+    constraints: Option<&[ConstraintRow]>,
+    command: &str,
+) -> Result<Vec<PathBuf>> {
     let report = report_path(aged_corner);
     let tcl = tcl_path(aged_corner);
-    write_derates(&library_path(fresh_corner), &library_path(aged_corner), &report, &tcl, constraints, command)?;
+    write_files(derates, &report, &tcl, constraints, command)?;
     Ok(vec![report, tcl])
 }
 
@@ -706,8 +560,13 @@ pub fn write_derates(
     command: &str,
 ) -> Result<Derates> {
     let derates = derate_tables(fresh, aged)?;
-    let report_body = report_text(&derates, constraints, command);
-    let tcl_body = tcl_text(&derates, command);
+    write_files(&derates, report, tcl, constraints, command)?;
+    Ok(derates)
+}
+
+fn write_files(derates: &Derates, report: &Path, tcl: &Path, constraints: Option<&[ConstraintRow]>, command: &str) -> Result<()> {
+    let report_body = report_text(derates, constraints, command);
+    let tcl_body = tcl_text(derates, command);
 
     for (path, body) in [(report, report_body), (tcl, tcl_body)] {
         if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
@@ -715,5 +574,5 @@ pub fn write_derates(
         }
         std::fs::write(path, body).with_context(|| format!("cannot write {}", path.display()))?;
     }
-    Ok(derates)
+    Ok(())
 }

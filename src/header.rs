@@ -28,8 +28,12 @@ pub fn read_header(path: &Path) -> Result<Header> {
     if library.name != "library" {
         bail!("{} holds no library group", path.display());
     }
+    library_header(&library, path)
+}
 
-    let reader = HeaderReader { library: &library, path };
+// The header of a library group that is already parsed
+pub fn library_header(library: &Group, path: &Path) -> Result<Header> {
+    let reader = HeaderReader { library, path };
     let header = Header {
         input_threshold_pct_rise:      reader.percent("input_threshold_pct_rise")?,
         input_threshold_pct_fall:      reader.percent("input_threshold_pct_fall")?,

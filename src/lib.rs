@@ -12,6 +12,7 @@ pub mod header;
 pub mod kit;
 pub mod lef;
 pub mod liberty;
+pub mod liberty_reader;
 pub mod mapping;
 pub mod model;
 pub mod netlist;

@@ -2,6 +2,7 @@
 // mapping.rs    Yosys mapping of a design onto a library
 // ---------------------------------------------------------------------------
 
+use crate::liberty_reader::LibertyFile;
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fs::File;
@@ -77,7 +78,11 @@ impl Mapper {
     }
 
     pub fn map(&self, design: &Path, top: &str, library: &Path) -> Result<Mapping> {
-        let library_cells = library_cells(library)?;
+        self.map_onto(design, top, library, &LibraryCells::of(&LibertyFile::read(library)?)?)
+    }
+
+    // Maps onto a library whose cells the caller has read
+    pub fn map_onto(&self, design: &Path, top: &str, library: &Path, library_cells: &LibraryCells) -> Result<Mapping> {
         if !design.is_file() {
             bail!("design {} is missing", design.display());
         }
@@ -196,37 +201,17 @@ fn collect_libraries(folder: &Path, libraries: &mut Vec<PathBuf>) -> Result<()> 
 // Library cells
 // ---------------------------------------------------------------------------
 
-struct LibraryCells {
-    names: Vec<String>,
-    sequential: bool,
+pub struct LibraryCells {
+    pub names: Vec<String>,
+    pub sequential: bool,
 }
 
-fn library_cells(library: &Path) -> Result<LibraryCells> {
-    let text = std::fs::read_to_string(library)
-        .with_context(|| format!("cannot read library {}", library.display()))?;
-    let group = liberty_io::read_liberty_chars(text.chars())
-        .map_err(|error| anyhow::anyhow!("{error}"))
-        .with_context(|| format!("cannot parse library {}", library.display()))?;
-
-    let cells: Vec<_> = group.find_groups_by_name("cell").collect();
-    if cells.is_empty() {
-        bail!("library {} holds no cell", library.display());
+impl LibraryCells {
+    pub fn of(file: &LibertyFile) -> Result<LibraryCells> {
+        let cells = file.cells()?;
+        let sequential = cells.iter().any(|(_, cell)| cell.groups("ff").chain(cell.groups("latch")).next().is_some());
+        Ok(LibraryCells { names: cells.into_iter().map(|(name, _)| name).collect(), sequential })
     }
-
-    let mut names = Vec::new();
-    for cell in &cells {
-        let name = cell
-            .arguments
-            .first()
-            .and_then(|argument| argument.as_str())
-            .with_context(|| format!("a cell of {} has no name", library.display()))?;
-        names.push(name.to_string());
-    }
-    let sequential = cells
-        .iter()
-        .any(|cell| cell.groups.iter().any(|group| group.name == "ff" || group.name == "latch"));
-
-    Ok(LibraryCells { names, sequential })
 }
 
 // ---------------------------------------------------------------------------

@@ -4,13 +4,13 @@
 
 use crate::cells::{evaluate, expression_names};
 use crate::char::{Edge, Thresholds};
-use crate::derate::{group_name, text_attribute};
-use crate::header::read_header;
+use crate::header::library_header;
 use crate::kit::{CORNERS, Corner, Kit, corner};
-use crate::mapping::{Mapper, Mapping};
+use crate::liberty_reader::LibertyFile;
+use crate::mapping::{LibraryCells, Mapper, Mapping};
 use crate::runner::{Job, Results, Runner};
 use std::time::Instant;
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, bail};
 use minijinja::{Environment, UndefinedBehavior, context};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs::File;
@@ -84,36 +84,36 @@ pub fn read_path_library(path: &Path) -> Result<PathLibrary> {
     if !path.is_file() {
         bail!("library {} is missing", path.display());
     }
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read library {}", path.display()))?;
-    let library = liberty_io::read_liberty_chars(text.chars())
-        .map_err(|error| anyhow!("{error}"))
-        .with_context(|| format!("cannot parse library {}", path.display()))?;
-    let conditions = text_attribute(&library, "default_operating_conditions")
-        .with_context(|| format!("library {}", path.display()))?;
-    let corner = corner(&conditions).with_context(|| format!("default_operating_conditions of {}", path.display()))?;
-    let thresholds = Thresholds::from_header(&read_header(path)?)?;
+    path_library(&LibertyFile::read(path)?, path)
+}
+
+// The cells of a library that the caller has read
+pub fn path_library(file: &LibertyFile, path: &Path) -> Result<PathLibrary> {
+    let library = file.library();
+    let conditions = library.text("default_operating_conditions")?;
+    let corner = corner(&conditions).with_context(|| format!("{}: default_operating_conditions", library.attribute_at("default_operating_conditions")))?;
+    let thresholds = Thresholds::from_header(&library_header(library.group, path)?)?;
 
     let mut cells = BTreeMap::new();
-    for cell_group in library.find_groups_by_name("cell") {
-        let name = group_name(cell_group).with_context(|| format!("a cell of {} has no single name", path.display()))?;
+    for (name, cell_group) in file.cells()? {
         let mut cell = LibraryCell { inputs: Vec::new(), functions: BTreeMap::new(), register: None, refused: None };
-        for pin in cell_group.find_groups_by_name("pin") {
-            let pin_name = group_name(pin).with_context(|| format!("a pin of {name} has no single name"))?;
-            let direction = text_attribute(pin, "direction").with_context(|| format!("{name} pin {pin_name}"))?;
+        for pin in cell_group.groups("pin") {
+            let pin_name = pin.name()?;
+            let direction = pin.text("direction").with_context(|| format!("{name} pin {pin_name}"))?;
             match direction.as_str() {
                 "input" => cell.inputs.push(pin_name),
                 "output" => {
-                    let function = text_attribute(pin, "function").with_context(|| format!("{name} pin {pin_name}"))?;
+                    let function = pin.text("function").with_context(|| format!("{name} pin {pin_name}"))?;
                     cell.functions.insert(pin_name, function);
                 }
                 other => cell.refused = Some(format!("{name} pin {pin_name} is {other}, which the path bench does not drive")),
             }
         }
-        if let Some(ff) = cell_group.find_groups_by_name("ff").next() {
-            let [state, inverted] = ff.arguments.as_slice() else {
-                bail!("ff group of {name} does not name two variables");
+        if let Some(ff) = cell_group.groups("ff").next() {
+            let [state, inverted] = ff.group.arguments.as_slice() else {
+                bail!("{}: ff group of {name} does not name two variables", ff.at());
             };
-            let data = text_attribute(ff, "next_state").with_context(|| format!("ff group of {name}"))?;
+            let data = ff.text("next_state").with_context(|| format!("ff group of {name}"))?;
             let names = expression_names(&data)?;
             let stored = match names.as_slice() {
                 [pin] => {
@@ -126,19 +126,16 @@ pub fn read_path_library(path: &Path) -> Result<PathLibrary> {
                 cell.refused = Some(format!("{name} stores '{data}', and the path bench loads only registers that store one pin as it is"));
             }
             cell.register = Some(Register {
-                state: state.as_str().context("ff state")?.to_string(),
-                inverted: inverted.as_str().context("ff state")?.to_string(),
-                clock: text_attribute(ff, "clocked_on").with_context(|| format!("ff group of {name}"))?,
+                state: state.as_str().with_context(|| format!("{}: ff state", ff.at()))?.to_string(),
+                inverted: inverted.as_str().with_context(|| format!("{}: ff state", ff.at()))?.to_string(),
+                clock: ff.text("clocked_on").with_context(|| format!("ff group of {name}"))?,
                 data: names.first().cloned().unwrap_or_default(),
             });
         }
-        if cell_group.find_groups_by_name("latch").next().is_some() {
+        if cell_group.groups("latch").next().is_some() {
             cell.refused = Some(format!("{name} is a latch, which the path bench does not load"));
         }
         cells.insert(name, cell);
-    }
-    if cells.is_empty() {
-        bail!("library {} holds no cell", path.display());
     }
     Ok(PathLibrary { path: path.to_path_buf(), corner, thresholds, cells })
 }
@@ -717,9 +714,14 @@ pub struct MappedDesign {
 // The cells' netlists are read from the folder given, else from the
 // library's corner folder
 pub fn map_and_time(design: &Path, top: &str, library_path: &Path, cell_netlists: Option<&Path>, work: &Path) -> Result<MappedDesign> {
-    let library = read_path_library(library_path)?;
+    // One parse gives the path cells and the cells that the mapping may use
+    if !library_path.is_file() {
+        bail!("library {} is missing", library_path.display());
+    }
+    let file = LibertyFile::read(library_path)?;
+    let library = path_library(&file, library_path)?;
     let cell_netlists = cell_netlists.map_or_else(|| library.corner.netlist_dir(), Path::to_path_buf);
-    let mapping = Mapper::new(work).map(design, top, library_path)?;
+    let mapping = Mapper::new(work).map_onto(design, top, library_path, &LibraryCells::of(&file)?)?;
     let text = std::fs::read_to_string(&mapping.verilog)?;
     let netlist = read_mapped(&text).with_context(|| format!("{}", mapping.verilog.display()))?;
     let endpoints = register_endpoints(&netlist, &library)?;

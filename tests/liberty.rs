@@ -6,6 +6,7 @@ use btikit::header::read_header;
 use btikit::kit::{Kit, corner};
 use btikit::lef::cell_area;
 use btikit::liberty::{number, write_library};
+use btikit::liberty_reader::{ArcTable, LibertyFile};
 use btikit::model::{CellModel, ConstraintArc, Header, PinModel, StorageModel, Table, TimingArc, Unit};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -299,8 +300,8 @@ fn cell_pins_and_arcs_are_written() {
 #[test]
 fn written_library_parses() {
     let text = written(&kit_header(), &[small_cell()]);
-    let library = liberty_io::read_liberty_chars(text.chars()).unwrap();
-    assert!(library.find_cell("case_inv").is_some());
+    let library = LibertyFile::parse(&text, "case.lib").unwrap();
+    assert!(library.cells().unwrap().iter().any(|(name, _)| name == "case_inv"));
 }
 
 // ---------------------------------------------------------------------------
@@ -557,8 +558,8 @@ fn flip_flop_group_and_one_edge_arc_are_written() {
     assert!(!clear.contains("cell_rise") && !clear.contains("rise_transition"));
     assert_eq!(attribute(group(&text, "timing ("), "timing_sense"), "non_unate");
 
-    let library = liberty_io::read_liberty_chars(text.chars()).unwrap();
-    assert!(library.find_cell("case_flop").is_some());
+    let library = LibertyFile::parse(&text, "case.lib").unwrap();
+    assert!(library.cells().unwrap().iter().any(|(name, _)| name == "case_flop"));
 }
 
 #[test]
@@ -682,7 +683,7 @@ fn constraint_groups_in_picoseconds() {
 fn constraint_library_is_read_by_opensta() {
     let folder = tempfile::tempdir().unwrap();
     let text = write(folder.path(), &kit_header(), &[checked_flop()]).unwrap();
-    assert!(liberty_io::read_liberty_chars(text.chars()).unwrap().find_cell("case_flop").is_some());
+    assert!(LibertyFile::parse(&text, "case.lib").unwrap().cells().unwrap().iter().any(|(name, _)| name == "case_flop"));
 
     let script = folder.path().join("read.tcl");
     std::fs::write(
@@ -791,18 +792,189 @@ fn constraint_on_an_output_fails() {
 // Table reader
 // ---------------------------------------------------------------------------
 
-const TIMING: &str = "library (x) {\n time_unit : \"1ns\" ;\n cell (c) {\n  pin (D) {\n   timing () {\n    related_pin : \"CLK\" ;\n    timing_type : setup_rising ;\n    rise_constraint (t) {\n     index_1 (\"0.1, 0.2\") ;\n     index_2 (\"0.3\") ;\n     values (\"0.011\", \\\n \"-0.012\") ;\n    }\n   }\n  }\n }\n}\n";
+// A setup table on two indices and a pulse width on one; the tests name
+// the lines below by number
+const TIMING: &str = r#"library (x) {
+  time_unit : "1ns" ;
+  cell (c) {
+    pin (D) {
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (t) {
+          index_1 ("0.1, 0.2") ;
+          index_2 ("0.3, 0.4") ;
+          values ("0.011, 0.021", \
+                  "-0.012, -0.022") ;
+        }
+      }
+    }
+    pin (CLK) {
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (w) {
+          index_1 ("0.1, 0.2, 0.4") ;
+          values ("0.08, 0.095, 0.13") ;
+        }
+      }
+    }
+  }
+}
+"#;
+
+// The text written to timing.lib in a folder of its own, which the caller
+// keeps bound
+fn timing_file(text: &str) -> (tempfile::TempDir, PathBuf) {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("timing.lib");
+    std::fs::write(&path, text).unwrap();
+    (folder, path)
+}
+
+fn key(pin: &str, timing_type: &str, table: &str) -> ArcTable {
+    ArcTable::new("c", pin, "CLK", timing_type, table)
+}
+
+// The error of reading the text as timing.lib and looking up the setup
+// table, with its file and line
+fn setup_error(text: &str) -> String {
+    let (_folder, path) = timing_file(text);
+    let error = match LibertyFile::read(&path) {
+        Ok(file) => file.seconds_table(&key("D", "setup_rising", "rise_constraint")).unwrap_err(),
+        Err(error) => error,
+    };
+    let error = format!("{error:#}");
+    assert!(error.contains(&path.display().to_string()), "{error}");
+    error
+}
+
+fn close_lists(found: &[f64], expected: &[f64]) -> bool {
+    found.len() == expected.len() && found.iter().zip(expected).all(|(a, b)| (a - b).abs() < 1e-24)
+}
 
 #[test]
-fn table_reader_gives_seconds_and_refuses_garbled_tables() {
-    let table = btikit::liberty::read_table(TIMING, "c", "D", "CLK", "setup_rising", "rise_constraint").unwrap().unwrap();
-    let close = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-24);
-    assert!(close(&table.index_1, &[0.1e-9, 0.2e-9]), "{:?}", table.index_1);
-    assert!(close(&table.index_2, &[0.3e-9]), "{:?}", table.index_2);
-    assert!(close(&table.values.concat(), &[0.011e-9, -0.012e-9]), "{:?}", table.values);
-    assert!(btikit::liberty::read_table(TIMING, "c", "D", "CLK", "hold_rising", "rise_constraint").unwrap().is_none());
-    assert!(btikit::liberty::read_table(TIMING, "other", "D", "CLK", "setup_rising", "rise_constraint").unwrap().is_none());
-    for garbled in [TIMING.replace("-0.012", "-0.0x2"), TIMING.replace("\"0.1, 0.2\"", "\"0.1\""), TIMING.replace("1ns", "1ps"), TIMING.replacen("}\n", "\n", 3)] {
-        assert!(btikit::liberty::read_table(&garbled, "c", "D", "CLK", "setup_rising", "rise_constraint").is_err(), "{garbled}");
+fn table_reader_gives_seconds() {
+    let (_folder, path) = timing_file(TIMING);
+    let file = LibertyFile::read(&path).unwrap();
+
+    let setup = file.seconds_table(&key("D", "setup_rising", "rise_constraint")).unwrap().unwrap();
+    assert!(close_lists(&setup.index_1, &[0.1e-9, 0.2e-9]), "{:?}", setup.index_1);
+    assert!(close_lists(&setup.index_2, &[0.3e-9, 0.4e-9]), "{:?}", setup.index_2);
+    assert_eq!(setup.values.len(), 2);
+    assert!(close_lists(&setup.values[0], &[0.011e-9, 0.021e-9]), "{:?}", setup.values);
+    assert!(close_lists(&setup.values[1], &[-0.012e-9, -0.022e-9]), "{:?}", setup.values);
+
+    let width = file.seconds_table(&key("CLK", "min_pulse_width", "rise_constraint")).unwrap().unwrap();
+    assert!(width.index_2.is_empty());
+    assert!(close_lists(&width.values.concat(), &[0.08e-9, 0.095e-9, 0.13e-9]), "{:?}", width.values);
+
+    // Library units, and the same table from text
+    let own = file.table(&key("D", "setup_rising", "rise_constraint")).unwrap().unwrap();
+    assert_eq!(own.index_2, Some(vec![0.3, 0.4]));
+    assert_eq!(own.values, vec![vec![0.011, 0.021], vec![-0.012, -0.022]]);
+    let text = LibertyFile::parse(TIMING, "timing text").unwrap();
+    assert_eq!(text.seconds_table(&key("D", "setup_rising", "rise_constraint")).unwrap().unwrap(), setup);
+}
+
+#[test]
+fn absent_table_is_none_or_an_error_naming_the_line() {
+    let (_folder, path) = timing_file(TIMING);
+    let file = LibertyFile::read(&path).unwrap();
+    let shown = path.display().to_string();
+    for (absent, line) in [
+        (ArcTable::new("other", "D", "CLK", "setup_rising", "rise_constraint"), 1),
+        (key("Q", "setup_rising", "rise_constraint"), 3),
+        (key("D", "hold_rising", "rise_constraint"), 4),
+        (ArcTable { when: Some("!E".to_string()), ..key("D", "setup_rising", "rise_constraint") }, 4),
+        (key("D", "setup_rising", "fall_constraint"), 5),
+    ] {
+        assert!(file.seconds_table(&absent).unwrap().is_none(), "{absent}");
+        assert!(file.table(&absent).unwrap().is_none(), "{absent}");
+        let error = format!("{:#}", file.required_seconds_table(&absent).unwrap_err());
+        assert!(error.contains(&format!("{shown} line {line}:")) && error.contains(&absent.to_string()), "{error}");
+    }
+}
+
+#[test]
+fn garbled_table_fails_naming_file_and_line() {
+    // A row one entry short
+    let error = setup_error(&TIMING.replace("\"-0.012, -0.022\"", "\"-0.012\""));
+    assert!(error.contains("timing.lib line 11: values are not 2 rows of 2 numbers"), "{error}");
+
+    // A word in the values and in an index
+    let error = setup_error(&TIMING.replace("-0.022", "-0.0x2"));
+    assert!(error.contains("timing.lib line 11: values holds '-0.0x2', not a number"), "{error}");
+    let error = setup_error(&TIMING.replace("0.3, 0.4", "0.3, O.4"));
+    assert!(error.contains("timing.lib line 10: index_2 holds 'O.4', not a number"), "{error}");
+
+    // A pulse width one entry short
+    let (_folder, path) = timing_file(&TIMING.replace("0.08, 0.095, 0.13", "0.08, 0.095"));
+    let error = format!("{:#}", LibertyFile::read(&path).unwrap().seconds_table(&key("CLK", "min_pulse_width", "rise_constraint")).unwrap_err());
+    assert!(error.contains("timing.lib line 22: values are not one row of 3 numbers"), "{error}");
+
+    // Another time unit
+    let error = setup_error(&TIMING.replace("1ns", "1ps"));
+    assert!(error.contains("timing.lib line 2: time_unit is \"1ps\""), "{error}");
+}
+
+#[test]
+fn missing_group_fails_naming_file_and_line() {
+    // The timing group's closing brace, so the library ends unclosed
+    let lines: Vec<&str> = TIMING.lines().collect();
+    let unclosed: String = lines.iter().enumerate().filter(|(number, _)| *number != 13).map(|(_, line)| format!("{line}\n")).collect();
+    let error = setup_error(&unclosed);
+    assert!(error.contains("cannot parse library") && error.contains("timing.lib: the parser stops on line 26"), "{error}");
+
+    // A table group
+    let start = TIMING.find("        rise_constraint (t)").unwrap();
+    let end = start + TIMING[start..].find("        }\n").unwrap() + "        }\n".len();
+    let without = format!("{}{}", &TIMING[..start], &TIMING[end..]);
+    let (_folder, path) = timing_file(&without);
+    let file = LibertyFile::read(&path).unwrap();
+    let error = format!("{:#}", file.required_seconds_table(&key("D", "setup_rising", "rise_constraint")).unwrap_err());
+    assert!(error.contains("timing.lib line 5: the timing group holds no rise_constraint group"), "{error}");
+
+    // The timing type of a timing group, and every cell
+    let error = setup_error(&TIMING.replace("timing_type : setup_rising ;", ""));
+    assert!(error.contains("timing.lib line 5: the timing group has no timing_type"), "{error}");
+    let (_folder, path) = timing_file("library (x) {\n  time_unit : \"1ns\" ;\n}\n");
+    let error = format!("{:#}", LibertyFile::read(&path).unwrap().cells().unwrap_err());
+    assert!(error.contains("timing.lib line 1: library") && error.contains("holds no cell"), "{error}");
+}
+
+// Comments and quoted strings may hold braces, which the lines of the groups
+// must pass over as the parser does
+#[test]
+fn group_lines_pass_over_comments_and_strings() {
+    let text = TIMING
+        .replace("  cell (c) {", "  /* a { in a comment\n     } */\n  # another {\n  cell (c) {")
+        .replace("related_pin : \"CLK\" ;\n        timing_type : setup_rising", "related_pin : \"CLK\" ;\n        when : \"{\" ;\n        timing_type : setup_rising");
+    let file = LibertyFile::parse(&text, "braces.lib").unwrap();
+    let (name, cell) = &file.cells().unwrap()[0];
+    assert_eq!((name.as_str(), cell.line()), ("c", 6));
+    let key = ArcTable { when: Some("{".to_string()), ..key("D", "setup_rising", "rise_constraint") };
+    assert!(file.table(&key).unwrap().is_some());
+    let garbled = text.replace("-0.022", "-0.0x2");
+    let error = format!("{:#}", LibertyFile::parse(&garbled, "braces.lib").unwrap().table(&key).unwrap_err());
+    assert!(error.contains("braces.lib line 15: values holds '-0.0x2'"), "{error}");
+}
+
+// Every cell of every committed library sits on the line that names it
+#[test]
+fn committed_libraries_place_their_cells() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for library in ["liberty", "liberty/sample"].iter().flat_map(|folder| std::fs::read_dir(root.join(folder)).unwrap()) {
+        let path = library.unwrap().path();
+        if path.extension().is_none_or(|extension| extension != "lib") {
+            continue;
+        }
+        let text = std::fs::read_to_string(&path).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let file = LibertyFile::read(&path).unwrap();
+        for (name, cell) in file.cells().unwrap() {
+            assert_eq!(lines[cell.line() - 1].trim(), format!("cell ({name}) {{"), "{}", path.display());
+        }
+        assert!(!file.timing_groups().unwrap().is_empty());
     }
 }

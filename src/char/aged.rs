@@ -7,7 +7,7 @@ use super::constraint::{ConstraintPoint, ConstraintSweep, Mode, constraint_value
 use super::library::prepare;
 use crate::cells::{CELL_DIR, CellDescription, described_cells};
 use crate::kit::{Corner, Kit};
-use crate::liberty::read_table;
+use crate::liberty_reader::{ArcTable, LibertyFile};
 use crate::runner::Runner;
 use anyhow::{Context, Result, bail};
 use std::path::Path;
@@ -81,7 +81,7 @@ pub fn listed_as_left_out(pending: &str, cell: &str, timing_type: &str, corner: 
 // several are first bisected on their own, because the table holds only the
 // greatest. A table that the fresh library lacks must stand on the pending
 // list as left out; it is returned by name.
-pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pending: &str, thresholds: &Thresholds, runner: &Runner) -> Result<ConstraintChanges> {
+pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2], pending: &str, thresholds: &Thresholds, runner: &Runner) -> Result<ConstraintChanges> {
     let fresh = aged.fresh()?;
     let names = [fresh.name, aged.name];
     let mut cells = Vec::new();
@@ -100,7 +100,7 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
         let constraint = &bench.cell.constraints[session.constraint];
         let table_name = if session.stimulus.constrained_rises { "rise_constraint" } else { "fall_constraint" };
         let key = (bench.cell.name.clone(), constraint.pin.clone(), constraint.related_pin.clone(), constraint.timing_type.clone(), table_name);
-        let Some(table) = read_table(libraries[0], &key.0, &key.1, &key.2, &key.3, table_name)? else {
+        let Some(table) = libraries[0].seconds_table(&ArcTable::new(&key.0, &key.1, &key.2, &key.3, table_name))? else {
             if !listed_as_left_out(pending, &key.0, &key.3, fresh.name) {
                 bail!("{} {} {} {table_name} is not in the fresh library, and the pending list does not name it as left out", key.0, key.3, key.1);
             }
@@ -130,7 +130,8 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&str; 2], pendin
         let mut written = [Vec::new(), Vec::new()];
         let mut grid = Vec::new();
         for corner_number in 0..2 {
-            let table = read_table(libraries[corner_number], cell, pin, related_pin, timing_type, table_name)?
+            let table = libraries[corner_number]
+                .required_seconds_table(&ArcTable::new(cell, pin, related_pin, timing_type, table_name))
                 .with_context(|| format!("{} holds no {cell} {timing_type} {pin} {table_name}", names[corner_number]))?;
             for &(constrained, related) in points {
                 let i = table.index_1.iter().position(|v| *v == constrained).context("reported point off the index")?;
@@ -246,11 +247,12 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
 
     // Both libraries are paired before any simulation
     let paths = [crate::derate::library_path(fresh.name), crate::derate::library_path(aged.name)];
-    crate::derate::derate_tables(&paths[0], &paths[1])?;
-    let texts = [std::fs::read_to_string(&paths[0]).with_context(|| format!("reading {}", paths[0].display()))?, std::fs::read_to_string(&paths[1]).with_context(|| format!("reading {}", paths[1].display()))?];
+    crate::derate::check_roles(fresh.name, aged.name)?;
+    let files = [LibertyFile::read(&paths[0])?, LibertyFile::read(&paths[1])?];
+    let derates = crate::derate::derate_files(&files[0], &files[1], &paths[0], &paths[1])?;
     let pending = std::fs::read_to_string(crate::pending::PENDING_FILE).with_context(|| format!("reading {}", crate::pending::PENDING_FILE))?;
 
-    let found = constraint_changes(kit, aged, [&texts[0], &texts[1]], &pending, &thresholds, &runner)?;
+    let found = constraint_changes(kit, aged, [&files[0], &files[1]], &pending, &thresholds, &runner)?;
     for name in &found.left_out {
         println!("derate: {name} is left out of the libraries and listed, so it is not compared");
     }
@@ -272,7 +274,7 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
         })
         .collect();
     let command = format!("btikit derate --corner {}", aged.name);
-    let written = crate::derate::derate_command(fresh.name, aged.name, Some(&rows), &command)?;
+    let written = crate::derate::write_corner_files(&derates, aged.name, Some(&rows), &command)?;
 
     // Tables and points without a change, said plainly in the report
     let report = &written[0];

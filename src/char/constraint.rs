@@ -647,7 +647,7 @@ impl ConstraintSweep {
                 continue;
             }
             let table_name = if session.stimulus.constrained_rises { "rise_constraint" } else { "fall_constraint" };
-            let table = crate::liberty::read_table(library, &self.benches[session.cell].cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name)?
+            let table = crate::liberty_reader::LibertyFile::parse(library, name)?.seconds_table(&crate::liberty_reader::ArcTable::new(&self.benches[session.cell].cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, table_name))?
                 .with_context(|| format!("{name} holds no {table_name} for {}", self.describe(number)))?;
             let related: &[f64] = if table.index_2.is_empty() { &[0.0] } else { &table.index_2 };
             for (i, first) in table.index_1.iter().enumerate() {

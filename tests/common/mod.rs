@@ -8,6 +8,7 @@ use btikit::cells::CellDescription;
 use btikit::char::Thresholds;
 use btikit::char::deck::Bench;
 use btikit::kit::{Kit, corner};
+use btikit::liberty_reader::{ArcTable, LibertyFile};
 use btikit::model::{Header, Table, Unit};
 use btikit::runner::Runner;
 use std::path::{Path, PathBuf};
@@ -118,8 +119,10 @@ pub fn list_after(block: &str, name: &str) -> Vec<f64> {
     numbers(&block[open..close])
 }
 
-// One constraint table of a written library, in seconds (the header's time
-// unit is 1 ns); a pulse-width table has no second index
+// One table of a written library, in seconds (the header's time unit is
+// 1 ns), or None where the library lacks it; a pulse-width table has no
+// second index
 pub fn liberty_table(library: &str, cell: &str, pin: &str, related: &str, timing_type: &str, table: &str) -> Option<Table> {
-    btikit::liberty::read_table(library, cell, pin, related, timing_type, table).unwrap()
+    let file = LibertyFile::parse(library, "library text").unwrap();
+    file.seconds_table(&ArcTable::new(cell, pin, related, timing_type, table)).unwrap()
 }
