@@ -752,6 +752,7 @@ impl ConstraintSweep {
     // pulses, which a library written before that check lacks. Returns the
     // tables taken.
     pub fn reuse_from(&mut self, library: &str, name: &str, index: &ConstraintIndex) -> Result<usize> {
+        let parsed = crate::liberty_reader::LibertyFile::parse(library, name)?;
         let mut taken = 0;
         for cell in 0..self.benches.len() {
             for constraint in 0..self.benches[cell].cell.constraints.len() {
@@ -761,8 +762,7 @@ impl ConstraintSweep {
                 let described = &self.benches[cell].cell.constraints[constraint];
                 for rises in self.edges(cell, constraint) {
                     let table_name = if rises { "rise_constraint" } else { "fall_constraint" };
-                    let found = crate::liberty::read_table(library, &self.benches[cell].cell.name, &described.pin, &described.related_pin, &described.timing_type, table_name)
-                        .with_context(|| format!("reading {name}"))?;
+                    let found = parsed.seconds_table(&crate::liberty_reader::ArcTable::new(&self.benches[cell].cell.name, &described.pin, &described.related_pin, &described.timing_type, table_name))?;
                     let Some(table) = found else { continue };
                     let equal = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| key(*x) == key(*y));
                     if equal(&table.index_1, &index.constrained) && equal(&table.index_2, &index.related) {
