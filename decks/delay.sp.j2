@@ -25,6 +25,10 @@ cload {{ output }} 0 {load}
 
 .control
 set num_threads=1
+{%- if probes %}
+set wr_singlescale
+set wr_vecnames
+{%- endif %}
 {%- for point in points %}
 
 * Load {{ point.load }}, input rising
@@ -38,6 +42,9 @@ meas tran rise_start find v({{ output }}) at={{ first }}
 meas tran rise_delay trig v({{ input }}) val={{ input_rise }} rise=1 targ v({{ output }}) val={{ after_rise_delay_level }} {{ after_rise }}=1
 meas tran rise_slew trig v({{ output }}) val={{ after_rise_slew_from }} {{ after_rise }}=1 targ v({{ output }}) val={{ after_rise_slew_to }} {{ after_rise }}=1
 meas tran rise_end find v({{ output }}) at={{ point.settled }}
+{%- if probes %}
+wrdata {{ point.rise_file }} {{ probes }}
+{%- endif %}
 
 * Load {{ point.load }}, input falling
 alterparam start={{ vdd }}
@@ -49,6 +56,9 @@ meas tran fall_start find v({{ output }}) at={{ first }}
 meas tran fall_delay trig v({{ input }}) val={{ input_fall }} fall=1 targ v({{ output }}) val={{ after_fall_delay_level }} {{ after_fall }}=1
 meas tran fall_slew trig v({{ output }}) val={{ after_fall_slew_from }} {{ after_fall }}=1 targ v({{ output }}) val={{ after_fall_slew_to }} {{ after_fall }}=1
 meas tran fall_end find v({{ output }}) at={{ point.settled }}
+{%- if probes %}
+wrdata {{ point.fall_file }} {{ probes }}
+{%- endif %}
 {%- endfor %}
 .endc
 .end

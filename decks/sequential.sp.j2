@@ -23,6 +23,10 @@ cload {{ output }} 0 {load}
 
 .control
 set num_threads=1
+{%- if probes %}
+set wr_singlescale
+set wr_vecnames
+{%- endif %}
 {%- for point in points %}
 
 * Load {{ point.load }}
@@ -34,6 +38,9 @@ meas tran before find v({{ output }}) at={{ point.timed }}
 meas tran delay trig v({{ input }}) val={{ input_level }} td={{ point.timed }} {{ related_word }}=1 targ v({{ output }}) val={{ delay_level }} td={{ point.timed }} {{ output_word }}=1
 meas tran slew trig v({{ output }}) val={{ slew_from }} td={{ point.timed }} {{ output_word }}=1 targ v({{ output }}) val={{ slew_to }} td={{ point.timed }} {{ output_word }}=1
 meas tran after find v({{ output }}) at={{ point.settled }}
+{%- if probes %}
+wrdata {{ point.file }} {{ probes }}
+{%- endif %}
 {%- endfor %}
 .endc
 .end

@@ -220,8 +220,14 @@ CI.
      - one delay arc of each timing type of each cell, at the middle of its
        index, simulated with the fresh netlist and with each shift alone:
        the two changes add up to the characterised change within 10 % of it,
-       and the PMOS shift moves the rising output more than the falling one,
-       the NMOS shift the falling one more
+       and each stage of the arc follows the sense of its own edge (the PMOS
+       shift moves a rising stage more than a falling one, the NMOS shift a
+       falling one more), which for a one-stage arc is the output edge
+   * - ``latch_delay_is_set_by_a_stage_of_the_opposite_edge``
+     - on D→Q of ``sg13g2_dlhq_1`` the output edge alone misses the sense,
+       and under each output edge the stage with the largest change takes
+       the edge opposite to Q's and carries the larger change for the shift
+       of its own device type
    * - ``recovery_change_holds_against_aged_transients``
      - the recovery change of ``sg13g2_dfrbp_1`` at the middle of its table
        (+0.962 ps) against aged transients outside the search: half the
@@ -242,12 +248,69 @@ CI.
      - the netlist writer dropping the shift sources is caught by the audit
        and the second simulation
 
+The stages of an arc are found in the same transients, which write out every
+inner net of the cell's kit subcircuit. A net is a candidate when it swings
+from within 10 % of one rail to within 10 % of the other and crosses mid-rail
+once, between the input's and the output's crossing. The chain is the longest
+run of candidates in crossing order in which each net drives the next, by the
+gate of a device in the next net's channel-connected group or through a
+shared channel, so that a feedback gate hanging off a stage net is no stage.
+Taken by crossing order alone, the chain of CLK→Q of ``sg13g2_dfrbp_1`` and
+``sg13g2_dfrbp_2`` would take in ``net2``, the slave's feedback gate, which
+``net5`` drives beside ``net1``. A stage delay runs from the previous net's
+crossing to its own, and the stages of every transient add up to its
+measured delay within 1 fs. The two output edges of an arc must pass the
+same nets. A stage whose net rises under one edge and falls under the other
+is judged on its own edge, and a clock buffer, which takes the same edge
+under both, is not judged. Clear and preset arcs are timed on one output
+edge, so they have no sense to judge.
+
 In the second simulation the two shifts alone added up to the characterised
 change within 0.7 % at all 28 edges, the worst on the rising output of
-``sg13g2_inv_1`` (``cargo test --release --test aged``,
-run in this change). The sense held at every arc but D→Q of both latches,
-where the NMOS shift moves the rising output more (+1.6218 ps against
-+0.3852 ps on ``sg13g2_dlhq_1``). That delay is set by an inner stage whose
-edge is opposite to Q's, as the figures suggest, and both arcs stand on the
-pending list. Sign-off's arcs check re-simulates the aged tables at its
+``sg13g2_inv_1``, and the sense by stage held on all ten arcs timed on both
+edges (``cargo test --release --locked --test aged``, run in this change).
+On D→Q of both latches the output edge alone misses, because the first
+stage, ``Db``, falls when Q rises. The stages of D→Q of ``sg13g2_dlhq_1`` at
+476.0 ps and 17.32 fF are given in the following table, in picoseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Q rising: fresh
+     - PMOS alone
+     - NMOS alone
+     - Q falling: fresh
+     - PMOS alone
+     - NMOS alone
+   * - ``Db``
+     - 99.21 (falling)
+     - −0.3341
+     - +1.3550
+     - 91.36 (rising)
+     - +0.7636
+     - −0.6548
+   * - ``qint``
+     - 92.23 (rising)
+     - +0.3755
+     - −0.0128
+     - 78.57 (falling)
+     - −0.0119
+     - +0.6309
+   * - ``qint_b``
+     - 46.56 (falling)
+     - +0.0249
+     - +0.2660
+     - 41.61 (rising)
+     - +0.1220
+     - +0.0415
+   * - Q
+     - 76.66 (rising)
+     - +0.2214
+     - +0.0136
+     - 71.16 (falling)
+     - +0.0203
+     - +0.3676
+
+Sign-off's arcs check re-simulates the aged tables at its
 points, but its 5 % bound cannot see a change of 0.2 % to 1 %.

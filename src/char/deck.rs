@@ -2,6 +2,7 @@
 // deck.rs    delay and capacitance testbenches and their results
 // ---------------------------------------------------------------------------
 
+use super::stages::Probe;
 use super::{Edge, Thresholds};
 use crate::cells::{ArcDescription, CellDescription, SideState};
 use crate::kit::{Corner, Kit};
@@ -65,6 +66,12 @@ pub fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
 
+// Waveform file of one probed transient: the position of its load in the
+// session, and the edge of the input ramp
+pub fn probe_file(job: &str, position: usize, input: Edge) -> String {
+    format!("{job}_{position}_{}.txt", input.word())
+}
+
 // ---------------------------------------------------------------------------
 // Bench of one cell
 // ---------------------------------------------------------------------------
@@ -76,6 +83,9 @@ pub struct Bench {
     pub netlist: PathBuf,
     pub cell: CellDescription,
     pub ports: Vec<String>,
+    // inner nets written out after each transient, from none to all; a
+    // library run probes nothing
+    pub probes: Option<Vec<String>>,
 }
 
 impl Bench {
@@ -84,7 +94,7 @@ impl Bench {
         let text = std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?;
         let subckt = parse_subckt(&text, &cell.name).with_context(|| format!("in {}", netlist.display()))?;
         let netlist = std::path::absolute(netlist)?;
-        let bench = Bench { header: corner.deck_header(kit), vdd: corner.vdd, netlist, cell: cell.clone(), ports: subckt.ports };
+        let bench = Bench { header: corner.deck_header(kit), vdd: corner.vdd, netlist, cell: cell.clone(), ports: subckt.ports, probes: None };
         bench.connections()?;
         for pin in &bench.cell.pins {
             if !bench.ports.iter().any(|port| port == &pin.name) {
@@ -110,6 +120,20 @@ impl Bench {
             nodes.push(node);
         }
         Ok(nodes.join(" "))
+    }
+
+    // Nets that a probed transient writes, with their vectors: the arc's
+    // input and output, then each inner net of the cell instance
+    pub fn probes_of(&self, arc: &ArcDescription) -> Vec<Probe> {
+        let mut probes: Vec<Probe> = [&arc.related_pin, &arc.pin].iter().map(|pin| Probe { net: pin.to_string(), vector: format!("v({})", Bench::node(pin)) }).collect();
+        for net in self.probes.iter().flatten() {
+            probes.push(Probe { net: net.clone(), vector: format!("v(x{}.{})", self.cell.name, net.to_ascii_lowercase()) });
+        }
+        probes
+    }
+
+    pub(super) fn probe_text(&self, arc: &ArcDescription) -> String {
+        if self.probes.is_some() { self.probes_of(arc).iter().map(|probe| probe.vector.as_str()).collect::<Vec<_>>().join(" ") } else { String::new() }
     }
 
     fn sides(&self, state: &SideState) -> Vec<Value> {
@@ -140,16 +164,24 @@ impl Bench {
         let (after_rise_slew_from, after_rise_slew_to) = thresholds.slew_levels(after_rise, vdd);
         let (after_fall_slew_from, after_fall_slew_to) = thresholds.slew_levels(after_fall, vdd);
 
+        let mut files = Vec::new();
         let points: Vec<Value> = session_order(loads)
             .into_iter()
-            .map(|index| loads[index])
-            .map(|load| {
+            .enumerate()
+            .map(|(position, index)| {
+                let load = loads[index];
                 let window = settle_window(thresholds, transition, load);
+                let (rise_file, fall_file) = (probe_file(name, position, Edge::Rise), probe_file(name, position, Edge::Fall));
+                if self.probes.is_some() {
+                    files.extend([rise_file.clone(), fall_file.clone()]);
+                }
                 context! {
                     load => number(load),
                     step => number(max_step(transition, load)),
                     stop => number(FIRST_EDGE + window + STOP_OFFSET),
                     settled => number(FIRST_EDGE + (1.0 - LAST_LEVEL_SHARE) * window),
+                    rise_file => rise_file,
+                    fall_file => fall_file,
                 }
             })
             .collect();
@@ -181,9 +213,10 @@ impl Bench {
                 after_rise_slew_to => number(after_rise_slew_to),
                 after_fall_slew_from => number(after_fall_slew_from),
                 after_fall_slew_to => number(after_fall_slew_to),
+                probes => self.probe_text(arc),
             },
         )?;
-        Ok(Job::new(name, deck, &DELAY_RESULTS))
+        Ok(Job::new(name, deck, &DELAY_RESULTS).with_files(files))
     }
 
     // ---------------------------------------------------------------------------

@@ -9,6 +9,7 @@ pub mod deck;
 pub mod grid;
 pub mod library;
 pub mod sequential;
+pub mod stages;
 pub mod sweep;
 pub mod table;
 

@@ -4,7 +4,7 @@
 
 use super::deck::{
     Bench, EdgeValues, FIRST_EDGE, LAST_LEVEL_SHARE, SETTLE_FIXED, SETTLED_SHARE, STEP_FLOOR,
-    STEP_RESISTANCE, STOP_OFFSET, number, session_order,
+    STEP_RESISTANCE, STOP_OFFSET, number, probe_file, session_order,
 };
 use super::{Edge, Thresholds};
 use crate::cells::ArcDescription;
@@ -143,11 +143,17 @@ impl Bench {
 
         let (slew_from, slew_to) = thresholds.slew_levels(output, vdd);
 
+        let mut files = Vec::new();
         let points: Vec<Value> = session_order(loads)
             .into_iter()
-            .map(|index| loads[index])
-            .map(|load| {
+            .enumerate()
+            .map(|(position, index)| {
+                let load = loads[index];
                 let timing = timing(stimulus, thresholds, transition, load);
+                let file = probe_file(name, position, related);
+                if self.probes.is_some() {
+                    files.push(file.clone());
+                }
                 context! {
                     load => number(load),
                     vector => number(vector_time(load)),
@@ -155,6 +161,7 @@ impl Bench {
                     stop => number(timing.stop),
                     timed => number(timing.timed),
                     settled => number(timing.settled),
+                    file => file,
                 }
             })
             .collect();
@@ -184,9 +191,10 @@ impl Bench {
                 slew_to => number(slew_to),
                 related_word => related.word(),
                 output_word => output.word(),
+                probes => self.probe_text(arc),
             },
         )?;
-        Ok(Job::new(name, deck, &SEQUENTIAL_RESULTS))
+        Ok(Job::new(name, deck, &SEQUENTIAL_RESULTS).with_files(files))
     }
 }
 
