@@ -289,6 +289,27 @@ and not with a failed run. A session whose every point fails before its first
 trial prints no trial line, and a point with a value must show its last
 bracket tried.
 
+A pulse width holds only where every wider pulse passes too, which the
+search of a boundary cannot know. Once a pulse-width point has converged, it
+therefore runs pulses 0.5, 1, 1.5, 2, 4 and 8 ps wider than its value. When
+all pass, the value is written. When one fails, the search goes on between
+the first failing width and the next wider one that passes (or the passing
+end of the whole bracket, where none does), by halving, and the wider pulses
+are run again above the new value. After two such restarts a failing wider
+pulse fails the point, because its pass region is then not one interval.
+Each restart's narrowing has the limit of 20 trials of its own. The steps of
+0.5 and 1.5 ps are added to the 1, 2, 4 and 8 ps of the plan because the
+failing band of the RESET_B pulse of ``sg13g2_dllrq_1`` at 2.5074 ns
+(tt_1p20V_125C, about 432.6 ps to 433.55 ps) lay between the pulses 1 and
+2 ps wider than a value of 431.570 ps found from the whole bracket, so the
+plan's steps alone passed it. With the added steps that point restarts once
+and writes 433.570 ps, and fixed widths of 433.070 ps (fail), 433.570 ps and
+the six wider pulses (pass) agree with it
+(``pulse_search_restarts_above_a_failing_band``). A failing island narrower
+than the spacing of the wider pulses (0.5 ps up to 2 ps, then 2 ps and 4 ps)
+can still lie between them unseen. The derate's search around a written
+value runs the same check.
+
 The search was measured against the whole-bracket bisection that it replaced
 on the first three rows of the setup table of rising D and the hold table of
 falling D of ``sg13g2_dfrbp_1`` at typ_1p20V_25C (a trial run of 102 points,

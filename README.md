@@ -65,7 +65,7 @@ which builds btikit and calls `btikit flow`. It writes the threshold references,
 
 which is what `.ci/run` calls. `make check` writes the sample again into `build/sample/`, maps `tests/cases/yosys/parity_mux.v` with Yosys onto each committed library and each library just written (`make map`), times the paths of `tests/cases/paths/reg_paths.v` with the sample just written and with every committed library (`make paths`, which fails past 10 %), and then runs sign-off, whose rebuilt check compares the written sample with the committed one.
 
-`make libraries` runs the netlist and char stages and writes the CI sample `liberty/sample/<corner>.lib`. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`); at the aged corner it holds the three gates and the clock-to-Q arcs of sg13g2_dfrbp_1, because Yosys's ABC step maps onto no library of fewer than three gate kinds. `CONSTRAINED` in `src/flow.rs` names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The libraries are written from the committed indices (`models/index.toml` for the gates, `models/index_sequential.toml` for the flip-flops and latches, `models/index_constraint.toml` for the constraint tables), which are refined by `btikit grid` and `btikit grid --constraints`.
+`make libraries` runs the netlist and char stages and writes the CI sample `liberty/sample/<corner>.lib`. The sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 whole, and the clock-to-Q arcs and the recovery and removal tables of RESET_B of sg13g2_dfrbp_1, whose constraint tables are written on the sample index (the first, every fourth and the last transition of each axis, `--sample-index`); at the aged corner it holds the three gates and the clock-to-Q arcs of sg13g2_dfrbp_1, because Yosys's ABC step maps onto no library of fewer than three gate kinds. `CONSTRAINED` in `src/flow.rs` names the cells whose constraint tables the libraries hold, and `LEFT_OUT` the kinds of theirs left out because their model misses. The libraries are written from the committed indices (`models/index.toml` for the gates, `models/index_sequential.toml` for the flip-flops and latches, `models/index_constraint.toml` for the constraint tables, with an axis of its own for the pulse widths), which are refined by `btikit grid`, `btikit grid --constraints` and `btikit grid --constraints --pulse`.
 
 btikit reads its models, decks and cell descriptions from its repository: the one given by `--root`, else the btikit repository that holds the working folder, else the one it was built in. Paths on the command line are taken from the working folder, so `btikit fit ~/logs/ring.csv --out fits` works from any folder, and a path inside the repository is named in the reports as from its root. The subcommands of `target/release/btikit` are given in the following table, and `--help` lists their options.
 
@@ -76,8 +76,9 @@ btikit reads its models, decks and cell descriptions from its repository: the on
 | `btikit audit --corner NAME`     | nothing; checks every shift source of those netlists           |
 | `btikit vth`                     | `models/vth_<corner>.toml`, `reports/vth.md`                   |
 | `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md`, refined at both fresh corners; `--from-committed` starts from the committed indices, `--corner NAME` takes one corner, and `--check` simulates every midpoint of the written indices and changes nothing |
-| `btikit grid --constraints`      | `models/index_constraint.toml`, section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
-| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--leave-out CELL:TIMING_TYPE` leaves one kind out, `--sample-index` puts the constraint tables on the sample index; it prints the transients a point of each cell's constraints |
+| `btikit grid --constraints`      | the two axes of `models/index_constraint.toml` (setup, hold, recovery, removal and non-sequential tables), section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
+| `btikit grid --constraints --pulse` | the pulse-width axis of `models/index_constraint.toml`, refined over both fresh corners from the committed axis, and its part of section 5 of `reports/grid.md` |
+| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--leave-out CELL:TIMING_TYPE` leaves one kind out, `--sample-index` puts the constraint tables on the sample index, and `--reuse LIB` takes the two-axis constraint tables of an earlier library of the corner whose index equals the run's and searches only the rest (pulse widths are always searched); it prints the transients a point and the pulse-width restarts of each cell's constraints |
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |
