@@ -243,16 +243,17 @@ set trials = 0
 {{ narrowing(point, settings, trial) }}
 {%- if settings.wider %}
 
-* Wider pulses must pass too. Where one fails, the search goes on between it
-* and the next wider pulse that passes, or the passing end of the whole
-* bracket, at most twice.
+* Wider pulses must pass too. Where one fails, the search goes on between the
+* widest failing one and the next wider pulse that passes, or the passing end
+* of the whole bracket, which is tried first, at most twice.
 set restarts = 0
 repeat {{ settings.restarts + 1 }}
   if ($status = 0) and ($done = 1)
     set wfail = 0
     set wseek = 0
     set rlo = 0
-    set rhi = {{ point.bracket_high }}
+    set rhi = {{ point.whole_high }}
+    set rtried = 0
     set wk = 0
     repeat {{ settings.wider_steps | length }}
       let wk = $wk + 1
@@ -268,24 +269,24 @@ repeat {{ settings.restarts + 1 }}
       echo "c_wider = {{ point.number }}"
       echo "c_wider_offset = $offv"
       echo "c_wider_pass = $pass"
-      if $wseek = 1
-        if $pass = 1
+      if $pass = 0
+        set wfail = 1
+        set rlo = $offv
+        set rhi = {{ point.whole_high }}
+        set rtried = 0
+        set wseek = 1
+      else
+        if $wseek = 1
           set rhi = $offv
+          set rtried = 1
           set wseek = 2
-        end
-      end
-      if $wfail = 0
-        if $pass = 0
-          set wfail = 1
-          set rlo = $offv
-          set wseek = 1
         end
       end
     end
     if $wfail = 0
       set done = 3
     else
-      if $restarts >= {{ settings.restarts }}
+      if ($restarts >= {{ settings.restarts }}) or ($rlo >= {{ point.whole_high_guard }})
         set status = 7
         set done = 2
       else
@@ -295,6 +296,9 @@ repeat {{ settings.restarts + 1 }}
         set hi = $rhi
         set plo = 0
         set phi = 1
+        if $rtried = 0
+          set phi = -1
+        end
         set ulo = 0
         set uhi = 0
         set elo = 0

@@ -978,3 +978,76 @@ in the following table.
      - low
      - Mended.
      - none
+
+11 Review of the pulse-width search and its own index
+=====================================================
+
+A helper with no part in the change read the search template with its check
+of wider pulses, the search results reader, the pulse-width axis and its
+refinement, ``btikit char --reuse`` and their tests, at the commit that first
+held them. It drove the search with the model trial of
+``tests/cases/search/probe.sp.j2`` and copies of it (eight cases), ran one
+ngspice deck to read the printed number format, and ran no cell transient.
+Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - L1
+     - The control loop prints an offset to six digits, so a value of
+       93.0334 ps whose pulse 8 ps wider is printed as 101.033 ps was refused
+       as not followed by its wider pulses, and the whole session with it.
+       Written values of 93 ps to 94 ps exist on GATE and SET_B.
+     - high
+     - A wider width is compared with the sum within 6e-6 of it.
+     - ``wider_pulse_across_a_decade_holds``,
+       ``wider_pulse_lines_are_checked``
+   * - L2
+     - The trial limit reached inside a restart's narrowing made the reader
+       refuse the session (25 trials against a limit of 20).
+     - medium
+     - The limit is 20 for the first narrowing and for each restart.
+     - ``wider_pulse_lines_are_checked``
+   * - L3
+     - In a search around a seed, as the derate's is, a restart with no
+       passing wider pulse ended at the seed's bracket, below the failing
+       width, and the bracket came out upside down.
+     - medium
+     - The restart ends at the whole bracket's passing end, which is tried
+       first; a failing width at or beyond it fails the point.
+     - ``restart_beyond_a_narrow_bracket_takes_the_whole_bracket_end``
+   * - L4
+     - With failing bands at 100.5 ps and 101.5 ps above a value of 100 ps,
+       the restart began at the first failing width and wrote 100.75 ps,
+       below a width seen to fail.
+     - medium
+     - The restart begins at the widest failing pulse of its round.
+     - ``restart_starts_above_the_widest_failing_pulse``
+   * - L5
+     - ``--reuse`` took the typ_1p20V_25C tables into a tt_1p20V_125C run
+       (recovery 129.416 ps against 137.857 ps).
+     - high
+     - A library of another corner is refused, and the generator line keeps
+       that of the library the tables came from.
+     - ``library_of_another_corner_is_refused``
+   * - L6
+     - One failed pulse-width point ended ``btikit grid --constraints
+       --pulse`` with nothing written, after every session had run.
+     - medium
+     - The failed tables are listed in the report and left out of the
+       checks, the axis is written from the others, and the command then
+       fails. ``btikit char`` still writes no library while a point fails.
+     - none
+   * - L7
+     - ``btikit grid --constraints`` dropped the pulse axis's generator line
+       and its report subsection, and a garbled committed index reset the
+       pulse axis silently.
+     - low
+     - Both are kept, and a garbled index fails.
+     - none

@@ -38,7 +38,7 @@ fn index() -> ConstraintIndex {
 fn two_axis_tables_on_the_same_index_are_taken() {
     let mut taken = sweep();
     let index = index();
-    assert_eq!(taken.reuse_from(&library(), "committed", &index).unwrap(), 2);
+    assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &index).unwrap(), 2);
     let recovery = taken.benches[0].cell.constraints.iter().position(|constraint| constraint.timing_type == "recovery_rising").unwrap();
     let table = taken.table(0, recovery, true, &index).unwrap();
     let written = common::liberty_table(&library(), "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery_rising", "rise_constraint").unwrap();
@@ -57,13 +57,21 @@ fn tables_on_another_index_are_not_taken() {
     let mut moved = index.clone();
     moved.constrained[3] += 0.1e-12;
     for other in [shorter, moved] {
-        assert_eq!(sweep().reuse_from(&library(), "committed", &other).unwrap(), 0);
+        assert_eq!(sweep().reuse_from(&library(), "committed", CORNER, &other).unwrap(), 0);
     }
     let text = library();
     let cell = text.find("cell (sg13g2_dfrbp_1)").unwrap();
     let recovery = cell + text[cell..].find("timing_type : recovery_rising").unwrap();
     let values = recovery + text[recovery..].find("values (").unwrap();
     let garbled = format!("{}values (\"x\", {}", &text[..values], &text[values + "values (".len()..]);
-    let error = format!("{:#}", sweep().reuse_from(&garbled, "garbled", &index).unwrap_err());
+    let error = format!("{:#}", sweep().reuse_from(&garbled, "garbled", CORNER, &index).unwrap_err());
     assert!(error.contains("garbled"), "{error}");
+}
+
+// A library of another corner is refused, whatever its index.
+#[test]
+fn library_of_another_corner_is_refused() {
+    let other = std::fs::read_to_string("liberty/typ_1p20V_25C.lib").unwrap();
+    let error = sweep().reuse_from(&other, "typ", CORNER, &index()).unwrap_err().to_string();
+    assert!(error.contains("btikit_sg13g2_typ_1p20V_25C"), "{error}");
 }

@@ -28,10 +28,20 @@ struct Model {
     measured: bool,
     blind: f64,
     bands: [(f64, f64); 3],
+    bracket: (f64, f64),
 }
 
 fn model(boundary_ps: f64) -> Model {
-    Model { boundary: boundary_ps * 1e-12, fail_slope: 1.0, pass_slope: 1.0, pass_sign: 1.0, measured: true, blind: 1e6, bands: [(0.0, 0.0); 3] }
+    Model {
+        boundary: boundary_ps * 1e-12,
+        fail_slope: 1.0,
+        pass_slope: 1.0,
+        pass_sign: 1.0,
+        measured: true,
+        blind: 1e6,
+        bands: [(0.0, 0.0); 3],
+        bracket: (OFFSET_LOW, REFERENCE_GAP),
+    }
 }
 
 fn banded(boundary_ps: f64, bands: &[(f64, f64)]) -> Model {
@@ -71,7 +81,7 @@ fn run_search(cases: &[(ConstraintPoint, Model)], switch: bool, pulse: bool) -> 
     let mut jobs = Vec::new();
     for (k, (point, model)) in cases.iter().enumerate() {
         let points = [*point];
-        let searched = search_points(&points, &predictions(&points, &[]), &[(OFFSET_LOW, REFERENCE_GAP)]);
+        let searched = search_points(&points, &predictions(&points, &[]), &[model.bracket], &[(OFFSET_LOW, REFERENCE_GAP)]);
         let deck = environment
             .render_str(
                 &template,
@@ -314,13 +324,48 @@ fn two_pass_regions_write_the_lower_end_of_the_upper_one() {
     assert_eq!(first, vec![true, true, false, false, true, true], "{:?}", ps(&result.wider));
 }
 
-// A third region beyond two restarts fails the point with its reason.
+// A failing band found by each round of wider pulses: the third beyond two
+// restarts fails the point with its reason.
 #[test]
-fn third_pass_region_fails_the_point() {
-    let split = banded(100.0, &[(101.5, 103.2), (104.5, 106.0), (107.6, 109.0)]);
-    let result = &search_pulse(&[(seeded(100.0), split)])[0];
-    assert_eq!(result.value, Err("a wider pulse still fails after two restarts, so the pass region is not one interval".to_string()));
+fn third_failing_band_fails_the_point() {
+    let split = banded(100.0, &[(101.4, 101.6), (102.9, 103.5), (104.6, 105.6)]);
+    let result = &search_pulse(&[(seeded(99.0), split)])[0];
+    assert_eq!(result.value, Err("a wider pulse still fails after two restarts, so the pass region is not one interval".to_string()), "{:?}", ps(&result.wider));
     assert_eq!(result.wider.len(), 3 * WIDER_COUNT, "{:?}", ps(&result.wider));
+    assert_eq!(result.restarts(), 2);
+}
+
+// Two failing bands seen in one round: the restart starts above the widest
+// failing pulse, so no failing width seen lies above the value.
+#[test]
+fn restart_starts_above_the_widest_failing_pulse() {
+    let split = banded(100.0, &[(100.45, 100.55), (101.45, 101.55)]);
+    let result = &search_pulse(&[(seeded(99.0), split)])[0];
+    let value = result.value.clone().unwrap_or_else(|reason| panic!("{reason}: {:?}", ps(&result.wider)));
+    assert!(value >= 101.55e-12 && value <= 101.55e-12 + RESOLUTION * 1.001, "{value:e}: {:?}", ps(&result.wider));
+    assert!(result.wider.iter().all(|&(offset, pass)| pass || offset < value), "{:?}", ps(&result.wider));
+}
+
+// A search around a seed, as the derate's is, within 2 ps: the pulse 8 ps
+// wider fails and none above it is tried, so the restart tries the whole
+// bracket's passing end first and narrows from there, never upside down.
+#[test]
+fn restart_beyond_a_narrow_bracket_takes_the_whole_bracket_end() {
+    let around = Model { bracket: (98e-12, 102e-12), ..banded(100.0, &[(107.9, 108.3)]) };
+    let result = &search_pulse(&[(seeded(100.0), around)])[0];
+    let value = result.value.clone().unwrap_or_else(|reason| panic!("{reason}: {:?}", ps(&result.wider)));
+    assert!(value >= 108.3e-12 && value <= 108.3e-12 + RESOLUTION * 1.001, "{value:e}");
+    assert!(result.trials.iter().any(|&(offset, pass)| pass && (offset - REFERENCE_GAP).abs() < 1e-18), "{:?}", ps(&result.trials));
+}
+
+// A value whose wider pulse crosses 100 ps is printed to six digits
+// (93.0334 ps + 8 ps as 101.033 ps) and still holds.
+#[test]
+fn wider_pulse_across_a_decade_holds() {
+    let result = &search_pulse(&[(seeded(93.0), model(93.0334)), (seeded(96.5), model(96.5432))]);
+    for point in result {
+        assert!(point.value.is_ok(), "{:?}", point.value);
+    }
 }
 
 // A failing band of 0.1 ps on each wider pulse is found and the value moves
@@ -370,4 +415,28 @@ fn wider_pulse_lines_are_checked() {
     let short: String = wider([1, 1, 1, 1, 1, 1]).lines().take(15).map(|line| format!("{line}\n")).collect();
     assert!(read(format!("{trials}{short}{tail}"), true).unwrap_err().to_string().contains("whole rounds"));
     assert!(read(format!("{trials}{tail}"), false).is_ok());
+
+    // Six printed digits across a decade
+    let decade = "c_trial = 1\nc_offset = 9.30309E-11\nc_pass = 0\nc_margin = 0\nc_margined = 0\nc_trial = 1\nc_offset = 9.30334E-11\nc_pass = 1\nc_margin = 0\nc_margined = 0\n";
+    let printed: String = ["9.35334E-11", "9.40334E-11", "9.45334E-11", "9.50334E-11", "9.70334E-11", "1.01033E-10"]
+        .iter()
+        .map(|offset| format!("c_wider = 1\nc_wider_offset = {offset}\nc_wider_pass = 1\n"))
+        .collect();
+    let decade_tail = "c_reference = 0\nc_point = 1\nc_status = 0\nc_low = 9.30309E-11\nc_high = 9.30334E-11\n";
+    assert_eq!(read(format!("{decade}{printed}{decade_tail}"), true).unwrap()[0].value, Ok(9.30334e-11));
+    let off = printed.replace("1.01033E-10", "1.01043E-10");
+    assert!(read(format!("{decade}{off}{decade_tail}"), true).is_err());
+
+    // The trial limit reached in a restart's narrowing fails the point
+    let failing_round = wider([1, 1, 1, 0, 1, 1]);
+    let mut limited = trials.to_string();
+    for k in 0..20 {
+        limited.push_str(&format!("c_trial = 1\nc_offset = {:e}\nc_pass = 0\nc_margin = 0\nc_margined = 0\n", 1.0225e-10 + k as f64 * 1e-14));
+    }
+    let status_six = tail.replace("c_status = 0", "c_status = 6");
+    let result = read(format!("{limited}{failing_round}{status_six}"), true).unwrap().remove(0);
+    assert_eq!(result.value, Err("the search reached its limit of trials".to_string()));
+    assert_eq!(result.restarts(), 1);
+    limited.push_str("c_trial = 1\nc_offset = 1.03E-10\nc_pass = 0\nc_margin = 0\nc_margined = 0\n".repeat(19).as_str());
+    assert!(read(format!("{limited}{failing_round}{status_six}"), true).unwrap_err().to_string().contains("more than the limit"));
 }

@@ -76,6 +76,11 @@ pub const OFFSET_RESULTS: [&str; 4] = ["c_point", "c_status", "c_unknown", "c_re
 pub const TRIAL_RESULTS: [&str; 5] = ["c_trial", "c_offset", "c_pass", "c_margin", "c_margined"];
 pub const WIDER_RESULTS: [&str; 3] = ["c_wider", "c_wider_offset", "c_wider_pass"];
 
+// The control loop prints an offset to six significant digits, so a wider
+// width that crosses a decade (93.0334 ps + 8 ps printed as 101.033 ps) may
+// lie half a unit of the sixth digit from the sum.
+const PRINTED_SHARE: f64 = 6e-6;
+
 // Widths that the check of wider pulses tries above a value
 pub fn wider_widths(value: f64) -> Vec<f64> {
     WIDER_STEPS.iter().map(|step| value + step).collect()
@@ -207,14 +212,16 @@ fn prediction_text(prediction: &Prediction) -> (String, String) {
     (requirement, terms.join(" + "))
 }
 
-// Rendering context of the search of each point, and of its settings
-pub fn search_points(points: &[ConstraintPoint], predictions: &[Prediction], brackets: &[(f64, f64)]) -> Vec<minijinja::Value> {
+// Rendering context of the search of each point, and of its settings. The
+// whole bracket's passing end is where a pulse width's restart ends when no
+// wider pulse passes; a search around a seed has a narrower bracket.
+pub fn search_points(points: &[ConstraintPoint], predictions: &[Prediction], brackets: &[(f64, f64)], wholes: &[(f64, f64)]) -> Vec<minijinja::Value> {
     points
         .iter()
         .zip(predictions)
-        .zip(brackets)
+        .zip(brackets.iter().zip(wholes))
         .enumerate()
-        .map(|(k, ((point, prediction), &(low, high)))| {
+        .map(|(k, ((point, prediction), (&(low, high), &(_, whole_high))))| {
             let (requirement, expression) = prediction_text(prediction);
             context! {
                 number => k + 1,
@@ -227,6 +234,8 @@ pub fn search_points(points: &[ConstraintPoint], predictions: &[Prediction], bra
                 bracket_high => number(high),
                 bracket_low_guard => number(low + LIMIT_GUARD),
                 bracket_high_guard => number(high - LIMIT_GUARD),
+                whole_high => number(whole_high),
+                whole_high_guard => number(whole_high - LIMIT_GUARD),
             }
         })
         .collect()
@@ -337,6 +346,7 @@ impl Bench {
         let t0 = event_start(stimulus);
         let mut rendered = Vec::new();
         let mut brackets = Vec::new();
+        let mut wholes = Vec::new();
         for (k, point) in points.iter().enumerate() {
             let (lead, tail) = lead_and_tail(thresholds, point.constrained, constrained, vdd);
             if pulse {
@@ -349,6 +359,7 @@ impl Bench {
             // The reference keeps the whole bracket's passing end, whatever
             // bracket the search takes
             let whole = bracket(stimulus.kind, lead + tail);
+            wholes.push(whole);
             brackets.push(match mode {
                 Mode::Around { half_width, .. } => {
                     let seed = point.seed.with_context(|| format!("{name}: point {} has no value to search around", k + 1))?;
@@ -367,7 +378,7 @@ impl Bench {
                 bracket_high => number(whole.1),
             });
         }
-        let searched = search_points(points, &predictions(points, known), &brackets);
+        let searched = search_points(points, &predictions(points, known), &brackets, &wholes);
 
         // Judged output: y runs from 0 to 1 when the check passes by switching
         let output = Bench::node(&stimulus.output);
@@ -523,10 +534,10 @@ impl PointResult {
         self.trials.len() + self.wider.len()
     }
 
-    // Restarts of a pulse width: every round of wider pulses but the last
-    // held a failing one
+    // Restarts of a pulse width: each round of wider pulses that held a
+    // failing one restarts the search, up to the limit
     pub fn restarts(&self) -> usize {
-        (self.wider.len() / WIDER_COUNT).saturating_sub(1)
+        self.wider.chunks(WIDER_COUNT).filter(|round| round.iter().any(|(_, pass)| !pass)).count().min(RESTART_LIMIT)
     }
 }
 
@@ -609,9 +620,10 @@ pub fn search_values(results: &Results, count: usize, resolution: f64, pulse: bo
         if wider.len() % WIDER_COUNT != 0 || wider.len() > WIDER_COUNT * (RESTART_LIMIT + 1) {
             bail!("point {number}: {} wider pulses, not whole rounds of {WIDER_COUNT} within {RESTART_LIMIT} restarts", wider.len());
         }
-        let rounds = (wider.len() / WIDER_COUNT).max(1);
-        if trials.len() > TRIAL_LIMIT * rounds {
-            bail!("point {number}: {} trials, more than the limit of {TRIAL_LIMIT} a search", trials.len());
+        // The first narrowing and one after each round that restarted
+        let narrowings = 1 + wider.chunks(WIDER_COUNT).filter(|round| round.iter().any(|(_, pass)| !pass)).count().min(RESTART_LIMIT);
+        if trials.len() > TRIAL_LIMIT * narrowings {
+            bail!("point {number}: {} trials, more than the limit of {TRIAL_LIMIT} in each of {narrowings} narrowings", trials.len());
         }
         let value = if status != 0.0 {
             Err(status_reason(status).with_context(|| format!("point {number}"))?.to_string())
@@ -629,7 +641,7 @@ pub fn search_values(results: &Results, count: usize, resolution: f64, pulse: bo
                 let last = &wider[wider.len().saturating_sub(WIDER_COUNT)..];
                 let expected = wider_widths(high);
                 let checked = last.len() == WIDER_COUNT
-                    && last.iter().zip(&expected).all(|(&(offset, pass), &width)| pass && (offset - width).abs() <= 1e-6 * width);
+                    && last.iter().zip(&expected).all(|(&(offset, pass), &width)| pass && (offset - width).abs() <= PRINTED_SHARE * width);
                 if !checked {
                     bail!("point {number}: the value {high:e} was not followed by {WIDER_COUNT} passing wider pulses ({last:?})");
                 }
@@ -751,8 +763,12 @@ impl ConstraintSweep {
     // Pulse widths are always searched, because their search checks wider
     // pulses, which a library written before that check lacks. Returns the
     // tables taken.
-    pub fn reuse_from(&mut self, library: &str, name: &str, index: &ConstraintIndex) -> Result<usize> {
+    pub fn reuse_from(&mut self, library: &str, name: &str, corner: &str, index: &ConstraintIndex) -> Result<usize> {
         let parsed = crate::liberty_reader::LibertyFile::parse(library, name)?;
+        let library_name = parsed.library().name()?;
+        if library_name != format!("btikit_sg13g2_{corner}") {
+            bail!("{name} is the library {library_name}, not one of {corner}");
+        }
         let mut taken = 0;
         for cell in 0..self.benches.len() {
             for constraint in 0..self.benches[cell].cell.constraints.len() {

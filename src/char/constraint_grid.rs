@@ -123,6 +123,11 @@ impl ConstraintIndex {
 // The checks reuse the delay grid's record, with the constrained transition
 // in place of the input transition and the related one in place of the load.
 pub fn constraint_checks(sweep: &ConstraintSweep, index: &ConstraintIndex) -> Result<Vec<Check>> {
+    constraint_checks_skipping(sweep, index, &[])
+}
+
+// The same, leaving out the tables named by cell, constraint and edge
+pub fn constraint_checks_skipping(sweep: &ConstraintSweep, index: &ConstraintIndex, skipped: &[(usize, usize, bool)]) -> Result<Vec<Check>> {
     let middle_constrained = middles(&index.constrained, round_transition);
     let middle_related = middles(&index.related, round_transition);
     let mut checks = Vec::new();
@@ -132,6 +137,9 @@ pub fn constraint_checks(sweep: &ConstraintSweep, index: &ConstraintIndex) -> Re
             let pulse = sweep.is_pulse(cell, number);
             let (first_axis, first_middles) = if pulse { (&index.pulse, &middle_pulse) } else { (&index.constrained, &middle_constrained) };
             for rises in sweep.edges(cell, number) {
+                if skipped.contains(&(cell, number, rises)) {
+                    continue;
+                }
                 let table = sweep.table(cell, number, rises, index)?;
                 let related_count = if pulse { 1 } else { index.related.len() };
                 let mut places = Vec::new();
@@ -289,6 +297,26 @@ pub struct PulseRefinement {
     pub rounds: Vec<PulseRound>,
     pub checks: Vec<(String, Vec<Check>)>,
     pub converged: bool,
+    pub failures: Vec<(String, String)>,
+}
+
+// Pulse-width tables with a point whose search failed on the measured axis,
+// with the first such point's reason; they give no check and are listed
+fn failed_tables(sweep: &ConstraintSweep, measured: &ConstraintIndex) -> Vec<((usize, usize, bool), String)> {
+    let mut failed = Vec::new();
+    for cell in 0..sweep.benches.len() {
+        for number in 0..sweep.benches[cell].cell.constraints.len() {
+            for rises in sweep.edges(cell, number) {
+                for &transition in &measured.pulse {
+                    if let Err(error) = sweep.greatest(cell, number, rises, transition, 0.0) {
+                        failed.push(((cell, number, rises), format!("{error:#}")));
+                        break;
+                    }
+                }
+            }
+        }
+    }
+    failed
 }
 
 // Intervals of the pulse axis to split: each that holds a midpoint beyond the
@@ -338,8 +366,12 @@ pub fn refine_pulse(sweeps: &mut [(String, ConstraintSweep)], runners: &[Runner]
         }
         let sessions = sweeps.iter().map(|(_, sweep)| sweep.runs).sum::<usize>() - before;
         let mut checks = Vec::new();
+        let mut failures = Vec::new();
         for (corner, sweep) in sweeps.iter() {
-            checks.push((corner.clone(), constraint_checks(sweep, &index)?));
+            let failed = failed_tables(sweep, &measured);
+            let skipped: Vec<(usize, usize, bool)> = failed.iter().map(|(key, _)| *key).collect();
+            failures.extend(failed.into_iter().map(|(_, reason)| (corner.clone(), reason)));
+            checks.push((corner.clone(), constraint_checks_skipping(sweep, &index, &skipped)?));
         }
         let misses = checks.iter().map(|(_, found)| found.iter().filter(|check| check.ratio > 1.0).count()).sum();
         record.push(PulseRound {
@@ -351,10 +383,10 @@ pub fn refine_pulse(sweeps: &mut [(String, ConstraintSweep)], runners: &[Runner]
             seconds: started.elapsed().as_secs_f64(),
         });
         if misses == 0 {
-            return Ok(PulseRefinement { limit: rounds, axis: index.pulse, rounds: record, checks, converged: true });
+            return Ok(PulseRefinement { limit: rounds, axis: index.pulse, rounds: record, checks, converged: true, failures });
         }
         if number == rounds {
-            return Ok(PulseRefinement { limit: rounds, axis: index.pulse, rounds: record, checks, converged: false });
+            return Ok(PulseRefinement { limit: rounds, axis: index.pulse, rounds: record, checks, converged: false, failures });
         }
         let chosen = pulse_splits(&checks, index.pulse.len());
         index.pulse = split(&index.pulse, &chosen, round_transition, "pulse transition")?;
@@ -410,6 +442,13 @@ pub fn pulse_section(report: &str, refinement: &PulseRefinement, command: &str, 
         let _ = writeln!(text, "Every midpoint of the last round lies within {:.1} ps at every corner.\n", CONSTRAINT_LIMIT * 1e12);
     } else {
         let _ = writeln!(text, "The last round still misses, and the axis written is that of the last round.\n");
+    }
+    if !refinement.failures.is_empty() {
+        let _ = writeln!(text, "The tables below have a point whose search failed in the last round, so they give no check and the command failed:\n");
+        for (corner, reason) in &refinement.failures {
+            let _ = writeln!(text, "- {corner}: {reason}");
+        }
+        let _ = writeln!(text);
     }
     for (corner, checks) in &refinement.checks {
         let _ = writeln!(text, "The worst midpoint of each pulse-width table in the last round at {corner} is given in the following table.\n");
