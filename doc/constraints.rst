@@ -321,9 +321,12 @@ from lines alone, so the later rows cost less (section 5).
 4 Index
 =======
 
-The constraint tables share one index, ``models/index_constraint.toml``,
-indexed by the constrained pin's transition and the related pin's transition.
-Pulse-width tables use the constrained axis alone. The index was written by
+The constraint tables share one index, ``models/index_constraint.toml``.
+Setup, hold, recovery, removal and non-sequential tables are indexed by the
+constrained pin's transition and the related pin's transition, and
+pulse-width tables by the pin's own transition on an axis of their own
+(section 4.1), so that they take their own Liberty template. The two-axis
+index was written by
 ``btikit grid --constraints --corner tt_1p20V_125C --rounds 4 --cells
 sg13g2_dfrbp_1`` (6863.7 s on seven workers, 456 sessions). It started from
 five geometric points a side, 18.6 ps to 2.5074 ns, and split every interval
@@ -364,13 +367,56 @@ and 2.065 ns, and the related axis at 0.102, 0.346, 0.606, 1.179 and
 on the written recovery, removal and pulse-width tables of both latches at
 tt_1p20V_125C (``btikit grid --constraints --check`` with those tables
 selected, 1525.3 s on four workers beside the typ_1p20V_25C library run).
-Of 1256 midpoints, 1254 lie within 1.5 ps. The pulse widths of GATE_N
-(``sg13g2_dllrq_1``) and GATE (``sg13g2_dlhq_1``) miss at 41.0 ps, in the
-first interval of the constrained axis, by 2.970 ps and 2.301 ps, and stand
-on the pending list. The index was not checked at typ_1p20V_25C, nor on the
-tables of the other two flip-flops; the class bound (section 5) judges the
-written setup and hold tables between points at both corners. The rounds and
-the worst midpoint of each table are in ``reports/grid.md``, section 5.
+Of 1256 midpoints, 1254 lay within 1.5 ps, and the two that missed were
+pulse widths, which now take their own axis. The two-axis index was not
+checked at typ_1p20V_25C, nor on the tables of the other two flip-flops;
+the class bound (section 5) judges the written setup and hold tables between
+points at both corners. The rounds and the worst midpoint of each table are
+in ``reports/grid.md``, section 5.
+
+4.1 Pulse-width axis
+--------------------
+
+The pulse-width axis was refined over both fresh corners together by
+``btikit grid --constraints --pulse`` (3548.3 s on eight workers, 150
+sessions), starting from the 17 points of the constrained axis. Every
+pulse-width table of every side state of the five sequential cells was
+searched, with the check of wider pulses of section 3, on the axis and at
+the midpoint of every interval at typ_1p20V_25C and tt_1p20V_125C, and an
+interval was split where a midpoint lay more than 1.5 ps from interpolation
+at either corner. The rounds are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Points
+     - Midpoints, both corners
+     - Beyond 1.5 ps
+   * - 1
+     - 17
+     - 416
+     - 17
+   * - 2
+     - 22
+     - 546
+     - 2
+   * - 3
+     - 23
+     - 572
+     - none
+
+The axis gained points at 41.0, 52.2, 120.7, 248.5, 411.0 and 846.6 ps. The
+worst midpoint of the last round is the RESET_B pulse of
+``sg13g2_sdfbbp_1`` at 82.5 ps and typ_1p20V_25C, 1.500 ps from
+interpolation, and the GATE_N and GATE pulses that missed by 2.970 ps and
+2.301 ps on the constrained axis now lie within 1.302 ps and 0.970 ps. The
+run searched 2250 points (1650, 500 and 100 in its rounds) and no point
+failed. Of the session logs of the first round, 41 of 50 were read while the
+run went on: in those the wider pulses failed at one point of the CLK pulse
+of ``sg13g2_dfrbp_2`` and two of the RESET_B pulse of ``sg13g2_dllrq_1``,
+both at typ_1p20V_25C, and each point restarted and passed. The other logs
+were not kept by the runner and were not read.
 
 5 Results
 =========
