@@ -413,9 +413,10 @@ interpolation, and the GATE_N and GATE pulses that missed by 2.970 ps and
 2.301 ps on the constrained axis now lie within 1.302 ps and 0.970 ps. The
 run searched 2250 points (1650, 500 and 100 in its rounds) and no point
 failed. Of the session logs of the first round, 41 of 50 were read while the
-run went on: in those the wider pulses failed at one point of the CLK pulse
-of ``sg13g2_dfrbp_2`` and two of the RESET_B pulse of ``sg13g2_dllrq_1``,
-both at typ_1p20V_25C, and each point restarted and passed. The other logs
+run went on: in those a wider pulse failed once in the CLK pulse table of
+``sg13g2_dfrbp_2`` and twice in the RESET_B pulse table of
+``sg13g2_dllrq_1``, both at typ_1p20V_25C, and each failure restarted its
+point, which then passed. The other logs
 were not kept by the runner and were not read.
 
 5 Results
