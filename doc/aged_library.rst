@@ -143,6 +143,10 @@ table), to 0.015 ps within ±2 ps of each corner's own written value. The
 side states of a table with several are first bisected on their own over
 the whole table at each corner. The range of aged minus fresh of each cell
 and kind is given in the following table, from the same run (98 points).
+Its pulse-width rows come from the pulse-width tables before they took an
+axis of their own and the check of wider pulses, because the derate run on
+the libraries written since failed on an aborted transient and stands on the
+pending list.
 
 .. list-table::
    :header-rows: 1

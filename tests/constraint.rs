@@ -454,8 +454,10 @@ fn missing_result_line_fails() {
 
 #[test]
 fn unknown_status_fails() {
-    let text = log("7", "0", "0", &[("1.2E-10", "0")]);
+    let text = log("8", "0", "0", &[("1.2E-10", "0")]);
     assert!(read(&text).unwrap_err().to_string().contains("point 1"));
+    let restarts = log("7", "0", "0", &[("1.2E-10", "0")]);
+    assert_eq!(read(&restarts).unwrap()[0].value, Err("a wider pulse still fails after two restarts, so the pass region is not one interval".to_string()));
 }
 
 #[test]

@@ -187,3 +187,18 @@ Two earlier derate runs stopped: the first when the own bisection of a pulse-wid
 With the paths stage the flow thus takes about 6654 s, or 1 h 51 min, on eight cores; the whole flow at one commit was not timed in one run. After both runs `git status` in the clone showed no change: the flow wrote every committed model, report, library, derate file and the path report byte for byte.
 
 `btikit paths -j 2` on the three committed libraries took 38.2 s to 56.3 s on two cores beside the flow (twelve benches of about 6 s of ngspice each, mapping and OpenSTA under 1 s a library).
+
+## 11 Pulse widths with one pass region
+
+The search of a pulse width now runs six wider pulses at every point (section 3 of the constraint datasheet), and the pulse-width tables take an axis of their own. The runs of this change are given in the following table, on eight cores.
+
+| Run | Command | Wall time |
+|-----|---------|-----------|
+| pulse-width axis over both fresh corners, three rounds, 150 sessions (2250 points), four workers a corner; for its first 17 minutes the delay refinement below ran beside it | `btikit grid --constraints --pulse -j 8` | 3548.3 s (rounds 2767.2 s, 668.6 s and 112.0 s) |
+| tt_1p20V_125C library, the 25 pulse-width sessions on the 23-point axis and every delay table, the 12 two-axis constraint tables taken from the committed library, beside the typ_1p20V_25C run | `btikit char --corner tt_1p20V_125C --constraints <CONSTRAINED> --leave-out <LEFT_OUT> --reuse liberty/tt_1p20V_125C.lib -j 5` | 2369.1 s (494 ngspice runs; constraints 1523.1 s at 12.98 to 13.47 transients a point, one restart) |
+| typ_1p20V_25C library, the same, beside the tt_1p20V_125C run and then the aged run (ten workers on eight cores from the 45th minute) | the same at typ_1p20V_25C with `-j 3` | 4252.1 s (494 ngspice runs; constraints 2809.2 s at 12.98 to 13.77 transients a point, two restarts) |
+| tt_1p20V_125C_bti10y library, the same, its pulse widths seeded from tt_1p20V_125C where a table has one side state, started when the tt_1p20V_125C run ended | the same at tt_1p20V_125C_bti10y with `-j 7` | 2238.1 s (494 ngspice runs; constraints 1499.8 s at 12.48 to 13.56 transients a point, no restart) |
+| derate report and Tcl from the three written libraries | `btikit derate --corner tt_1p20V_125C_bti10y -j 8`, beside test runs on two cores for its last 20 minutes | failed after 2135.7 s, when ngspice aborted a transient of the RESET_B pulse width of sg13g2_sdfbbp_1 (pending list); nothing was written |
+| timed paths on the three written libraries, twelve benches | `btikit paths -j 2`, beside the derate run | 64.3 s; `reports/paths.md` came out unchanged, because no delay table changed |
+
+The delay tables and the two-axis constraint tables of the three libraries came out value for value as before, so each library changed only in its generator line, its pulse-width template and its 13 pulse-width tables. Without `--reuse` a library would also search its two-axis tables again, which took most of the 1797.2 s to 1885.3 s of a corner's constraints on eight cores (section 8), and its generator line would not name the earlier library; that run was not made. A pulse-width point costs about 13 transients where it cost about 6: its reference, about six trials of the search and the six wider pulses. Two runs were stopped and are not reported as results. A first run of the pulse-width refinement was stopped after 16 of its 50 first-round sessions (35 minutes), when a read-only review found that a value whose wider pulse crosses a decade would have been refused and the run lost. The refinement of the delay index over both fresh corners (`btikit grid --from-committed -j 6`) ran beside the pulse-width runs for 56 minutes and was stopped after the gates of both corners and about 190 of the 731 sequential sessions at typ_1p20V_25C, because at that rate it would not have ended in time for the libraries. Its first round holds about 1700 ngspice runs; the earlier refinement at one corner took 85 sequential runs a minute on eight cores, so the round would take about 20 minutes on an otherwise idle machine, which was not measured.
