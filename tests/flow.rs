@@ -104,15 +104,32 @@ fn unknown_stage_is_refused() {
 // Libraries
 // ---------------------------------------------------------------------------
 
-// The char stage writes the committed libraries, whose generator lines name
-// the same constrained cells and left-out kinds
+// The committed libraries are written by the char stage's command, whose
+// generator line names the same constrained cells and left-out kinds, or by
+// that command taking its two-axis tables from the corner's own earlier
+// library, whose line must then be the char stage's command too
+fn names_the_flow_lists(first: &str, corner: &str) -> bool {
+    let path = format!("liberty/{corner}.lib");
+    let command = format!("btikit char --corner {corner} --constraints {} --leave-out {}", CONSTRAINED.join(" "), LEFT_OUT.join(" "));
+    let written = format!("/* Generated file, written by {command} */");
+    let reused = format!("/* Generated file, written by {command} --reuse {path}; its two-axis constraint tables were written by {command} */");
+    first == written || first == reused
+}
+
 #[test]
 fn committed_libraries_name_the_flow_lists() {
-    let expected = format!(" --constraints {} --leave-out {} */", CONSTRAINED.join(" "), LEFT_OUT.join(" "));
     for corner in ["typ_1p20V_25C", "tt_1p20V_125C", "tt_1p20V_125C_bti10y"] {
         let path = format!("liberty/{corner}.lib");
         let text = std::fs::read_to_string(&path).unwrap();
         let first = text.lines().next().unwrap();
-        assert_eq!(first, format!("/* Generated file, written by btikit char --corner {corner}{expected}"), "{path}");
+        assert!(names_the_flow_lists(first, corner), "{path}: {first}");
+    }
+
+    // Another corner's library reused, or an earlier line with other lists
+    let first = std::fs::read_to_string("liberty/tt_1p20V_125C.lib").unwrap().lines().next().unwrap().to_string();
+    if first.contains("--reuse") {
+        assert!(!names_the_flow_lists(&first.replacen("--reuse liberty/tt_1p20V_125C.lib", "--reuse liberty/typ_1p20V_25C.lib", 1), "tt_1p20V_125C"));
+        let cut = first.rfind(" sg13g2_dllrq_1:hold_rising */").unwrap();
+        assert!(!names_the_flow_lists(&format!("{} */", &first[..cut]), "tt_1p20V_125C"));
     }
 }
