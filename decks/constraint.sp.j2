@@ -80,6 +80,9 @@ end
 let t_end = t_last + {{ settle }}
 let t_stop = t_end + {{ stop_offset }}
 reset
+
+* The stop as tran receives it, against which an abort is judged (runner.rs)
+echo "c_stop = $&t_stop"
 tran {{ step }} $&t_stop
 let y = {{ judged_level }}
 meas tran m_start find y at={{ t0 }}

@@ -101,12 +101,70 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<Results> {
     parse_log_with(log, expected, &[])
 }
 
+// Name of the line that a constraint deck prints before each transient, with
+// the stop time exactly as the tran command receives it
+pub const STOP_ECHO: &str = "c_stop";
+
+// ngspice can abort a transient at its own stop time: in the derate run of
+// tt_1p20V_125C_bti10y a trial of sg13g2_sdfbbp_1 RESET_B stopped at 2.3772
+// ns with "timestep too small" (a step of 6.25e-24 s), its last sample at the
+// stop, while the same deck stopped at 2.37719, 2.37721 or 2.3773 ns, or with
+// a 1 ps step, ran through. Such an abort loses no sample, and every judged
+// window of a constraint deck ends before its stop. So an abort is taken only
+// where its time is, to the six digits that ngspice prints, a stop echoed by
+// the deck, and each "tran simulation(s) aborted" line needs one such abort.
+// Any other abort, or one in a deck that echoes no stops, fails the run. So
+// does an abort in the deck's last transient: ngspice then finds no analysis
+// that ran, looks for one in the netlist, prints an error and exits with 1.
+// Returns the number of aborts taken.
+pub fn aborts_at_stops(log: &str) -> Result<usize> {
+    let mut stops = Vec::new();
+    for (number, line) in log.lines().enumerate() {
+        if let Some((name, value)) = line.split_once('=') {
+            if name.trim() == STOP_ECHO {
+                let stop: f64 = value.trim().parse().map_err(|_| anyhow!("ngspice log line {}: {STOP_ECHO} is not a number ({})", number + 1, value.trim()))?;
+                if !(stop.is_finite() && stop > 0.0) {
+                    bail!("ngspice log line {}: {STOP_ECHO} is not a positive time ({stop})", number + 1);
+                }
+                stops.push(stop);
+            }
+        }
+    }
+    let mut taken = 0;
+    let mut aborted_lines = 0;
+    for (number, line) in log.lines().enumerate() {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("timestep too small") {
+            let time = lower
+                .split_once("time = ")
+                .and_then(|(_, rest)| rest.split(',').next())
+                .and_then(|text| text.trim().parse::<f64>().ok())
+                .ok_or_else(|| anyhow!("ngspice log line {}: an abort without its time: {}", number + 1, line.trim()))?;
+            if !stops.iter().any(|&stop| (time - stop).abs() <= STOP_DIGITS * stop) {
+                bail!("ngspice log line {}: a transient aborted at {time:e} s, which is no stop of the deck: {}", number + 1, line.trim());
+            }
+            taken += 1;
+        } else if lower.contains("tran simulation(s) aborted") {
+            aborted_lines += 1;
+        }
+    }
+    if aborted_lines != taken {
+        bail!("ngspice log: {aborted_lines} aborted transients against {taken} aborts at a stop");
+    }
+    Ok(taken)
+}
+
+// Six significant digits, as ngspice prints a time and substitutes $&t_stop
+const STOP_DIGITS: f64 = 5e-6;
+
 // The same, also reading the optional names where they are printed
 pub fn parse_log_with(log: &str, expected: &[String], optional: &[String]) -> Result<Results> {
     let mut results = Results::default();
+    let taken = aborts_at_stops(log)?;
     for (number, line) in log.lines().enumerate() {
         let lower = line.to_ascii_lowercase();
-        if lower.contains("error") || lower.contains("failed") || lower.contains("aborted") {
+        let abort_at_stop = taken > 0 && lower.trim() == "tran simulation(s) aborted";
+        if (lower.contains("error") || lower.contains("failed") || lower.contains("aborted")) && !abort_at_stop {
             bail!("ngspice log line {}: {}", number + 1, line.trim());
         }
         let Some((name, rest)) = line.split_once('=') else { continue };

@@ -106,14 +106,15 @@ fn unknown_stage_is_refused() {
 
 // The committed libraries are written by the char stage's command, whose
 // generator line names the same constrained cells and left-out kinds, or by
-// that command taking its two-axis tables from the corner's own earlier
-// library, whose line must then be the char stage's command too
+// that command taking its constraint tables from the corner's own earlier
+// library, whose line must then name the char stage's command too
 fn names_the_flow_lists(first: &str, corner: &str) -> bool {
     let path = format!("liberty/{corner}.lib");
     let command = format!("btikit char --corner {corner} --constraints {} --leave-out {}", CONSTRAINED.join(" "), LEFT_OUT.join(" "));
     let written = format!("/* Generated file, written by {command} */");
     let reused = format!("/* Generated file, written by {command} --reuse {path}; its two-axis constraint tables were written by {command} */");
-    first == written || first == reused
+    let both = format!("/* Generated file, written by {command} --reuse {path}; its pulse-width tables were written by {command} --reuse {path}, and its two-axis constraint tables by {command} */");
+    first == written || first == reused || first == both
 }
 
 #[test]
@@ -128,7 +129,7 @@ fn committed_libraries_name_the_flow_lists() {
     // Another corner's library reused, or an earlier line with other lists
     let first = std::fs::read_to_string("liberty/tt_1p20V_125C.lib").unwrap().lines().next().unwrap().to_string();
     if first.contains("--reuse") {
-        assert!(!names_the_flow_lists(&first.replacen("--reuse liberty/tt_1p20V_125C.lib", "--reuse liberty/typ_1p20V_25C.lib", 1), "tt_1p20V_125C"));
+        assert!(!names_the_flow_lists(&first.replace("--reuse liberty/tt_1p20V_125C.lib", "--reuse liberty/typ_1p20V_25C.lib"), "tt_1p20V_125C"));
         let cut = first.rfind(" sg13g2_dllrq_1:hold_rising */").unwrap();
         assert!(!names_the_flow_lists(&format!("{} */", &first[..cut]), "tt_1p20V_125C"));
     }

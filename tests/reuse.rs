@@ -32,19 +32,58 @@ fn index() -> ConstraintIndex {
     ConstraintIndex::read(Path::new("models/index_constraint.toml")).unwrap()
 }
 
-// Both two-axis tables on the run's index are taken and come back value for
-// value; the pulse widths are not, so they still need their search.
+// Both two-axis tables on the run's index and the three pulse widths on the pulse
+// axis are taken and come back value for value.
 #[test]
-fn two_axis_tables_on_the_same_index_are_taken() {
+fn tables_on_the_same_index_are_taken() {
     let mut taken = sweep();
     let index = index();
-    assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &index).unwrap(), 2);
+    assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &index).unwrap(), (2, 3));
     let recovery = taken.benches[0].cell.constraints.iter().position(|constraint| constraint.timing_type == "recovery_rising").unwrap();
     let table = taken.table(0, recovery, true, &index).unwrap();
     let written = common::liberty_table(&library(), "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery_rising", "rise_constraint").unwrap();
     assert_eq!(table.values, written.values);
     let pulse = taken.benches[0].cell.constraints.iter().position(|constraint| constraint.timing_type == "min_pulse_width").unwrap();
-    assert!(taken.table(0, pulse, true, &index).is_err(), "a pulse width was taken without its search");
+    let table = taken.table(0, pulse, true, &index).unwrap();
+    assert_eq!(table.index_1.len(), index.pulse.len());
+    assert!(table.index_1.iter().zip(&index.pulse).all(|(a, b)| (a - b).abs() < 1e-16), "{:?}", table.index_1);
+    let written = common::liberty_table(&library(), "sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint").unwrap();
+    assert_eq!(table.values, written.values);
+}
+
+// A pulse width on another pulse axis, as every library before the check of
+// wider pulses holds, is searched again, while the two-axis tables are taken.
+#[test]
+fn pulse_widths_on_another_axis_are_not_taken() {
+    let index = index();
+    let mut moved = index.clone();
+    moved.pulse[5] += 0.1e-12;
+    let mut shorter = index.clone();
+    shorter.pulse.pop();
+    for other in [moved, shorter] {
+        let mut taken = sweep();
+        assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &other).unwrap(), (2, 0));
+        let pulse = taken.benches[0].cell.constraints.iter().position(|constraint| constraint.timing_type == "min_pulse_width").unwrap();
+        assert!(taken.table(0, pulse, true, &other).is_err(), "a pulse width was taken from another axis");
+    }
+}
+
+// The generator line names who wrote each kind of table taken, through an
+// earlier line that took tables itself.
+#[test]
+fn generator_note_names_the_writer_of_each_kind() {
+    use btikit::char::reuse_note;
+    let first = "btikit char --corner c";
+    assert_eq!(reuse_note(first, 2, 0), "; its two-axis constraint tables were written by btikit char --corner c");
+    assert_eq!(reuse_note(first, 0, 2), "; its pulse-width tables were written by btikit char --corner c");
+    assert_eq!(reuse_note(first, 0, 0), "");
+    let second = "btikit char --corner c --reuse l; its two-axis constraint tables were written by btikit char --corner c --cells a";
+    assert_eq!(
+        reuse_note(second, 2, 2),
+        "; its pulse-width tables were written by btikit char --corner c --reuse l, and its two-axis constraint tables by btikit char --corner c --cells a"
+    );
+    let third = format!("btikit char --corner c --reuse l{}", reuse_note(second, 2, 2));
+    assert_eq!(reuse_note(&third, 2, 2), reuse_note(second, 2, 2));
 }
 
 // A table whose index differs from the run's in either axis, or by one
@@ -57,7 +96,7 @@ fn tables_on_another_index_are_not_taken() {
     let mut moved = index.clone();
     moved.constrained[3] += 0.1e-12;
     for other in [shorter, moved] {
-        assert_eq!(sweep().reuse_from(&library(), "committed", CORNER, &other).unwrap(), 0);
+        assert_eq!(sweep().reuse_from(&library(), "committed", CORNER, &other).unwrap(), (0, 3));
     }
     let text = library();
     let cell = text.find("cell (sg13g2_dfrbp_1)").unwrap();

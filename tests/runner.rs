@@ -123,3 +123,106 @@ fn optional_results_are_read_but_not_required() {
     assert!(btikit::runner::parse_log_with("b = 2\n", &names, &optional).is_err());
     assert!(btikit::runner::parse_log_with("a = 1\nb = 2x\n", &names, &optional).is_err());
 }
+
+// ---------------------------------------------------------------------------
+// Aborts at a stop
+// ---------------------------------------------------------------------------
+
+fn abort_log(stops: &[&str], abort_time: &str, aborted_lines: usize) -> String {
+    let mut log = String::new();
+    for stop in stops {
+        log.push_str(&format!("c_stop = {stop}\nNo. of Data Rows : 509\nm_high              =  9.9e-01 at=  1.16e-09\n"));
+    }
+    log.push_str("c_point = 1\n");
+    log.push_str(&format!("doAnalyses: TRAN:  Timestep too small; time = {abort_time}, timestep = 6.25e-24: trouble with node \"vvdd#branch\"\n\n\n"));
+    for _ in 0..aborted_lines {
+        log.push_str("tran simulation(s) aborted\n");
+    }
+    log
+}
+
+fn names(list: &[&str]) -> Vec<String> {
+    list.iter().map(|name| name.to_string()).collect()
+}
+
+#[test]
+fn abort_at_an_echoed_stop_is_taken() {
+    let results = parse_log(&abort_log(&["4.69371E-09", "2.3772E-09"], "2.3772e-09", 1), &names(&["c_point"])).unwrap();
+    assert_eq!(results.get("c_point").unwrap(), 1.0);
+    assert_eq!(btikit::runner::aborts_at_stops(&abort_log(&["2.3772E-09"], "2.3772e-09", 1)).unwrap(), 1);
+}
+
+#[test]
+fn abort_just_inside_and_just_past_six_digits_of_a_stop() {
+    // 4.2e-6 and 5.9e-6 of the stop apart; six digits allow 5e-6
+    assert!(parse_log(&abort_log(&["2.37721E-09"], "2.37722e-09", 1), &names(&["c_point"])).is_ok());
+    let error = parse_log(&abort_log(&["2.37720E-09"], "2.377214e-09", 1), &names(&["c_point"])).unwrap_err();
+    assert!(format!("{error:#}").contains("no stop of the deck"), "{error:#}");
+}
+
+#[test]
+fn abort_off_every_stop_fails() {
+    for stops in [&["4.69371E-09", "2.3773E-09"][..], &["2.3771E-09"][..]] {
+        let error = parse_log(&abort_log(stops, "2.3772e-09", 1), &names(&["c_point"])).unwrap_err();
+        assert!(format!("{error:#}").contains("no stop of the deck"), "{error:#}");
+    }
+}
+
+#[test]
+fn abort_in_a_deck_without_stops_fails() {
+    let error = parse_log(&abort_log(&[], "2.3772e-09", 1), &names(&["c_point"])).unwrap_err();
+    assert!(format!("{error:#}").contains("no stop of the deck"), "{error:#}");
+}
+
+#[test]
+fn aborted_lines_must_match_the_aborts_at_stops() {
+    for lines in [0, 2] {
+        let error = parse_log(&abort_log(&["2.3772E-09"], "2.3772e-09", lines), &names(&["c_point"])).unwrap_err();
+        assert!(format!("{error:#}").contains("aborted transients against"), "{error:#}");
+    }
+    // An aborted line with no abort before it
+    let log = "c_stop = 2.3772E-09\nc_point = 1\ntran simulation(s) aborted\n";
+    assert!(parse_log(log, &names(&["c_point"])).is_err());
+}
+
+#[test]
+fn garbled_stop_or_abort_time_fails() {
+    let error = parse_log(&abort_log(&["2.3772E-0x"], "2.3772e-09", 1), &names(&["c_point"])).unwrap_err();
+    assert!(format!("{error:#}").contains("c_stop is not a number"), "{error:#}");
+    let error = parse_log(&abort_log(&["-2.3772E-09"], "2.3772e-09", 1), &names(&["c_point"])).unwrap_err();
+    assert!(format!("{error:#}").contains("not a positive time"), "{error:#}");
+    let error = parse_log(&abort_log(&["2.3772E-09"], "soon", 1), &names(&["c_point"])).unwrap_err();
+    assert!(format!("{error:#}").contains("without its time"), "{error:#}");
+}
+
+// The trial that stopped the derate run, through the runner: with the stops
+// echoed it is read, and its samples reach the stop; without them the same
+// abort fails the run, so the case does abort
+fn abort_deck(echoed: bool) -> String {
+    let kit = Kit::from_env().unwrap();
+    let text = std::fs::read_to_string("tests/cases/runner/abort_at_stop.sp").unwrap();
+    let text = text
+        .replace("@header@", corner("tt_1p20V_125C").unwrap().deck_header(&kit).trim_end())
+        .replace("@netlist@", &kit.stdcell_spice().display().to_string());
+    if echoed { text } else { text.lines().filter(|line| !line.starts_with("echo \"c_stop")).map(|line| format!("{line}\n")).collect() }
+}
+
+#[test]
+fn real_abort_at_the_stop_is_read_with_its_samples() {
+    let folder = tempfile::tempdir().unwrap();
+    let job = Job::new("abort", abort_deck(true), &["c_last", "m_high"]);
+    let results = runner(folder.path()).run(&job).unwrap();
+    let log = std::fs::read_to_string(folder.path().join("w0/abort.log")).unwrap();
+    assert_eq!(btikit::runner::aborts_at_stops(&log).unwrap(), 1, "{log}");
+    let last = results.all("c_last");
+    assert_eq!(last.len(), 2);
+    assert!((last[0] - 2.3772e-9).abs() < 1e-15 && (last[1] - 2.3773e-9).abs() < 1e-15, "{last:?}");
+    // The pulse clears Q, as in the derate run's log: y = 1 - v(Q)/VDD stays
+    // above 0.9 after it
+    assert!(results.get("m_high").unwrap() > 0.9);
+
+    let folder = tempfile::tempdir().unwrap();
+    let job = Job::new("abort", abort_deck(false), &["c_last"]);
+    let error = format!("{:#}", runner(folder.path()).run(&job).unwrap_err());
+    assert!(error.contains("no stop of the deck"), "{error}");
+}

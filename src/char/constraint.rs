@@ -758,37 +758,41 @@ impl ConstraintSweep {
         Ok(seeded)
     }
 
-    // Takes the two-axis tables of an earlier library of this corner whose
-    // index equals the run's, so that their sessions are not searched again.
-    // Pulse widths are always searched, because their search checks wider
-    // pulses, which a library written before that check lacks. Returns the
-    // tables taken.
-    pub fn reuse_from(&mut self, library: &str, name: &str, corner: &str, index: &ConstraintIndex) -> Result<usize> {
+    // Takes the tables of an earlier library of this corner whose index
+    // equals the run's, so that their sessions are not searched again: a
+    // two-axis table on the constraint index, a pulse width on the pulse
+    // axis. No library written before the check of wider pulses holds a pulse
+    // width on that axis, which came with the check, so a pulse width taken
+    // has had it. Returns the two-axis tables and the pulse widths taken.
+    pub fn reuse_from(&mut self, library: &str, name: &str, corner: &str, index: &ConstraintIndex) -> Result<(usize, usize)> {
         let parsed = crate::liberty_reader::LibertyFile::parse(library, name)?;
         let library_name = parsed.library().name()?;
         if library_name != format!("btikit_sg13g2_{corner}") {
             bail!("{name} is the library {library_name}, not one of {corner}");
         }
-        let mut taken = 0;
+        let (mut two_axis, mut pulses) = (0, 0);
         for cell in 0..self.benches.len() {
             for constraint in 0..self.benches[cell].cell.constraints.len() {
-                if self.is_pulse(cell, constraint) {
-                    continue;
-                }
+                let pulse = self.is_pulse(cell, constraint);
+                let (first_axis, second_axis): (&[f64], &[f64]) = if pulse { (&index.pulse, &[]) } else { (&index.constrained, &index.related) };
                 let described = &self.benches[cell].cell.constraints[constraint];
                 for rises in self.edges(cell, constraint) {
                     let table_name = if rises { "rise_constraint" } else { "fall_constraint" };
                     let found = parsed.seconds_table(&crate::liberty_reader::ArcTable::new(&self.benches[cell].cell.name, &described.pin, &described.related_pin, &described.timing_type, table_name))?;
                     let Some(table) = found else { continue };
                     let equal = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| key(*x) == key(*y));
-                    if equal(&table.index_1, &index.constrained) && equal(&table.index_2, &index.related) {
+                    if equal(&table.index_1, first_axis) && equal(&table.index_2, second_axis) {
                         self.reused.insert((cell, constraint, rises), table);
-                        taken += 1;
+                        if pulse {
+                            pulses += 1;
+                        } else {
+                            two_axis += 1;
+                        }
                     }
                 }
             }
         }
-        Ok(taken)
+        Ok((two_axis, pulses))
     }
 
     pub fn is_pulse(&self, cell: usize, constraint: usize) -> bool {

@@ -297,6 +297,24 @@ pub fn grid_check_command(kit: &Kit, given: Option<&Corner>, workers: usize) -> 
     Ok(())
 }
 
+// The part of a library's generator line that names who wrote the tables
+// taken from it. The earlier line names its own takings the same way; a
+// table that it searched itself was written by its command.
+pub fn reuse_note(earlier: &str, two_axis: usize, pulses: usize) -> String {
+    let command = earlier.split("; its ").next().unwrap_or(earlier).trim();
+    let after = |marker: &str| earlier.split_once(marker).map(|(_, rest)| rest.split(", and its ").next().unwrap_or(rest).trim().to_string());
+    let pulse_writer = after("pulse-width tables were written by ").unwrap_or_else(|| command.to_string());
+    let two_axis_writer = after("two-axis constraint tables were written by ")
+        .or_else(|| after("two-axis constraint tables by "))
+        .unwrap_or_else(|| command.to_string());
+    match (two_axis > 0, pulses > 0) {
+        (true, true) => format!("; its pulse-width tables were written by {pulse_writer}, and its two-axis constraint tables by {two_axis_writer}"),
+        (true, false) => format!("; its two-axis constraint tables were written by {two_axis_writer}"),
+        (false, true) => format!("; its pulse-width tables were written by {pulse_writer}"),
+        (false, false) => String::new(),
+    }
+}
+
 // Characterises the cells on their group's index and writes the corner's library.
 // Constraint tables are written for the constraints that a selector names,
 // and for every constraint of a whole cell only when --constraints names that
@@ -331,21 +349,26 @@ pub fn char_command(
     if sample_index {
         generator.push_str(" --sample-index");
     }
-    // The taken tables keep the generator line of the library they came from
-    if let Some(reuse) = reuse {
-        let text = std::fs::read_to_string(reuse).with_context(|| format!("reading {}", reuse.display()))?;
-        let earlier = text
-            .lines()
-            .next()
-            .and_then(|line| line.strip_prefix("/* Generated file, written by "))
-            .and_then(|line| line.strip_suffix(" */"))
-            .with_context(|| format!("{} does not start with btikit's generator line", reuse.display()))?;
-        let earlier = earlier.split("; its two-axis constraint tables").next().unwrap_or(earlier);
-        generator.push_str(&format!(" --reuse {}; its two-axis constraint tables were written by {earlier}", reuse.display()));
-    }
+    // An earlier library whose tables are taken, read once
+    let earlier = match reuse {
+        Some(reuse) => {
+            let text = std::fs::read_to_string(reuse).with_context(|| format!("reading {}", reuse.display()))?;
+            let line = text
+                .lines()
+                .next()
+                .and_then(|line| line.strip_prefix("/* Generated file, written by "))
+                .and_then(|line| line.strip_suffix(" */"))
+                .with_context(|| format!("{} does not start with btikit's generator line", reuse.display()))?
+                .to_string();
+            generator.push_str(&format!(" --reuse {}", reuse.display()));
+            Some((reuse.display().to_string(), text, line))
+        }
+        None => None,
+    };
     if let Some(out) = out {
         generator.push_str(&format!(" --out {}", out.display()));
     }
+    let (mut two_axis_taken, mut pulses_taken) = (0, 0);
     let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
     let keeps = constraint_keeper(&cells, constraints)?;
     let leaves = constraint_leaver(&cells, constraints, left_out)?;
@@ -387,11 +410,12 @@ pub fn char_command(
                 let seeded = measured.seed_from(&text, &fresh.display().to_string())?;
                 println!("constraints: {seeded} points seeded from {}", fresh.display());
             }
-            // Two-axis tables of an earlier library on the same index
-            if let Some(reuse) = reuse {
-                let text = std::fs::read_to_string(reuse).with_context(|| format!("reading {}", reuse.display()))?;
-                let taken = measured.reuse_from(&text, &reuse.display().to_string(), corner.name, &constraint_index)?;
-                println!("constraints: {taken} tables taken from {} and not searched again", reuse.display());
+            // Tables of an earlier library on the same index
+            if let Some((name, text, _)) = &earlier {
+                let (two_axis, pulses) = measured.reuse_from(text, name, corner.name, &constraint_index)?;
+                println!("constraints: {two_axis} two-axis tables and {pulses} pulse widths taken from {name} and not searched again");
+                two_axis_taken += two_axis;
+                pulses_taken += pulses;
             }
             measured.measure(&runner, &constraint_index)?;
             let seconds = constraint_started.elapsed().as_secs_f64();
@@ -426,6 +450,10 @@ pub fn char_command(
     models.sort_by_key(|model| order.iter().position(|name| *name == model.name));
     let default_path = PathBuf::from(LIBERTY_DIR).join(format!("{}.lib", corner.name));
     let path = out.map(Path::to_path_buf).unwrap_or(default_path);
+    // The taken tables keep the generator line of the library they came from
+    if let Some((_, _, line)) = &earlier {
+        generator.push_str(&reuse_note(line, two_axis_taken, pulses_taken));
+    }
     write_library(&path, &format!("btikit_sg13g2_{}", corner.name), &generator, corner, &header, &models)?;
     println!(
         "{}: {} cells, {runs} ngspice runs in {:.1} s",
