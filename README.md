@@ -78,7 +78,7 @@ btikit reads its models, decks and cell descriptions from its repository: the on
 | `btikit grid`                    | `models/index.toml`, `models/index_sequential.toml`, `reports/grid.md`, refined at both fresh corners; `--from-committed` starts from the committed indices, `--corner NAME` takes one corner, and `--check` simulates every midpoint of the written indices and changes nothing |
 | `btikit grid --constraints`      | the two axes of `models/index_constraint.toml` (setup, hold, recovery, removal and non-sequential tables), section 5 of `reports/grid.md`; `--cells` names the cells whose tables refine it |
 | `btikit grid --constraints --pulse` | the pulse-width axis of `models/index_constraint.toml`, refined over both fresh corners from the committed axis, and its part of section 5 of `reports/grid.md` |
-| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--leave-out CELL:TIMING_TYPE` leaves one kind out, `--sample-index` puts the constraint tables on the sample index, and `--reuse LIB` takes the two-axis constraint tables of an earlier library of the corner whose index equals the run's and searches only the rest (pulse widths are always searched); it prints the transients a point and the pulse-width restarts of each cell's constraints |
+| `btikit char --corner NAME`      | `liberty/<corner>.lib`; `--cells CELL:PIN` keeps the arcs from PIN only, `CELL:TYPE.PIN.EDGE` one constrained edge (`sg13g2_dfrbp_1:CLK:setup_rising.D.rise`), and `--constraints [CELL ...]` adds every constraint of the whole cells named, or of every whole cell when none is named; `--leave-out CELL:TIMING_TYPE` leaves one kind out, `--sample-index` puts the constraint tables on the sample index, and `--reuse LIB` takes the constraint tables of an earlier library of the corner whose index equals the run's (two-axis tables on the constraint index, pulse widths on the pulse axis) and searches only the rest; the generator line names who wrote each kind taken; it prints the transients a point and the pulse-width restarts of each cell's constraints |
 | `btikit ring`                    | `models/ring_tt_1p20V_125C.csv`, the ring table (`make ring`)  |
 | `btikit ring --resolution`       | nothing; prints the resolution of both axes of each ring       |
 | `btikit ring --playback`         | nothing; plays the committed table back against direct runs and fails past 5 % |
