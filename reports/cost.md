@@ -31,6 +31,7 @@ Earlier runs of the same kind, under `taskset -c 0,1` and, but for a68d4b2, whil
 
 | Commit  | State                                                                                   | Wall time   |
 |---------|-----------------------------------------------------------------------------------------|-------------|
+| 12dc00f | pulse widths on their own axis with the check of wider pulses, one Liberty reader, the derate sense rule by stage; 424 tests passed, none failed, 8 ignored; a six-core run of the same commit (21 min 26 s) shared the machine for its first 22 minutes | 46 min 12 s |
 | 82253f1 | aged corner and derates, before the timed paths (samples 266 s and 295 s slowed by a local `make signoff` beside it for 11 minutes; sign-off arcs 184 s, four faults 189 s); a documents-only commit on top of it, 24e3b59, took 29 min 40 s on an otherwise idle machine | 28 min 49 s |
 | a68d4b2 | constraint tables of the three flip-flops less their setup and hold; two corners (samples 266.1 s and 295.3 s, sign-off logic 49 s, arcs 400 items 87 s, three faults 94 s), on an otherwise idle machine | 17 min 57 s |
 | ce5aada | setup and hold of sg13g2_dfrbp_1 left out; sample with its recovery and removal tables (samples 332.9 s and 266.8 s) | 19 min 40 s |
