@@ -537,8 +537,12 @@ impl PointResult {
     // Restarts of a pulse width: each round of wider pulses that held a
     // failing one restarts the search, up to the limit
     pub fn restarts(&self) -> usize {
-        self.wider.chunks(WIDER_COUNT).filter(|round| round.iter().any(|(_, pass)| !pass)).count().min(RESTART_LIMIT)
+        restarts_of(&self.wider)
     }
+}
+
+fn restarts_of(wider: &[(f64, bool)]) -> usize {
+    wider.chunks(WIDER_COUNT).filter(|round| round.iter().any(|(_, pass)| !pass)).count().min(RESTART_LIMIT)
 }
 
 // Wider-pulse trials of one point, in the order run
@@ -621,7 +625,7 @@ pub fn search_values(results: &Results, count: usize, resolution: f64, pulse: bo
             bail!("point {number}: {} wider pulses, not whole rounds of {WIDER_COUNT} within {RESTART_LIMIT} restarts", wider.len());
         }
         // The first narrowing and one after each round that restarted
-        let narrowings = 1 + wider.chunks(WIDER_COUNT).filter(|round| round.iter().any(|(_, pass)| !pass)).count().min(RESTART_LIMIT);
+        let narrowings = 1 + restarts_of(&wider);
         if trials.len() > TRIAL_LIMIT * narrowings {
             bail!("point {number}: {} trials, more than the limit of {TRIAL_LIMIT} in each of {narrowings} narrowings", trials.len());
         }
