@@ -1043,11 +1043,16 @@ Its findings are listed in the following table.
      - The failed tables are listed in the report and left out of the
        checks, the axis is written from the others, and the command then
        fails. ``btikit char`` still writes no library while a point fails.
-     - none
+     - ``failed_pulse_table_is_listed_and_fails_after_the_axis_is_written``
+       starts from a refinement result with one failed table. No test runs
+       the refinement that leaves the table out of the checks, or
+       ``btikit char`` with a failed point.
    * - L7
      - ``btikit grid --constraints`` dropped the pulse axis's generator line
        and its report subsection, and a garbled committed index reset the
        pulse axis silently.
      - low
      - Both are kept, and a garbled index fails.
-     - none
+     - ``two_axis_refinement_keeps_the_pulse_axis_and_its_subsection``,
+       with the report's subsections placed as in
+       ``subsection_is_replaced_in_place_or_added``
