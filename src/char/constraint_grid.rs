@@ -419,7 +419,9 @@ pub fn pulse_section(report: &str, refinement: &PulseRefinement, command: &str, 
     let _ = writeln!(
         text,
         "Pulse-width tables take an axis of their own, the pin's transition, so that their first interval can be split \
-         without adding a row to every two-axis table. The axis started from {start} and is refined over {} together. Every \
+         without adding a row to every two-axis table. The min_pulse_width rows given above with the two-axis \
+         refinement and its checks were taken on the constraint axis, which no pulse-width table now uses. The axis \
+         started from {start} and is refined over {} together. Every \
          pulse-width table of every side state is searched on the axis and at the midpoint of every interval at each \
          corner, and an interval is split where a midpoint lies more than {:.1} ps from interpolation at any corner, for \
          at most {} round{}. The axis is given in the following table, in ns.\n",
