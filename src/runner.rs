@@ -285,10 +285,25 @@ impl Runner {
 
     // Runs every job; the first failure stops the others and keeps its folder.
     pub fn run_all(&self, jobs: &[Job]) -> Result<Vec<Results>> {
+        let mut done = Vec::new();
+        for outcome in self.run_jobs(jobs, true) {
+            done.push(outcome?);
+        }
+        Ok(done)
+    }
+
+    // Runs every job to its end, whatever the others give, and returns each
+    // job's results or its failure. A failed run keeps its deck and log in
+    // the worker's folder until that worker's next run overwrites them.
+    pub fn run_each(&self, jobs: &[Job]) -> Vec<Result<Results>> {
+        self.run_jobs(jobs, false)
+    }
+
+    fn run_jobs(&self, jobs: &[Job], stop_at_failure: bool) -> Vec<Result<Results>> {
         let workers = self.workers.min(jobs.len()).max(1);
         let next = AtomicUsize::new(0);
         let stop = AtomicBool::new(false);
-        let done: Mutex<Vec<Option<Results>>> = Mutex::new(vec![None; jobs.len()]);
+        let done: Mutex<Vec<Option<Result<Results>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
         let failure: Mutex<Option<anyhow::Error>> = Mutex::new(None);
         let progress = bars().add(ProgressBar::new(jobs.len() as u64));
         progress.set_style(
@@ -314,16 +329,19 @@ impl Runner {
                             break;
                         }
                         match self.run_in(&folder, &jobs[index]) {
-                            Ok(results) => done.lock().unwrap()[index] = Some(results),
+                            Ok(results) => done.lock().unwrap()[index] = Some(Ok(results)),
                             Err(error) => {
-                                stop.store(true, Ordering::SeqCst);
                                 let error = error.context(format!(
                                     "run {} failed; its deck and log are kept in {}",
                                     jobs[index].name,
                                     folder.display()
                                 ));
-                                failure.lock().unwrap().get_or_insert(error);
-                                break;
+                                if stop_at_failure {
+                                    stop.store(true, Ordering::SeqCst);
+                                    failure.lock().unwrap().get_or_insert(error);
+                                    break;
+                                }
+                                done.lock().unwrap()[index] = Some(Err(error));
                             }
                         }
                         progress.inc(1);
@@ -333,13 +351,16 @@ impl Runner {
         });
         progress.finish_and_clear();
 
+        // A folder that could not be prepared, or the first failure of
+        // run_all, stands for every job
         if let Some(error) = failure.into_inner().unwrap() {
-            return Err(error);
+            let text = format!("{error:#}");
+            return (0..jobs.len()).map(|number| if number == 0 { Err(anyhow!("{text}")) } else { Err(anyhow!("not run: {text}")) }).collect();
         }
         done.into_inner()
             .unwrap()
             .into_iter()
-            .map(|results| results.ok_or_else(|| anyhow!("a run was never started")))
+            .map(|outcome| outcome.unwrap_or_else(|| Err(anyhow!("a run was never started"))))
             .collect()
     }
 }

@@ -226,3 +226,23 @@ fn real_abort_at_the_stop_is_read_with_its_samples() {
     let error = format!("{:#}", runner(folder.path()).run(&job).unwrap_err());
     assert!(error.contains("no stop of the deck"), "{error}");
 }
+
+// run_each runs every job past a failure and returns each outcome in order
+#[test]
+fn run_each_keeps_going_past_a_failure() {
+    let folder = tempfile::tempdir().unwrap();
+    let mut jobs: Vec<Job> = (0..4)
+        .map(|index| Job::new(format!("ok{index}"), deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]))
+        .collect();
+    jobs.insert(1, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
+    let outcomes = runner(folder.path()).run_each(&jobs);
+    assert_eq!(outcomes.len(), 5);
+    for (number, outcome) in outcomes.iter().enumerate() {
+        match (number, outcome) {
+            (1, Err(error)) => assert!(format!("{error:#}").contains("run bad failed"), "{error:#}"),
+            (1, Ok(_)) => panic!("the failing run gave results"),
+            (_, Ok(results)) => assert!((results.get("tcross").unwrap() - 1.05e-9).abs() < 1e-12),
+            (_, Err(error)) => panic!("run {number} failed: {error:#}"),
+        }
+    }
+}

@@ -188,13 +188,26 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2]
             }
         }
     }
-    let results = runner.run_all(&jobs)?;
+    // A session whose run fails gives no value at any of its points, which
+    // are then listed with the reason, so that one run does not end the rest
+    let outcomes = runner.run_each(&jobs);
 
     // Greatest over side states, at each corner and point
     let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points, _)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
-    for ((job, results), &(position, corner_number)) in jobs.iter().zip(&results).zip(&keys) {
+    for ((job, outcome), &(position, corner_number)) in jobs.iter().zip(outcomes).zip(&keys) {
+        let count = tables[position].1.len();
+        let results = match outcome {
+            Ok(results) => results,
+            Err(error) => {
+                let reason = format!("{error:#}");
+                for k in 0..count {
+                    found[position][corner_number][k].push(Err(reason.clone()));
+                }
+                continue;
+            }
+        };
         let pulse = tables[position].0.3 == "min_pulse_width";
-        let values = search_values(results, tables[position].1.len(), CHANGE_RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
+        let values = search_values(&results, count, CHANGE_RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
         for (k, value) in values.into_iter().enumerate() {
             found[position][corner_number][k].push(value.value);
         }
