@@ -84,6 +84,10 @@ reset
 * The stop as tran receives it, against which an abort is judged (runner.rs)
 echo "c_stop = $&t_stop"
 tran {{ step }} $&t_stop
+let t_ran = time[length(time)-1]
+if t_ran < t_end
+  echo "c_short = $&t_ran"
+end
 let y = {{ judged_level }}
 meas tran m_start find y at={{ t0 }}
 {%- if not judged %}

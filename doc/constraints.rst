@@ -316,21 +316,25 @@ RESET_B pulse width of ``sg13g2_sdfbbp_1`` (346.0 ps, side state 1) stopped
 so at 2.3772 ns, with its last sample at the stop, while the same trial
 stopped at 2.37719 ns, 2.37721 ns or 2.3773 ns, or run with a 1 ps step, ran
 through (``tests/cases/runner/abort_at_stop.sp``). Such an abort loses no
-sample, and every judged window ends before the stop, so the deck prints the
-stop of each transient as tran receives it, and the runner takes an abort
-whose time is one of these stops to the six digits that ngspice prints, one
-for each "tran simulation(s) aborted" line
-(``real_abort_at_the_stop_is_read_with_its_samples``). Any other abort fails
-the run, and so does an abort in the deck's last transient, after which
-ngspice looks for an analysis in the netlist and exits with an error.
+sample, and the judged windows end 0.37 ps before the stop. The deck prints
+the stop of each transient as tran receives it, and the runner takes an
+abort whose time equals one of these stops to the six digits that ngspice
+prints, one for each "tran simulation(s) aborted" line
+(``real_abort_at_the_stop_is_read_with_its_samples``). ngspice writes its
+aborts after every printed line, so an abort cannot be paired with its own
+transient, and the deck also prints the last sample of any transient that
+ended before its judged window did, which fails the run
+(``transient_short_of_its_window_fails``). Any other abort fails the run, and
+so does an abort in the deck's last transient, after which ngspice looks for
+an analysis in the netlist and exits with an error.
 
 The control loop hands every time to the netlist through ``$&``, which
-prints six significant digits. An edge time beyond 1 ns is thus placed to
-10 fs, and a stop time such as 2.3772036 ns becomes 2.3772 ns. The 0.25 ps
-resolution of the tables is 25 times that step; the derate's 0.015 ps search
-(btikit aged library, section 4) is only 1.5 times it, so its
-values at the longer transitions carry up to about 10 fs from the rounding of
-two edges.
+prints six significant digits. Every edge time beyond 1 ns is thus placed to
+10 fs, which covers every edge of a session whose vectors end after 1 ns,
+and a stop time such as 2.3772036 ns becomes 2.3772 ns. The 0.25 ps
+resolution of the tables is 25 times that step. The derate's 0.015 ps search
+(btikit aged library, section 4) is only 1.5 times it, so its values carry up
+to about 10 fs from the rounding of two edges.
 
 The search was measured against the whole-bracket bisection that it replaced
 on the first three rows of the setup table of rising D and the hold table of

@@ -105,6 +105,10 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<Results> {
 // the stop time exactly as the tran command receives it
 pub const STOP_ECHO: &str = "c_stop";
 
+// Name of the line that a constraint deck prints with the last sample of a
+// transient that ended before the end of its judged window
+pub const SHORT_ECHO: &str = "c_short";
+
 // ngspice can abort a transient at its own stop time: in the derate run of
 // tt_1p20V_125C_bti10y a trial of sg13g2_sdfbbp_1 RESET_B stopped at 2.3772
 // ns with "timestep too small" (a step of 6.25e-24 s), its last sample at the
@@ -113,7 +117,10 @@ pub const STOP_ECHO: &str = "c_stop";
 // window of a constraint deck ends before its stop. So an abort is taken only
 // where its time is, to the six digits that ngspice prints, a stop echoed by
 // the deck, and each "tran simulation(s) aborted" line needs one such abort.
-// Any other abort, or one in a deck that echoes no stops, fails the run. So
+// Because stderr follows stdout in the log, an abort cannot be paired with its
+// own transient, so the deck also prints SHORT_ECHO for any transient whose
+// last sample lies before the end of its judged window, and such a line fails
+// the run. Any other abort, or one in a deck that echoes no stops, fails. So
 // does an abort in the deck's last transient: ngspice then finds no analysis
 // that ran, looks for one in the netlist, prints an error and exits with 1.
 // Returns the number of aborts taken.
@@ -121,6 +128,9 @@ pub fn aborts_at_stops(log: &str) -> Result<usize> {
     let mut stops = Vec::new();
     for (number, line) in log.lines().enumerate() {
         if let Some((name, value)) = line.split_once('=') {
+            if name.trim() == SHORT_ECHO {
+                bail!("ngspice log line {}: a transient ended at {} s, before the end of its judged window", number + 1, value.trim());
+            }
             if name.trim() == STOP_ECHO {
                 let stop: f64 = value.trim().parse().map_err(|_| anyhow!("ngspice log line {}: {STOP_ECHO} is not a number ({})", number + 1, value.trim()))?;
                 if !(stop.is_finite() && stop > 0.0) {
@@ -140,7 +150,7 @@ pub fn aborts_at_stops(log: &str) -> Result<usize> {
                 .and_then(|(_, rest)| rest.split(',').next())
                 .and_then(|text| text.trim().parse::<f64>().ok())
                 .ok_or_else(|| anyhow!("ngspice log line {}: an abort without its time: {}", number + 1, line.trim()))?;
-            if !stops.iter().any(|&stop| (time - stop).abs() <= STOP_DIGITS * stop) {
+            if !stops.iter().any(|&stop| six_digits(stop) == six_digits(time)) {
                 bail!("ngspice log line {}: a transient aborted at {time:e} s, which is no stop of the deck: {}", number + 1, line.trim());
             }
             taken += 1;
@@ -155,7 +165,9 @@ pub fn aborts_at_stops(log: &str) -> Result<usize> {
 }
 
 // Six significant digits, as ngspice prints a time and substitutes $&t_stop
-const STOP_DIGITS: f64 = 5e-6;
+fn six_digits(time: f64) -> String {
+    format!("{time:.5e}")
+}
 
 // The same, also reading the optional names where they are printed
 pub fn parse_log_with(log: &str, expected: &[String], optional: &[String]) -> Result<Results> {
@@ -285,21 +297,18 @@ impl Runner {
 
     // Runs every job; the first failure stops the others and keeps its folder.
     pub fn run_all(&self, jobs: &[Job]) -> Result<Vec<Results>> {
-        let mut done = Vec::new();
-        for outcome in self.run_jobs(jobs, true) {
-            done.push(outcome?);
-        }
-        Ok(done)
+        self.run_jobs(jobs, true)?.into_iter().collect()
     }
 
     // Runs every job to its end, whatever the others give, and returns each
-    // job's results or its failure. A failed run keeps its deck and log in
-    // the worker's folder until that worker's next run overwrites them.
-    pub fn run_each(&self, jobs: &[Job]) -> Vec<Result<Results>> {
+    // job's results or its failure; a worker folder that cannot be prepared
+    // fails the whole call. A failed run keeps its deck and log in the
+    // worker's folder until the runner's next call clears it.
+    pub fn run_each(&self, jobs: &[Job]) -> Result<Vec<Result<Results>>> {
         self.run_jobs(jobs, false)
     }
 
-    fn run_jobs(&self, jobs: &[Job], stop_at_failure: bool) -> Vec<Result<Results>> {
+    fn run_jobs(&self, jobs: &[Job], stop_at_failure: bool) -> Result<Vec<Result<Results>>> {
         let workers = self.workers.min(jobs.len()).max(1);
         let next = AtomicUsize::new(0);
         let stop = AtomicBool::new(false);
@@ -351,17 +360,16 @@ impl Runner {
         });
         progress.finish_and_clear();
 
-        // A folder that could not be prepared, or the first failure of
-        // run_all, stands for every job
+        // A folder that could not be prepared, or the first failure of run_all
         if let Some(error) = failure.into_inner().unwrap() {
-            let text = format!("{error:#}");
-            return (0..jobs.len()).map(|number| if number == 0 { Err(anyhow!("{text}")) } else { Err(anyhow!("not run: {text}")) }).collect();
+            return Err(error);
         }
-        done.into_inner()
+        Ok(done
+            .into_inner()
             .unwrap()
             .into_iter()
             .map(|outcome| outcome.unwrap_or_else(|| Err(anyhow!("a run was never started"))))
-            .collect()
+            .collect())
     }
 }
 

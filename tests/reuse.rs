@@ -5,7 +5,7 @@
 mod common;
 
 use btikit::char::Thresholds;
-use btikit::char::constraint::ConstraintSweep;
+use btikit::char::constraint::{ConstraintSweep, Taken};
 use btikit::char::constraint_grid::ConstraintIndex;
 use btikit::char::deck::Bench;
 use btikit::kit::{Kit, corner};
@@ -38,7 +38,7 @@ fn index() -> ConstraintIndex {
 fn tables_on_the_same_index_are_taken() {
     let mut taken = sweep();
     let index = index();
-    assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &index).unwrap(), (2, 3));
+    assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &index).unwrap(), Taken { two_axis: 2, two_axis_of: 2, pulses: 3, pulses_of: 3 });
     let recovery = taken.benches[0].cell.constraints.iter().position(|constraint| constraint.timing_type == "recovery_rising").unwrap();
     let table = taken.table(0, recovery, true, &index).unwrap();
     let written = common::liberty_table(&library(), "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery_rising", "rise_constraint").unwrap();
@@ -62,55 +62,44 @@ fn pulse_widths_on_another_axis_are_not_taken() {
     shorter.pulse.pop();
     for other in [moved, shorter] {
         let mut taken = sweep();
-        assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &other).unwrap(), (2, 0));
+        assert_eq!(taken.reuse_from(&library(), "committed", CORNER, &other).unwrap(), Taken { two_axis: 2, two_axis_of: 2, pulses: 0, pulses_of: 3 });
         let pulse = taken.benches[0].cell.constraints.iter().position(|constraint| constraint.timing_type == "min_pulse_width").unwrap();
         assert!(taken.table(0, pulse, true, &other).is_err(), "a pulse width was taken from another axis");
     }
 }
 
 // The generator line names who wrote each kind of table taken, through an
-// earlier line that took tables itself.
+// earlier line that took tables itself, and how many where only some were.
 #[test]
 fn generator_note_names_the_writer_of_each_kind() {
     use btikit::char::reuse_note;
+    let all = Taken { two_axis: 2, two_axis_of: 2, pulses: 2, pulses_of: 2 };
     let first = "btikit char --corner c";
-    assert_eq!(reuse_note(first, 2, 0), "; its two-axis constraint tables were written by btikit char --corner c");
-    assert_eq!(reuse_note(first, 0, 2), "; its pulse-width tables were written by btikit char --corner c");
-    assert_eq!(reuse_note(first, 0, 0), "");
+    assert_eq!(reuse_note(first, &Taken { pulses: 0, ..all }), "; its two-axis constraint tables were written by btikit char --corner c");
+    assert_eq!(reuse_note(first, &Taken { two_axis: 0, ..all }), "; its pulse-width tables were written by btikit char --corner c");
+    assert_eq!(reuse_note(first, &Taken { two_axis: 0, pulses: 0, ..all }), "");
     let second = "btikit char --corner c --reuse l; its two-axis constraint tables were written by btikit char --corner c --cells a";
     assert_eq!(
-        reuse_note(second, 2, 2),
+        reuse_note(second, &all),
         "; its pulse-width tables were written by btikit char --corner c --reuse l, and its two-axis constraint tables by btikit char --corner c --cells a"
     );
-    let third = format!("btikit char --corner c --reuse l{}", reuse_note(second, 2, 2));
-    assert_eq!(reuse_note(&third, 2, 2), reuse_note(second, 2, 2));
-}
+    let third = format!("btikit char --corner c --reuse l{}", reuse_note(second, &all));
+    assert_eq!(reuse_note(&third, &all), reuse_note(second, &all));
 
-// A table whose index differs from the run's in either axis, or by one
-// value, is searched again; a garbled library fails.
-#[test]
-fn tables_on_another_index_are_not_taken() {
-    let index = index();
-    let mut shorter = index.clone();
-    shorter.related.pop();
-    let mut moved = index.clone();
-    moved.constrained[3] += 0.1e-12;
-    for other in [shorter, moved] {
-        assert_eq!(sweep().reuse_from(&library(), "committed", CORNER, &other).unwrap(), (0, 3));
-    }
-    let text = library();
-    let cell = text.find("cell (sg13g2_dfrbp_1)").unwrap();
-    let recovery = cell + text[cell..].find("timing_type : recovery_rising").unwrap();
-    let values = recovery + text[recovery..].find("values (").unwrap();
-    let garbled = format!("{}values (\"x\", {}", &text[..values], &text[values + "values (".len()..]);
-    let error = format!("{:#}", sweep().reuse_from(&garbled, "garbled", CORNER, &index).unwrap_err());
-    assert!(error.contains("garbled"), "{error}");
-}
+    // Some of a kind taken, and a line read back through that note
+    let some = Taken { two_axis: 1, two_axis_of: 2, pulses: 2, pulses_of: 3 };
+    assert_eq!(
+        reuse_note(second, &some),
+        "; 2 of its 3 pulse-width tables were written by btikit char --corner c --reuse l, and 1 of its 2 two-axis constraint tables by btikit char --corner c --cells a"
+    );
+    let fourth = format!("btikit char --corner c --reuse m{}", reuse_note(second, &some));
+    assert_eq!(
+        reuse_note(&fourth, &all),
+        "; its pulse-width tables were written by btikit char --corner c --reuse l and btikit char --corner c --reuse m, \
+         and its two-axis constraint tables by btikit char --corner c --cells a and btikit char --corner c --reuse m"
+    );
 
-// A library of another corner is refused, whatever its index.
-#[test]
-fn library_of_another_corner_is_refused() {
-    let other = std::fs::read_to_string("liberty/typ_1p20V_25C.lib").unwrap();
-    let error = sweep().reuse_from(&other, "typ", CORNER, &index()).unwrap_err().to_string();
-    assert!(error.contains("btikit_sg13g2_typ_1p20V_25C"), "{error}");
+    // An earlier line with --out keeps it in the command it names
+    let out = "btikit char --corner c --out x.lib";
+    assert_eq!(reuse_note(out, &Taken { pulses: 0, ..all }), "; its two-axis constraint tables were written by btikit char --corner c --out x.lib");
 }

@@ -154,10 +154,22 @@ fn abort_at_an_echoed_stop_is_taken() {
 
 #[test]
 fn abort_just_inside_and_just_past_six_digits_of_a_stop() {
-    // 4.2e-6 and 5.9e-6 of the stop apart; six digits allow 5e-6
-    assert!(parse_log(&abort_log(&["2.37721E-09"], "2.37722e-09", 1), &names(&["c_point"])).is_ok());
-    let error = parse_log(&abort_log(&["2.37720E-09"], "2.377214e-09", 1), &names(&["c_point"])).unwrap_err();
-    assert!(format!("{error:#}").contains("no stop of the deck"), "{error:#}");
+    // The same six digits written otherwise, then one unit of the sixth apart
+    // in either direction
+    assert!(parse_log(&abort_log(&["2.3772E-09"], "2.377200e-09", 1), &names(&["c_point"])).is_ok());
+    for time in ["2.37721e-09", "2.37719e-09"] {
+        let error = parse_log(&abort_log(&["2.37720E-09"], time, 1), &names(&["c_point"])).unwrap_err();
+        assert!(format!("{error:#}").contains("no stop of the deck"), "{error:#}");
+    }
+}
+
+// A transient that ended before its judged window did fails the run, even
+// where its abort lies at another transient's stop
+#[test]
+fn transient_short_of_its_window_fails() {
+    let log = abort_log(&["4.69371E-09", "2.3772E-09"], "2.3772e-09", 1).replace("c_point = 1\n", "c_short = 2.3772E-09\nc_point = 1\n");
+    let error = parse_log(&log, &names(&["c_point"])).unwrap_err();
+    assert!(format!("{error:#}").contains("before the end of its judged window"), "{error:#}");
 }
 
 #[test]
@@ -235,7 +247,7 @@ fn run_each_keeps_going_past_a_failure() {
         .map(|index| Job::new(format!("ok{index}"), deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]))
         .collect();
     jobs.insert(1, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
-    let outcomes = runner(folder.path()).run_each(&jobs);
+    let outcomes = runner(folder.path()).run_each(&jobs).unwrap();
     assert_eq!(outcomes.len(), 5);
     for (number, outcome) in outcomes.iter().enumerate() {
         match (number, outcome) {

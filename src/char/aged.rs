@@ -190,7 +190,7 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2]
     }
     // A session whose run fails gives no value at any of its points, which
     // are then listed with the reason, so that one run does not end the rest
-    let outcomes = runner.run_each(&jobs);
+    let outcomes = runner.run_each(&jobs)?;
 
     // Greatest over side states, at each corner and point
     let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points, _)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
@@ -298,12 +298,17 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
     if found.left_out.is_empty() && found.failed.is_empty() {
         text.push_str("Every constraint table of the fresh library was compared at its reported points.\n");
     } else {
-        text.push_str("The tables below are left out of the fresh library and stand on the pending list, so they are not compared:\n\n");
-        for name in &found.left_out {
-            text.push_str(&format!("- {name}\n"));
+        if !found.left_out.is_empty() {
+            text.push_str("The tables below are left out of the fresh library and stand on the pending list, so they are not compared:\n\n");
+            for name in &found.left_out {
+                text.push_str(&format!("- {name}\n"));
+            }
         }
         if !found.failed.is_empty() {
-            text.push_str("\nThe points below failed their search at a corner, so they give no change:\n\n");
+            if !found.left_out.is_empty() {
+                text.push('\n');
+            }
+            text.push_str("The points below failed their search at a corner, so they give no change:\n\n");
             for reason in &found.failed {
                 text.push_str(&format!("- {reason}\n"));
             }
@@ -311,6 +316,11 @@ pub fn derate_corner_command(kit: &Kit, aged: &Corner, workers: usize) -> Result
     }
     std::fs::write(report, text).with_context(|| format!("writing {}", report.display()))?;
     println!("derate: {} constraint points searched again at both corners in {:.1} s", rows.len(), started.elapsed().as_secs_f64());
+
+    // Runs that fail everywhere, a missing ngspice for one, compare nothing
+    if rows.is_empty() {
+        bail!("no constraint point was compared at both corners; {} failed", found.failed.len());
+    }
     Ok(written)
 }
 

@@ -767,20 +767,25 @@ impl ConstraintSweep {
     // two-axis table on the constraint index, a pulse width on the pulse
     // axis. No library written before the check of wider pulses holds a pulse
     // width on that axis, which came with the check, so a pulse width taken
-    // has had it. Returns the two-axis tables and the pulse widths taken.
-    pub fn reuse_from(&mut self, library: &str, name: &str, corner: &str, index: &ConstraintIndex) -> Result<(usize, usize)> {
+    // has had it. Returns the tables of each kind taken, and of the run.
+    pub fn reuse_from(&mut self, library: &str, name: &str, corner: &str, index: &ConstraintIndex) -> Result<Taken> {
         let parsed = crate::liberty_reader::LibertyFile::parse(library, name)?;
         let library_name = parsed.library().name()?;
         if library_name != format!("btikit_sg13g2_{corner}") {
             bail!("{name} is the library {library_name}, not one of {corner}");
         }
-        let (mut two_axis, mut pulses) = (0, 0);
+        let mut taken = Taken::default();
         for cell in 0..self.benches.len() {
             for constraint in 0..self.benches[cell].cell.constraints.len() {
                 let pulse = self.is_pulse(cell, constraint);
                 let (first_axis, second_axis): (&[f64], &[f64]) = if pulse { (&index.pulse, &[]) } else { (&index.constrained, &index.related) };
                 let described = &self.benches[cell].cell.constraints[constraint];
                 for rises in self.edges(cell, constraint) {
+                    if pulse {
+                        taken.pulses_of += 1;
+                    } else {
+                        taken.two_axis_of += 1;
+                    }
                     let table_name = if rises { "rise_constraint" } else { "fall_constraint" };
                     let found = parsed.seconds_table(&crate::liberty_reader::ArcTable::new(&self.benches[cell].cell.name, &described.pin, &described.related_pin, &described.timing_type, table_name))?;
                     let Some(table) = found else { continue };
@@ -788,15 +793,15 @@ impl ConstraintSweep {
                     if equal(&table.index_1, first_axis) && equal(&table.index_2, second_axis) {
                         self.reused.insert((cell, constraint, rises), table);
                         if pulse {
-                            pulses += 1;
+                            taken.pulses += 1;
                         } else {
-                            two_axis += 1;
+                            taken.two_axis += 1;
                         }
                     }
                 }
             }
         }
-        Ok((two_axis, pulses))
+        Ok(taken)
     }
 
     pub fn is_pulse(&self, cell: usize, constraint: usize) -> bool {
@@ -947,5 +952,24 @@ impl ConstraintSweep {
             values.push(row);
         }
         Ok(Table { index_1: index.constrained.clone(), index_2: index.related.clone(), values })
+    }
+}
+
+// Constraint tables taken from an earlier library, of each kind, against the
+// tables of that kind in the run
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Taken {
+    pub two_axis: usize,
+    pub two_axis_of: usize,
+    pub pulses: usize,
+    pub pulses_of: usize,
+}
+
+impl std::ops::AddAssign for Taken {
+    fn add_assign(&mut self, other: Taken) {
+        self.two_axis += other.two_axis;
+        self.two_axis_of += other.two_axis_of;
+        self.pulses += other.pulses;
+        self.pulses_of += other.pulses_of;
     }
 }

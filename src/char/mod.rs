@@ -302,18 +302,31 @@ pub fn grid_check_command(kit: &Kit, given: Option<&Corner>, workers: usize) -> 
 
 // The part of a library's generator line that names who wrote the tables
 // taken from it. The earlier line names its own takings the same way; a
-// table that it searched itself was written by its command.
-pub fn reuse_note(earlier: &str, two_axis: usize, pulses: usize) -> String {
-    let command = earlier.split("; its ").next().unwrap_or(earlier).trim();
-    let after = |marker: &str| earlier.split_once(marker).map(|(_, rest)| rest.split(", and its ").next().unwrap_or(rest).trim().to_string());
-    let pulse_writer = after("pulse-width tables were written by ").unwrap_or_else(|| command.to_string());
-    let two_axis_writer = after("two-axis constraint tables were written by ")
-        .or_else(|| after("two-axis constraint tables by "))
-        .unwrap_or_else(|| command.to_string());
-    match (two_axis > 0, pulses > 0) {
-        (true, true) => format!("; its pulse-width tables were written by {pulse_writer}, and its two-axis constraint tables by {two_axis_writer}"),
-        (true, false) => format!("; its two-axis constraint tables were written by {two_axis_writer}"),
-        (false, true) => format!("; its pulse-width tables were written by {pulse_writer}"),
+// table that it searched itself was written by its command. Where only some
+// tables of a kind were taken, the note gives how many, and the rest were
+// searched by the run whose line it ends.
+pub fn reuse_note(earlier: &str, taken: &constraint::Taken) -> String {
+    let command = earlier.split("; ").next().unwrap_or(earlier).trim();
+    // The writer of a kind that the earlier line took only in part is its
+    // source and the earlier command, which searched the rest
+    let writer = |kind: &str| {
+        let clauses: Vec<&str> = earlier.split("; ").skip(1).flat_map(|note| note.split(", and ")).collect();
+        let clause = clauses.iter().find(|clause| clause.contains(&format!("{kind} tables ")));
+        match clause.and_then(|clause| clause.split_once(" by ").map(|(head, source)| (head, source.trim()))) {
+            Some((head, source)) if head.contains(" of its ") => format!("{source} and {command}"),
+            Some((_, source)) => source.to_string(),
+            None => command.to_string(),
+        }
+    };
+    let pulse_writer = writer("pulse-width");
+    let two_axis_writer = writer("two-axis constraint");
+    let share = |count: usize, of: usize| if count == of { "its".to_string() } else { format!("{count} of its {of}") };
+    let pulses = format!("{} pulse-width tables", share(taken.pulses, taken.pulses_of));
+    let two_axis = format!("{} two-axis constraint tables", share(taken.two_axis, taken.two_axis_of));
+    match (taken.two_axis > 0, taken.pulses > 0) {
+        (true, true) => format!("; {pulses} were written by {pulse_writer}, and {two_axis} by {two_axis_writer}"),
+        (true, false) => format!("; {two_axis} were written by {two_axis_writer}"),
+        (false, true) => format!("; {pulses} were written by {pulse_writer}"),
         (false, false) => String::new(),
     }
 }
@@ -371,7 +384,7 @@ pub fn char_command(
     if let Some(out) = out {
         generator.push_str(&format!(" --out {}", out.display()));
     }
-    let (mut two_axis_taken, mut pulses_taken) = (0, 0);
+    let mut taken = constraint::Taken::default();
     let cells = if cells.is_empty() { described_cells(Path::new(CELL_DIR))? } else { cells.to_vec() };
     let keeps = constraint_keeper(&cells, constraints)?;
     let leaves = constraint_leaver(&cells, constraints, left_out)?;
@@ -415,10 +428,12 @@ pub fn char_command(
             }
             // Tables of an earlier library on the same index
             if let Some((name, text, _)) = &earlier {
-                let (two_axis, pulses) = measured.reuse_from(text, name, corner.name, &constraint_index)?;
-                println!("constraints: {two_axis} two-axis tables and {pulses} pulse widths taken from {name} and not searched again");
-                two_axis_taken += two_axis;
-                pulses_taken += pulses;
+                let group_taken = measured.reuse_from(text, name, corner.name, &constraint_index)?;
+                println!(
+                    "constraints: {} of {} two-axis tables and {} of {} pulse widths taken from {name} and not searched again",
+                    group_taken.two_axis, group_taken.two_axis_of, group_taken.pulses, group_taken.pulses_of
+                );
+                taken += group_taken;
             }
             measured.measure(&runner, &constraint_index)?;
             let seconds = constraint_started.elapsed().as_secs_f64();
@@ -455,7 +470,7 @@ pub fn char_command(
     let path = out.map(Path::to_path_buf).unwrap_or(default_path);
     // The taken tables keep the generator line of the library they came from
     if let Some((_, _, line)) = &earlier {
-        generator.push_str(&reuse_note(line, two_axis_taken, pulses_taken));
+        generator.push_str(&reuse_note(line, &taken));
     }
     write_library(&path, &format!("btikit_sg13g2_{}", corner.name), &generator, corner, &header, &models)?;
     println!(
