@@ -173,14 +173,19 @@ transition, and runs every load of the index, largest first.
 4 Indices
 =========
 
-The delay and slew tables of the sequential cells share one index, refined
-from five points a side at tt_1p20V_125C until every midpoint of every table
-interpolates within 2.5 % of a direct run, or 1 ps below 40 ps. The gates keep
-their own index. Both indices, the rounds and the worst midpoint of each cell
-are in ``reports/grid.md``. A check of every sequential midpoint at
-typ_1p20V_25C found one of 12,480 beyond its limit, by 8 % of it
-(``reports/signoff.md``, section 2), and it stands on the pending list until
-the index is refined at both fresh corners.
+The delay and slew tables of the sequential cells share one index, and the
+gates keep their own. Both are refined over typ_1p20V_25C and tt_1p20V_125C
+together, until every midpoint of every table interpolates within 2.5 % of a
+direct run at each corner, or 1 ps below 40 ps. An interval is split where a
+midpoint misses at either corner. ``btikit grid --from-committed`` started
+from the indices refined earlier at tt_1p20V_125C alone. The gates met the
+limit at both corners in its first round, and the sequential index took a
+tenth load, 2.58 fF, for the one midpoint of 12,480 that missed at
+typ_1p20V_25C (``sg13g2_sdfbbp_1`` SET_B to Q_N fall_transition at 957.3 ps
+and 2.58 fF, 1.08 of the limit). In the second round all 13,980 sequential
+midpoints lay within the limit at both corners, the worst at 0.84 of it. The
+indices, the rounds and the worst midpoint of each cell are in
+``reports/grid.md``.
 
 5 Capacitance
 =============
