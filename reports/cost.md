@@ -203,3 +203,16 @@ The search of a pulse width now runs six wider pulses at every point (section 3 
 | timed paths on the three written libraries, twelve benches | `btikit paths -j 2`, beside the derate run | 64.3 s; `reports/paths.md` came out unchanged, because no delay table changed |
 
 The delay tables and the two-axis constraint tables of the three libraries came out value for value as before, so each library changed only in its generator line, its pulse-width template and its 13 pulse-width tables. Without `--reuse` a library would also search its two-axis tables again, which took most of the 1797.2 s to 1885.3 s of a corner's constraints on eight cores (section 8), and its generator line would not name the earlier library; that run was not made. A pulse-width point costs about 13 transients where it cost about 6: its reference, about six trials of the search and the six wider pulses. Two runs were stopped and are not reported as results. A first run of the pulse-width refinement was stopped after 16 of its 50 first-round sessions (35 minutes), when a read-only review found that a value whose wider pulse crosses a decade would have been refused and the run lost. The refinement of the delay index over both fresh corners (`btikit grid --from-committed -j 6`) ran beside the pulse-width runs for 56 minutes and was stopped after the gates of both corners and about 190 of the 731 sequential sessions at typ_1p20V_25C, because at that rate it would not have ended in time for the libraries. Its first round holds about 1700 ngspice runs; the earlier refinement at one corner took 85 sequential runs a minute on eight cores, so the round would take about 20 minutes on an otherwise idle machine, which was not measured.
+
+## 12 Delay indices over both fresh corners
+
+The delay and slew indices were refined over both fresh corners from the committed ones, and the libraries were written again on them with every constraint table taken from the committed libraries. The runs are given in the following table, on eight cores.
+
+| Run | Command | Wall time |
+|-----|---------|-----------|
+| both indices over typ_1p20V_25C and tt_1p20V_125C, two rounds of the sequential group (731 sessions a corner and round) and one of the gates (115 a corner) | `btikit grid --from-committed -j 7` | 4774.7 s (3154 ngspice runs; gates 192.0 s and 188.4 s, sequential cells 1568.5 s and 2128.2 s in the first round and 404.4 s and 292.8 s in the second) |
+| tt_1p20V_125C library, delay tables of eight cells, 12 two-axis tables and 13 pulse widths taken, beside the two runs below | `btikit char --corner tt_1p20V_125C --constraints <CONSTRAINED> --leave-out <LEFT_OUT> --reuse liberty/tt_1p20V_125C.lib -j 3` | 1306.1 s (469 ngspice runs) |
+| typ_1p20V_25C library, the same | the same at typ_1p20V_25C with `-j 3` | 1313.1 s (469 ngspice runs) |
+| tt_1p20V_125C_bti10y library, the same, alone for its last 30 minutes | the same at tt_1p20V_125C_bti10y with `-j 2` | 2152.2 s (469 ngspice runs) |
+
+The first sequential round took 3696.7 s of the two corners on seven workers, where section 11 estimated about 20 minutes from the rate of the earlier refinement at one corner; that estimate was about a third of what was measured, and the cause of the difference was not traced. The machine also ran cargo builds and tests on one or two cores for parts of the refinement. The delay and slew values at the earlier nine loads came out value for value, and the gates' tables and every constraint table were unchanged.
