@@ -213,6 +213,6 @@ The delay and slew indices were refined over both fresh corners from the committ
 | both indices over typ_1p20V_25C and tt_1p20V_125C, two rounds of the sequential group (731 sessions a corner and round) and one of the gates (115 a corner) | `btikit grid --from-committed -j 7` | 4774.7 s (3154 ngspice runs; gates 192.0 s and 188.4 s, sequential cells 1568.5 s and 2128.2 s in the first round and 404.4 s and 292.8 s in the second) |
 | tt_1p20V_125C library, delay tables of eight cells, 12 two-axis tables and 13 pulse widths taken, beside the two runs below | `btikit char --corner tt_1p20V_125C --constraints <CONSTRAINED> --leave-out <LEFT_OUT> --reuse liberty/tt_1p20V_125C.lib -j 3` | 1306.1 s (469 ngspice runs) |
 | typ_1p20V_25C library, the same | the same at typ_1p20V_25C with `-j 3` | 1313.1 s (469 ngspice runs) |
-| tt_1p20V_125C_bti10y library, the same, alone for its last 30 minutes | the same at tt_1p20V_125C_bti10y with `-j 2` | 2152.2 s (469 ngspice runs) |
+| tt_1p20V_125C_bti10y library, the same, alone for its last 14 minutes but for a CI run started in its last two | the same at tt_1p20V_125C_bti10y with `-j 2` | 2152.2 s (469 ngspice runs) |
 
 The first sequential round took 3696.7 s of the two corners on seven workers, where section 11 estimated about 20 minutes from the rate of the earlier refinement at one corner; that estimate was about a third of what was measured, and the cause of the difference was not traced. The machine also ran cargo builds and tests on one or two cores for parts of the refinement. The delay and slew values at the earlier nine loads came out value for value, and the gates' tables and every constraint table were unchanged.
