@@ -142,11 +142,8 @@ its four corners and its middle (the ends and middle of a pulse-width
 table), to 0.015 ps within ±2 ps of each corner's own written value. The
 side states of a table with several are first bisected on their own over
 the whole table at each corner. The range of aged minus fresh of each cell
-and kind is given in the following table, from the same run (98 points).
-Its pulse-width rows come from the pulse-width tables before they took an
-axis of their own and the check of wider pulses, because the derate run on
-the libraries written since failed on an aborted transient and stands on the
-pending list.
+and kind is given in the following table, from the same run (98 points,
+pulse widths on their own axis with the check of wider pulses).
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +159,7 @@ pending list.
    * - ``sg13g2_dfrbp_1``
      - pulse widths
      - 9
-     - −1.549 to +7.708
+     - −1.548 to +7.706
    * - ``sg13g2_dfrbp_2``
      - recovery, removal
      - 10
@@ -170,7 +167,7 @@ pending list.
    * - ``sg13g2_dfrbp_2``
      - pulse widths
      - 9
-     - −1.545 to +7.927
+     - −1.542 to +7.941
    * - ``sg13g2_sdfbbp_1``
      - recovery, removal
      - 20
@@ -182,11 +179,11 @@ pending list.
    * - ``sg13g2_sdfbbp_1``
      - pulse widths
      - 12
-     - −1.469 to +7.314
+     - −1.472 to +7.311
    * - ``sg13g2_dlhq_1``
      - GATE pulse width
      - 3
-     - +0.432 to +8.141
+     - +0.432 to +8.150
    * - ``sg13g2_dllrq_1``
      - recovery, removal
      - 10
@@ -194,16 +191,19 @@ pending list.
    * - ``sg13g2_dllrq_1``
      - pulse widths
      - 5
-     - −1.400 to +0.655
+     - −1.406 to +0.650
 
 The greatest changes lie at the 2.5 ns corners of the tables, where they
 exceed the plan's estimate of 0.1 ps to 1 ps. The plan centres the second
 search on the fresh value; here each corner is searched around its own
 written value, because a ±2 ps window around the fresh value would not hold
 these changes. The RESET_B pulse width of ``sg13g2_dllrq_1`` at its largest
-transition gave no change: its fresh search failed, because the pass region
-of that pulse is not one interval there (pending list,
-``btikit:constraints:non_monotonic/sg13g2_dllrq_1``). The setup and hold
+transition gave no change, because its fresh search failed with both ends of
+its bracket passing. The pass region of that pulse is not one interval: the
+written 433.728 ps is the lower end of the upper region, and the bracket's
+lower end, 431.728 ps, lies below the failing band of about 432.6 ps to
+433.55 ps, in the lower region. It stands on the pending list
+(``btikit:derate:pulse_widths/tt_1p20V_125C_bti10y``). The setup and hold
 tables are not compared, because no library holds them.
 
 5 Checks

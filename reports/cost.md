@@ -199,7 +199,7 @@ The search of a pulse width now runs six wider pulses at every point (section 3 
 | tt_1p20V_125C library, the 25 pulse-width sessions on the 23-point axis and every delay table, the 12 two-axis constraint tables taken from the committed library, beside the typ_1p20V_25C run | `btikit char --corner tt_1p20V_125C --constraints <CONSTRAINED> --leave-out <LEFT_OUT> --reuse liberty/tt_1p20V_125C.lib -j 5` | 2369.1 s (494 ngspice runs; constraints 1523.1 s at 12.98 to 13.47 transients a point, one restart) |
 | typ_1p20V_25C library, the same, beside the tt_1p20V_125C run and then the aged run (ten workers on eight cores from the 45th minute) | the same at typ_1p20V_25C with `-j 3` | 4252.1 s (494 ngspice runs; constraints 2809.2 s at 12.98 to 13.77 transients a point, two restarts) |
 | tt_1p20V_125C_bti10y library, the same, its pulse widths seeded from tt_1p20V_125C where a table has one side state, started when the tt_1p20V_125C run ended | the same at tt_1p20V_125C_bti10y with `-j 7` | 2238.1 s (494 ngspice runs; constraints 1499.8 s at 12.48 to 13.56 transients a point, no restart) |
-| derate report and Tcl from the three written libraries | `btikit derate --corner tt_1p20V_125C_bti10y -j 8`, beside test runs on two cores for its last 20 minutes | failed after 2135.7 s, when ngspice aborted a transient of the RESET_B pulse width of sg13g2_sdfbbp_1 (pending list); nothing was written |
+| derate report and Tcl from the three written libraries | `btikit derate --corner tt_1p20V_125C_bti10y -j 8`, beside test runs on two cores for its last 20 minutes | failed after 2135.7 s, when ngspice aborted a transient of the RESET_B pulse width of sg13g2_sdfbbp_1 at its stop, which the runner now takes (constraint datasheet, section 3); nothing was written |
 | timed paths on the three written libraries, twelve benches | `btikit paths -j 2`, beside the derate run | 64.3 s; `reports/paths.md` came out unchanged, because no delay table changed |
 
 The delay tables and the two-axis constraint tables of the three libraries came out value for value as before, so each library changed only in its generator line, its pulse-width template and its 13 pulse-width tables. Without `--reuse` a library would also search its two-axis tables again, which took most of the 1797.2 s to 1885.3 s of a corner's constraints on eight cores (section 8), and its generator line would not name the earlier library; that run was not made. A pulse-width point costs about 13 transients where it cost about 6: its reference, about six trials of the search and the six wider pulses. Two runs were stopped and are not reported as results. A first run of the pulse-width refinement was stopped after 16 of its 50 first-round sessions (35 minutes), when a read-only review found that a value whose wider pulse crosses a decade would have been refused and the run lost. The refinement of the delay index over both fresh corners (`btikit grid --from-committed -j 6`) ran beside the pulse-width runs for 56 minutes and was stopped after the gates of both corners and about 190 of the 731 sequential sessions at typ_1p20V_25C, because at that rate it would not have ended in time for the libraries. Its first round holds about 1700 ngspice runs; the earlier refinement at one corner took 85 sequential runs a minute on eight cores, so the round would take about 20 minutes on an otherwise idle machine, which was not measured.
@@ -214,5 +214,8 @@ The delay and slew indices were refined over both fresh corners from the committ
 | tt_1p20V_125C library, delay tables of eight cells, 12 two-axis tables and 13 pulse widths taken, beside the two runs below | `btikit char --corner tt_1p20V_125C --constraints <CONSTRAINED> --leave-out <LEFT_OUT> --reuse liberty/tt_1p20V_125C.lib -j 3` | 1306.1 s (469 ngspice runs) |
 | typ_1p20V_25C library, the same | the same at typ_1p20V_25C with `-j 3` | 1313.1 s (469 ngspice runs) |
 | tt_1p20V_125C_bti10y library, the same, alone for its last 14 minutes but for a CI run started in its last two | the same at tt_1p20V_125C_bti10y with `-j 2` | 2152.2 s (469 ngspice runs) |
+| derate report and Tcl from the three libraries, 98 constraint points compared and one failed (pending list), beside CI tests on four to six cores for its first 37 minutes and the three CI samples below for 14 of its last 17 | `btikit derate --corner tt_1p20V_125C_bti10y -j 8` | 2774.4 s |
+| CI sample libraries of the three corners, on the sequential index with its tenth load, all three at once | `btikit char --corner CORNER --cells <SAMPLE> --sample-index --out liberty/sample/CORNER.lib -j 2` | 832.2 s, 825.7 s and 620.6 s (106, 106 and 104 ngspice runs) |
+| timed paths on the three libraries, twelve benches | `btikit paths -j 8` | 25.7 s; `reports/paths.md` came out unchanged |
 
 The first sequential round took 3696.7 s of the two corners on seven workers, where section 11 estimated about 20 minutes from the rate of the earlier refinement at one corner; that estimate was about a third of what was measured, and the cause of the difference was not traced. The machine also ran cargo builds and tests on one or two cores for parts of the refinement. The delay and slew values at the earlier nine loads came out value for value, and the gates' tables and every constraint table were unchanged.

@@ -23,50 +23,50 @@ The ratio of each entry is the aged value over the fresh value. A ratio is taken
 
 | Cell            | Arc         | Timing type   | Table           | Entries | Ratios | Least  | Greatest | Mean   |
 |-----------------|-------------|---------------|-----------------|---------|--------|--------|----------|--------|
-| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | cell_rise       |      81 |     81 | 1.0034 |   1.0109 | 1.0064 |
-| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | rise_transition |      81 |     81 | 0.9988 |   1.0065 | 1.0024 |
-| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | cell_fall       |      81 |     81 | 1.0051 |   1.0116 | 1.0071 |
-| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | fall_transition |      81 |     81 | 1.0004 |   1.0082 | 1.0045 |
-| sg13g2_dfrbp_1  | RESET_B→Q   | clear         | cell_fall       |      81 |     81 | 1.0024 |   1.0054 | 1.0043 |
-| sg13g2_dfrbp_1  | RESET_B→Q   | clear         | fall_transition |      81 |     81 | 0.9993 |   1.0093 | 1.0044 |
-| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | cell_rise       |      81 |     81 | 1.0033 |   1.0121 | 1.0066 |
-| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | rise_transition |      81 |     81 | 1.0019 |   1.0053 | 1.0032 |
-| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | cell_fall       |      81 |     81 | 1.0050 |   1.0117 | 1.0070 |
-| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | fall_transition |      81 |     81 | 1.0012 |   1.0053 | 1.0039 |
-| sg13g2_dfrbp_1  | RESET_B→Q_N | preset        | cell_rise       |      81 |     81 | 1.0022 |   1.0050 | 1.0038 |
-| sg13g2_dfrbp_1  | RESET_B→Q_N | preset        | rise_transition |      81 |     81 | 1.0022 |   1.0052 | 1.0034 |
-| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | cell_rise       |      81 |     81 | 1.0038 |   1.0104 | 1.0065 |
-| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | rise_transition |      81 |     81 | 0.9909 |   1.0107 | 1.0023 |
-| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | cell_fall       |      81 |     81 | 1.0051 |   1.0112 | 1.0071 |
-| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | fall_transition |      81 |     81 | 0.9971 |   1.0118 | 1.0040 |
-| sg13g2_dfrbp_2  | RESET_B→Q   | clear         | cell_fall       |      81 |     81 | 1.0025 |   1.0054 | 1.0043 |
-| sg13g2_dfrbp_2  | RESET_B→Q   | clear         | fall_transition |      81 |     81 | 0.9986 |   1.0084 | 1.0039 |
-| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | cell_rise       |      81 |     81 | 1.0036 |   1.0121 | 1.0069 |
-| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | rise_transition |      81 |     81 | 0.9979 |   1.0074 | 1.0033 |
-| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | cell_fall       |      81 |     81 | 1.0051 |   1.0116 | 1.0072 |
-| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | fall_transition |      81 |     81 | 1.0007 |   1.0064 | 1.0036 |
-| sg13g2_dfrbp_2  | RESET_B→Q_N | preset        | cell_rise       |      81 |     81 | 1.0022 |   1.0050 | 1.0039 |
-| sg13g2_dfrbp_2  | RESET_B→Q_N | preset        | rise_transition |      81 |     81 | 1.0022 |   1.0059 | 1.0036 |
-| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | cell_rise       |      81 |     81 | 1.0033 |   1.0149 | 1.0071 |
-| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | rise_transition |      81 |     81 | 0.9973 |   1.0072 | 1.0024 |
-| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | cell_fall       |      81 |     81 | 1.0050 |   1.0151 | 1.0078 |
-| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | fall_transition |      81 |     81 | 0.9997 |   1.0108 | 1.0046 |
-| sg13g2_dlhq_1   | D→Q         | combinational | cell_rise       |      81 |     81 | 1.0033 |   1.0113 | 1.0062 |
-| sg13g2_dlhq_1   | D→Q         | combinational | rise_transition |      81 |     81 | 0.9985 |   1.0069 | 1.0026 |
-| sg13g2_dlhq_1   | D→Q         | combinational | cell_fall       |      81 |     81 | 1.0011 |   1.0053 | 1.0042 |
-| sg13g2_dlhq_1   | D→Q         | combinational | fall_transition |      81 |     81 | 1.0000 |   1.0073 | 1.0047 |
-| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | cell_rise       |      81 |     81 | 1.0002 |   1.0047 | 1.0032 |
-| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | rise_transition |      81 |     81 | 1.0012 |   1.0055 | 1.0029 |
-| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | cell_fall       |      81 |     81 | 1.0004 |   1.0053 | 1.0037 |
-| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | fall_transition |      81 |     81 | 1.0014 |   1.0077 | 1.0046 |
-| sg13g2_dllrq_1  | D→Q         | combinational | cell_rise       |      81 |     81 | 1.0033 |   1.0113 | 1.0062 |
-| sg13g2_dllrq_1  | D→Q         | combinational | rise_transition |      81 |     81 | 1.0001 |   1.0064 | 1.0027 |
-| sg13g2_dllrq_1  | D→Q         | combinational | cell_fall       |      81 |     81 | 1.0011 |   1.0053 | 1.0042 |
-| sg13g2_dllrq_1  | D→Q         | combinational | fall_transition |      81 |     81 | 1.0005 |   1.0079 | 1.0046 |
-| sg13g2_dllrq_1  | RESET_B→Q   | clear         | cell_fall       |      81 |     81 | 0.9997 |   1.0053 | 1.0035 |
-| sg13g2_dllrq_1  | RESET_B→Q   | clear         | fall_transition |      81 |     81 | 1.0002 |   1.0056 | 1.0036 |
-| sg13g2_dllrq_1  | RESET_B→Q   | preset        | cell_rise       |      81 |     81 | 1.0033 |   1.0143 | 1.0071 |
-| sg13g2_dllrq_1  | RESET_B→Q   | preset        | rise_transition |      81 |     81 | 0.9999 |   1.0036 | 1.0022 |
+| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | cell_rise       |      90 |     90 | 1.0034 |   1.0109 | 1.0065 |
+| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | rise_transition |      90 |     90 | 0.9988 |   1.0065 | 1.0025 |
+| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | cell_fall       |      90 |     90 | 1.0051 |   1.0116 | 1.0071 |
+| sg13g2_dfrbp_1  | CLK→Q       | rising_edge   | fall_transition |      90 |     90 | 0.9991 |   1.0086 | 1.0046 |
+| sg13g2_dfrbp_1  | RESET_B→Q   | clear         | cell_fall       |      90 |     90 | 1.0024 |   1.0054 | 1.0043 |
+| sg13g2_dfrbp_1  | RESET_B→Q   | clear         | fall_transition |      90 |     90 | 0.9993 |   1.0093 | 1.0044 |
+| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | cell_rise       |      90 |     90 | 1.0033 |   1.0121 | 1.0067 |
+| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | rise_transition |      90 |     90 | 1.0019 |   1.0053 | 1.0033 |
+| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | cell_fall       |      90 |     90 | 1.0050 |   1.0117 | 1.0071 |
+| sg13g2_dfrbp_1  | CLK→Q_N     | rising_edge   | fall_transition |      90 |     90 | 1.0012 |   1.0053 | 1.0038 |
+| sg13g2_dfrbp_1  | RESET_B→Q_N | preset        | cell_rise       |      90 |     90 | 1.0022 |   1.0050 | 1.0038 |
+| sg13g2_dfrbp_1  | RESET_B→Q_N | preset        | rise_transition |      90 |     90 | 1.0022 |   1.0052 | 1.0035 |
+| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | cell_rise       |      90 |     90 | 1.0038 |   1.0104 | 1.0066 |
+| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | rise_transition |      90 |     90 | 0.9909 |   1.0107 | 1.0024 |
+| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | cell_fall       |      90 |     90 | 1.0051 |   1.0112 | 1.0071 |
+| sg13g2_dfrbp_2  | CLK→Q       | rising_edge   | fall_transition |      90 |     90 | 0.9971 |   1.0118 | 1.0038 |
+| sg13g2_dfrbp_2  | RESET_B→Q   | clear         | cell_fall       |      90 |     90 | 1.0025 |   1.0054 | 1.0043 |
+| sg13g2_dfrbp_2  | RESET_B→Q   | clear         | fall_transition |      90 |     90 | 0.9986 |   1.0084 | 1.0037 |
+| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | cell_rise       |      90 |     90 | 1.0036 |   1.0121 | 1.0070 |
+| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | rise_transition |      90 |     90 | 0.9979 |   1.0074 | 1.0033 |
+| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | cell_fall       |      90 |     90 | 1.0051 |   1.0116 | 1.0073 |
+| sg13g2_dfrbp_2  | CLK→Q_N     | rising_edge   | fall_transition |      90 |     90 | 1.0002 |   1.0064 | 1.0034 |
+| sg13g2_dfrbp_2  | RESET_B→Q_N | preset        | cell_rise       |      90 |     90 | 1.0022 |   1.0050 | 1.0039 |
+| sg13g2_dfrbp_2  | RESET_B→Q_N | preset        | rise_transition |      90 |     90 | 1.0022 |   1.0059 | 1.0037 |
+| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | cell_rise       |      90 |     90 | 1.0033 |   1.0149 | 1.0072 |
+| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | rise_transition |      90 |     90 | 0.9973 |   1.0072 | 1.0025 |
+| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | cell_fall       |      90 |     90 | 1.0050 |   1.0151 | 1.0079 |
+| sg13g2_dlhq_1   | GATE→Q      | rising_edge   | fall_transition |      90 |     90 | 0.9997 |   1.0108 | 1.0046 |
+| sg13g2_dlhq_1   | D→Q         | combinational | cell_rise       |      90 |     90 | 1.0033 |   1.0113 | 1.0063 |
+| sg13g2_dlhq_1   | D→Q         | combinational | rise_transition |      90 |     90 | 0.9985 |   1.0069 | 1.0026 |
+| sg13g2_dlhq_1   | D→Q         | combinational | cell_fall       |      90 |     90 | 1.0011 |   1.0053 | 1.0041 |
+| sg13g2_dlhq_1   | D→Q         | combinational | fall_transition |      90 |     90 | 1.0000 |   1.0076 | 1.0047 |
+| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | cell_rise       |      90 |     90 | 1.0002 |   1.0047 | 1.0032 |
+| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | rise_transition |      90 |     90 | 1.0012 |   1.0055 | 1.0029 |
+| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | cell_fall       |      90 |     90 | 1.0004 |   1.0053 | 1.0037 |
+| sg13g2_dllrq_1  | GATE_N→Q    | falling_edge  | fall_transition |      90 |     90 | 1.0014 |   1.0077 | 1.0045 |
+| sg13g2_dllrq_1  | D→Q         | combinational | cell_rise       |      90 |     90 | 1.0033 |   1.0113 | 1.0063 |
+| sg13g2_dllrq_1  | D→Q         | combinational | rise_transition |      90 |     90 | 1.0001 |   1.0064 | 1.0027 |
+| sg13g2_dllrq_1  | D→Q         | combinational | cell_fall       |      90 |     90 | 1.0011 |   1.0053 | 1.0041 |
+| sg13g2_dllrq_1  | D→Q         | combinational | fall_transition |      90 |     90 | 1.0005 |   1.0079 | 1.0044 |
+| sg13g2_dllrq_1  | RESET_B→Q   | clear         | cell_fall       |      90 |     90 | 0.9997 |   1.0053 | 1.0034 |
+| sg13g2_dllrq_1  | RESET_B→Q   | clear         | fall_transition |      90 |     90 | 1.0002 |   1.0056 | 1.0035 |
+| sg13g2_dllrq_1  | RESET_B→Q   | preset        | cell_rise       |      90 |     90 | 1.0033 |   1.0143 | 1.0073 |
+| sg13g2_dllrq_1  | RESET_B→Q   | preset        | rise_transition |      90 |     90 | 0.9999 |   1.0036 | 1.0022 |
 | sg13g2_inv_1    | A→Y         | combinational | cell_rise       |     144 |    144 | 0.9816 |   1.0036 | 1.0021 |
 | sg13g2_inv_1    | A→Y         | combinational | rise_transition |     144 |    144 | 0.9998 |   1.0027 | 1.0019 |
 | sg13g2_inv_1    | A→Y         | combinational | cell_fall       |     144 |    144 | 1.0043 |   1.0272 | 1.0077 |
@@ -87,22 +87,22 @@ The ratio of each entry is the aged value over the fresh value. A ratio is taken
 | sg13g2_nor2_1   | B→Y         | combinational | rise_transition |     144 |    144 | 1.0002 |   1.0028 | 1.0023 |
 | sg13g2_nor2_1   | B→Y         | combinational | cell_fall       |     144 |    144 | 1.0043 |   1.0497 | 1.0087 |
 | sg13g2_nor2_1   | B→Y         | combinational | fall_transition |     144 |    144 | 0.9992 |   1.0052 | 1.0024 |
-| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | cell_rise       |      81 |     81 | 1.0035 |   1.0100 | 1.0060 |
-| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | rise_transition |      81 |     81 | 0.9985 |   1.0061 | 1.0028 |
-| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | cell_fall       |      81 |     81 | 1.0050 |   1.0102 | 1.0066 |
-| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | fall_transition |      81 |     81 | 0.9992 |   1.0091 | 1.0045 |
-| sg13g2_sdfbbp_1 | RESET_B→Q   | clear         | cell_fall       |      81 |     81 | 1.0024 |   1.0053 | 1.0044 |
-| sg13g2_sdfbbp_1 | RESET_B→Q   | clear         | fall_transition |      81 |     81 | 0.9997 |   1.0087 | 1.0046 |
-| sg13g2_sdfbbp_1 | SET_B→Q     | preset        | cell_rise       |      81 |     81 | 1.0018 |   1.0042 | 1.0033 |
-| sg13g2_sdfbbp_1 | SET_B→Q     | preset        | rise_transition |      81 |     81 | 0.9993 |   1.0049 | 1.0026 |
-| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | cell_rise       |      81 |     81 | 1.0034 |   1.0106 | 1.0062 |
-| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | rise_transition |      81 |     81 | 1.0009 |   1.0065 | 1.0030 |
-| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | cell_fall       |      81 |     81 | 1.0049 |   1.0105 | 1.0066 |
-| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | fall_transition |      81 |     81 | 1.0012 |   1.0054 | 1.0041 |
-| sg13g2_sdfbbp_1 | RESET_B→Q_N | preset        | cell_rise       |      81 |     81 | 1.0020 |   1.0048 | 1.0037 |
-| sg13g2_sdfbbp_1 | RESET_B→Q_N | preset        | rise_transition |      81 |     81 | 1.0009 |   1.0043 | 1.0028 |
-| sg13g2_sdfbbp_1 | SET_B→Q_N   | clear         | cell_fall       |      81 |     81 | 1.0011 |   1.0053 | 1.0038 |
-| sg13g2_sdfbbp_1 | SET_B→Q_N   | clear         | fall_transition |      81 |     81 | 1.0003 |   1.0056 | 1.0039 |
+| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | cell_rise       |      90 |     90 | 1.0035 |   1.0100 | 1.0061 |
+| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | rise_transition |      90 |     90 | 0.9985 |   1.0061 | 1.0028 |
+| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | cell_fall       |      90 |     90 | 1.0050 |   1.0102 | 1.0067 |
+| sg13g2_sdfbbp_1 | CLK→Q       | rising_edge   | fall_transition |      90 |     90 | 0.9992 |   1.0091 | 1.0043 |
+| sg13g2_sdfbbp_1 | RESET_B→Q   | clear         | cell_fall       |      90 |     90 | 1.0024 |   1.0053 | 1.0043 |
+| sg13g2_sdfbbp_1 | RESET_B→Q   | clear         | fall_transition |      90 |     90 | 0.9997 |   1.0087 | 1.0045 |
+| sg13g2_sdfbbp_1 | SET_B→Q     | preset        | cell_rise       |      90 |     90 | 1.0018 |   1.0042 | 1.0033 |
+| sg13g2_sdfbbp_1 | SET_B→Q     | preset        | rise_transition |      90 |     90 | 0.9993 |   1.0049 | 1.0026 |
+| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | cell_rise       |      90 |     90 | 1.0034 |   1.0106 | 1.0063 |
+| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | rise_transition |      90 |     90 | 1.0009 |   1.0065 | 1.0031 |
+| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | cell_fall       |      90 |     90 | 1.0049 |   1.0105 | 1.0066 |
+| sg13g2_sdfbbp_1 | CLK→Q_N     | rising_edge   | fall_transition |      90 |     90 | 1.0012 |   1.0054 | 1.0040 |
+| sg13g2_sdfbbp_1 | RESET_B→Q_N | preset        | cell_rise       |      90 |     90 | 1.0020 |   1.0048 | 1.0038 |
+| sg13g2_sdfbbp_1 | RESET_B→Q_N | preset        | rise_transition |      90 |     90 | 1.0009 |   1.0043 | 1.0029 |
+| sg13g2_sdfbbp_1 | SET_B→Q_N   | clear         | cell_fall       |      90 |     90 | 1.0011 |   1.0053 | 1.0038 |
+| sg13g2_sdfbbp_1 | SET_B→Q_N   | clear         | fall_transition |      90 |     90 | 1.0003 |   1.0056 | 1.0037 |
 
 ## 3 Entries at or below the floor
 
@@ -129,14 +129,14 @@ Constraint entries cross zero, so they give no ratio and no derate. They are giv
 | sg13g2_dfrbp_1  | CLK→RESET_B     | removal_rising       | rise_constraint | 2.5074, 2.5074 |   -402.027 |  -402.637 |            -0.610 |
 | sg13g2_dfrbp_1  | CLK→RESET_B     | removal_rising       | rise_constraint | 0.476, 0.476   |   -174.027 |  -174.887 |            -0.860 |
 | sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.0186         |    113.720 |   114.369 |             0.649 |
-| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.476          |    260.822 |   263.146 |             2.324 |
-| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | rise_constraint | 2.5074         |    536.332 |   544.040 |             7.708 |
+| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.346          |    225.671 |   227.500 |             1.829 |
+| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | rise_constraint | 2.5074         |    536.333 |   544.039 |             7.706 |
 | sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | fall_constraint | 0.0186         |    145.361 |   146.183 |             0.822 |
-| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | fall_constraint | 0.476          |    228.563 |   229.171 |             0.608 |
-| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | fall_constraint | 2.5074         |    381.254 |   379.705 |            -1.549 |
+| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | fall_constraint | 0.346          |    206.287 |   206.937 |             0.650 |
+| sg13g2_dfrbp_1  | CLK→CLK         | min_pulse_width      | fall_constraint | 2.5074         |    381.255 |   379.707 |            -1.548 |
 | sg13g2_dfrbp_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.0186         |    112.697 |   113.116 |             0.419 |
-| sg13g2_dfrbp_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.476          |    377.409 |   378.899 |             1.490 |
-| sg13g2_dfrbp_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 2.5074         |    765.879 |   766.022 |             0.143 |
+| sg13g2_dfrbp_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.346          |    328.519 |   329.783 |             1.264 |
+| sg13g2_dfrbp_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 2.5074         |    765.865 |   766.008 |             0.143 |
 | sg13g2_dfrbp_2  | CLK→RESET_B     | recovery_rising      | rise_constraint | 0.0186, 0.0186 |    134.650 |   135.525 |             0.875 |
 | sg13g2_dfrbp_2  | CLK→RESET_B     | recovery_rising      | rise_constraint | 0.0186, 2.5074 |      4.356 |     1.890 |            -2.466 |
 | sg13g2_dfrbp_2  | CLK→RESET_B     | recovery_rising      | rise_constraint | 2.5074, 0.0186 |    581.988 |   586.633 |             4.645 |
@@ -147,18 +147,18 @@ Constraint entries cross zero, so they give no ratio and no derate. They are giv
 | sg13g2_dfrbp_2  | CLK→RESET_B     | removal_rising       | rise_constraint | 2.5074, 0.0186 |   -521.809 |  -526.144 |            -4.335 |
 | sg13g2_dfrbp_2  | CLK→RESET_B     | removal_rising       | rise_constraint | 2.5074, 2.5074 |   -403.909 |  -404.549 |            -0.640 |
 | sg13g2_dfrbp_2  | CLK→RESET_B     | removal_rising       | rise_constraint | 0.476, 0.476   |   -175.520 |  -176.395 |            -0.875 |
-| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.0186         |    142.979 |   143.028 |             0.049 |
-| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.476          |    270.456 |   272.754 |             2.298 |
-| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | rise_constraint | 2.5074         |    561.157 |   569.084 |             7.927 |
+| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.0186         |    142.979 |   143.888 |             0.909 |
+| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | rise_constraint | 0.346          |    235.453 |   237.279 |             1.826 |
+| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | rise_constraint | 2.5074         |    561.145 |   569.086 |             7.941 |
 | sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | fall_constraint | 0.0186         |    145.455 |   146.274 |             0.819 |
-| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | fall_constraint | 0.476          |    228.777 |   229.382 |             0.605 |
-| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | fall_constraint | 2.5074         |    381.710 |   380.165 |            -1.545 |
+| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | fall_constraint | 0.346          |    206.306 |   206.946 |             0.640 |
+| sg13g2_dfrbp_2  | CLK→CLK         | min_pulse_width      | fall_constraint | 2.5074         |    381.708 |   380.166 |            -1.542 |
 | sg13g2_dfrbp_2  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.0186         |    116.018 |   116.462 |             0.444 |
-| sg13g2_dfrbp_2  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.476          |    377.611 |   379.204 |             1.593 |
-| sg13g2_dfrbp_2  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 2.5074         |    769.350 |   769.443 |             0.093 |
+| sg13g2_dfrbp_2  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.346          |    328.523 |   329.803 |             1.280 |
+| sg13g2_dfrbp_2  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 2.5074         |    769.343 |   769.445 |             0.102 |
 | sg13g2_dlhq_1   | GATE→GATE       | min_pulse_width      | rise_constraint | 0.0186         |     77.841 |    78.273 |             0.432 |
-| sg13g2_dlhq_1   | GATE→GATE       | min_pulse_width      | rise_constraint | 0.476          |    213.341 |   215.649 |             2.308 |
-| sg13g2_dlhq_1   | GATE→GATE       | min_pulse_width      | rise_constraint | 2.5074         |    358.877 |   367.018 |             8.141 |
+| sg13g2_dlhq_1   | GATE→GATE       | min_pulse_width      | rise_constraint | 0.346          |    187.415 |   189.212 |             1.797 |
+| sg13g2_dlhq_1   | GATE→GATE       | min_pulse_width      | rise_constraint | 2.5074         |    358.866 |   367.016 |             8.150 |
 | sg13g2_dllrq_1  | GATE_N→RESET_B  | recovery_rising      | rise_constraint | 0.0186, 0.0186 |    -22.710 |   -22.784 |            -0.073 |
 | sg13g2_dllrq_1  | GATE_N→RESET_B  | recovery_rising      | rise_constraint | 0.0186, 2.5074 |   -189.774 |  -194.015 |            -4.241 |
 | sg13g2_dllrq_1  | GATE_N→RESET_B  | recovery_rising      | rise_constraint | 2.5074, 0.0186 |    114.826 |   117.902 |             3.076 |
@@ -170,10 +170,10 @@ Constraint entries cross zero, so they give no ratio and no derate. They are giv
 | sg13g2_dllrq_1  | GATE_N→RESET_B  | removal_rising       | rise_constraint | 2.5074, 2.5074 |     69.637 |    70.605 |             0.969 |
 | sg13g2_dllrq_1  | GATE_N→RESET_B  | removal_rising       | rise_constraint | 0.476, 0.476   |     76.231 |    76.622 |             0.391 |
 | sg13g2_dllrq_1  | GATE_N→GATE_N   | min_pulse_width      | fall_constraint | 0.0186         |    103.376 |   103.843 |             0.467 |
-| sg13g2_dllrq_1  | GATE_N→GATE_N   | min_pulse_width      | fall_constraint | 0.476          |    254.037 |   254.659 |             0.622 |
-| sg13g2_dllrq_1  | GATE_N→GATE_N   | min_pulse_width      | fall_constraint | 2.5074         |    535.383 |   533.983 |            -1.400 |
+| sg13g2_dllrq_1  | GATE_N→GATE_N   | min_pulse_width      | fall_constraint | 0.346          |    219.932 |   220.541 |             0.609 |
+| sg13g2_dllrq_1  | GATE_N→GATE_N   | min_pulse_width      | fall_constraint | 2.5074         |    535.383 |   533.977 |            -1.406 |
 | sg13g2_dllrq_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.0186         |     78.189 |    78.486 |             0.297 |
-| sg13g2_dllrq_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.476          |    228.780 |   229.435 |             0.655 |
+| sg13g2_dllrq_1  | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.346          |    203.237 |   203.887 |             0.650 |
 | sg13g2_sdfbbp_1 | CLK→RESET_B     | recovery_rising      | rise_constraint | 0.0186, 0.0186 |     73.662 |    73.992 |             0.330 |
 | sg13g2_sdfbbp_1 | CLK→RESET_B     | recovery_rising      | rise_constraint | 0.0186, 2.5074 |   -155.666 |  -159.081 |            -3.415 |
 | sg13g2_sdfbbp_1 | CLK→RESET_B     | recovery_rising      | rise_constraint | 2.5074, 0.0186 |    397.139 |   401.788 |             4.649 |
@@ -205,17 +205,17 @@ Constraint entries cross zero, so they give no ratio and no derate. They are giv
 | sg13g2_sdfbbp_1 | RESET_B→SET_B   | non_seq_hold_rising  | rise_constraint | 2.5074, 2.5074 |   -315.512 |  -316.879 |            -1.367 |
 | sg13g2_sdfbbp_1 | RESET_B→SET_B   | non_seq_hold_rising  | rise_constraint | 0.476, 0.476   |   -152.058 |  -153.097 |            -1.039 |
 | sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | rise_constraint | 0.0186         |    110.359 |   110.908 |             0.549 |
-| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | rise_constraint | 0.476          |    245.170 |   247.304 |             2.134 |
-| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | rise_constraint | 2.5074         |    508.250 |   515.564 |             7.314 |
+| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | rise_constraint | 0.346          |    213.449 |   215.143 |             1.694 |
+| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | rise_constraint | 2.5074         |    508.255 |   515.566 |             7.311 |
 | sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | fall_constraint | 0.0186         |    178.548 |   179.493 |             0.945 |
-| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | fall_constraint | 0.476          |    224.612 |   225.185 |             0.573 |
-| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | fall_constraint | 2.5074         |    378.184 |   376.715 |            -1.469 |
+| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | fall_constraint | 0.346          |    201.418 |   202.018 |             0.600 |
+| sg13g2_sdfbbp_1 | CLK→CLK         | min_pulse_width      | fall_constraint | 2.5074         |    378.185 |   376.713 |            -1.472 |
 | sg13g2_sdfbbp_1 | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.0186         |    148.087 |   148.847 |             0.760 |
-| sg13g2_sdfbbp_1 | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.476          |    292.636 |   293.595 |             0.959 |
-| sg13g2_sdfbbp_1 | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 2.5074         |    541.065 |   541.218 |             0.153 |
+| sg13g2_sdfbbp_1 | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 0.346          |    256.167 |   257.078 |             0.911 |
+| sg13g2_sdfbbp_1 | RESET_B→RESET_B | min_pulse_width      | fall_constraint | 2.5074         |    541.049 |   541.221 |             0.172 |
 | sg13g2_sdfbbp_1 | SET_B→SET_B     | min_pulse_width      | fall_constraint | 0.0186         |     93.407 |    93.791 |             0.384 |
-| sg13g2_sdfbbp_1 | SET_B→SET_B     | min_pulse_width      | fall_constraint | 0.476          |    306.312 |   307.510 |             1.198 |
-| sg13g2_sdfbbp_1 | SET_B→SET_B     | min_pulse_width      | fall_constraint | 2.5074         |    569.383 |   569.384 |             0.001 |
+| sg13g2_sdfbbp_1 | SET_B→SET_B     | min_pulse_width      | fall_constraint | 0.346          |    269.196 |   270.360 |             1.164 |
+| sg13g2_sdfbbp_1 | SET_B→SET_B     | min_pulse_width      | fall_constraint | 2.5074         |    569.387 |   569.376 |            -0.011 |
 
 ## 5 Constraints not compared
 
@@ -252,4 +252,4 @@ The tables below are left out of the fresh library and stand on the pending list
 
 The points below failed their search at a corner, so they give no change:
 
-- sg13g2_dllrq_1 min_pulse_width RESET_B fall_constraint at 2507.4 ps, tt_1p20V_125C: both ends of the bracket fail
+- sg13g2_dllrq_1 min_pulse_width RESET_B fall_constraint at 2507.4 ps, tt_1p20V_125C: both ends of the bracket pass
