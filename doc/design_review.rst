@@ -1056,3 +1056,89 @@ Its findings are listed in the following table.
      - ``two_axis_refinement_keeps_the_pulse_axis_and_its_subsection``,
        with the report's subsections placed as in
        ``subsection_is_replaced_in_place_or_added``
+
+12 Review of the abort rule, the derate's failed runs and the reuse note
+=========================================================================
+
+A helper with no part in the change read the runner's rule for aborts at a
+stop, ``run_each`` and its use in the derate, the reuse of pulse widths with
+the generator line's note, and the constraint datasheet's claim on the
+control loop's six digits, at the commit that first held them. It ran four
+single decks (the abort case of ``tests/cases/runner/abort_at_stop.sp``, the
+same with the abort in the last transient, that one ended by ``quit``, and a
+deck printing ``$&`` values), and no cargo build or test. Its findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - M1
+     - An abort was matched against every stop of the deck. Because ngspice
+       writes its aborts after every printed line, a transient aborted
+       inside its judged window at a time equal to another transient's stop
+       would have been taken, and ``meas min`` over its short samples gives
+       no error.
+     - medium
+     - The deck prints the last sample of a transient that ends before the
+       end of its judged window, and that line fails the run.
+     - ``transient_short_of_its_window_fails``
+   * - M2
+     - An abort at the stop of the deck's last transient still fails the
+       run: ngspice then looks for an analysis in the netlist and exits with
+       1.
+     - low
+     - None. The run fails with its log kept.
+     - none
+   * - M3
+     - The stop was matched within 5e-6 of its value, which accepts one unit
+       of the sixth digit and more near a mantissa of 9.9.
+     - low
+     - Both times are compared as six significant digits.
+     - ``abort_just_inside_and_just_past_six_digits_of_a_stop``
+   * - M4
+     - With ``run_each`` a missing ngspice or a worker folder that cannot be
+       prepared gave a derate report with every point failed and no error.
+     - medium
+     - A folder that cannot be prepared fails the call, and the derate fails
+       when no point was compared, after writing its report.
+     - ``run_each_keeps_going_past_a_failure`` covers the order of the
+       outcomes. No test runs the derate with a failed session.
+   * - M5
+     - The report's section 5 said that tables were left out above an empty
+       list where only points failed.
+     - low
+     - Each list has its own sentence.
+     - none
+   * - M6
+     - The whole-table bisection of a side state in the derate still uses
+       ``run_all``, so a failed run there ends the command.
+     - low
+     - None.
+     - none
+   * - M7
+     - The reuse note named one writer for a kind of table where only some
+       tables of it were taken.
+     - medium
+     - The note gives how many of the kind were taken, and a later note
+       names both writers of a kind taken in part.
+     - ``generator_note_names_the_writer_of_each_kind``
+   * - M8
+     - Taking a pulse width because its axis equals the run's does not show
+       which version of the check of wider pulses wrote it.
+     - low
+     - None. The claim holds for the committed libraries, written after the
+       last change of that check.
+     - none
+   * - M9
+     - The datasheet said that the six digits touch the derate's values "at
+       the longer transitions". Sessions whose vectors end after 1 ns have
+       every edge beyond 1 ns.
+     - low
+     - The datasheet says so.
+     - none
