@@ -203,10 +203,10 @@ typ_1p20V_25C. The charge gave 1.7205 fF for both edges and the average
 6 Results
 =========
 
-Sign-off was run on both fresh corners by ``make signoff JOBS=8`` in the work
-tree, after ``make libraries JOBS=8`` had written them. It ended ``SIGNOFF
-OPEN`` with only the aged corner open, and its checks are given in the
-following table.
+Sign-off runs in CI on every commit, on all three corners. Its last figures
+were read from the six-core CI run of 0610aa6 on a clean clone, which ended
+``SIGNOFF PASS``, and are given in ``reports/signoff.md``. Its checks are
+summarised in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -215,20 +215,20 @@ following table.
      - Items
      - Figure
    * - logic
-     - 22 of 22 passed
-     - every cell does what its Liberty function and ff or latch group say
+     - 33 of 33 passed
+     - every cell does what its Liberty function and ff or latch group say,
+       at the three corners
    * - liberty
-     - 56 of 57 passed
-     - the one open item is the aged corner; the constraint arcs of the five
-       sequential cells are noted as left out
+     - 84 of 84 passed
+     - the setup and hold arcs that the libraries leave out are noted
    * - arcs
-     - 364 of 364 passed
-     - worst sequential table against sign-off's own run: +4.55 %
-       (``sg13g2_dfrbp_2`` CLK to Q falling at typ_1p20V_25C, 18.6 ps and
-       44.7 fF, 246.8 against 236.1 ps), bound 5 % or 2 ps
+     - 615 of 615 passed
+     - worst sequential table against sign-off's own run: +4.78 %
+       (``sg13g2_dfrbp_2`` RESET_B to Q cell_fall between grid points at
+       tt_1p20V_125C), bound 5 % or 2 ps
    * - reference
      - 1 of 1 passed
-     - median error against the kit's typical tables 3.04 % over all eight
+     - median error against the kit's typical tables 3.15 % over all eight
        cells, bound 25 %
 
 Sign-off loads every output with the table's load, while the benches here
@@ -237,7 +237,7 @@ faster and slows Q: the same ``sg13g2_dfrbp_2`` point simulated with the deck
 of this project gave 246.8 ps, and 236.0 ps with Q_N loaded by the same
 44.7 fF (a probe run outside the committed tests). The Q_N arcs agree with
 sign-off within about 0.1 %, because Q is driven through an inverter of its
-own. The sequential tables
-therefore lie up to about 4.5 % above sign-off's runs on the Q arcs, which is
-the slower side for setup paths and leaves the least margin under sign-off's
-5 %.
+own. The sequential tables therefore lie up to about 4.8 % above sign-off's
+runs on the Q arcs (80 of the 120 sequential Q delays compared lie above it
+in the run of 0610aa6), which is the slower side for setup paths and leaves
+the least margin under sign-off's 5 %.
