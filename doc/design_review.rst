@@ -1116,11 +1116,14 @@ listed in the following table.
      - Each list has its own sentence.
      - none
    * - M6
-     - The whole-table bisection of a side state in the derate still uses
-       ``run_all``, so a failed run there ends the command.
+     - The whole-table bisection of a side state in the derate still used
+       ``run_all``, so a failed run there, or one failed point of it, ended
+       the command.
      - low
-     - None.
-     - none
+     - It runs with ``run_each``. A failed run or point seeds no fine search
+       at that side state and corner, and its points are listed with the
+       reason; the side state's other points are still searched.
+     - none; no test runs the derate with a failed side state
    * - M7
      - The reuse note named one writer for a kind of table where only some
        tables of it were taken.

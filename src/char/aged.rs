@@ -123,7 +123,7 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2]
     // A side state of its own is bisected over the whole table, as the
     // library run does, so that each point is predicted from its neighbours.
     let point_of = |(constrained, related): (f64, Option<f64>), seed: Option<f64>| ConstraintPoint { constrained, related: related.unwrap_or(0.0), seed };
-    let mut seeds: Vec<[Vec<Vec<f64>>; 2]> = Vec::new();
+    let mut seeds: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = Vec::new();
     let mut own_jobs = Vec::new();
     let mut own_keys = Vec::new();
     for (position, ((cell, pin, related_pin, timing_type, table_name), points, sessions)) in tables.iter().enumerate() {
@@ -148,7 +148,7 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2]
         for (k, &number) in sessions.iter().enumerate() {
             for corner_number in 0..2 {
                 if sessions.len() == 1 {
-                    by_session[corner_number].push(written[corner_number].clone());
+                    by_session[corner_number].push(written[corner_number].iter().map(|&value| Ok(value)).collect());
                 } else {
                     by_session[corner_number].push(Vec::new());
                     let entry = &sweeps[corner_number].sessions[number];
@@ -161,13 +161,24 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2]
         }
         seeds.push(by_session);
     }
+    // A side state whose own run or point fails seeds no fine search there,
+    // and the point is listed with the reason
     if !own_jobs.is_empty() {
-        for ((job, results), (position, k, corner_number, grid)) in own_jobs.iter().zip(runner.run_all(&own_jobs)?).zip(&own_keys) {
+        for ((job, outcome), (position, k, corner_number, grid)) in own_jobs.iter().zip(runner.run_each(&own_jobs)?).zip(&own_keys) {
+            let reported = &tables[*position].1;
+            let results = match outcome {
+                Ok(results) => results,
+                Err(error) => {
+                    let reason = format!("{error:#}");
+                    seeds[*position][*corner_number][*k].extend(reported.iter().map(|_| Err(reason.clone())));
+                    continue;
+                }
+            };
             let pulse = tables[*position].0.3 == "min_pulse_width";
             let values = search_values(&results, grid.len(), RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
-            for point in &tables[*position].1 {
+            for point in reported {
                 let at = grid.iter().position(|known| known == point).context("reported point off the grid")?;
-                let value = values[at].value.clone().map_err(|reason| anyhow::anyhow!("session {}: {reason}", job.name))?;
+                let value = values[at].value.clone().map_err(|reason| format!("session {}: {reason}", job.name));
                 seeds[*position][*corner_number][*k].push(value);
             }
         }
@@ -175,41 +186,55 @@ pub fn constraint_changes(kit: &Kit, aged: &Corner, libraries: [&LibertyFile; 2]
 
     // Fine search of every session at both corners
     let mode = Mode::Around { half_width: CHANGE_HALF_WIDTH, resolution: CHANGE_RESOLUTION };
+    // Greatest over side states, at each corner and point
+    let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points, _)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
+
+    // Only the seeded points of a session are searched; each keeps its place
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     for (position, ((cell, pin, _, timing_type, table_name), points, sessions)) in tables.iter().enumerate() {
         for (k, &number) in sessions.iter().enumerate() {
             for corner_number in 0..2 {
                 let entry = &sweeps[corner_number].sessions[number];
-                let seeded: Vec<ConstraintPoint> = points.iter().zip(&seeds[position][corner_number][k]).map(|(&point, &seed)| point_of(point, Some(seed))).collect();
+                let mut seeded = Vec::new();
+                let mut places = Vec::new();
+                for (place, (&point, seed)) in points.iter().zip(&seeds[position][corner_number][k]).enumerate() {
+                    match seed {
+                        Ok(seed) => {
+                            seeded.push(point_of(point, Some(*seed)));
+                            places.push(place);
+                        }
+                        Err(reason) => found[position][corner_number][place].push(Err(reason.clone())),
+                    }
+                }
+                if seeded.is_empty() {
+                    continue;
+                }
                 let name = format!("{cell}_{pin}_{timing_type}_s{}_{table_name}_{}", entry.state, names[corner_number]);
                 jobs.push(sweeps[corner_number].benches[entry.cell].constraint_job(&name, &entry.stimulus, thresholds, &seeded, &mode)?);
-                keys.push((position, corner_number));
+                keys.push((position, corner_number, places));
             }
         }
     }
+
     // A session whose run fails gives no value at any of its points, which
     // are then listed with the reason, so that one run does not end the rest
     let outcomes = runner.run_each(&jobs)?;
-
-    // Greatest over side states, at each corner and point
-    let mut found: Vec<[Vec<Vec<std::result::Result<f64, String>>>; 2]> = tables.iter().map(|(_, points, _)| [vec![Vec::new(); points.len()], vec![Vec::new(); points.len()]]).collect();
-    for ((job, outcome), &(position, corner_number)) in jobs.iter().zip(outcomes).zip(&keys) {
-        let count = tables[position].1.len();
+    for ((job, outcome), (position, corner_number, places)) in jobs.iter().zip(outcomes).zip(&keys) {
         let results = match outcome {
             Ok(results) => results,
             Err(error) => {
                 let reason = format!("{error:#}");
-                for k in 0..count {
-                    found[position][corner_number][k].push(Err(reason.clone()));
+                for &place in places {
+                    found[*position][*corner_number][place].push(Err(reason.clone()));
                 }
                 continue;
             }
         };
-        let pulse = tables[position].0.3 == "min_pulse_width";
-        let values = search_values(&results, count, CHANGE_RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
-        for (k, value) in values.into_iter().enumerate() {
-            found[position][corner_number][k].push(value.value);
+        let pulse = tables[*position].0.3 == "min_pulse_width";
+        let values = search_values(&results, places.len(), CHANGE_RESOLUTION, pulse).with_context(|| format!("session {}", job.name))?;
+        for (&place, value) in places.iter().zip(values) {
+            found[*position][*corner_number][place].push(value.value);
         }
     }
     // A point that fails at either corner gives no change, and is returned
