@@ -31,6 +31,7 @@ Earlier runs of the same kind, under `taskset -c 0,1` and, but for a68d4b2, whil
 
 | Commit  | State                                                                                   | Wall time   |
 |---------|-----------------------------------------------------------------------------------------|-------------|
+| 0610aa6 | delay index over both fresh corners, tables written again at three corners, derate written again; 436 tests passed, none failed, 8 ignored; sign-off logic 181 s, arcs 296 s, four faults 398 s; a six-core run of the same commit (24 min 11 s) shared the machine for its first 24 minutes, and a two-job cargo build ran beside it for about a minute | 49 min 39 s |
 | 12dc00f | pulse widths on their own axis with the check of wider pulses, one Liberty reader, the derate sense rule by stage; 424 tests passed, none failed, 8 ignored; a six-core run of the same commit (21 min 26 s) shared the machine for its first 22 minutes | 46 min 12 s |
 | 82253f1 | aged corner and derates, before the timed paths (samples 266 s and 295 s slowed by a local `make signoff` beside it for 11 minutes; sign-off arcs 184 s, four faults 189 s); a documents-only commit on top of it, 24e3b59, took 29 min 40 s on an otherwise idle machine | 28 min 49 s |
 | a68d4b2 | constraint tables of the three flip-flops less their setup and hold; two corners (samples 266.1 s and 295.3 s, sign-off logic 49 s, arcs 400 items 87 s, three faults 94 s), on an otherwise idle machine | 17 min 57 s |
