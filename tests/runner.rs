@@ -64,13 +64,20 @@ fn deck_without_one_thread_is_refused() {
     assert!(error.contains("num_threads"), "{error}");
 }
 
-#[test]
-fn one_failure_among_many_fails_the_batch() {
-    let folder = tempfile::tempdir().unwrap();
+// Four runs that measure their crossing, with one whose meas fails at the
+// given place
+fn good_jobs_and_a_bad_one(place: usize) -> Vec<Job> {
     let mut jobs: Vec<Job> = (0..4)
         .map(|index| Job::new(format!("ok{index}"), deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]))
         .collect();
-    jobs.insert(2, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
+    jobs.insert(place, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
+    jobs
+}
+
+#[test]
+fn one_failure_among_many_fails_the_batch() {
+    let folder = tempfile::tempdir().unwrap();
+    let jobs = good_jobs_and_a_bad_one(2);
     let error = format!("{:#}", runner(folder.path()).run_all(&jobs).unwrap_err());
     assert!(error.contains("run bad failed"), "{error}");
 }
@@ -243,10 +250,7 @@ fn real_abort_at_the_stop_is_read_with_its_samples() {
 #[test]
 fn run_each_keeps_going_past_a_failure() {
     let folder = tempfile::tempdir().unwrap();
-    let mut jobs: Vec<Job> = (0..4)
-        .map(|index| Job::new(format!("ok{index}"), deck("meas tran tcross when v(a)=0.6 rise=1", ""), &["tcross"]))
-        .collect();
-    jobs.insert(1, Job::new("bad", deck("meas tran tcross when v(a)=0.6 rise=3", ""), &["tcross"]));
+    let jobs = good_jobs_and_a_bad_one(1);
     let outcomes = runner(folder.path()).run_each(&jobs).unwrap();
     assert_eq!(outcomes.len(), 5);
     for (number, outcome) in outcomes.iter().enumerate() {
