@@ -8,8 +8,10 @@ btikit aged library
 The aged corner ``tt_1p20V_125C_bti10y`` is the fresh corner tt_1p20V_125C
 (typical models, 1.2 V, 125 °C) after ten years (3.156e8 s) of DC stress at
 1.2 V and 125 °C. Every NMOS of a cell carries the PBTI shift ΔVn and every
-PMOS the NBTI shift ΔVp, which is the worst case of a cell whose every device
-is under stress all the time. Its library is ``liberty/tt_1p20V_125C_bti10y.lib``,
+PMOS the NBTI shift ΔVp, as if every device were under stress all the time.
+This is not a bound. A cell held in one state ages only the devices that the
+state turns on, and some of its arcs then slow down or speed up more than this
+corner gives. Its library is ``liberty/tt_1p20V_125C_bti10y.lib``,
 written by ``btikit char`` from the corner's shifted netlists with the same
 cells, indices and pass rules as the fresh corners.
 
@@ -85,9 +87,10 @@ where the bracket must widen; the transients were not counted by point.
 the fresh one and writes ``reports/derate_tt_1p20V_125C_bti10y.md`` and
 ``sta/derate_tt_1p20V_125C_bti10y.tcl``. A delay or slew entry gives the ratio
 aged over fresh where its fresh value is above 10 ps. The OpenSTA derate of a
-cell takes ``-late`` from its greatest delay ratio and ``-early`` from its least
-ratio or 1, whichever is smaller. They are given in the following table, from
-that run.
+cell takes ``-late`` from its greatest delay ratio and ``-early`` from its
+least ratio or 1, whichever is smaller. The derates carry the ageing of this
+corner only, not that of a cell aged in one held state. They are given in the
+following table, from that run.
 
 .. list-table::
    :header-rows: 1

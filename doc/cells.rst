@@ -152,20 +152,20 @@ is held low lowers Q, and that edge is not characterised.
 3 Testbench
 ===========
 
-The deck template is ``decks/sequential.sp.j2``. The characteriser finds each
-side state's stimulus from the ff or latch group: the shortest run of
-single-input changes, starting from a DC point at which the state is fixed
-(clear or preset asserted, or the latch transparent), that leaves the inputs
-at the side state and the output at the rail opposite to the one the timed
-edge drives it to. For ``sg13g2_dfrbp_1`` CLK to Q falling, for example, the
-flip-flop starts in reset with D high, RESET_B is released, CLK rises and
-falls, D falls, and the timed clock edge follows. The timed input is a
-straight ramp whose time between the header's slew thresholds equals the
-index, and the measured output carries an ideal capacitor while the other is
-unloaded. The output must lie within 1 % of VDD of its starting rail when the
-timed edge begins and of the other rail before the stop, so a stimulus that
-does not reach its state fails the run. The timing rules are in
-``reports/grid.md``, section 4.
+Every cell is the kit's schematic netlist, without layout parasitics. The deck
+template is ``decks/sequential.sp.j2``. The characteriser finds each side
+state's stimulus from the ff or latch group: the shortest run of single-input
+changes, starting from a DC point at which the state is fixed (clear or preset
+asserted, or the latch transparent), that leaves the inputs at the side state
+and the output at the rail opposite to the one the timed edge drives it to.
+For ``sg13g2_dfrbp_1`` CLK to Q falling, for example, the flip-flop starts in
+reset with D high, RESET_B is released, CLK rises and falls, D falls, and the
+timed clock edge follows. The timed input is a straight ramp whose time
+between the header's slew thresholds equals the index, and the measured output
+carries an ideal capacitor while the other is unloaded. The output must lie
+within 1 % of VDD of its starting rail when the timed edge begins and of the
+other rail before the stop, so a stimulus that does not reach its state fails
+the run. The timing rules are in ``reports/grid.md``, section 4.
 
 Each ngspice session covers one arc, side state, timed edge and input
 transition, and runs every load of the index, largest first.

@@ -1145,3 +1145,24 @@ listed in the following table.
      - low
      - The datasheet says so.
      - none
+
+13 Review of the documents' scope
+=================================
+
+The finding of this review is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - N1
+     - No document named the schematic netlists, without layout parasitics,
+       and the aged corner was called a worst case.
+     - medium
+     - Both statements corrected.
+     - none

@@ -48,13 +48,13 @@ rings are given in the following table.
 ===========
 
 The deck template is ``decks/ring.sp.j2``. It takes the cell's subcircuit from
-the kit netlist and places a DC source in series with the gate of each shifted
-device. The NMOS source gives ``-dvn`` and the PMOS source ``+dvp``, so a
-positive shift weakens either device. Stage k takes node ``n<k>`` on its input
-pin and drives node ``n<k+1>``, and the last stage drives ``n0``. The ring is
-started from ``.ic`` values that alternate between 0 and VDD along the eleven
-nodes, with ``uic``. The odd ring leaves one stage in conflict, which starts
-the oscillation within the first period.
+the kit's schematic netlist, without layout parasitics, and places a DC source
+in series with the gate of each shifted device. The NMOS source gives ``-dvn``
+and the PMOS source ``+dvp``, so a positive shift weakens either device. Stage
+k takes node ``n<k>`` on its input pin and drives node ``n<k+1>``, and the last
+stage drives ``n0``. The ring is started from ``.ic`` values that alternate
+between 0 and VDD along the eleven nodes, with ``uic``. The odd ring leaves one
+stage in conflict, which starts the oscillation within the first period.
 
 All points of one session share the deck. A ``.control`` loop sets ``dvn``
 and ``dvp`` with ``alterparam``, runs ``reset`` and ``tran``, and writes the

@@ -3,10 +3,12 @@
 btikit turns the frequency logs of bias-temperature-instability (BTI) ring
 oscillators into ageing derates and aged Liberty corners for IHP SG13G2
 flip-flops and latches. It is a Rust command-line kit that drives ngspice on the
-kit's own transistor netlists, and every number it writes comes from its own
-ngspice runs. The reference study is "Measurement of Bias Temperature
-Instability Dependence on Stress-voltage Using Ring Oscillators in a 65 nm Bulk
-Process".
+kit's schematic cell netlists, which carry no layout parasitics, and every
+number it writes comes from its own ngspice runs. Its libraries, derates and
+ring table therefore stand for the cells before layout, and no table has been
+compared with extracted, laid-out cells. The reference study is "Measurement of
+Bias Temperature Instability Dependence on Stress-voltage Using Ring Oscillators
+in a 65 nm Bulk Process".
 
 ## 1 Status
 
